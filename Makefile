@@ -1,0 +1,51 @@
+# dotgen build and test
+
+# One thread per ngspice run
+export OMP_NUM_THREADS := 1
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/dotgen.toml
+STAGE := $(PYTHON) -m dotgen.stage
+
+# Every drawn cell into build/, then its extraction
+BUILD := $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG)
+
+# Test folder stage, skipped only when the folder has no test files
+define pytest_stage
+if find $(2) -name 'test_*.py' 2>/dev/null | grep -q .; then \
+  $(STAGE) $(1) -- $(PYTHON) -m pytest -q $(2); \
+else \
+  echo "stage $(1): no test files in $(2), skipped"; \
+fi
+endef
+
+.PHONY: all cell views test clean
+
+all:
+	$(BUILD)
+
+cell:
+	@test -n "$(CELL)" || { echo "make cell: give the cell as CELL=NAME" >&2; exit 2; }
+	$(PYTHON) -m dotgen build --cell $(CELL)
+
+views:
+	$(PYTHON) -m dotgen views
+
+# Every stage runs, and any failure fails the target
+test:
+	@failed=""; \
+	$(call pytest_stage,unit,tests/unit) || failed="$$failed unit"; \
+	$(STAGE) build -- sh -c '$(BUILD)' || failed="$$failed build"; \
+	$(call pytest_stage,build-tests,tests/build) || failed="$$failed build-tests"; \
+	$(STAGE) signoff -- $(SIGNOFF) run $(CONFIG) || failed="$$failed signoff"; \
+	echo; \
+	echo "Open items (signoff/pending)"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
+	echo; \
+	echo "cores: $$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)"; \
+	if [ -n "$$failed" ]; then echo "make test: failed stages:$$failed"; exit 1; fi; \
+	echo "make test: every stage passed"
+
+clean:
+	rm -rf build

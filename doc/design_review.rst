@@ -1,0 +1,96 @@
+Design review
+=============
+
+The table below holds the findings of the design review of the architecture and the findings made after it. Each row gives the failing case, its severity, the fix that was made to the design or the reason why none was made, and the test or run that covers it. Where that test or run belongs to a later issue, the row says so, and the item stays on the pending list in signoff/pending until it is built.
+
+Finding A1 comes from a second review of the plan. Its cases were found by reading the circuit and have not been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The ihp-sg13g2 platform of ORFS takes its Liberty list from its own typical files and ignores ADDITIONAL_LIBS. Yosys then finds no Liberty for dotgen_ncdffr_1 and stops, and the block is never built.
+     - high
+     - The library's Liberty is passed in ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS.
+     - A test that the synthesised netlist instantiates every drawn cell. It comes with the counter block, a later issue.
+   * - R2
+     - When ``make`` wrote into the committed folders before the sign-off ran, CI compared the rebuilt views with themselves and the rebuilt check could not fail. Datasheets were also written before the run whose figures they quote.
+     - high
+     - ``make`` writes into build/ only. ``make views`` copies the built views over the committed ones, and CI never runs it. A datasheet is written from a finished signoff run.
+     - tests/build/test_committed_untouched.py runs ``make`` and checks that cdl/, lef/, lib/, verilog/ and doc/ are left unchanged. The datasheets come with the Liberty, a later issue.
+   * - R3
+     - A transistor-level run of the 16-bit counter over 256 cycles takes far too long for the CI budget, and the bench needs several such runs. Started from reset, bits 9 to 15 do not switch within 256 cycles anyway.
+     - high
+     - The counter bench runs 32 cycles at a 50 ps maximum step, which cover bits 0 to 4. Bits 5 to 15 are added from the per-cell charge lines, and the report says which part was simulated and which was added.
+     - The CPU time that the counter bench prints and its comparison with the per-cell sum. Both come with the counter block, a later issue.
+   * - R4
+     - The hand checks were set against quantities that they do not predict. The C·V of the CLK gates was compared with the idle VDD charge, which is set by coupling and leakage instead, and the counter's sum of flop charges left out the increment logic.
+     - medium
+     - Each hand check is paired with the quantity it predicts, as listed in the architecture, section Study. The counter's sum includes the logic cells.
+     - A test of each hand check that includes a case off by a factor of 2. These tests come with the power bench and the counter bench, later issues.
+   * - R5
+     - A planted fault patched the circuit description, but the layout was drawn from a plan that carried nets of its own. The CDL and the layout then disagreed, LVS failed and the extracted cell was still gated, so the fault was only caught as a crash.
+     - high
+     - The circuit description is the only source of connectivity. The plan orders devices by name and holds no nets. The build of a fault regenerates only the patched cell with ``make cell CELL=NAME``.
+     - tests/build/test_patched_description.py joins a device's source and drain in the description and checks that the CDL and the drawn layout both change and that LVS of the patched cell passes. The [[fault]] entry comp_pmos_short is a later issue on the pending list.
+   * - R6
+     - The configuration listed all ten cells, while the routed block must use every listed row cell as drawn. With most cells not yet drawn, either ORFS stopped for lack of views or the routed check failed, and the first release could not pass.
+     - high
+     - Only drawn cells enter the signoff configuration, the Liberty and the block. Each cell that is not drawn has a ``plan:cell:NAME`` row on the pending list.
+     - tests/unit/test_signoff_config.py checks that the signoff configuration lists exactly the cells marked as drawn in cells.toml. The routed check comes with the counter block, a later issue.
+   * - R7
+     - The keeper margin was to be set at ss and 125 C only. The NMOS keeper grows stronger when cold, so at -40 C, and worst at fs, it can overpower a pull-up stack of three PMOS, and the flop never opens.
+     - high
+     - The keeper bench covers tt, ss, ff, sf and fs at -40 C and 125 C, at 1.08 V and 1.32 V, with mismatch. It requires the stack current to be at least twice the keeper current at every point, on the plain cell and on the reset cell.
+     - The spec row of the keeper bench, a later issue.
+   * - R8
+     - The second catch of the planted fault counted transitions of the internal net ``ckg``. Under a layout fault a bench can only probe nets labelled in the top cell, so that run proved nothing. A comparison of idle charge with the kit flop is no backstop, because an ungated cell lands close to the kit flop.
+     - high
+     - A spec row limits the idle VDD charge of each gated cell to 2 fC per cycle, which the ungated fault is expected to exceed, and the fault's entry points at that row. The glitch entry is kept as specified.
+     - The idle charge row of the power bench and the [[fault]] entries of comp_pmos_short. Both are later issues on the pending list.
+   * - R9
+     - Hold depends on the state of the gating. With Q different from D the master closes one inverter delay after CLK rises and hold is positive. With Q equal to D the gating sleeps and hold comes out strongly negative. A search from the wrong state writes a hold that lets a wrong capture pass STA.
+     - high
+     - Every constraint is searched from both states of the gating, and the worse result is kept.
+     - A unit test of the characteriser with unequal results in both orders, and the arcs check of signoff. Both come with the characteriser, a later issue.
+   * - R10
+     - Characterising ten cells at two corners needed far more runs than the budget allowed, and the times given for 8 and for 2 cores contradicted each other.
+     - high
+     - A bisection stops when its bracket is narrower than the larger of 2 ps and 3%, after five steps at most. The nine slew pairs of a table share one deck. The budget is stated in CPU-minutes.
+     - The stage times that CI prints once the characteriser is built, a later issue.
+   * - R11
+     - CI on 2 cores ran far past its time, because each fault rebuilt and recharacterised all ten cells and the benches ran long.
+     - high
+     - The build of a fault regenerates one cell. The capture bench runs 24 cycles that cover every case, and the power bench runs 16. If CI on 2 cores still exceeds 60 minutes, the measured time goes on the pending list and no check is dropped.
+     - ``make cell CELL=NAME``, which the build of a fault uses, is part of this issue. The stage times that CI prints for the benches and the fault come with them, in later issues.
+   * - R12
+     - The idle peak VDD current of a gated cell is gate coupling at the clock edge and grows with the edge rate. With an ideal source, the edge chosen for the bench decided whether the cell beat the kit flop.
+     - medium
+     - CLK and D reach the cell through a kit sg13g2_buf_2 on a supply of its own. The edge at the cell is then a real buffer's edge, and the pin charge is measured apart from the cell's VDD.
+     - The power bench, a later issue.
+   * - R13
+     - The two-flop method of the paper New Clock-Gating Techniques for Low-Power Flip-flops, section 4, finds the point of failure, while the Liberty constraint allows a 10% push-out of clock-to-Q. On the kit flop the two differ by more than the bench allows, and a correct cell would fail.
+     - high
+     - The two-flop bench counts a clock-to-Q more than 10% above its long-offset value as a failure, as the characteriser does.
+     - The paper_setup_hold bench, a later issue.
+   * - R14
+     - If the comparator fed the inverted input ``db`` into an XNOR, ``compb`` would be high while D differs from Q, and the cell would never load a new value.
+     - low
+     - The nets are named in the design, and ``compb`` is XOR(``db``, Q).
+     - tests/build/test_capture_hold.py, a short ngspice run of the extracted dotgen_ncdff_1 at typ that captures a 0 and a 1 and holds each of them. The full capture bench is a later issue.
+   * - R15
+     - During reset the slave is open while its pull-down acts, and it fights the master's output for about two gate delays until the master flips.
+     - low
+     - None is made, because the fight is transient and ends in the right state. The architecture, section Reset, states it.
+     - The reset cases of the capture bench on dotgen_ncdffr_1, which is a ``plan:cell:`` row on the pending list. Both are later issues.
+   * - A1
+     - The ungated reset flop shorts its D driver to ground throughout reset. dotgen_tgdffr_1 has the same NMOS reset as the gated cells but no gating to close. With RESET_B low, CLK low and D high, the open transmission gate of the master lets the D input inverter fight the reset pull-down for as long as reset lasts. If the driver wins, a rising CLK during reset passes a 1 towards Q.
+     - high
+     - The reset is built into the master's loop, with a NAND or NOR gate in place of an inverter, or the D input stage is switched off while RESET is asserted. The power bench gains a row for the static supply current in reset at every value of CLK and D.
+     - Not built yet. dotgen_tgdffr_1 is a ``plan:cell:`` row on the pending list and carries this rule.

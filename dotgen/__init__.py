@@ -1,0 +1,5 @@
+"""dotgen: data-driven clock-gated flip-flops and latches for IHP SG13G2."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,13 @@
+# Circuit descriptions by style
+
+from dotgen.circuit import CircuitError
+from dotgen.circuits import ncdff
+
+STYLES = {"nc2mos": ncdff.build}
+
+
+def build(cell):
+    """Return the circuit of one cells.toml entry."""
+    if cell["style"] not in STYLES:
+        raise CircuitError(f"{cell['name']}: style {cell['style']} has no circuit description yet")
+    return STYLES[cell["style"]](cell["name"], cell["drive"], cell["reset"], cell["bits"])

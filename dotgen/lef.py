@@ -1,0 +1,216 @@
+# LEF abstract writer
+
+from pathlib import Path
+
+import klayout.db as db
+
+from dotgen import rules as rule_table
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def _um(value, dbu, name):
+    nanometres = value * dbu * 1000
+    whole = round(nanometres)
+    if abs(nanometres - whole) > 1e-6:
+        raise LefError(f"{name}: coordinate {value * dbu} um is off the 0.001 um grid")
+    text = f"{whole / 1000:.3f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
+def _rectangles(region, dbu, name, what):
+    boxes = []
+    for piece in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if not piece.is_box():
+            raise LefError(f"{name}: {what} has a shape that is not rectangular: {piece}")
+        boxes.append(piece.bbox())
+    boxes.sort(key=lambda b: (b.bottom, b.left, b.top, b.right))
+    return [" ".join(_um(v, dbu, name) for v in (b.left, b.bottom, b.right, b.top)) for b in boxes]
+
+
+def _region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def _labels(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    return [s.text for s in cell.shapes(index).each(db.Shapes.STexts)]
+
+
+def _where(box, dbu):
+    return f"({box.left * dbu:g}, {box.bottom * dbu:g})"
+
+
+def _read(circuit, gds_path):
+    name = circuit.name
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise LefError(f"{name}: layout {gds_path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{name}: layout {gds_path} cannot be read ({error})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{name}: layout {gds_path} has no cell named {name}")
+    if not cell.is_top():
+        raise LefError(f"{name}: cell {name} in {gds_path} is not a top cell")
+    return layout, cell
+
+
+def _boundary(layout, cell, rules):
+    name = cell.name
+    dbu = layout.dbu
+    boundary = _region(layout, cell, rules.layer("prBoundary")).merged()
+    if boundary.is_empty():
+        raise LefError(f"{name}: no boundary on prBoundary {rules.layer('prBoundary')}")
+    box = boundary.bbox()
+    if boundary.count() != 1 or not boundary.is_box():
+        raise LefError(f"{name}: the boundary is not one rectangle")
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{name}: the boundary starts at {_where(box, dbu)}, not at the origin")
+
+    # the row's height and site
+    width = float(_um(box.width(), dbu, name))
+    height = float(_um(box.height(), dbu, name))
+    site = rules.row("site")
+    if abs(height - rules.row("height")) > 1e-9:
+        raise LefError(f"{name}: the boundary is {height} um high, not the row height {rules.row('height')}")
+    sites = round(width / site)
+    if sites < 1 or abs(width - sites * site) > 1e-9:
+        raise LefError(f"{name}: the boundary is {width} um wide, not a multiple of the site {site}")
+    return box
+
+
+def _pins(layout, cell, circuit, rules):
+    name = circuit.name
+    dbu = layout.dbu
+    shapes = list(_region(layout, cell, rules.layer("Metal1_pin")).merged().each())
+    owners = [None] * len(shapes)
+
+    # give each pin shape the port of its label
+    for label in _labels(layout, cell, rules.layer("Metal1_text")):
+        port = label.string
+        if port not in circuit.ports:
+            raise LefError(f"{name}: label {port} names no port of the circuit")
+        point = db.Point(label.x, label.y)
+        hits = [k for k, shape in enumerate(shapes) if shape.inside(point)]
+        if not hits:
+            raise LefError(f"{name}: label {port} at ({label.x * dbu:g}, {label.y * dbu:g}) "
+                           f"lies outside every pin shape")
+        for k in hits:
+            if owners[k] not in (None, port):
+                raise LefError(f"{name}: the pin shape at {_where(shapes[k].bbox(), dbu)} "
+                               f"carries the labels {owners[k]} and {port}")
+            owners[k] = port
+
+    # gather each port's shapes
+    metal = _region(layout, cell, rules.layer("Metal1"))
+    pins = {}
+    for port in circuit.ports:
+        region = db.Region([s for s, o in zip(shapes, owners) if o == port])
+        if region.is_empty():
+            raise LefError(f"{name}: port {port} has no label")
+        if not (region - metal).is_empty():
+            raise LefError(f"{name}: the pin shape of {port} is not all drawn on Metal1")
+        pins[port] = region
+
+    # no pin shape without a port
+    for shape, owner in zip(shapes, owners):
+        if owner is None:
+            raise LefError(f"{name}: the pin shape at {_where(shape.bbox(), dbu)} has no label")
+    return pins, metal
+
+
+def _macro(circuit, gds_path, rules):
+    name = circuit.name
+    layout, cell = _read(circuit, gds_path)
+    dbu = layout.dbu
+    box = _boundary(layout, cell, rules)
+    pins, metal = _pins(layout, cell, circuit, rules)
+
+    # header
+    lines = [f"MACRO {name}",
+             "  CLASS CORE ;",
+             "  ORIGIN 0 0 ;",
+             f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {_um(box.width(), dbu, name)} BY {_um(box.height(), dbu, name)} ;",
+             "  SYMMETRY X Y ;",
+             "  SITE CoreSite ;"]
+
+    # pins
+    covered = db.Region()
+    for port in circuit.ports:
+        direction = circuit.directions.get(port)
+        if direction not in DIRECTIONS:
+            raise LefError(f"{name}: port {port} has direction {direction!r}, not one of I, O, B")
+        lines += [f"  PIN {port}",
+                  f"    DIRECTION {DIRECTIONS[direction]} ;",
+                  f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
+        if port in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {r} ;" for r in _rectangles(pins[port], dbu, name, f"pin {port}")]
+        lines += ["    END", f"  END {port}"]
+        covered += pins[port]
+
+    # obstruction, the metal outside every pin
+    obstruction = _rectangles(metal - covered, dbu, name, "Metal1")
+    upper = []
+    try:
+        metal2 = rules.layer("Metal2")
+    except Exception:
+        metal2 = None
+    if metal2 is not None:
+        upper = _rectangles(_region(layout, cell, metal2), dbu, name, "Metal2")
+    if obstruction or upper:
+        lines.append("  OBS")
+        if obstruction:
+            lines.append("    LAYER Metal1 ;")
+            lines += [f"      RECT {r} ;" for r in obstruction]
+        if upper:
+            lines.append("    LAYER Metal2 ;")
+            lines += [f"      RECT {r} ;" for r in upper]
+        lines.append("  END")
+
+    lines.append(f"END {name}")
+    return lines
+
+
+def write_lef(cells, path, rules=None):
+    """Write one LEF abstract of all cells, in the order given."""
+    if rules is None:
+        rules = rule_table.load()
+    if not cells:
+        raise LefError(f"{path}: no cells to write")
+    names = [circuit.name for circuit, _ in cells]
+    for name in names:
+        if names.count(name) > 1:
+            raise LefError(f"{name}: the cell is listed twice")
+
+    lines = ["# Generated by dotgen from the drawn layouts; do not edit.",
+             "",
+             "VERSION 5.7 ;",
+             'BUSBITCHARS "[]" ;',
+             'DIVIDERCHAR "/" ;',
+             ""]
+    for circuit, gds_path in cells:
+        lines += _macro(circuit, gds_path, rules)
+        lines.append("")
+    lines.append("END LIBRARY")
+
+    # write only once every cell has passed
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,13 @@
+# Plans by style
+
+from dotgen.circuit import CircuitError
+from dotgen.plans import ncdff
+
+STYLES = {"nc2mos": ncdff.plan}
+
+
+def build(cell):
+    """Return the plan of one cells.toml entry."""
+    if cell["style"] not in STYLES:
+        raise CircuitError(f"{cell['name']}: style {cell['style']} has no plan yet")
+    return STYLES[cell["style"]](cell["drive"])

@@ -1,0 +1,61 @@
+"""Capture and hold of dotgen_ncdff_1 at typ."""
+
+import pytest
+
+from dotgen import ROOT, bench
+from dotgen.bench import BenchError
+from dotgen.circuit import cdl
+from dotgen.circuits import ncdff
+
+EXTRACTED = ROOT / "build" / "extracted" / "dotgen_ncdff_1.spice"
+VDD = bench.CORNERS["typ"].vdd
+
+# a wire of two inverters in the flop's place
+BUFFER = """* not a flop
+.subckt dotgen_ncdff_1 Q CLK D VDD VSS
+MP_a n D VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN_a n D VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP_b Q n VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+MN_b Q n VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MN_c CLK CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+.ends
+"""
+
+
+def capture(netlist, folder):
+    values = bench.run("capture_hold", netlist, "typ", folder)
+    return bench.capture_failures(values, VDD)
+
+
+def test_extracted(tmp_path):
+    assert EXTRACTED.is_file(), f"{EXTRACTED} missing: run make first"
+    assert capture(EXTRACTED, tmp_path) == []
+
+
+def test_schematic(tmp_path):
+    netlist = tmp_path / "dotgen_ncdff_1.cdl"
+    netlist.write_text(cdl(ncdff.build("dotgen_ncdff_1")))
+    assert capture(netlist, tmp_path / "run") == []
+
+
+def test_buffer_is_caught(tmp_path):
+    netlist = tmp_path / "buffer.spice"
+    netlist.write_text(BUFFER)
+    failures = capture(netlist, tmp_path / "run")
+    wrong = {line.split()[0] for line in failures}
+    assert {"q_cycle0", "q_pulse_high_min", "q_pulse_low_max"} <= wrong
+
+
+def test_ngspice_error_fails(tmp_path):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(BUFFER.replace("MN_c CLK CLK VSS VSS sg13_lv_nmos",
+                                      "MN_c CLK CLK VSS VSS no_such_model"))
+    with pytest.raises(BenchError, match="ngspice"):
+        capture(netlist, tmp_path / "run")
+
+
+def test_relative_folder(tmp_path, monkeypatch):
+    netlist = tmp_path / "buffer.spice"
+    netlist.write_text(BUFFER)
+    monkeypatch.chdir(tmp_path)
+    assert capture(netlist, "run")

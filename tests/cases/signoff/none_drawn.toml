@@ -1,0 +1,19 @@
+# No drawn cell
+
+[[cell]]
+name = "dotgen_ncdff_1"
+style = "nc2mos"
+drive = 1
+reset = false
+bits = 1
+release = 1
+drawn = false
+
+[[cell]]
+name = "dotgen_dgdffn_1"
+style = "double"
+drive = 1
+reset = false
+bits = 1
+release = 1
+drawn = false

@@ -1,0 +1,345 @@
+# Bench runner tests
+
+import pytest
+
+from dotgen import bench
+from dotgen.bench import BenchError
+
+# ngspice -b output, as printed by ngspice-45
+GOOD = """
+Note: No compatibility mode selected!
+
+Circuit: capture and hold of dotgen_ncdff_1 at 200 mhz
+
+ Reference value :  0.00000e+00\r Reference value :  2.13280e-10
+No. of Data Rows : 2466
+
+  Measurements for Transient Analysis
+
+q_cycle0            =  -6.587943e-06
+q_cycle1            =  1.200000e+00
+q_pulse_high_min    =  1.191846e+00 at=  1.753000e-08
+clk_pin_charge_ncdff_d0=  1.25766e+00
+sum_vdd_ncdff_d0    =   -9.78144e-16 from=  2.12500e-08 to=  6.12500e-08
+"""
+NAMES = ["q_cycle0", "q_cycle1", "q_pulse_high_min", "clk_pin_charge_ncdff_d0"]
+
+CELL = """* a cell
+.SUBCKT dotgen_ncdff_1 Q CLK D VDD VSS
+*.PININFO Q:O CLK:I D:I VDD:B VSS:B
+MN_ck ckgb CLK VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP_ck pu CLK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+XM2 q s2 VSS VSS sg13_lv_nmos w=420n
++ l=130n m=2
+MN_x Q CLK VSS VSS sg13_lv_nmos m=2 w=1u l=1u
+C1 CLK VSS 1f
+.ENDS
+.end
+"""
+
+
+# parser
+def test_good_output():
+    values = bench.parse(GOOD, NAMES)
+    assert values == {"q_cycle0": -6.587943e-06, "q_cycle1": 1.2,
+                      "q_pulse_high_min": 1.191846, "clk_pin_charge_ncdff_d0": 1.25766}
+
+
+def test_failed_measure():
+    text = GOOD.replace("q_cycle1            =  1.200000e+00\n", "") + (
+        "Error: measure  q_cycle1  find(AT) : out of interval\n"
+        " .meas tran q_cycle1 find v(q) at=12.3n failed!\n")
+    with pytest.raises(BenchError, match="out of interval"):
+        bench.parse(text, NAMES)
+
+
+def test_failed_measure_without_error_line():
+    text = GOOD.replace("q_cycle1            =  1.200000e+00\n", "")
+    with pytest.raises(BenchError, match="missing figures: q_cycle1"):
+        bench.parse(text, NAMES)
+
+
+@pytest.mark.parametrize("line", [
+    "Error on line 5 or its substitute:",
+    "could not find a valid modelname",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node",
+    "    Simulation interrupted due to error!",
+])
+def test_error_line(line):
+    with pytest.raises(BenchError, match="ngspice reported"):
+        bench.parse(GOOD + line + "\n", NAMES)
+
+
+@pytest.mark.parametrize("line", [
+    "q_cycle1            =  1.2x",
+    "q_cycle1            =",
+    "q_cycle1            =  nan",
+    "q_cycle1            =  inf",
+])
+def test_garbled_line(line):
+    text = GOOD.replace("q_cycle1            =  1.200000e+00", line)
+    with pytest.raises(BenchError, match="garbled"):
+        bench.parse(text, NAMES)
+
+
+def test_figure_printed_twice():
+    with pytest.raises(BenchError, match="twice"):
+        bench.parse(GOOD + "q_cycle0 = 0.5\n", NAMES)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="output missing"):
+        bench.parse_file(tmp_path / "run.log", NAMES)
+
+
+def test_file_read(tmp_path):
+    (tmp_path / "run.log").write_text(GOOD)
+    assert bench.parse_file(tmp_path / "run.log", NAMES)["q_cycle1"] == 1.2
+
+
+# deck template
+def test_fill_keeps_expressions():
+    text = bench.fill(".lib {models} mos_tt\nV1 a 0 {vdd}\nB1 b 0 V={2*vdd}\n",
+                      {"models": "m.lib", "vdd": "1.20"})
+    assert text == ".lib m.lib mos_tt\nV1 a 0 1.20\nB1 b 0 V={2*vdd}\n"
+
+
+def test_fill_unused_key_fails():
+    with pytest.raises(BenchError, match=r"\{maxstep\}"):
+        bench.fill(".include {netlist}\n", {"netlist": "a", "maxstep": "1p"})
+
+
+def test_fill_optional_key():
+    assert bench.fill(".include {netlist}\n", {"netlist": "a", "stdcells": "s"}) == ".include a\n"
+
+
+@pytest.mark.parametrize("name", sorted(bench.BENCHES))
+def test_deck_templates_fill(name):
+    template = (bench.ROOT / bench.BENCHES[name].deck).read_text()
+    values = {"models": "m", "section": "mos_tt", "stdcells": "s", "netlist": "n",
+              "vdd": "1.20", "temp": "25", "maxstep": "1p"}
+    text = bench.fill(template, values)
+    assert text.splitlines()[0] and not text.startswith("*")
+    for figure in bench.BENCHES[name].figures:
+        assert f".meas tran {figure} " in text
+
+
+# netlist
+def test_prepare_netlist(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL)
+    target = tmp_path / "dut.spice"
+    bench.prepare_netlist(source, target)
+    lines = target.read_text().splitlines()
+    assert "XMN_ck ckgb CLK VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1" in lines
+    assert "XM2 q s2 VSS VSS sg13_lv_nmos w=420n" in lines
+    assert "C1 CLK VSS 1f" in lines
+    assert ".end" not in lines and ".ENDS" in lines
+
+
+def test_prepare_netlist_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="netlist missing"):
+        bench.prepare_netlist(tmp_path / "none.spice", tmp_path / "dut.spice")
+
+
+def test_prepare_netlist_other_ports(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL.replace("Q CLK D VDD VSS", "CLK D Q VDD VSS"))
+    with pytest.raises(BenchError, match="has ports CLK D Q VDD VSS"):
+        bench.prepare_netlist(source, tmp_path / "dut.spice")
+
+
+@pytest.mark.parametrize("old, new", [("dotgen_ncdff_1", "other_cell"), (".ENDS", "")])
+def test_prepare_netlist_no_cell(tmp_path, old, new):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL.replace(old, new))
+    with pytest.raises(BenchError, match="no complete .subckt"):
+        bench.prepare_netlist(source, tmp_path / "dut.spice")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("300.00n", 3e-7), ("0.3u", 3e-7), ("3e-07", 3e-7), ("1.12um", 1.12e-6),
+    ("2meg", 2e6), ("5f", 5e-15), ("'2'", 2.0),
+])
+def test_spice_number(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "u3", "1.2.3", "w"])
+def test_spice_number_garbled(text):
+    with pytest.raises(BenchError):
+        bench.spice_number(text)
+
+
+def test_clock_load(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL.replace("C1 CLK VSS 1f", "C1 CLK VSS 1f\nCw2 D CLK 5e-16\nCw3 D VSS 2f"))
+    area, lengths, wiring = bench.clock_load(source)
+    assert area["pmos"] == pytest.approx(0.3 * 0.13)
+    assert area["nmos"] == pytest.approx(0.3 * 0.13 + 2 * 1 * 1)
+    assert lengths == {0.13, 1.0}
+    assert wiring == pytest.approx(1.5)
+
+
+def test_clock_load_without_length(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL.replace(" l=0.13u", ""))
+    with pytest.raises(BenchError, match="without w or l"):
+        bench.clock_load(source)
+
+
+def test_clock_load_garbled_capacitor(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL.replace("C1 CLK VSS 1f", "C1 CLK VSS one"))
+    with pytest.raises(BenchError, match="not a number"):
+        bench.clock_load(source)
+
+
+def test_clock_load_no_clock_gate(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL.replace(" CLK ", " CK "))
+    with pytest.raises(BenchError):
+        bench.clock_load(source)
+
+
+# capture check
+def samples(**changed):
+    values = {name: rail * 1.2 for name, rail in bench.CAPTURE_EXPECTED.items()}
+    values.update(changed)
+    return values
+
+
+def test_capture_all_right():
+    assert bench.capture_failures(samples(), 1.2) == []
+
+
+@pytest.mark.parametrize("name, value, wrong", [
+    ("q_cycle1", 1.0801, False), ("q_cycle1", 1.0799, True),
+    ("q_cycle5", 0.1199, False), ("q_cycle5", 0.1201, True),
+    ("q_cycle5", -0.1201, True), ("q_cycle1", 1.3201, True),
+    ("q_pulse_low_max", 0.1201, True), ("q_pulse_high_min", 1.0799, True),
+])
+def test_capture_limits(name, value, wrong):
+    failures = bench.capture_failures(samples(**{name: value}), 1.2)
+    assert bool(failures) == wrong
+    if wrong:
+        assert failures[0].startswith(name)
+
+
+def test_capture_swapped_rails():
+    values = samples(q_cycle1=0.0, q_cycle5=1.2)
+    failures = bench.capture_failures(values, 1.2)
+    assert [f.split()[0] for f in failures] == ["q_cycle1", "q_cycle5"]
+
+
+def test_capture_missing_sample():
+    values = samples()
+    del values["q_cycle3"]
+    assert bench.capture_failures(values, 1.2) == ["q_cycle3: not measured"]
+
+
+def test_capture_nan_sample():
+    assert bench.capture_failures(samples(q_cycle3=float("nan")), 1.2)
+
+
+# idle hand checks
+def test_clk_pin_hand():
+    area = {"nmos": 0.039, "pmos": 0.039}
+    assert bench.clk_pin_hand(area, {"nmos": 15.0, "pmos": 13.0}) == pytest.approx(1.092)
+    assert bench.clk_pin_hand(area, {"nmos": 13.0, "pmos": 15.0}) == pytest.approx(1.092)
+    assert bench.clk_pin_hand(area, {"nmos": 15.0, "pmos": 13.0}, 0.5, 1.2) == pytest.approx(1.692)
+
+
+def test_leakage_hand():
+    assert bench.leakage_hand(1.0, 5.0) == pytest.approx(0.015)
+    assert bench.leakage_hand(5.0, 1.0) == pytest.approx(0.015)
+    with pytest.raises(BenchError):
+        bench.leakage_hand(0.0, 0.0)
+    with pytest.raises(BenchError):
+        bench.leakage_hand(-1.0, -5.0)
+
+
+@pytest.mark.parametrize("measured, ok", [
+    (1.3999, True), (1.4001, False), (0.6001, True), (0.5999, False),
+    (2.0, False), (0.5, False), (-1.0, False), (float("nan"), False),
+])
+def test_agreement(measured, ok):
+    if ok:
+        assert bench.agreement(measured, 1.0, 0.4) == pytest.approx(measured - 1)
+    else:
+        with pytest.raises(BenchError):
+            bench.agreement(measured, 1.0, 0.4)
+
+
+@pytest.mark.parametrize("predicted", [0.0, -1.0, float("nan")])
+def test_agreement_needs_prediction(predicted):
+    with pytest.raises(BenchError):
+        bench.agreement(1.0, predicted, 0.4)
+
+
+IDLE_CELL = CELL.replace("MN_x Q CLK", "MN_x Q D").replace("C1 CLK VSS 1f", "C1 VSS CLK 0.5f")
+
+
+def idle_values(**changed):
+    values = {name: 1.0 for name in bench.BENCHES["idle_charge"].figures}
+    values.update({"q_ncdff_d0": 0.0, "q_ncdff_d1": 1.2, "q_dfrbp_d0": 0.0, "q_dfrbp_d1": 1.2,
+                   "gate_charge_area_nmos": 15.0, "gate_charge_area_pmos": 13.0,
+                   "clk_pin_charge_ncdff_d0": 1.7, "clk_pin_charge_ncdff_d1": 1.7})
+    values.update(changed)
+    return values
+
+
+def test_idle_report(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(IDLE_CELL)
+    lines = bench.idle_report(idle_values(), 1.2, source)
+    assert "clk_wiring_ncdff = 0.5 fF" in lines
+    assert "clk_pin_hand_ncdff = 1.692 fC" in lines
+    assert "clk_pin_vs_hand_ncdff_d0 = +0.5 %" in lines
+    assert "vdd_leakage_hand_ncdff_d0 = 0.005 fC" in lines
+    assert "vdd_vs_leakage_hand_ncdff_d0 = 200 x" in lines
+
+
+@pytest.mark.parametrize("changed", [
+    {"clk_pin_charge_ncdff_d1": 3.4}, {"clk_pin_charge_ncdff_d0": 0.85},
+    {"clk_pin_charge_ncdff_d0": -1.7}, {"clk_pin_charge_ncdff_d0": 1.015},
+    {"q_ncdff_d0": 1.2}, {"q_dfrbp_d1": 0.0},
+])
+def test_idle_report_fails(tmp_path, changed):
+    source = tmp_path / "cell.cdl"
+    source.write_text(IDLE_CELL)
+    with pytest.raises(BenchError):
+        bench.idle_report(idle_values(**changed), 1.2, source)
+
+
+def test_idle_report_other_length(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL)
+    with pytest.raises(BenchError, match="length"):
+        bench.idle_report(idle_values(), 1.2, source)
+
+
+# run folder
+def test_no_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError, match="PDK_ROOT"):
+        bench.kit_root()
+
+
+def test_kit_without_models(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(BenchError, match="kit file missing"):
+        bench.kit_root()
+
+
+def test_no_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.shutil, "which", lambda name: None)
+    monkeypatch.setattr(bench, "kit_root", lambda: tmp_path)
+    with pytest.raises(BenchError, match="ngspice is not installed"):
+        bench.run("capture_hold", tmp_path / "cell.cdl", folder=tmp_path / "run")
+
+
+@pytest.mark.parametrize("name, corner", [("nothing", "typ"), ("capture_hold", "fast")])
+def test_unknown_bench_or_corner(tmp_path, name, corner):
+    with pytest.raises(BenchError):
+        bench.run(name, tmp_path / "cell.cdl", corner, folder=tmp_path / "run")

@@ -1,0 +1,220 @@
+# Circuit description tests
+
+import itertools
+import re
+
+import pytest
+
+from dotgen.circuit import Circuit, CircuitError, cdl
+from dotgen.circuits import ncdff
+
+CELL = "dotgen_ncdff_1"
+PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
+KIT_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+COMPARATOR = {"MP_xa", "MN_xa", "MP_xb", "MN_xb"}
+SIZE = re.compile(r"^(w|l)=(\d+\.\d\d)n$")
+
+
+def flop():
+    return ncdff.build(CELL)
+
+
+def copy_with(circuit, name=None, **changes):
+    """Build a new Circuit by hand, with one device's fields changed."""
+    copied = Circuit(circuit.name, list(circuit.ports), dict(circuit.directions))
+    for d in circuit.devices:
+        fields = dict(kind=d.kind, drain=d.drain, gate=d.gate, source=d.source, w=d.w, l=d.l)
+        if d.name == name:
+            fields.update(changes)
+        copied.add(d.name, fields["kind"], fields["drain"], fields["gate"], fields["source"],
+                   fields["w"], fields["l"])
+    return copied
+
+
+def parse_cdl(text):
+    """Return the subcircuit line's words and each device line's words by name."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    header = lines[0].split()
+    devices = {}
+    for line in lines[1:]:
+        if line.startswith("*") or line.startswith(".ENDS"):
+            continue
+        words = line.split()
+        assert words[0] not in devices, f"{words[0]} listed twice in the CDL"
+        devices[words[0]] = words
+    assert lines[-1] == ".ENDS"
+    return header, devices
+
+
+# switch-level comparator check
+def comparator_faults(circuit):
+    """For each (D, Q), compb must be passed XOR(db, Q) from db or dbb."""
+    faults = []
+    touching = [d for d in circuit.devices if "compb" in (d.drain, d.source)]
+    for d_value, q_value in itertools.product((0, 1), repeat=2):
+        db = 1 - d_value
+        values = {"VDD": 1, "VSS": 0, "D": d_value, "Q": q_value,
+                  "db": db, "dbb": 1 - db, "s2": 1 - q_value}
+        want = db ^ q_value
+        passed = []
+        for device in touching:
+            if device.gate not in values:
+                faults.append(f"D={d_value} Q={q_value}: {device.name} gate on {device.gate}, "
+                              f"which is not known here")
+                continue
+            gate = values[device.gate]
+            on = gate == 1 if device.kind == "nmos" else gate == 0
+            if not on:
+                continue
+            other = device.source if device.drain == "compb" else device.drain
+            if other not in ("db", "dbb"):
+                faults.append(f"D={d_value} Q={q_value}: {device.name} joins compb to {other}")
+                continue
+            passed.append((device.name, values[other]))
+        got = {value for _, value in passed}
+        if not passed:
+            faults.append(f"D={d_value} Q={q_value}: compb floats")
+        elif got != {want}:
+            faults.append(f"D={d_value} Q={q_value}: compb gets {sorted(got)} from "
+                          f"{[n for n, _ in passed]}, not {want}")
+    return faults
+
+
+# the CDL
+
+def test_cdl_lists_every_device():
+    circuit = flop()
+    header, devices = parse_cdl(cdl(circuit))
+    print(f"{CELL}: {len(circuit.devices)} devices in the description, {len(devices)} in the CDL")
+    assert header == [".SUBCKT", CELL] + PORTS
+    assert set(devices) == {d.name for d in circuit.devices}
+    for d in circuit.devices:
+        words = devices[d.name]
+        assert words[1:5] == [d.drain, d.gate, d.source, "VDD" if d.kind == "pmos" else "VSS"]
+        assert words[5] == KIT_MODELS[d.kind], f"{d.name}: model {words[5]}"
+        sizes = {}
+        for word in words[6:]:
+            found = SIZE.match(word)
+            if found:
+                sizes[found.group(1)] = float(found.group(2))
+        assert sizes == {"w": pytest.approx(d.w * 1000), "l": pytest.approx(d.l * 1000)}, \
+            f"{d.name}: sizes {words[6:]}"
+
+
+def test_cdl_sizes_in_kit_form():
+    text = cdl(flop())
+    line = next(line for line in text.splitlines() if line.startswith("MN_din "))
+    print(line)
+    assert "sg13_lv_nmos" in line and " w=300.00n l=130.00n" in line
+    line = next(line for line in text.splitlines() if line.startswith("MP_kl "))
+    print(line)
+    assert "sg13_lv_pmos" in line and " w=300.00n l=1000.00n" in line
+    assert "*.PININFO Q:O CLK:I D:I VDD:B VSS:B" in text
+
+
+def test_inner_nets_exist():
+    nets = flop().nets()
+    print(f"nets: {' '.join(nets)}")
+    for net in ("db", "compb", "ckgb", "ckg"):
+        assert net in nets
+
+
+def test_compb_driven_only_by_comparator():
+    drivers = {d.name for d in flop().devices if "compb" in (d.drain, d.source)}
+    print(f"compb drivers: {sorted(drivers)}")
+    assert drivers == COMPARATOR
+
+
+# comparator logic
+
+def test_comparator_is_xor():
+    faults = comparator_faults(flop())
+    print(f"comparator: {faults or 'XOR(db, Q) for every (D, Q)'}")
+    assert faults == []
+
+
+def test_comparator_order_does_not_matter():
+    circuit = flop()
+    circuit.devices.reverse()
+    assert comparator_faults(circuit) == []
+
+
+def test_swapped_gate_is_caught():
+    # plant the swapped gate
+    planted = copy_with(flop(), "MN_xa", gate="Q")
+    faults = comparator_faults(planted)
+    print("MN_xa gated by Q:", *faults, sep="\n  ")
+    assert faults
+    assert any("MN_xa" in fault for fault in faults)
+
+
+def test_missing_pass_gate_is_caught():
+    circuit = flop()
+    circuit.devices = [d for d in circuit.devices if d.name not in ("MP_xa", "MN_xa")]
+    faults = comparator_faults(circuit)
+    print("MP_xa and MN_xa removed:", *faults, sep="\n  ")
+    assert [f for f in faults if "floats" in f] == ["D=0 Q=0: compb floats", "D=1 Q=0: compb floats"]
+
+
+def test_wrong_source_is_caught():
+    planted = copy_with(flop(), "MN_xb", source="VSS")
+    faults = comparator_faults(planted)
+    print("MN_xb from VSS:", *faults, sep="\n  ")
+    assert any("joins compb to VSS" in fault for fault in faults)
+
+
+def test_unknown_gate_net_is_caught():
+    planted = copy_with(flop(), "MP_xb", gate="m2")
+    faults = comparator_faults(planted)
+    print("MP_xb gated by m2:", *faults, sep="\n  ")
+    assert any("not known" in fault for fault in faults)
+
+
+def test_no_comparator_is_caught():
+    circuit = flop()
+    circuit.devices = [d for d in circuit.devices if d.name not in COMPARATOR]
+    assert len(comparator_faults(circuit)) == 4
+
+
+# refused descriptions
+
+def small():
+    c = Circuit("small", ["A", "Y", "VDD", "VSS"],
+                {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"})
+    c.add("MP", "pmos", "Y", "A", "VDD", 0.30)
+    c.add("MN", "nmos", "Y", "A", "VSS", 0.30)
+    return c
+
+
+def test_small_passes():
+    small().check()
+
+
+def test_unknown_kind():
+    with pytest.raises(CircuitError) as caught:
+        small().add("MR", "resistor", "Y", "A", "VSS", 0.30)
+    print(f"refused: {caught.value}")
+    assert "MR" in str(caught.value)
+
+
+def test_named_twice():
+    with pytest.raises(CircuitError) as caught:
+        small().add("MN", "nmos", "Y", "A", "VSS", 0.30)
+    print(f"refused: {caught.value}")
+    assert "MN" in str(caught.value)
+
+
+def test_floating_gate():
+    c = small()
+    c.add("MN_f", "nmos", "Y", "nowhere", "VSS", 0.30)
+    with pytest.raises(CircuitError) as caught:
+        c.check()
+    print(f"refused: {caught.value}")
+    assert "nowhere" in str(caught.value)
+
+
+def test_floating_gate_in_cdl():
+    c = small()
+    c.add("MN_f", "nmos", "Y", "nowhere", "VSS", 0.30)
+    with pytest.raises(CircuitError):
+        cdl(c)

@@ -1,0 +1,58 @@
+# dotgen
+
+dotgen is a standard-cell library of clock-gated flip-flops and latches for the IHP SG13G2 process. Each cell compares its data input with its stored state and lets the clock reach its latches only when the two differ, so a register that holds its value draws almost no clock current.
+
+## What you need
+
+| tool | what the project uses it for |
+|---|---|
+| signoff | the sign-off command, whose last line decides (only SIGNOFF PASS is signed off) |
+| ngspice | the benches and the characterisation |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| KLayout | DRC, run by signoff |
+| Icarus Verilog | the Verilog models |
+| the IHP SG13G2 kit | every cell, found under `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT is /opt/pdk if you leave it unset) |
+| Python 3.11 with klayout and pytest | the generator, which draws with klayout.db, and the tests |
+| GNU Make and Git | the build and the tests |
+
+The EDA tools must be on your PATH. pip installs the Python modules for you.
+
+## Getting started
+
+Run these from the repository's root on a fresh machine.
+
+| you want to | run |
+|---|---|
+| build every drawn cell into build/ | `python3 -m pip install . && make` |
+| install everything and run every test, as CI does | `bash .ci/run` |
+
+The second command installs Make and Git with apt-get and the Python package with its test extras, checks that the tools are there, and then runs the test command `make test`.
+
+## Make targets
+
+| command | what it does |
+|---|---|
+| `make` | builds the layout, schematic, LEF and Verilog of every drawn cell of cells.toml into build/, then extracts each cell with `signoff extract` |
+| `make cell CELL=NAME` | builds the layout and schematic of one cell |
+| `make views` | copies the built views over the committed ones in cdl/, lef/ and verilog/ and regenerates the signoff configuration |
+| `make test` | runs the test stages below and lists the open items |
+| `make clean` | removes build/ |
+
+`make` writes into build/ only. The committed views change only when you run `make views`, which you do before you commit. CI never runs it, so signoff compares what you committed with what CI has just built.
+
+## Tests
+
+`make test` runs four stages in this order, and each prints its wall and CPU time.
+
+| stage | what it runs |
+|---|---|
+| unit | the fast tests in tests/unit, which need no build |
+| build | `make` |
+| build-tests | the tests in tests/build, which read the built and extracted cells |
+| signoff | `signoff run signoff/dotgen.toml` |
+
+Every stage runs even when an earlier one has failed, and `make test` fails when any of them does. A test folder without test files is skipped with a message, while a pytest run that finds test files but collects no test fails. The signoff stage passes on SIGNOFF PASS, and also on SIGNOFF OPEN, where everything that failed is on the pending list. Only SIGNOFF PASS means the library is signed off.
+
+## Open items
+
+Each figure that is not met yet, and each cell, bench or fault that is not built yet, has a row in signoff/pending. `make test` prints that list at its end, whatever the result, followed by the number of cores it ran on.

@@ -1,0 +1,49 @@
+# Benches
+
+Two ngspice decks. `dotgen/bench.py` runs each deck on a netlist of dotgen_ncdff_1 at one corner and prints its figures.
+
+    python3 -m dotgen.bench capture_hold build/extracted/dotgen_ncdff_1.spice
+    python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice
+
+Options: `--corner typ|slow` (typ is mos_tt, 1.20 V, 25 C; slow is mos_ss, 1.08 V, 125 C), `--folder DIR` for the run folder (default build/benches/BENCH/), `--max-step 0.5p` for a second run at a finer time step. Each figure is printed as `name = value unit`, and the last line is `BENCH: pass` or `BENCH: FAIL: reason`, with exit code 0 or 1.
+
+## Runner
+
+Each deck is a template. The runner fills `{models}`, `{section}`, `{stdcells}`, `{netlist}`, `{vdd}`, `{temp}` and, if asked, `{maxstep}`. Other braces are ngspice expressions and stay as they are. The run folder gets the kit's .spiceinit with `set num_threads=1`, because ngspice sets its OpenMP threads there and not from OMP_NUM_THREADS. The netlist is copied as dut.spice. An M line that names a kit transistor becomes an X line, because the kit's transistors are subcircuits. The `.subckt dotgen_ncdff_1` must have the ports Q CLK D VDD VSS in that order.
+
+A run fails on a missing netlist, kit file or ngspice, on a non-zero exit, on any ngspice error line (a failed `.meas` prints one), on a figure that is missing, printed twice, or not a finite number.
+
+## capture_hold.sp
+
+Design review R14. A 200 MHz clock with 50 ps ideal ramps, rising edges at 2.5 ns + 5 ns k, and Q loaded with 5 fF. D changes in the middle of the low phase. At edges 0 to 8, D is 0 1 1 1 1 0 0 0 0. So edge 0 captures a known 0, edge 1 captures a 1, edges 2 to 4 hold it, edge 5 captures a 0, and edges 6 to 8 hold it. In cycles 3 and 7, D pulses away from Q and back while CLK is high.
+
+| figure | what |
+|---|---|
+| q_cycle0 to q_cycle8 | Q 0.2 ns before the next rising edge |
+| q_pulse_high_min | lowest Q through cycle 3, while Q holds 1 |
+| q_pulse_low_max | highest Q through cycle 7, while Q holds 0 |
+
+Each sampled Q must be within 10% of VDD of its rail. tests/build/test_capture_hold.py runs the deck on the extracted netlist and on the schematic. It also checks that a netlist with two inverters in the flop's place fails, and that an ngspice error fails. A run takes about 3 s.
+
+## idle_charge.sp
+
+A first look at the idle charge, not a gate. dotgen_ncdff_1 and sg13g2_dfrbp_1 are driven alike, each holding D = Q = 0 (d0) and D = Q = 1 (d1). So there are four flops. RESET_B of the kit flop is tied to its VDD, and each Q has 5 fF. CLK and D come from ideal ramps, through sg13g2_buf_2 on supplies of their own. Each CLK buffer has its own supply, and each flop has its own VDD. The clock runs at 200 MHz, and the figures are averaged over 8 cycles, from 21.25 ns to 61.25 ns, after 4 cycles of settling.
+
+| figure | what |
+|---|---|
+| vdd_charge_CELL | charge from the flop's VDD per cycle |
+| clk_pin_charge_CELL | positive part of the current into the CLK pin, through a 0 V source, per cycle |
+| clk_buffer_charge_CELL | charge from the supply of the CLK buffer per cycle, with the buffer's own charge |
+| vdd_current_low_CELL, vdd_current_high_CELL | VDD current late in the CLK-low and CLK-high halves |
+| q_CELL | Q at the end, which must still equal D |
+| gate_charge_area_KIND | gate charge per um2 from 0 to VDD, of a 10 um wide device, L 0.13 um |
+| gate_charge_area_long_KIND | the same at L 10 um, the area alone |
+
+The deck uses Gear integration. With trapezoidal integration the currents ring from step to step, and the positive part of the CLK pin current read 8 times too high. The idle VDD charge of the gated cell is a few hundredths of a fC per cycle. It is the difference of about 0.46 fC that each CLK edge couples into VDD and takes back. So reltol is 1e-4 and trtol is 1. With ngspice's default tolerances and a 20 ps step, this figure came out negative. Run once with `--max-step 0.5p` to see how far the figures move.
+
+The runner adds the hand checks for dotgen_ncdff_1:
+
+- `clk_pin_hand_ncdff`: the area of the gates on CLK times the gate charge per area at L 0.13 um, plus the netlist's wiring capacitance on CLK times VDD. Both are read from the netlist. The CLK pin charge must be within 40% of this figure, which catches a factor of 2 either way or a wrong sign. `clk_pin_hand_long_ncdff` uses the long-channel charge per area instead. It leaves out the overlap charge of a short gate, so it reads low. The reference devices are schematic devices (pre_layout=1), while an extracted netlist's devices have pre_layout=0 and a little less gate charge.
+- `vdd_leakage_hand_ncdff`: the mean of the two late-half VDD currents, times the period. It is printed with its ratio to the VDD charge, and it is not a pass mark. The rest of the charge is the coupling through the CLK PMOS. The rising edge lifts its floating drain above VDD, and part of that charge leaks to VSS before CLK falls. That part depends exponentially on the lift, so no hand figure fixes it to within a factor of 2. The second run with a finer step checks this figure instead.
+
+A run takes about 35 s, and about 10 minutes with `--max-step 0.5p`.
