@@ -3,7 +3,7 @@ Design review
 
 The table below holds the findings of the design review of the architecture and the findings made after it. Each row gives the failing case, its severity, the fix that was made to the design or the reason why none was made, and the test or run that covers it. Where that test or run belongs to a later issue, the row says so, and the item stays on the pending list in signoff/pending until it is built.
 
-Finding A1 comes from a second review of the plan. Its cases were found by reading the circuit and have not been simulated.
+Finding A1 comes from a second review of the plan. Its cases were found by reading the circuit and have not been simulated. Findings B1 to B4 record the changes that drawing dotgen_ncdff_1 made to the architecture, with the case that each change answers or leaves open.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +94,23 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
      - high
      - The reset is built into the master's loop, with a NAND or NOR gate in place of an inverter, or the D input stage is switched off while RESET is asserted. The power bench gains a row for the static supply current in reset at every value of CLK and D.
      - Not built yet. dotgen_tgdffr_1 is a ``plan:cell:`` row on the pending list and carries this rule.
+   * - B1
+     - The static CMOS comparator of eight transistors needs both D and db, and both Q and its inverse, on the PMOS and on the NMOS side of four split gate columns. In the 3.78 um row its nets could not all be routed beside the latches' clocks.
+     - medium
+     - The comparator is a transmission-gate selector that passes db while Q is low and its inverse dbb, from an inverter of its own, while Q is high, so compb = XOR(db, Q) as before with six transistors. D now drives one inverter only. The selector's output can glitch while Q and its inverse s2 switch, but they switch only after a rising CLK, while the CLK PMOS of the pull-up is off, so the glitch cannot reach ``ckgb``.
+     - signoff's logic check of the extracted cell at typ and slow, tests/unit/test_circuit.py (a switch-level check of compb for every D and Q, with a planted swapped gate), and tests/build/test_capture_hold.py.
+   * - B2
+     - The generator's router could not join every net of dotgen_ncdff_1 on poly and Metal1 alone in the five channel tracks of the row. A cell with Metal2 inside takes Metal2 tracks from the router over it.
+     - medium
+     - Not fixed. The plan lets the router put compb, db, m2 and s2 on Metal2, which the LEF lists as an obstruction. The requirement stays open on the pending list until a plan that uses poly and Metal1 only is found.
+     - signoff's drc, lvs and lef checks, and the pending row ``plan:layout:poly_metal1``.
+   * - B3
+     - Every device is drawn 0.30 um wide, the narrowest Activ that holds a contact, to leave room for the channel tracks. The latches and the gating are weaker than with the kit's 0.42 um devices, and the output stage is two fingers on each side.
+     - low
+     - Kept. The keeper bench and the capture bench, which set the sizes, will show whether any device must grow.
+     - signoff's logic check at slow, 1.08 V and 125 C. The keeper and capture benches come in a later issue.
+   * - B4
+     - dotgen_ncdff_1 is 51 sites wide, against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1, because the router works on a grid of 0.41 um columns and each transmission gate takes a column for each side.
+     - medium
+     - Not fixed. The width is measured on every build and stays on the pending list.
+     - The build's printed width and the pending row ``plan:layout:width``.

@@ -145,6 +145,8 @@ class Layout:
         self.slots = [Slot(g.edge, "sd")]
         self.gates = []       # (slot index, pmos device or None, nmos device or None)
         self.cuts = set()     # slot indices of gap slots
+        if not isinstance(self.plan, dict) or not self.plan.get("columns"):
+            self.fail("the plan has no columns")
         for number, column in enumerate(self.plan["columns"], start=1):
             if column == "spare":
                 column = (None, None)
@@ -191,6 +193,7 @@ class Layout:
     # orient devices and name the diffusion nets
     def diffusions(self):
         self.sd_net = {"p": {}, "n": {}}
+        self.joined = {"p": {}, "n": {}}
         self.runs = {"p": [], "n": []}
         self.orient = {}
         for side, index in (("p", 1), ("n", 2)):
@@ -226,6 +229,7 @@ class Layout:
                 elif edge is not None and ahead is not None and edge in (ahead.source, ahead.drain):
                     run[1] = right
                     self.sd_net[side][right] = edge
+                    self.joined[side][right] = self.joined[side].get(left, left)
                 else:
                     edge, run = None, None
 
@@ -240,29 +244,36 @@ class Layout:
         def add(net, node, group):
             self.net_terms.setdefault(net, {}).setdefault(group, set()).add(node)
 
+        # diffusion nodes of each net; slots joined across an empty column are one node
+        nodes = {}
+        for side in ("p", "n"):
+            for slot, net in self.sd_net[side].items():
+                if self.slots[slot].kind == "sd":
+                    nodes.setdefault(net, set()).add((side, self.joined[side].get(slot, slot)))
+
         # contacts on the diffusions
         gate_nets = {d.gate for d in self.circuit.devices}
         self.contacts = []
         self.exits = []
         for side, row in (("p", top), ("n", bottom)):
             for run_number, run in enumerate(self.runs[side]):
-                seen = set()
                 for slot in range(run[0], run[1] + 1):
                     net = self.sd_net[side].get(slot)
                     if net is None or self.slots[slot].kind != "sd":
                         continue
-                    elsewhere = (net in gate_nets or net in self.circuit.ports
-                                 or self._in_other_runs(side, run, net))
+                    node = self.joined[side].get(slot, slot)
+                    if node != slot:
+                        continue
                     if net in RAILS:
                         self.contacts.append((slot, row, net))
                         self.rail_contacts.append((slot, row, net))
                         add(net, (slot, row, "m1"), "rail")
-                    elif elsewhere and net not in seen:
-                        seen.add(net)
+                    elif net in gate_nets or net in self.circuit.ports or len(nodes[net]) > 1:
                         self.contacts.append((slot, row, net))
                         exit_row = row - 1 if side == "p" else row + 1
-                        add(net, (slot, row, "m1"), f"{side}{run_number}")
-                        add(net, (slot, exit_row, "m1"), f"{side}{run_number}")
+                        group = f"{side}{slot}"
+                        add(net, (slot, row, "m1"), group)
+                        add(net, (slot, exit_row, "m1"), group)
                         self.exits.append((net, (slot, row, "m1"), (slot, exit_row, "m1")))
 
         # gate ends in the channel
@@ -308,14 +319,12 @@ class Layout:
                           f"of {len(g.tracks)} tracks")
         self._check_track_overlap()
 
-    def _in_other_runs(self, side, run, net):
-        for other_side in ("p", "n"):
-            for other in self.runs[other_side]:
-                if other is run:
-                    continue
-                if any(self.sd_net[other_side].get(s) == net for s in range(other[0], other[1] + 1)):
-                    return True
-        return False
+    def column_at(self, slot):
+        """The plan column of a slot, or of the gate beside a contact slot."""
+        for index in (slot, slot + 1, slot - 1):
+            if 0 <= index < len(self.slots) and self.slots[index].column is not None:
+                return self.slots[index].column
+        return None
 
     def _span(self, net):
         slots = [node[0] for group in self.net_terms[net].values() for node in group]
@@ -329,15 +338,15 @@ class Layout:
             spans.sort()
             for (span_a, net_a), (span_b, net_b) in zip(spans, spans[1:]):
                 if span_b[0] <= span_a[1]:
-                    column = self.slots[span_b[0]].column
                     self.fail(f"nets {net_a} and {net_b} overlap on track {track}",
-                              column if column is not None else span_b[0])
+                              self.column_at(span_b[0]))
 
 
 class Router:
-    """Negotiated-congestion router on two layers, poly and Metal1, with Cont between them.
+    """Negotiated-congestion router on poly and Metal1, with Cont between them.
 
-    Every net is routed again in each pass; nodes that more than one net
+    Metal2, with Via1 down to Metal1, is open only to the nets that the plan
+    names under "metal2". Every net is routed again in each pass; nodes that more than one net
     wants grow dearer from pass to pass until no two nets share a node and no
     two vias sit side by side. The number of passes is fixed.
     """
@@ -692,17 +701,6 @@ class Painter:
                 narrow, wide = g.via1_metal1
                 self.box("Metal1", x - narrow / 2, y - wide / 2, x + narrow / 2, y + wide / 2)
 
-    def _stub_ends(self):
-        top = len(self.g.rows) - 2
-        ends = set()
-        for slot, side, _, _ in self.layout.stubs:
-            ends.add((slot, top if side == "p" else 1, "poly"))
-        return ends
-
-    def _edges_at(self, route, node):
-        return [e for e in route["edges"] if node in e]
-
-    # draw the pins and their labels
     def pins(self):
         g, rules = self.g, self.layout.rules
         rail = rules.row("rail_width") / 2

@@ -39,7 +39,7 @@ A first look at the idle charge, not a gate. dotgen_ncdff_1 and sg13g2_dfrbp_1 a
 | gate_charge_area_KIND | gate charge per um2 from 0 to VDD, of a 10 um wide device, L 0.13 um |
 | gate_charge_area_long_KIND | the same at L 10 um, the area alone |
 
-The deck uses Gear integration. With trapezoidal integration the currents ring from step to step, and the positive part of the CLK pin current read 8 times too high. The idle VDD charge of the gated cell is a few hundredths of a fC per cycle. It is the difference of about 0.46 fC that each CLK edge couples into VDD and takes back. So reltol is 1e-4 and trtol is 1. With ngspice's default tolerances and a 20 ps step, this figure came out negative. Run once with `--max-step 0.5p` to see how far the figures move.
+The deck uses Gear integration. With trapezoidal integration the currents ring from step to step, and the positive part of the CLK pin current read 8 times too high. The idle VDD charge of the gated cell is a few hundredths of a fC per cycle. It is the difference of about 0.46 fC that each CLK edge couples into VDD and takes back. So reltol is 1e-4 and trtol is 1. With ngspice's default tolerances and a 20 ps step, this figure came out negative. Run once with `--max-step 0.5p` to see how far the figures move. On the schematic and on the first extracted netlist, the gated cell's VDD charge moved by 5% to 18% (at most 0.002 fC), and every other figure moved by 0.2% or less.
 
 The runner adds the hand checks for dotgen_ncdff_1:
 
