@@ -100,17 +100,17 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
      - The comparator is a transmission-gate selector that passes db while Q is low and its inverse dbb, from an inverter of its own, while Q is high, so compb = XOR(db, Q) as before with six transistors. D now drives one inverter only. The selector's output can glitch while Q and its inverse s2 switch, but they switch only after a rising CLK, while the CLK PMOS of the pull-up is off, so the glitch cannot reach ``ckgb``.
      - signoff's logic check of the extracted cell at typ and slow, tests/unit/test_circuit.py (a switch-level check of compb for every D and Q, with a planted swapped gate), and tests/build/test_capture_hold.py.
    * - B2
-     - The generator's router could not join every net of dotgen_ncdff_1 on poly and Metal1 alone in the five channel tracks of the row. A cell with Metal2 inside takes Metal2 tracks from the router over it.
+     - On a grid of 0.41 um columns and five channel tracks, the generator's router could not join every net of dotgen_ncdff_1 on poly and Metal1 alone. A cell that used Metal2 inside would take Metal2 tracks from the block's router.
      - medium
-     - Not fixed. The plan lets the router put compb, db, m2 and s2 on Metal2, which the LEF lists as an obstruction. The requirement stays open on the pending list until a plan that uses poly and Metal1 only is found.
-     - signoff's drc, lvs and lef checks, and the pending row ``plan:layout:poly_metal1``.
+     - The columns are 0.48 um apart, so that poly pads on neighbouring columns keep Gat_b, and the channel holds six tracks. The plan adds two spare columns, one in the comparator and one between the output fingers. The cell uses poly and Metal1 only, at the price of width (B4).
+     - signoff's drc, lvs and lef checks, and tests/unit/test_plan.py.
    * - B3
      - Every device is drawn 0.30 um wide, the narrowest Activ that holds a contact, to leave room for the channel tracks. The latches and the gating are weaker than with the kit's 0.42 um devices, and the output stage is two fingers on each side.
      - low
      - Kept. The keeper bench and the capture bench, which set the sizes, will show whether any device must grow.
      - signoff's logic check at slow, 1.08 V and 125 C. The keeper and capture benches come in a later issue.
    * - B4
-     - dotgen_ncdff_1 is 51 sites wide, against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1, because the router works on a grid of 0.41 um columns and each transmission gate takes a column for each side.
+     - dotgen_ncdff_1 is 61 sites wide (110.7 um2), against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1 (52.6 um2). The router works on a grid of 0.48 um columns, each transmission gate takes a column for each side, and the plan adds two spare columns.
      - medium
-     - Not fixed. The width is measured on every build and stays on the pending list.
+     - Not fixed. The width is printed on every build and stays on the pending list.
      - The build's printed width and the pending row ``plan:layout:width``.

@@ -41,10 +41,6 @@ class Geometry:
         self.metal_pad = snap(self.cont + 2 * r("M1_c1"))
         self.metal_pad_height = self.cont
         self.endcap = r("Gat_c")
-        self.via1 = r("V1_a")
-        self.metal2 = r("Mn_a")
-        self.via1_metal1 = (snap(self.via1 + 2 * r("V1_c")), snap(self.via1 + 2 * r("V1_c1")))
-        self.via1_metal2 = snap(self.via1 + 2 * d("metal2_endcap"))
 
         # contact rows in the diffusions
         self.contact_n = snap((self.nmos_bottom + self.nmos_top) / 2)
@@ -345,18 +341,16 @@ class Layout:
 class Router:
     """Negotiated-congestion router on poly and Metal1, with Cont between them.
 
-    Metal2, with Via1 down to Metal1, is open only to the nets that the plan
-    names under "metal2". Every net is routed again in each pass; nodes that more than one net
+    Every net is routed again in each pass; nodes that more than one net
     wants grow dearer from pass to pass until no two nets share a node and no
-    two vias sit side by side. The number of passes is fixed.
+    two vias sit too near. The number of passes is fixed.
     """
 
-    STEP = {"m1": 1.0, "poly": 1.6, "m2": 2.5}
-    VIA = 2.5
-    VIA1 = 4.0
-    CONTACT_ROW = 0.5
-    HISTORY = 1.0
-    GROWTH = 1.5
+    STEP = {"m1": 1.0, "poly": 1.3}
+    VIA = 3.0
+    CONTACT_ROW = 0.6
+    HISTORY = 2.0
+    GROWTH = 1.3
 
     def __init__(self, layout):
         self.layout = layout
@@ -365,7 +359,6 @@ class Router:
         self.row_count = len(g.rows)
         self.top = self.row_count - 1
         self.tracks = layout.plan.get("tracks", {})
-        self.upper = set(layout.plan.get("metal2", ()))
         self.fixed = {}
         self.fixed_edges = {}
         for slot, row, net in layout.rail_contacts:
@@ -383,14 +376,14 @@ class Router:
         self.history = {}
         self.via_history = {}
         self.crowded = []
+        self.usage = {}
+        self.via_usage = {}
 
-    def allowed(self, node, net):
+    def allowed(self, node):
         slot, row, layer = node
         if not 0 <= slot < self.columns or not 0 <= row < self.row_count:
             return False
         if layer == "poly" and row in (0, self.top):
-            return False
-        if layer == "m2" and net not in self.upper:
             return False
         return True
 
@@ -399,10 +392,6 @@ class Router:
         if owner is not None and owner != net:
             return None
         users = self.usage.get(node, set()) - {net}
-        if node[2] == "m2":
-            # Metal2 ends on neighbouring slots would sit closer than Mn_b
-            for side in ((node[0] - 1, node[1], "m2"), (node[0] + 1, node[1], "m2")):
-                users = users | (self.usage.get(side, set()) - {net})
         return (1.0 + self.history.get(node, 0.0)) * (1.0 + pressure * len(users))
 
     def near_sites(self, slot, row):
@@ -437,9 +426,19 @@ class Router:
         return self.VIA * (1.0 + self.via_history.get((slot, row), 0.0)) * \
             (1.0 + pressure * (near + others))
 
+    def conflicts(self):
+        crowded = [n for n, users in self.usage.items() if len(users) > 1]
+        close = [site for site in self.via_usage
+                 if any(near in self.via_usage for near in self.near_sites(*site))]
+        nets = {n for node in crowded for n in self.usage[node]}
+        for site in close:
+            nets |= self.via_usage[site]
+        return crowded, close, sorted(nets)
+
     def run(self, order, passes):
         self.routes = {}
         pressure = 0.5
+        nets = []
         for number in range(1, passes + 1):
             self.usage = {}
             self.via_usage = {}
@@ -456,14 +455,10 @@ class Router:
                         self.usage.setdefault(node, set()).add(net)
             if unjoined:
                 return unjoined
-            crowded = [n for n, users in self.usage.items() if len(users) > 1]
-            crowded += [n for n, users in self.usage.items() if n[2] == "m2" and
-                        self.usage.get((n[0] + 1, n[1], "m2"), users) - users]
-            close = [site for site in self.via_usage
-                     if any(near in self.via_usage for near in self.near_sites(*site))]
+            crowded, close, nets = self.conflicts()
             self.passes = number
             self.crowded = crowded + [(s, r, "via") for s, r in close]
-            if not crowded and not close:
+            if not nets:
                 return []
             for node in crowded:
                 self.history[node] = self.history.get(node, 0.0) + self.HISTORY
@@ -472,10 +467,7 @@ class Router:
                     if near in self.via_usage:
                         self.via_history[near] = self.via_history.get(near, 0.0) + self.HISTORY
             pressure *= self.GROWTH
-        nets = {n for node in crowded for n in self.usage[node]}
-        for site in close:
-            nets |= self.via_usage[site]
-        return sorted(nets)
+        return nets
 
     def connect(self, net, pressure):
         route = {"nodes": set(), "edges": set(self.fixed_edges.get(net, set())), "vias": set()}
@@ -494,10 +486,6 @@ class Router:
                 route["nodes"] |= {a, b}
                 if a[2] != b[2]:
                     route["vias"].add((a[0], a[1]))
-                    if "m2" in (a[2], b[2]):
-                        route.setdefault("via1", set()).add((a[0], a[1]))
-                    else:
-                        route.setdefault("cont", set()).add((a[0], a[1]))
                 else:
                     route["edges"].add(frozenset((a, b)))
             tree |= set(path)
@@ -508,11 +496,9 @@ class Router:
 
     def neighbours(self, node):
         slot, row, layer = node
-        moves = ((1, 0), (-1, 0)) if layer == "m2" else ((1, 0), (-1, 0), (0, 1), (0, -1))
-        for ds, dr in moves:
+        for ds, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             yield (slot + ds, row + dr, layer), ds != 0
-        for other in {"m1": ("poly", "m2"), "poly": ("m1",), "m2": ("m1",)}[layer]:
-            yield (slot, row, other), None
+        yield (slot, row, "poly" if layer == "m1" else "m1"), None
 
     def search(self, net, sources, targets, pressure):
         preferred = self.tracks.get(net)
@@ -530,7 +516,7 @@ class Router:
                     path.append(back[path[-1]])
                 return path[::-1]
             for nxt, horizontal in self.neighbours(node):
-                if not self.allowed(nxt, net):
+                if not self.allowed(nxt):
                     continue
                 weight = self.node_cost(nxt, net, pressure)
                 if weight is None:
@@ -542,10 +528,6 @@ class Router:
                     before = back.get(node)
                     if before is not None and before[:2] == node[:2]:
                         continue
-                    if "m2" in (node[2], nxt[2]):
-                        if node[1] in (1, self.top - 1):
-                            continue
-                        via *= self.VIA1 / self.VIA
                     step = via * weight
                 else:
                     step = self.STEP[node[2]] * weight
@@ -562,7 +544,7 @@ class Router:
         return None
 
 
-def route(layout, passes=60):
+def route(layout, passes=150):
     """Route every net in a fixed order over a fixed count of passes."""
     nets = [n for n in layout.net_terms if len(layout.net_terms[n]) > 1 or n in RAILS]
     preferred = list(layout.plan.get("tracks", {}))
@@ -587,7 +569,7 @@ class Painter:
         self.cell = self.ly.create_cell(layout.name)
         self.layers = {}
         for name in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text",
-                     "Via1", "Metal2", "pSD", "NWell", "prBoundary"):
+                     "pSD", "NWell", "prBoundary"):
             number, datatype = layout.rules.layer(name)
             self.layers[name] = self.ly.layer(number, datatype)
         self.regions = {name: db.Region() for name in self.layers}
@@ -676,30 +658,33 @@ class Painter:
     # draw the routed wires and vias
     def routes(self):
         g = self.g
-        width = {"m1": g.metal, "poly": g.poly, "m2": g.metal2}
-        layer = {"m1": "Metal1", "poly": "GatPoly", "m2": "Metal2"}
+        width = {"m1": g.metal, "poly": g.poly}
+        layer = {"m1": "Metal1", "poly": "GatPoly"}
         for net, route in self.router.routes.items():
             for slot, row, kind in route["nodes"]:
-                if kind == "m2":
-                    self.box("Metal2", self.x(slot) - g.via1_metal2 / 2, self.y(row) - g.metal2 / 2,
-                             self.x(slot) + g.via1_metal2 / 2, self.y(row) + g.metal2 / 2)
-                    continue
                 self.square(layer[kind], self.x(slot), self.y(row), width[kind])
             for edge in route["edges"]:
                 a, b = sorted(edge)
                 half = width[a[2]] / 2
                 self.box(layer[a[2]], self.x(a[0]) - half, self.y(a[1]) - half,
                          self.x(b[0]) + half, self.y(b[1]) + half)
-            for slot, row in route.get("cont", ()):
+            for slot, row in route["vias"]:
                 x, y = self.x(slot), self.y(row)
                 self.square("Cont", x, y, g.cont)
                 self.square("GatPoly", x, y, g.poly_pad)
                 self.pad(x, y)
-            for slot, row in route.get("via1", ()):
-                x, y = self.x(slot), self.y(row)
-                self.square("Via1", x, y, g.via1)
-                narrow, wide = g.via1_metal1
-                self.box("Metal1", x - narrow / 2, y - wide / 2, x + narrow / 2, y + wide / 2)
+
+            # fill the notch between a poly pad and the net's own run on the next row
+            for edge in route["edges"]:
+                a, b = sorted(edge)
+                if a[2] != "poly" or a[1] != b[1]:
+                    continue
+                for slot in (a[0], b[0]):
+                    for row in (a[1] - 1, a[1] + 1):
+                        if (slot, row) in route["vias"]:
+                            x = self.x(slot)
+                            self.box("GatPoly", x - g.poly_pad / 2, self.y(row), x + g.poly_pad / 2,
+                                     self.y(a[1]))
 
     def pins(self):
         g, rules = self.g, self.layout.rules

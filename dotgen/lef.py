@@ -167,21 +167,9 @@ def _macro(circuit, gds_path, rules):
 
     # obstruction, the metal outside every pin
     obstruction = _rectangles(metal - covered, dbu, name, "Metal1")
-    upper = []
-    try:
-        metal2 = rules.layer("Metal2")
-    except Exception:
-        metal2 = None
-    if metal2 is not None:
-        upper = _rectangles(_region(layout, cell, metal2), dbu, name, "Metal2")
-    if obstruction or upper:
-        lines.append("  OBS")
-        if obstruction:
-            lines.append("    LAYER Metal1 ;")
-            lines += [f"      RECT {r} ;" for r in obstruction]
-        if upper:
-            lines.append("    LAYER Metal2 ;")
-            lines += [f"      RECT {r} ;" for r in upper]
+    if obstruction:
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [f"      RECT {r} ;" for r in obstruction]
         lines.append("  END")
 
     lines.append(f"END {name}")

@@ -17,13 +17,12 @@ REQUIRED = {
         "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e",
         "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
         "M1_a", "M1_b", "M1_c1", "M1_d",
-        "V1_a", "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "Mn_c", "Mn_d",
         "NW_c", "NW_d", "NW_e", "NW_f",
         "pSD_c", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     ),
     "layers": (
         "Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text",
-        "Via1", "Metal2", "pSD", "NWell", "prBoundary",
+        "pSD", "NWell", "prBoundary",
     ),
     "row": (
         "height", "site", "rail_width", "tap_activ_half", "tap_pitch", "tap_first",
@@ -32,12 +31,12 @@ REQUIRED = {
     ),
     "drawing": (
         "nmos_bottom", "pmos_top", "device_width", "edge_slot", "slot_pitch",
-        "track_pitch", "pin_length", "keeper_length", "metal2_endcap",
+        "track_pitch", "pin_length", "keeper_length",
     ),
 }
 
 # Areas are in um2, so they are not held to the length grid.
-AREA_RULES = ("Act_d", "Gat_e", "M1_d", "Mn_d")
+AREA_RULES = ("Act_d", "Gat_e", "M1_d")
 
 ROW_LAYERS = ("boundary", "pin")
 

@@ -25,7 +25,7 @@ def flop():
 def real_plan():
     plan = plan_ncdff.plan(1)
     return {"columns": list(plan["columns"]), "tracks": dict(plan["tracks"]),
-            "pins": dict(plan["pins"]), "metal2": list(plan["metal2"])}
+            "pins": dict(plan["pins"])}
 
 
 def with_width(circuit, name, width):
@@ -97,13 +97,17 @@ def test_one_net_per_track_passes(rules):
 
 
 def test_overlap_from_contact_names_plan_column(rules):
-    # db starts on a contact slot between plan columns 7 and 8
+    # the later net starts on a contact slot, so the column beside it is named
     plan = real_plan()
-    plan["tracks"] = {"ckgb": 2, "db": 2}
+    placed = Layout(flop(), plan, rules)
+    start = max(placed._span("db")[0], placed._span("m1")[0])
+    assert placed.slots[start].kind == "sd"
+    beside = {placed.slots[start - 1].column, placed.slots[start + 1].column}
+    plan["tracks"] = {"m1": 2, "db": 2}
     message = refused(flop(), plan, rules)
     named = int(re.search(r"column (\d+):", message).group(1))
     print(f"  names column {named}: {plan['columns'][named - 1]!r}")
-    assert named in (7, 8), f"column {named} is not beside the overlap"
+    assert named in beside, f"column {named} is not beside the overlap"
 
 
 # columns that do not fit
@@ -163,10 +167,10 @@ def test_device_left_out(rules):
 
 # breaks
 
-@pytest.mark.parametrize("position", [7, 20])
-def test_break_removed(rules, position):
+def test_break_removed(rules):
+    # the break before the master separates ckg from db
     plan = real_plan()
-    assert plan["columns"][position - 1] == "break"
+    position = [k for k, c in enumerate(plan["columns"], start=1) if c == "break"][-1]
     del plan["columns"][position - 1]
     print(f"break {position} removed")
     message = refused(flop(), plan, rules, column=position)
@@ -174,10 +178,10 @@ def test_break_removed(rules, position):
 
 
 def test_break_between_shared_rails_may_go(rules):
-    # both sides of break 23 meet on VDD and VSS
+    # both sides of the first break meet on VDD and VSS
     plan = real_plan()
-    assert plan["columns"][22] == "break"
-    del plan["columns"][22]
+    position = [k for k, c in enumerate(plan["columns"], start=1) if c == "break"][0]
+    del plan["columns"][position - 1]
     Layout(flop(), plan, rules)
 
 
@@ -327,7 +331,7 @@ def test_joined_source_drain_contacted(rules):
 
 def test_slot_pitch_too_small(tmp_path):
     for value in ("0.30", "0.39"):
-        path = table_with(tmp_path, "slot_pitch = 0.41 ", f"slot_pitch = {value} ")
+        path = table_with(tmp_path, "slot_pitch = 0.48 ", f"slot_pitch = {value} ")
         with pytest.raises(PlanError) as caught:
             Geometry(load(path))
         print(f"slot_pitch {value}: {caught.value}")
@@ -337,5 +341,5 @@ def test_slot_pitch_too_small(tmp_path):
 
 def test_slot_pitch_at_limit(tmp_path):
     # poly/2 + Gat_b + pad/2 = 0.065 + 0.18 + 0.15
-    path = table_with(tmp_path, "slot_pitch = 0.41 ", "slot_pitch = 0.395 ")
+    path = table_with(tmp_path, "slot_pitch = 0.48 ", "slot_pitch = 0.395 ")
     Geometry(load(path))
