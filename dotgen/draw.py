@@ -544,17 +544,28 @@ class Router:
         return None
 
 
-def route(layout, passes=150):
-    """Route every net in a fixed order over a fixed count of passes."""
+# router settings tried in turn: poly step, via, contact row, history, growth
+SETTINGS = ((1.3, 3.0, 0.6, 2.0, 1.3), (1.6, 3.0, 0.6, 2.0, 1.3), (1.3, 2.0, 0.6, 2.0, 1.3))
+
+
+def route(layout, passes=250, settings=SETTINGS):
+    """Route every net in a fixed order, trying each setting in turn for a
+    fixed count of passes."""
     nets = [n for n in layout.net_terms if len(layout.net_terms[n]) > 1 or n in RAILS]
     preferred = list(layout.plan.get("tracks", {}))
     order = [n for n in preferred if n in nets] + sorted(n for n in nets if n not in preferred)
-    router = Router(layout)
-    failed = router.run(order, passes)
-    if failed:
-        raise PlanError(f"{layout.name}: after {passes} passes the router still has "
-                        f"{', '.join(failed)} crossing or unjoined")
-    return router
+    for number, (poly, via, contact_row, history, growth) in enumerate(settings, start=1):
+        router = Router(layout)
+        router.STEP = {"m1": 1.0, "poly": poly}
+        router.VIA, router.CONTACT_ROW = via, contact_row
+        router.HISTORY, router.GROWTH = history, growth
+        failed = router.run(order, passes)
+        if not failed:
+            print(f"routed {layout.name} with setting {number} in {router.passes} passes")
+            return router
+        print(f"setting {number} of {len(settings)} leaves {', '.join(failed)} crossing or unjoined")
+    raise PlanError(f"{layout.name}: no router setting joins every net; "
+                    f"the last leaves {', '.join(failed)} crossing or unjoined")
 
 
 class Painter:
