@@ -60,7 +60,7 @@ The library is planned as ten cells in two releases. A cell enters the signoff c
 The NC2MOS DFF
 --------------
 
-dotgen_ncdff_1 is a master-slave flip-flop of two static transmission-gate latches. D enters through an inverter, which gives ``db``, so the driver of D never sees a transmission gate. A comparator forms ``compb``, the XOR of ``db`` and Q, which is low when D differs from Q. The gating stage drives the node ``ckgb``. It is pulled down by one NMOS on CLK and pulled up through two PMOS in series, one on CLK and one on ``compb``. An inverter turns ``ckgb`` into ``ckg``, and the two clock the latches. A weak keeper holds ``ckgb`` whenever neither side of the stage drives it.
+dotgen_ncdff_1 is a master-slave flip-flop of two static transmission-gate latches. D enters through an inverter, which gives ``db``, so the driver of D never sees a transmission gate. A comparator forms ``compb``, the XOR of ``db`` and Q, which is low when D differs from Q. It is a transmission-gate selector that passes ``db`` while Q is low and ``dbb``, the inverse of ``db`` from an inverter of its own, while Q is high. The gating stage drives the node ``ckgb``. It is pulled down by one NMOS on CLK and pulled up through two PMOS in series, one on CLK and one on ``compb``. An inverter turns ``ckgb`` into ``ckg``, and the two clock the latches. A weak keeper holds ``ckgb`` whenever neither side of the stage drives it.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,35 @@ The pins follow the names of the kit's cells.
      - ground
 
 The Verilog model behaves as a plain D flip-flop, because the gating cannot be seen at the pins. It has no specify block yet, because its delays will be taken from the typical Liberty, which is not built yet.
+
+Layout
+------
+
+The generator draws every device 0.30 um wide, the narrowest Activ that holds a contact, with PMOS along the top and NMOS along the bottom of the 3.78 um row. Gate and contact columns are 0.48 um apart, and six routing tracks run between the two diffusions. A router joins the nets on poly and Metal1 only, so the block's router keeps every Metal2 track over the cell. It negotiates over a fixed count of passes and tries a fixed list of settings in turn, so a build is repeatable. The plan in dotgen/plans/ncdff.py orders the devices into columns and adds two spare columns where the comparator and the output stage crowd the tracks.
+
+The figures below come from ``make`` and ``signoff run signoff/dotgen.toml`` (area) and from ``python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice`` (charges per cycle at typ, 200 MHz, D held equal to Q, CLK and D driven through sg13g2_buf_2 on a supply of their own). The charges are a first look, and no limit is set on them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - dotgen_ncdff_1
+     - sg13g2_dfrbp_1
+   * - width
+     - 61 sites (29.28 um)
+     - 29 sites (13.92 um)
+   * - area
+     - 110.7 um2
+     - 52.6 um2
+   * - idle charge from VDD
+     - 0.008 fC
+     - 16.5 fC
+   * - idle charge into the CLK pin
+     - 2.0 fC
+     - 5.0 fC
+
+The cell is twice as wide as the kit's flop, which the pending list records.
 
 Building
 --------

@@ -40,7 +40,7 @@ def build(names, out):
     built = []
     for cell in cells:
         start = time.time()
-        circuit = circuits.build(cell)
+        circuit = circuits.build(cell, rules)
         layout, placed = draw(circuit, plans.build(cell), rules)
         gds = out / "gds" / f"{cell['name']}.gds"
         layout.write(str(gds))

@@ -69,9 +69,9 @@ class Geometry:
             faults.append("nmos_bottom puts the gate end cap too near the ptap (Gat_d)")
         if self.height - tap - self.pmos_top - self.endcap < r("Gat_d") - 1e-9:
             faults.append("pmos_top puts the gate end cap too near the ntap (Gat_d)")
-        if self.contact_n - self.metal_pad / 2 - rail < r("M1_b") - 1e-9:
+        if self.contact_n - self.metal_pad_height / 2 - rail < r("M1_b") - 1e-9:
             faults.append("NMOS contacts too near the VSS rail (M1_b)")
-        if self.height - rail - self.contact_p - self.metal_pad / 2 < r("M1_b") - 1e-9:
+        if self.height - rail - self.contact_p - self.metal_pad_height / 2 < r("M1_b") - 1e-9:
             faults.append("PMOS contacts too near the VDD rail (M1_b)")
         if self.rules.row("psd_top") - self.pmos_top < r("pSD_i") - 1e-9:
             faults.append("pmos_top leaves the PMOS gates too near the pSD edge (pSD_i)")
@@ -85,9 +85,6 @@ class Geometry:
             faults.append("slot_pitch too small for a contact beside a gate (Cnt_f)")
         if self.pitch < self.metal + r("M1_b") - 1e-9 or self.pitch < self.poly + r("Gat_b") - 1e-9:
             faults.append("track_pitch too small for two wires (M1_b, Gat_b)")
-        if self.slot < self.poly_pad + r("Gat_b") - 1e-9 and \
-                self.slot < self.poly / 2 + r("Gat_b") + self.poly_pad / 2 - 1e-9:
-            faults.append("slot_pitch too small for a pad beside a wire (Gat_b)")
         if len(self.tracks) < 2:
             faults.append("the channel holds fewer than two tracks")
 

@@ -6,8 +6,8 @@ from dotgen.circuits import ncdff
 STYLES = {"nc2mos": ncdff.build}
 
 
-def build(cell):
+def build(cell, rules=None):
     """Return the circuit of one cells.toml entry."""
     if cell["style"] not in STYLES:
         raise CircuitError(f"{cell['name']}: style {cell['style']} has no circuit description yet")
-    return STYLES[cell["style"]](cell["name"], cell["drive"], cell["reset"], cell["bits"])
+    return STYLES[cell["style"]](cell["name"], cell["drive"], cell["reset"], cell["bits"], rules)

@@ -1,17 +1,17 @@
 # NC2MOS-gated D flip-flop
 
+from dotgen import rules as rule_table
 from dotgen.circuit import Circuit, CircuitError
 
-WIDTH = 0.30
-KEEPER_LENGTH = 1.00
 
-
-def build(name, drive=1, reset=False, bits=1):
+def build(name, drive=1, reset=False, bits=1, rules=None):
     if reset or bits != 1:
         raise CircuitError(f"{name}: only the plain one-bit NC2MOS DFF is described so far")
+    rules = rules or rule_table.load()
+    w = rules.drawing("device_width")
+    keeper_length = rules.drawing("keeper_length")
     c = Circuit(name, ["Q", "CLK", "D", "VDD", "VSS"],
                 {"Q": "O", "CLK": "I", "D": "I", "VDD": "B", "VSS": "B"})
-    w = WIDTH
 
     # input inverter
     c.add("MP_din", "pmos", "db", "D", "VDD", w)
@@ -36,10 +36,10 @@ def build(name, drive=1, reset=False, bits=1):
     c.add("MN_ckg", "nmos", "ckg", "ckgb", "VSS", w)
 
     # keeper I1, each side a minimum device in series with an always-on long one
-    c.add("MP_kl", "pmos", "kp", "VSS", "VDD", w, KEEPER_LENGTH)
+    c.add("MP_kl", "pmos", "kp", "VSS", "VDD", w, keeper_length)
     c.add("MP_k", "pmos", "ckgb", "ckg", "kp", w)
     c.add("MN_k", "nmos", "ckgb", "ckg", "kn", w)
-    c.add("MN_kl", "nmos", "kn", "VDD", "VSS", w, KEEPER_LENGTH)
+    c.add("MN_kl", "nmos", "kn", "VDD", "VSS", w, keeper_length)
 
     # master latch, open while ckg is low
     c.add("MN_tgm", "nmos", "m1", "ckgb", "db", w)
