@@ -26,8 +26,10 @@ Vbuf_dfrbp_d1 vbuf_dfrbp_d1 0 {vdd}
 Vbuf_data vbuf_data 0 {vdd}
 Vref vref 0 {vdd}
 
-* ideal ramps, rising CLK edges at 2.5 ns + 5 ns k
-Vclk clk 0 PULSE(0 {vdd} 2.475n 50p 50p 2.45n 5n)
+* ideal ramps, rising CLK edges at 2.5 ns + 5 ns k for 13 cycles, then CLK
+* stays low until 110 ns and high after it, for the leakage in each state
+Vclk clk clk_step PULSE(0 {vdd} 2.475n 50p 50p 2.45n 5n 13)
+Vclk_step clk_step 0 PWL(0 0 110n 0 110.05n {vdd})
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
@@ -82,7 +84,7 @@ Bpos_long_pmos pos_long_pmos 0 V=max(i(Vlong_pmos), 0)
 * tightened until a 0.5 ps step moves it by at most 20%, or 0.002 fC.
 .param maxstep = 20p
 .options method=gear reltol=1e-4 trtol=1
-.tran 20p 62.5n 0 {maxstep}
+.tran 20p 150n 0 {maxstep}
 
 * charge over the 8 cycles, in C
 .meas tran sum_vdd_ncdff_d0 integ i(Vdd_ncdff_d0) from=21.25n to=61.25n
@@ -102,15 +104,15 @@ Bpos_long_pmos pos_long_pmos 0 V=max(i(Vlong_pmos), 0)
 .meas tran sum_long_nmos integ v(pos_long_nmos) from=21.25n to=61.25n
 .meas tran sum_long_pmos integ v(pos_long_pmos) from=21.25n to=61.25n
 
-* supply current late in each half period, in A
-.meas tran avg_high_ncdff_d0 avg i(Vdd_ncdff_d0) from=59.0n to=59.9n
-.meas tran avg_high_ncdff_d1 avg i(Vdd_ncdff_d1) from=59.0n to=59.9n
-.meas tran avg_high_dfrbp_d0 avg i(Vdd_dfrbp_d0) from=59.0n to=59.9n
-.meas tran avg_high_dfrbp_d1 avg i(Vdd_dfrbp_d1) from=59.0n to=59.9n
-.meas tran avg_low_ncdff_d0 avg i(Vdd_ncdff_d0) from=61.5n to=62.4n
-.meas tran avg_low_ncdff_d1 avg i(Vdd_ncdff_d1) from=61.5n to=62.4n
-.meas tran avg_low_dfrbp_d0 avg i(Vdd_dfrbp_d0) from=61.5n to=62.4n
-.meas tran avg_low_dfrbp_d1 avg i(Vdd_dfrbp_d1) from=61.5n to=62.4n
+* supply current after 35 ns in each clock state, in A
+.meas tran avg_high_ncdff_d0 avg i(Vdd_ncdff_d0) from=145n to=150n
+.meas tran avg_high_ncdff_d1 avg i(Vdd_ncdff_d1) from=145n to=150n
+.meas tran avg_high_dfrbp_d0 avg i(Vdd_dfrbp_d0) from=145n to=150n
+.meas tran avg_high_dfrbp_d1 avg i(Vdd_dfrbp_d1) from=145n to=150n
+.meas tran avg_low_ncdff_d0 avg i(Vdd_ncdff_d0) from=100n to=105n
+.meas tran avg_low_ncdff_d1 avg i(Vdd_ncdff_d1) from=100n to=105n
+.meas tran avg_low_dfrbp_d0 avg i(Vdd_dfrbp_d0) from=100n to=105n
+.meas tran avg_low_dfrbp_d1 avg i(Vdd_dfrbp_d1) from=100n to=105n
 
 * figures per cycle, in fC, nA and V
 .meas tran vdd_charge_ncdff_d0 param='-sum_vdd_ncdff_d0/8*1e15'

@@ -16,7 +16,7 @@ MN_ckg ckg ckgb VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP_kl kp VSS VDD VDD sg13_lv_pmos m=1 w=300.00n l=1000.00n ng=1
 MP_k ckgb ckg kp VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN_k ckgb ckg kn VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MN_kl kn VDD VSS VSS sg13_lv_nmos m=1 w=300.00n l=1000.00n ng=1
+MN_kl kn VDD VSS VSS sg13_lv_nmos m=1 w=300.00n l=5000.00n ng=1
 MN_tgm m1 ckgb db VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP_tgm m1 ckg db VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP_mi m2 m1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1

@@ -3,7 +3,7 @@ Design review
 
 The table below holds the findings of the design review of the architecture and the findings made after it. Each row gives the failing case, its severity, the fix that was made to the design or the reason why none was made, and the test or run that covers it. Where that test or run belongs to a later issue, the row says so, and the item stays on the pending list in signoff/pending until it is built.
 
-Finding A1 comes from a second review of the plan. Its cases were found by reading the circuit and have not been simulated. Findings B1 to B4 record the changes that drawing dotgen_ncdff_1 made to the architecture, with the case that each change answers or leaves open.
+Finding A1 comes from a second review of the plan. Its cases were found by reading the circuit and have not been simulated. Findings B1 to B5 record the changes that drawing dotgen_ncdff_1 made to the architecture, with the case that each change answers or leaves open.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,12 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
      - Kept. The keeper bench and the capture bench, which set the sizes, will show whether any device must grow.
      - signoff's logic check at slow, 1.08 V and 125 C. The keeper and capture benches come in a later issue.
    * - B4
-     - dotgen_ncdff_1 is 61 sites wide (110.7 um2), against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1 (52.6 um2). The router works on a grid of 0.48 um columns, each transmission gate takes a column for each side, and the plan adds two spare columns.
+     - dotgen_ncdff_1 is 69 sites wide (125.2 um2), against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1 (52.6 um2). The router works on a grid of 0.48 um columns, each transmission gate takes a column for each side, the plan adds two spare columns, and the keeper NMOS is 5 um long (B5).
      - medium
      - Not fixed. The width is printed on every build and stays on the pending list.
      - The build's printed width and the pending row ``plan:layout:width``.
+   * - B5
+     - With 0.30 um devices and a 1 um long keeper NMOS, the keeper of ``ckgb`` was stronger than the two PMOS of the pull-up at cold corners. A DC probe at ``ckgb`` = VDD/2 gave a pull-up to keeper ratio of 0.73 at fs, -40 C and 1.08 V, and the extracted cell never captured a 1 there, nor at ss, -40 C and 1.08 V. signoff's logic check runs at typ and slow only, so it passed.
+     - high
+     - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The same probe then gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value at seven of those corners. The long gate on VDD costs standing current. With CLK stopped the cell draws 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1.
+     - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. The keeper bench, with mismatch, comes in a later issue.

@@ -122,7 +122,7 @@ The Verilog model behaves as a plain D flip-flop, because the gating cannot be s
 Layout
 ------
 
-The generator draws every device 0.30 um wide, the narrowest Activ that holds a contact, with PMOS along the top and NMOS along the bottom of the 3.78 um row. Gate and contact columns are 0.48 um apart, and six routing tracks run between the two diffusions. A router joins the nets on poly and Metal1 only, so the block's router keeps every Metal2 track over the cell. It negotiates over a fixed count of passes and tries a fixed list of settings in turn, so a build is repeatable. The plan in dotgen/plans/ncdff.py orders the devices into columns and adds two spare columns where the comparator and the output stage crowd the tracks.
+The generator draws every device 0.30 um wide, and the always-on keeper NMOS 5 um long, the narrowest Activ that holds a contact, with PMOS along the top and NMOS along the bottom of the 3.78 um row. Gate and contact columns are 0.48 um apart, and six routing tracks run between the two diffusions. A router joins the nets on poly and Metal1 only, so the block's router keeps every Metal2 track over the cell. It negotiates over a fixed count of passes and tries a fixed list of settings in turn, so a build is repeatable. The plan in dotgen/plans/ncdff.py orders the devices into columns and adds two spare columns where the comparator and the output stage crowd the tracks.
 
 The figures below come from ``make`` and ``signoff run signoff/dotgen.toml`` (area) and from ``python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice`` (charges per cycle at typ, 200 MHz, D held equal to Q, CLK and D driven through sg13g2_buf_2 on a supply of their own). The charges are a first look, and no limit is set on them yet.
 
@@ -134,19 +134,22 @@ The figures below come from ``make`` and ``signoff run signoff/dotgen.toml`` (ar
      - dotgen_ncdff_1
      - sg13g2_dfrbp_1
    * - width
-     - 61 sites (29.28 um)
+     - 69 sites (33.12 um)
      - 29 sites (13.92 um)
    * - area
-     - 110.7 um2
+     - 125.2 um2
      - 52.6 um2
    * - idle charge from VDD
-     - 0.008 fC
+     - 0.011 fC
      - 16.5 fC
+   * - VDD current with CLK stopped
+     - 1.3 to 1.5 nA
+     - 0.4 to 0.7 nA
    * - idle charge into the CLK pin
      - 2.0 fC
      - 5.0 fC
 
-The cell is twice as wide as the kit's flop, which the pending list records.
+The cell is more than twice as wide as the kit's flop, which the pending list records. Its standing current is about twice the kit flop's, mostly gate leakage of the 5 um keeper NMOS, whose gate is tied to VDD.
 
 Building
 --------

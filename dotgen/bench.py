@@ -36,9 +36,12 @@ class Corner:
     temp: float
 
 
+# typ and slow are the library's corners; fs_cold is where the keeper is
+# strongest against the pull-up of ckgb (fast NMOS, slow PMOS, cold, low VDD)
 CORNERS = {
     "typ": Corner("mos_tt", 1.20, 25),
     "slow": Corner("mos_ss", 1.08, 125),
+    "fs_cold": Corner("mos_fs", 1.08, -40),
 }
 
 
@@ -267,6 +270,36 @@ def parse_file(path, names):
 RUN_FILES = ("dut.spice", ".spiceinit", "deck.sp", "run.log")
 
 
+def _run_folder(folder, name):
+    """A clean run folder, by default build/benches/NAME."""
+    folder = Path(folder).resolve() if folder else ROOT / "build" / "benches" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in RUN_FILES:
+        (folder / old).unlink(missing_ok=True)
+    return folder
+
+
+def _ngspice(kit, folder, deck, name, what, names):
+    """Write deck.sp and .spiceinit in folder, run ngspice there, return the figures."""
+    # ngspice's own OpenMP threads are set here, not by OMP_NUM_THREADS
+    spiceinit = (kit / SPICEINIT_FILE).read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
+    (folder / "deck.sp").write_text(deck)
+
+    # ngspice
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT, PDK_ROOT=str(kit.parent))
+    say(f"{name}: ngspice {what}, in {folder}")
+    start = time.monotonic()
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    say(f"{name}: ngspice done in {time.monotonic() - start:.1f} s")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    return parse_file(folder / "run.log", names)
+
+
 def run(name, netlist, corner="typ", folder=None, max_step=None):
     """Run one bench on a netlist; return its figures."""
     if name not in BENCHES:
@@ -277,16 +310,10 @@ def run(name, netlist, corner="typ", folder=None, max_step=None):
     kit = kit_root()
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not installed")
-    folder = Path(folder).resolve() if folder else ROOT / "build" / "benches" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in RUN_FILES:
-        (folder / old).unlink(missing_ok=True)
+    folder = _run_folder(folder, name)
 
     # run folder
     prepare_netlist(netlist, folder / "dut.spice")
-    # ngspice's own OpenMP threads are set here, not by OMP_NUM_THREADS
-    spiceinit = (kit / SPICEINIT_FILE).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
     c = CORNERS[corner]
     template = (ROOT / bench.deck).read_text()
     deck = fill(template, {
@@ -298,20 +325,7 @@ def run(name, netlist, corner="typ", folder=None, max_step=None):
         "temp": f"{c.temp:g}",
         **({"maxstep": max_step} if max_step else {}),
     })
-    (folder / "deck.sp").write_text(deck)
-
-    # ngspice
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT, PDK_ROOT=str(kit.parent))
-    say(f"{name}: ngspice at {corner} on {netlist}, in {folder}")
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    say(f"{name}: ngspice done in {time.monotonic() - start:.1f} s")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    return parse_file(folder / "run.log", list(bench.figures))
+    return _ngspice(kit, folder, deck, name, f"at {corner} on {netlist}", list(bench.figures))
 
 
 # capture check
@@ -389,18 +403,257 @@ def idle_report(values, vdd, netlist):
     return lines
 
 
+# keeper ratio
+KEEPER = "keeper_dc"
+KEEPER_DECK = "benches/keeper_dc.sp"
+KEEPER_CELL = "dotgen_ncdff_1"
+KEEPER_CURRENTS = ["pullup_current", "keeper_nmos_current",
+                   "clk_nmos_current", "keeper_pmos_current"]
+KEEPER_RATIOS = {"pullup_keeper_ratio": ("pullup_current", "keeper_nmos_current"),
+                 "clk_keeper_ratio": ("clk_nmos_current", "keeper_pmos_current")}
+KEEPER_LIMIT = 2.0
+
+# kind, gate and channel nets of each device the deck draws
+KEEPER_DEVICES = {
+    "MP_ck": ("pmos", "CLK", {"VDD", "pu"}),
+    "MP_cmp": ("pmos", "compb", {"pu", "ckgb"}),
+    "MN_k": ("nmos", "ckg", {"ckgb", "kn"}),
+    "MN_kl": ("nmos", "VDD", {"kn", "VSS"}),
+    "MN_ck": ("nmos", "CLK", {"ckgb", "VSS"}),
+    "MP_k": ("pmos", "ckg", {"kp", "ckgb"}),
+    "MP_kl": ("pmos", "VSS", {"VDD", "kp"}),
+}
+KEEPER_NETS = ("ckgb", "pu", "kn", "kp")
+
+PROCESSES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+SWEEP_TEMPS = (-40, 125)
+SWEEP_VDDS = (1.08, 1.32)
+
+
+@dataclass(frozen=True)
+class Point:
+    process: str
+    temp: float
+    vdd: float
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise BenchError(f"no process {self.process}, only {' '.join(PROCESSES)}")
+        if not math.isfinite(self.temp):
+            raise BenchError(f"temperature {self.temp} C")
+        if not (math.isfinite(self.vdd) and self.vdd > 0):
+            raise BenchError(f"VDD {self.vdd} V")
+
+    def __str__(self):
+        return f"{self.process} {self.temp:g} C {self.vdd:g} V"
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp:g}C_{self.vdd:g}V"
+
+
+def sweep_points(processes=PROCESSES, temps=SWEEP_TEMPS, vdds=SWEEP_VDDS):
+    return [Point(p, t, v) for p in processes for t in temps for v in vdds]
+
+
+def keeper_sizes(circuit):
+    """Fill values w_DEVICE and l_DEVICE in um; BenchError if the circuit's
+    gating stage and keeper are not what the deck draws."""
+    values = {}
+    for name, (kind, gate, channel) in KEEPER_DEVICES.items():
+        found = [d for d in circuit.devices if d.name == name]
+        if len(found) != 1:
+            raise BenchError(f"{circuit.name}: no device {name}")
+        device = found[0]
+        if device.kind != kind or device.gate != gate or {device.drain, device.source} != channel:
+            raise BenchError(f"{circuit.name}: {name} is {device.kind} {device.drain} "
+                             f"{device.gate} {device.source}, the deck draws {kind} "
+                             f"with gate {gate} between {' and '.join(sorted(channel))}")
+        if not (device.w > 0 and device.l > 0):
+            raise BenchError(f"{circuit.name}: {name} has w {device.w} um and l {device.l} um")
+        values[f"w_{name}"] = f"{device.w:g}"
+        values[f"l_{name}"] = f"{device.l:g}"
+
+    # check the deck has every channel on the nodes it draws
+    for net in KEEPER_NETS:
+        found = sorted(d.name for d in circuit.devices if net in (d.drain, d.source))
+        drawn = sorted(n for n, (_, _, channel) in KEEPER_DEVICES.items() if net in channel)
+        if found != drawn:
+            raise BenchError(f"{circuit.name}: channels on {net} are {' '.join(found)}, "
+                             f"the deck draws {' '.join(drawn)}")
+    return values
+
+
+def keeper_ratios(currents):
+    """Each stage's current over its keeper's; BenchError unless every current is positive."""
+    for name in KEEPER_CURRENTS:
+        if name not in currents:
+            raise BenchError(f"{name} not measured")
+        if not (math.isfinite(currents[name]) and currents[name] > 0):
+            raise BenchError(f"{name} = {currents[name]} A, not a positive current")
+    return {ratio: currents[stage] / currents[keeper]
+            for ratio, (stage, keeper) in KEEPER_RATIOS.items()}
+
+
+def run_keeper(circuit, point, folder):
+    """Run the keeper deck on one circuit at one point; return currents and ratios."""
+    kit = kit_root()
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not installed")
+    sizes = keeper_sizes(circuit)
+    folder = _run_folder(folder, KEEPER)
+    template = (ROOT / KEEPER_DECK).read_text()
+    deck = fill(template, {
+        "models": kit / MODEL_FILE,
+        "section": PROCESSES[point.process],
+        "vdd": f"{point.vdd:g}",
+        "temp": f"{point.temp:g}",
+        **sizes,
+    })
+    currents = _ngspice(kit, folder, deck, KEEPER, f"at {point} on {circuit.name}",
+                        KEEPER_CURRENTS)
+    return {**currents, **keeper_ratios(currents)}
+
+
+def keeper_sweep(circuit, folder=None, points=None):
+    """Run the keeper deck at each point, each in a run folder of its own; return
+    a list of (point, figures)."""
+    base = Path(folder).resolve() if folder else ROOT / "build" / "benches" / KEEPER
+    points = sweep_points() if points is None else points
+    results = []
+    for k, point in enumerate(points, 1):
+        say(f"{KEEPER}: point {k} of {len(points)}, {point}")
+        results.append((point, run_keeper(circuit, point, base / point.name)))
+    return results
+
+
+def worst(results, ratio):
+    """(point, value) of the least ratio, the first of equal ones."""
+    if not results:
+        raise BenchError("no keeper points to judge")
+    least = None
+    for point, values in results:
+        if ratio not in values:
+            raise BenchError(f"{ratio} not measured at {point}")
+        if not math.isfinite(values[ratio]):
+            raise BenchError(f"{ratio} = {values[ratio]} at {point}")
+        if least is None or values[ratio] < least[1]:
+            least = (point, values[ratio])
+    return least
+
+
+def keeper_report(results, limit=KEEPER_LIMIT):
+    """Lines of the worst ratios, and a failure for each ratio below limit."""
+    lines, failures = [], []
+    for ratio in KEEPER_RATIOS:
+        point, value = worst(results, ratio)
+        lines.append(f"worst_{ratio} = {value:.4g} at {point}")
+        if not value >= limit:
+            below = sum(1 for _, values in results if not values[ratio] >= limit)
+            failures.append(f"{ratio} = {value:.4g} at {point}, below {limit:g} "
+                            f"at {below} of {len(results)} points")
+    return lines, failures
+
+
+KEEPER_COLUMNS = [("process", 8), ("temp_C", 7), ("vdd_V", 6), ("pullup_uA", 10),
+                  ("keeper_nmos_uA", 15), ("pullup_keeper_ratio", 20), ("clk_nmos_uA", 12),
+                  ("keeper_pmos_uA", 15), ("clk_keeper_ratio", 16)]
+
+
+def keeper_table(results):
+    """Lines of a table of every point."""
+    lines = ["".join(f"{title:<{width}}" for title, width in KEEPER_COLUMNS).rstrip()]
+    for point, values in results:
+        cells = [point.process, f"{point.temp:g}", f"{point.vdd:g}",
+                 f"{values['pullup_current'] * 1e6:.4g}",
+                 f"{values['keeper_nmos_current'] * 1e6:.4g}",
+                 f"{values['pullup_keeper_ratio']:.4g}",
+                 f"{values['clk_nmos_current'] * 1e6:.4g}",
+                 f"{values['keeper_pmos_current'] * 1e6:.4g}",
+                 f"{values['clk_keeper_ratio']:.4g}"]
+        lines.append("".join(f"{cell:<{width}}" for cell, (_, width)
+                             in zip(cells, KEEPER_COLUMNS)).rstrip())
+    return lines
+
+
+def keeper_check(results, sweep=True):
+    """Print the table and worst ratios of a sweep, and the verdict; return the exit code."""
+    lines, failures = keeper_report(results)
+    if sweep:
+        for line in keeper_table(results) + lines:
+            print(line)
+    print(f"{KEEPER}: no mismatch in this probe, while the limit of {KEEPER_LIMIT:g} "
+          "is to hold with mismatch too")
+    if failures:
+        print(f"{KEEPER}: FAIL: " + "; ".join(failures))
+        return 1
+    print(f"{KEEPER}: pass")
+    return 0
+
+
+def keeper_main(args):
+    from dotgen.circuit import CircuitError
+    from dotgen.circuits import ncdff
+    try:
+        circuit = ncdff.build(KEEPER_CELL)
+        if args.sweep:
+            results = keeper_sweep(circuit, args.folder)
+            return keeper_check(results)
+
+        # one point
+        corner = CORNERS[args.corner or "typ"]
+        process = args.process or next(p for p, section in PROCESSES.items()
+                                       if section == corner.section)
+        point = Point(process, corner.temp if args.temp is None else args.temp,
+                      corner.vdd if args.vdd is None else args.vdd)
+        results = keeper_sweep(circuit, args.folder, [point])
+        for name in KEEPER_CURRENTS:
+            print(f"{name} = {results[0][1][name] * 1e6:.4g} uA")
+        for name in KEEPER_RATIOS:
+            print(f"{name} = {results[0][1][name]:.4g}")
+        return keeper_check(results, sweep=False)
+    except (BenchError, CircuitError) as error:
+        print(f"{KEEPER}: FAIL: {error}")
+        return 1
+
+
 # command line
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dotgen.bench")
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("netlist")
-    parser.add_argument("--corner", default="typ", choices=sorted(CORNERS))
-    parser.add_argument("--folder", help="run folder, default build/benches/BENCH")
+    parser.add_argument("bench", choices=sorted(BENCHES) + [KEEPER])
+    parser.add_argument("netlist", nargs="?",
+                        help=f"netlist of {DUT_CELL}, for every bench but {KEEPER}")
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="default typ")
+    parser.add_argument("--folder", help="run folder, default build/benches/BENCH, "
+                        f"which for {KEEPER} holds a folder for each point")
     parser.add_argument("--max-step", help="largest time step, e.g. 0.5p, for a second run")
+    keeper = parser.add_argument_group(KEEPER, "a point apart from the --corner, or the sweep")
+    keeper.add_argument("--sweep", action="store_true",
+                        help="every process at -40 and 125 C, at 1.08 and 1.32 V")
+    keeper.add_argument("--process", choices=list(PROCESSES))
+    keeper.add_argument("--temp", type=float, help="temperature in C")
+    keeper.add_argument("--vdd", type=float, help="supply in V")
     args = parser.parse_args(argv)
-    vdd = CORNERS[args.corner].vdd
+    point_given = args.process or args.temp is not None or args.vdd is not None
+    if args.bench == KEEPER:
+        if args.netlist:
+            parser.error(f"{KEEPER} reads the circuit description of {KEEPER_CELL}, "
+                         "not a netlist")
+        if args.max_step:
+            parser.error(f"{KEEPER} has no time step")
+        if args.sweep and (point_given or args.corner):
+            parser.error("--sweep runs its own points, without --corner, --process, "
+                         "--temp or --vdd")
+        return keeper_main(args)
+    if args.netlist is None:
+        parser.error(f"{args.bench} needs a netlist")
+    if args.sweep or point_given:
+        parser.error(f"--sweep, --process, --temp and --vdd are for {KEEPER} only")
+
+    corner = args.corner or "typ"
+    vdd = CORNERS[corner].vdd
     try:
-        values = run(args.bench, args.netlist, args.corner, args.folder, args.max_step)
+        values = run(args.bench, args.netlist, corner, args.folder, args.max_step)
         for name, unit in BENCHES[args.bench].figures.items():
             print(f"{name} = {values[name]:.4g} {unit}")
         if args.bench == "capture_hold":

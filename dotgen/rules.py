@@ -31,7 +31,7 @@ REQUIRED = {
     ),
     "drawing": (
         "nmos_bottom", "pmos_top", "device_width", "edge_slot", "slot_pitch",
-        "track_pitch", "pin_length", "keeper_length",
+        "track_pitch", "pin_length", "keeper_length_n", "keeper_length_p",
     ),
 }
 

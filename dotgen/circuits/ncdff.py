@@ -9,7 +9,8 @@ def build(name, drive=1, reset=False, bits=1, rules=None):
         raise CircuitError(f"{name}: only the plain one-bit NC2MOS DFF is described so far")
     rules = rules or rule_table.load()
     w = rules.drawing("device_width")
-    keeper_length = rules.drawing("keeper_length")
+    keeper_n = rules.drawing("keeper_length_n")
+    keeper_p = rules.drawing("keeper_length_p")
     c = Circuit(name, ["Q", "CLK", "D", "VDD", "VSS"],
                 {"Q": "O", "CLK": "I", "D": "I", "VDD": "B", "VSS": "B"})
 
@@ -36,10 +37,10 @@ def build(name, drive=1, reset=False, bits=1, rules=None):
     c.add("MN_ckg", "nmos", "ckg", "ckgb", "VSS", w)
 
     # keeper I1, each side a minimum device in series with an always-on long one
-    c.add("MP_kl", "pmos", "kp", "VSS", "VDD", w, keeper_length)
+    c.add("MP_kl", "pmos", "kp", "VSS", "VDD", w, keeper_p)
     c.add("MP_k", "pmos", "ckgb", "ckg", "kp", w)
     c.add("MN_k", "nmos", "ckgb", "ckg", "kn", w)
-    c.add("MN_kl", "nmos", "kn", "VDD", "VSS", w, keeper_length)
+    c.add("MN_kl", "nmos", "kn", "VDD", "VSS", w, keeper_n)
 
     # master latch, open while ckg is low
     c.add("MN_tgm", "nmos", "m1", "ckgb", "db", w)

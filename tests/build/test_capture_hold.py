@@ -22,14 +22,33 @@ MN_c CLK CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 """
 
 
-def capture(netlist, folder):
-    values = bench.run("capture_hold", netlist, "typ", folder)
-    return bench.capture_failures(values, VDD)
+def capture(netlist, folder, corner="typ"):
+    values = bench.run("capture_hold", netlist, corner, folder)
+    return bench.capture_failures(values, bench.CORNERS[corner].vdd)
 
 
 def test_extracted(tmp_path):
     assert EXTRACTED.is_file(), f"{EXTRACTED} missing: run make first"
     assert capture(EXTRACTED, tmp_path) == []
+
+
+def test_extracted_fs_cold(tmp_path):
+    # the keeper of ckgb is strongest here against the PMOS pull-up
+    assert EXTRACTED.is_file(), f"{EXTRACTED} missing: run make first"
+    assert capture(EXTRACTED, tmp_path, "fs_cold") == []
+
+
+def test_short_keeper_fails_fs_cold(tmp_path):
+    # plant the first sizing, a 1 um keeper NMOS, in a copy of the netlist
+    text = EXTRACTED.read_text()
+    long_device = [line for line in text.splitlines()
+                   if " sg13_lv_nmos " in line and " l=5u " in line]
+    assert len(long_device) == 1, long_device
+    planted = tmp_path / "short_keeper.spice"
+    planted.write_text(text.replace(long_device[0], long_device[0].replace(" l=5u ", " l=1u ")))
+    failures = capture(planted, tmp_path / "run", "fs_cold")
+    print("short keeper at fs_cold:", failures)
+    assert any(line.startswith("q_cycle1") for line in failures)
 
 
 def test_schematic(tmp_path):

@@ -1,5 +1,7 @@
 # Bench runner tests
 
+import dataclasses
+
 import pytest
 
 from dotgen import bench
@@ -343,3 +345,291 @@ def test_no_ngspice(monkeypatch, tmp_path):
 def test_unknown_bench_or_corner(tmp_path, name, corner):
     with pytest.raises(BenchError):
         bench.run(name, tmp_path / "cell.cdl", corner, folder=tmp_path / "run")
+
+
+# keeper ratio
+KEEPER_OUTPUT = """
+Circuit: keeper ratio of dotgen_ncdff_1 with ckgb held at half vdd
+
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+pullup_current = 1.745178e-05
+keeper_nmos_current = 7.568977e-06
+clk_nmos_current = 8.239000e-05
+keeper_pmos_current = 6.134000e-06
+Note: Simulation executed from .control section
+"""
+
+
+def keeper_circuit():
+    from dotgen.circuits import ncdff
+    return ncdff.build("dotgen_ncdff_1")
+
+
+def keeper_values(pullup=3.0, clk=10.0):
+    return {"pullup_keeper_ratio": pullup, "clk_keeper_ratio": clk}
+
+
+def test_keeper_output():
+    currents = bench.parse(KEEPER_OUTPUT, bench.KEEPER_CURRENTS)
+    ratios = bench.keeper_ratios(currents)
+    assert ratios["pullup_keeper_ratio"] == pytest.approx(1.745178e-05 / 7.568977e-06)
+    assert ratios["clk_keeper_ratio"] == pytest.approx(8.239e-05 / 6.134e-06)
+
+
+@pytest.mark.parametrize("line", [
+    "keeper_nmos_current = 7.5x",
+    "keeper_nmos_current =",
+    "keeper_nmos_current = nan",
+])
+def test_keeper_output_garbled(line):
+    text = KEEPER_OUTPUT.replace("keeper_nmos_current = 7.568977e-06", line)
+    with pytest.raises(BenchError, match="garbled"):
+        bench.parse(text, bench.KEEPER_CURRENTS)
+
+
+def test_keeper_output_missing():
+    text = KEEPER_OUTPUT.replace("keeper_pmos_current = 6.134000e-06\n", "")
+    with pytest.raises(BenchError, match="missing figures: keeper_pmos_current"):
+        bench.parse(text, bench.KEEPER_CURRENTS)
+
+
+def test_keeper_output_ngspice_error():
+    text = KEEPER_OUTPUT.replace("clk_nmos_current = 8.239000e-05",
+                                 "Error: no such vector clk_nmos_current")
+    with pytest.raises(BenchError, match="ngspice reported"):
+        bench.parse(text, bench.KEEPER_CURRENTS)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("keeper_nmos_current", 0.0), ("keeper_nmos_current", -7.5e-6),
+    ("pullup_current", -1.7e-5), ("keeper_pmos_current", float("nan")),
+    ("clk_nmos_current", float("inf")),
+])
+def test_keeper_ratios_need_positive_currents(name, value):
+    currents = bench.parse(KEEPER_OUTPUT, bench.KEEPER_CURRENTS)
+    currents[name] = value
+    with pytest.raises(BenchError, match=name):
+        bench.keeper_ratios(currents)
+
+
+def test_keeper_ratios_missing_current():
+    currents = bench.parse(KEEPER_OUTPUT, bench.KEEPER_CURRENTS)
+    del currents["clk_nmos_current"]
+    with pytest.raises(BenchError, match="clk_nmos_current not measured"):
+        bench.keeper_ratios(currents)
+
+
+def test_worst_either_order():
+    cold = bench.Point("fs", -40, 1.08)
+    hot = bench.Point("ss", 125, 1.32)
+    results = [(cold, keeper_values(2.3, 13.0)), (hot, keeper_values(4.1, 9.0))]
+    assert bench.worst(results, "pullup_keeper_ratio") == (cold, 2.3)
+    assert bench.worst(results, "clk_keeper_ratio") == (hot, 9.0)
+    results.reverse()
+    assert bench.worst(results, "pullup_keeper_ratio") == (cold, 2.3)
+    assert bench.worst(results, "clk_keeper_ratio") == (hot, 9.0)
+
+
+def test_worst_equal_takes_first():
+    first, second = bench.Point("tt", -40, 1.08), bench.Point("ff", 125, 1.32)
+    results = [(first, keeper_values()), (second, keeper_values())]
+    assert bench.worst(results, "pullup_keeper_ratio")[0] == first
+
+
+@pytest.mark.parametrize("results, message", [
+    ([], "no keeper points"),
+    ([(bench.Point("tt", 25, 1.2), {"clk_keeper_ratio": 9.0})], "not measured"),
+    ([(bench.Point("tt", 25, 1.2), keeper_values(float("nan")))], "nan"),
+])
+def test_worst_cannot_judge(results, message):
+    with pytest.raises(BenchError, match=message):
+        bench.worst(results, "pullup_keeper_ratio")
+
+
+@pytest.mark.parametrize("pullup, clk, failed", [
+    (2.0, 10.0, []), (1.99, 10.0, ["pullup_keeper_ratio"]),
+    (10.0, 2.0, []), (10.0, 1.99, ["clk_keeper_ratio"]),
+    (1.99, 1.99, ["pullup_keeper_ratio", "clk_keeper_ratio"]),
+])
+def test_keeper_limit(pullup, clk, failed):
+    point = bench.Point("fs", -40, 1.08)
+    lines, failures = bench.keeper_report([(point, keeper_values(pullup, clk))])
+    assert lines == [f"worst_pullup_keeper_ratio = {pullup:.4g} at fs -40 C 1.08 V",
+                     f"worst_clk_keeper_ratio = {clk:.4g} at fs -40 C 1.08 V"]
+    assert [line.split()[0] for line in failures] == failed
+
+
+def test_keeper_limit_counts_points():
+    results = [(bench.Point("fs", -40, 1.08), keeper_values(1.5)),
+               (bench.Point("fs", -40, 1.32), keeper_values(1.9)),
+               (bench.Point("fs", 125, 1.08), keeper_values(2.5))]
+    lines, failures = bench.keeper_report(results)
+    assert failures == ["pullup_keeper_ratio = 1.5 at fs -40 C 1.08 V, below 2 at 2 of 3 points"]
+
+
+def test_keeper_check_output(capsys):
+    results = [(bench.Point("sf", 125, 1.32), {
+        "pullup_current": 2e-5, "keeper_nmos_current": 1e-5, "clk_nmos_current": 9e-5,
+        "keeper_pmos_current": 1e-5, "pullup_keeper_ratio": 2.0, "clk_keeper_ratio": 9.0})]
+    assert bench.keeper_check(results) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[1].split() == ["sf", "125", "1.32", "20", "10", "2", "90", "10", "9"]
+    assert "mismatch" in out[-2]
+    assert out[-1] == "keeper_dc: pass"
+    results[0][1]["pullup_keeper_ratio"] = 1.99
+    assert bench.keeper_check(results) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith(
+        "keeper_dc: FAIL: pullup_keeper_ratio = 1.99 at sf 125 C 1.32 V")
+
+
+def test_sweep_points():
+    points = bench.sweep_points()
+    assert len(points) == 20 == len(set(points))
+    assert {p.process for p in points} == {"tt", "ss", "ff", "sf", "fs"}
+    assert {p.temp for p in points} == {-40, 125}
+    assert {p.vdd for p in points} == {1.08, 1.32}
+    assert bench.Point("fs", -40, 1.08) in points
+
+
+@pytest.mark.parametrize("process, temp, vdd", [
+    ("nokit", 25, 1.2), ("mos_tt", 25, 1.2), ("tt", float("nan"), 1.2),
+    ("tt", 25, 0.0), ("tt", 25, -1.2), ("tt", 25, float("nan")),
+])
+def test_point_garbled(process, temp, vdd):
+    with pytest.raises(BenchError):
+        bench.Point(process, temp, vdd)
+
+
+def test_point_names():
+    point = bench.Point("fs", -40.0, 1.08)
+    assert str(point) == "fs -40 C 1.08 V"
+    assert point.name == "fs_-40C_1.08V"
+
+
+def test_keeper_sizes():
+    circuit = keeper_circuit()
+    sizes = bench.keeper_sizes(circuit)
+    assert len(sizes) == 2 * len(bench.KEEPER_DEVICES)
+    for name in bench.KEEPER_DEVICES:
+        assert float(sizes[f"w_{name}"]) == pytest.approx(circuit.device(name).w)
+        assert float(sizes[f"l_{name}"]) == pytest.approx(circuit.device(name).l)
+
+
+def rewired(circuit, device, **changed):
+    circuit.devices = [dataclasses.replace(d, **changed) if d.name == device else d
+                       for d in circuit.devices]
+    return circuit
+
+
+def test_keeper_sizes_follow_circuit():
+    circuit = rewired(keeper_circuit(), "MN_kl", l=1.0)
+    assert bench.keeper_sizes(circuit)["l_MN_kl"] == "1"
+
+
+@pytest.mark.parametrize("device, changed, message", [
+    ("MP_cmp", {"gate": "CLK"}, "MP_cmp is pmos"),
+    ("MP_ck", {"kind": "nmos"}, "MP_ck is nmos"),
+    ("MN_kl", {"source": "VDD"}, "MN_kl is nmos"),
+    ("MP_ck", {"name": "MP_clock"}, "no device MP_ck"),
+    ("MP_ckg", {"drain": "ckgb", "source": "VDD"}, "channels on ckgb"),
+    ("MP_din", {"drain": "pu"}, "channels on pu"),
+    ("MP_kl", {"w": 0.0}, "w 0.0 um"),
+])
+def test_keeper_sizes_other_circuit(device, changed, message):
+    with pytest.raises(BenchError, match=message):
+        bench.keeper_sizes(rewired(keeper_circuit(), device, **changed))
+
+
+def test_keeper_deck_fills():
+    template = (bench.ROOT / bench.KEEPER_DECK).read_text()
+    values = {"models": "m", "section": "mos_fs", "vdd": "1.08", "temp": "-40",
+              **bench.keeper_sizes(keeper_circuit())}
+    text = bench.fill(template, values)
+    keeper = keeper_circuit().device("MN_kl")
+    assert text.splitlines()[0] and not text.startswith("*")
+    assert not any(bench.PLACEHOLDER.search(line) for line in text.splitlines()
+                   if not line.startswith("*"))
+    assert (f"XMN_kl kn vdd 0 0 sg13_lv_nmos w={keeper.w:g}u l={keeper.l:g}u ng=1 m=1"
+            in text.splitlines())
+    printed = [line for line in text.splitlines() if line.startswith("print ")]
+    assert printed == ["print " + " ".join(bench.KEEPER_CURRENTS)]
+
+
+def test_keeper_no_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.shutil, "which", lambda name: None)
+    monkeypatch.setattr(bench, "kit_root", lambda: tmp_path)
+    with pytest.raises(BenchError, match="ngspice is not installed"):
+        bench.run_keeper(keeper_circuit(), bench.Point("tt", 25, 1.2), tmp_path / "run")
+
+
+# command line
+@pytest.mark.parametrize("argv", [
+    ["keeper_dc", "cell.spice"],
+    ["keeper_dc", "--sweep", "--process", "fs"],
+    ["keeper_dc", "--sweep", "--corner", "slow"],
+    ["keeper_dc", "--max-step", "1p"],
+    ["keeper_dc", "--process", "nokit"],
+    ["keeper_dc", "--temp", "cold"],
+    ["capture_hold"],
+    ["capture_hold", "cell.spice", "--sweep"],
+    ["idle_charge", "cell.spice", "--vdd", "1.32"],
+])
+def test_command_line_refused(argv):
+    with pytest.raises(SystemExit) as stop:
+        bench.main(argv)
+    assert stop.value.code == 2
+
+
+def fake_keeper(monkeypatch, ratio=2.3):
+    asked = []
+
+    def run_keeper(circuit, point, folder):
+        asked.append((point, folder))
+        return {"pullup_current": ratio * 1e-5, "keeper_nmos_current": 1e-5,
+                "clk_nmos_current": 9e-5, "keeper_pmos_current": 1e-5,
+                "pullup_keeper_ratio": ratio, "clk_keeper_ratio": 9.0}
+
+    monkeypatch.setattr(bench, "run_keeper", run_keeper)
+    return asked
+
+
+def test_command_line_point(monkeypatch, capsys, tmp_path):
+    asked = fake_keeper(monkeypatch)
+    argv = ["keeper_dc", "--process", "fs", "--temp", "-40", "--vdd", "1.08",
+            "--folder", str(tmp_path)]
+    assert bench.main(argv) == 0
+    assert asked == [(bench.Point("fs", -40, 1.08), tmp_path / "fs_-40C_1.08V")]
+    out = capsys.readouterr().out.splitlines()
+    assert "pullup_keeper_ratio = 2.3" in out and "clk_keeper_ratio = 9" in out
+    assert "pullup_current = 23 uA" in out
+    assert out[-1] == "keeper_dc: pass"
+
+
+def test_command_line_point_from_corner(monkeypatch, capsys):
+    asked = fake_keeper(monkeypatch, 1.99)
+    assert bench.main(["keeper_dc", "--corner", "slow", "--temp", "-40"]) == 1
+    assert asked[0][0] == bench.Point("ss", -40, 1.08)
+    assert capsys.readouterr().out.splitlines()[-1].startswith("keeper_dc: FAIL: ")
+
+
+def test_command_line_sweep(monkeypatch, capsys):
+    asked = fake_keeper(monkeypatch)
+    assert bench.main(["keeper_dc", "--sweep"]) == 0
+    assert [point for point, _ in asked] == bench.sweep_points()
+    out = capsys.readouterr().out.splitlines()
+    assert len(out) == 1 + 20 + 2 + 2
+    assert out[21] == "worst_pullup_keeper_ratio = 2.3 at tt -40 C 1.08 V"
+    assert out[-1] == "keeper_dc: pass"
+
+
+def test_command_line_sweep_error(monkeypatch, capsys):
+    def run_keeper(circuit, point, folder):
+        raise BenchError("ngspice reported: Error: no such vector")
+
+    monkeypatch.setattr(bench, "run_keeper", run_keeper)
+    assert bench.main(["keeper_dc", "--sweep"]) == 1
+    assert capsys.readouterr().out.startswith("keeper_dc: FAIL: ngspice reported")

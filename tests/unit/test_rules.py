@@ -50,7 +50,8 @@ def test_table_loads():
     assert rules.layer("prBoundary") == (189, 4)
     assert rules.row("height") == 3.78
     assert rules.row("pin") == (8, 2)
-    assert rules.drawing("keeper_length") == 1.00
+    assert rules.drawing("keeper_length_n") == 5.00
+    assert rules.drawing("keeper_length_p") == 1.00
     for name in REQUIRED["rules"]:
         assert isinstance(rules.rule(name), float)
     with pytest.raises(RuleError):
@@ -273,7 +274,7 @@ def test_missing_section():
 @pytest.mark.parametrize("old, new, words", [
     ("Cnt_f = 0.11 ", "", ("[rules] Cnt_f", "missing")),
     ("prBoundary = [189, 4]\n", "", ("[layers] prBoundary", "missing")),
-    ("keeper_length = 1.00 ", "", ("[drawing] keeper_length", "missing")),
+    ("keeper_length_n = 5.00 ", "", ("[drawing] keeper_length_n", "missing")),
     ("[row.psd_top]\nvalue = 3.60\n", "[row.psd_top]\n", ("[row.psd_top] value", "missing")),
 ])
 def test_missing_value(tmp_path, old, new, words):

@@ -34,7 +34,7 @@ A first look at the idle charge, not a gate. dotgen_ncdff_1 and sg13g2_dfrbp_1 a
 | vdd_charge_CELL | charge from the flop's VDD per cycle |
 | clk_pin_charge_CELL | positive part of the current into the CLK pin, through a 0 V source, per cycle |
 | clk_buffer_charge_CELL | charge from the supply of the CLK buffer per cycle, with the buffer's own charge |
-| vdd_current_low_CELL, vdd_current_high_CELL | VDD current late in the CLK-low and CLK-high halves |
+| vdd_current_low_CELL, vdd_current_high_CELL | VDD current with CLK held low, and then high, for 35 ns after the 13 clock cycles |
 | q_CELL | Q at the end, which must still equal D |
 | gate_charge_area_KIND | gate charge per um2 from 0 to VDD, of a 10 um wide device, L 0.13 um |
 | gate_charge_area_long_KIND | the same at L 10 um, the area alone |
@@ -44,6 +44,6 @@ The deck uses Gear integration. With trapezoidal integration the currents ring f
 The runner adds the hand checks for dotgen_ncdff_1:
 
 - `clk_pin_hand_ncdff`: the area of the gates on CLK times the gate charge per area at L 0.13 um, plus the netlist's wiring capacitance on CLK times VDD. Both are read from the netlist. The CLK pin charge must be within 40% of this figure, which catches a factor of 2 either way or a wrong sign. `clk_pin_hand_long_ncdff` uses the long-channel charge per area instead. It leaves out the overlap charge of a short gate, so it reads low. The reference devices are schematic devices (pre_layout=1), while an extracted netlist's devices have pre_layout=0 and a little less gate charge.
-- `vdd_leakage_hand_ncdff`: the mean of the two late-half VDD currents, times the period. It is printed with its ratio to the VDD charge, and it is not a pass mark. The rest of the charge is the coupling through the CLK PMOS. The rising edge lifts its floating drain above VDD, and part of that charge leaks to VSS before CLK falls. That part depends exponentially on the lift, so no hand figure fixes it to within a factor of 2. The second run with a finer step checks this figure instead.
+- `vdd_leakage_hand_ncdff`: the mean of the VDD currents with CLK held low and held high, times the period. The clock stops before they are measured, because the 5 um keeper NMOS lets `ckgb` settle for several ns after each CLK edge, and its gate on VDD draws current while it does. It is printed with its ratio to the VDD charge, and it is not a pass mark. The rest of the charge is the coupling through the CLK PMOS. The rising edge lifts its floating drain above VDD, and part of that charge leaks to VSS before CLK falls. That part depends exponentially on the lift, so no hand figure fixes it to within a factor of 2. The second run with a finer step checks this figure instead.
 
 A run takes about 35 s, and about 10 minutes with `--max-step 0.5p`.
