@@ -149,7 +149,7 @@ The figures below come from ``make`` and ``signoff run signoff/dotgen.toml`` (ar
      - 2.0 fC
      - 5.0 fC
 
-The cell is more than twice as wide as the kit's flop, which the pending list records. Its standing current is about twice the kit flop's, mostly gate leakage of the 5 um keeper NMOS, whose gate is tied to VDD.
+The cell is more than twice as wide as the kit's flop, which the pending list records. Its standing current is about twice the kit flop's. It rose from 0.4 nA to 1.3 nA when the always-on keeper NMOS, whose gate is tied to VDD, grew from 1 um to 5 um, so the long gate's leakage is most of it.
 
 Building
 --------
