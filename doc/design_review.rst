@@ -117,5 +117,5 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
    * - B5
      - With 0.30 um devices and a 1 um long keeper NMOS, the keeper of ``ckgb`` was stronger than the two PMOS of the pull-up at cold corners. A DC probe at ``ckgb`` = VDD/2 gave a pull-up to keeper ratio of 0.73 at fs, -40 C and 1.08 V, and the extracted cell never captured a 1 there, nor at ss, -40 C and 1.08 V. signoff's logic check runs at typ and slow only, so it passed.
      - high
-     - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The same probe then gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value of the capture deck at fs, -40 C and 1.08 V, and in a one-off run of the same deck at six more of those corners. The long gate on VDD costs standing current. With CLK stopped the cell draws 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1.
-     - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. The keeper bench, with mismatch, comes in a later issue.
+     - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The probe, now ``python3 -m dotgen.bench keeper_dc --sweep``, then gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value of the capture deck at fs, -40 C and 1.08 V, and in a one-off run of the same deck at six more of those corners. The long gate on VDD costs standing current. With CLK stopped the cell draws 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1.
+     - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. tests/build/test_keeper_dc.py runs the probe and shows that a 1 um keeper falls below 2. The keeper bench, with mismatch, comes in a later issue.

@@ -1,6 +1,6 @@
 # Benches
 
-Two ngspice decks. `dotgen/bench.py` runs each deck on a netlist of dotgen_ncdff_1 at one corner and prints its figures.
+Three ngspice decks. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist.
 
     python3 -m dotgen.bench capture_hold build/extracted/dotgen_ncdff_1.spice
     python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice
@@ -47,3 +47,23 @@ The runner adds the hand checks for dotgen_ncdff_1:
 - `vdd_leakage_hand_ncdff`: the mean of the VDD currents with CLK held low and held high, times the period. The clock stops before they are measured, because the 5 um keeper NMOS lets `ckgb` settle for several ns after each CLK edge, and its gate on VDD draws current while it does. It is printed with its ratio to the VDD charge, and it is not a pass mark. The rest of the charge is the coupling through the CLK PMOS. The rising edge lifts its floating drain above VDD, and part of that charge leaks to VSS before CLK falls. That part depends exponentially on the lift, so no hand figure fixes it to within a factor of 2. The second run with a finer step checks this figure instead.
 
 A run takes about 35 s, and about 10 minutes with `--max-step 0.5p`.
+
+## keeper_dc.sp
+
+A DC probe of the keeper ratio of `ckgb`, after the architecture (NC2MOS gating). The deck holds its own copy of `ckgb` at VDD/2 with a voltage source in each of four small circuits and reads the source currents at the operating point.
+
+| figure | circuit | gates |
+|---|---|---|
+| pullup_current | MP_ck in series with MP_cmp, from VDD | CLK and compb at 0 V |
+| keeper_nmos_current | MN_k in series with the long MN_kl, to VSS | ckg and MN_kl at VDD |
+| clk_nmos_current | MN_ck, to VSS | CLK at VDD |
+| keeper_pmos_current | MP_k in series with MP_kl, from VDD | ckg and MP_kl at 0 V |
+
+The runner fills `{w_DEVICE}` and `{l_DEVICE}` in um for these seven devices from the circuit description. It fails if one of them has another kind, gate or channel, or if any other device has its channel on `ckgb`, `pu`, `kn` or `kp`, because the deck would then measure a circuit the cell does not have. Each current must come out positive in the direction its path drives `ckgb`. The runner prints `pullup_keeper_ratio` (pull-up over keeper NMOS) and `clk_keeper_ratio` (CLK NMOS over keeper PMOS), and each must be at least 2.
+
+    python3 -m dotgen.bench keeper_dc --sweep
+    python3 -m dotgen.bench keeper_dc --process fs --temp -40 --vdd 1.08
+
+The sweep runs every process (tt, ss, ff, sf, fs) at -40 C and 125 C and at 1.08 V and 1.32 V, 20 points in about 5 s, each in its own folder under build/benches/keeper_dc/ (or under `--folder`). It prints a table of the points, then `worst_pullup_keeper_ratio` and `worst_clk_keeper_ratio` with the point of each, then `keeper_dc: pass` or `keeper_dc: FAIL: reason`. A single point takes its process, temperature and VDD from `--corner` (default typ) unless `--process`, `--temp` or `--vdd` is given. The devices are nominal. The limit of 2 must hold with mismatch too, which this probe does not cover, so a ratio only a little above 2 here is not yet a pass of the keeper bench.
+
+On the circuit as now described, `python3 -m dotgen.bench keeper_dc --sweep` gave a least `pullup_keeper_ratio` of 2.306 at fs, -40 C and 1.08 V, and a least `clk_keeper_ratio` of 8.66 at sf, -40 C and 1.08 V. With MN_kl at L 1 um (the first sizing), the pull-up ratio at fs, -40 C and 1.08 V falls to 0.73. tests/build/test_keeper_dc.py checks both, and that an ngspice error, a missing current and a current of the wrong sign fail.
