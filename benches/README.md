@@ -5,7 +5,7 @@ Three ngspice decks. `dotgen/bench.py` runs capture_hold and idle_charge on a ne
     python3 -m dotgen.bench capture_hold build/extracted/dotgen_ncdff_1.spice
     python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice
 
-Options: `--corner typ|slow` (typ is mos_tt, 1.20 V, 25 C; slow is mos_ss, 1.08 V, 125 C), `--folder DIR` for the run folder (default build/benches/BENCH/), `--max-step 0.5p` for a second run at a finer time step. Each figure is printed as `name = value unit`, and the last line is `BENCH: pass` or `BENCH: FAIL: reason`, with exit code 0 or 1.
+Options: `--corner typ|slow|fs_cold` (typ is mos_tt, 1.20 V, 25 C; slow is mos_ss, 1.08 V, 125 C; fs_cold is mos_fs, 1.08 V, -40 C, where the keeper is strongest against the pull-up of `ckgb`), `--folder DIR` for the run folder (default build/benches/BENCH/), `--max-step 0.5p` for a second run at a finer time step. Each figure is printed as `name = value unit`, and the last line is `BENCH: pass` or `BENCH: FAIL: reason`, with exit code 0 or 1.
 
 ## Runner
 
