@@ -39,7 +39,7 @@ A first look at the idle charge, not a gate. dotgen_ncdff_1 and sg13g2_dfrbp_1 a
 | gate_charge_area_KIND | gate charge per um2 from 0 to VDD, of a 10 um wide device, L 0.13 um |
 | gate_charge_area_long_KIND | the same at L 10 um, the area alone |
 
-The deck uses Gear integration. With trapezoidal integration the currents ring from step to step, and the positive part of the CLK pin current read 8 times too high. The idle VDD charge of the gated cell is about a hundredth of a fC per cycle. It is the difference of about 0.46 fC that each CLK edge couples into VDD and takes back. So reltol is 1e-4 and trtol is 1. With ngspice's default tolerances and a 20 ps step, this figure came out negative. Run once with `--max-step 0.5p` to see how far the figures move. On the extracted netlist of the cell as now drawn, `python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice` gave a VDD charge of 0.0078 fC (D = Q = 0) and 0.0084 fC (D = Q = 1) per cycle for dotgen_ncdff_1, and the same command with `--max-step 0.5p` gave 0.0093 fC and 0.0092 fC. So the default step reads this figure 9% to 16% low, and the second run is the check that it is right to well within a factor of 2. The CLK pin charges (2.00 fC and 4.96 fC) and sg13g2_dfrbp_1's VDD charges (16.5 fC and 16.6 fC) moved by 0.6% or less.
+The deck uses Gear integration. With trapezoidal integration the currents ring from step to step, and the positive part of the CLK pin current read 8 times too high. The idle VDD charge of the gated cell is about a hundredth of a fC per cycle. It is the difference of about 0.46 fC that each CLK edge couples into VDD and takes back. So reltol is 1e-4 and trtol is 1. With ngspice's default tolerances and a 20 ps step, this figure came out negative. Run once with `--max-step 0.5p` to see how far the figures move. On the extracted netlist of the cell as now drawn, `python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice` gave a VDD charge of 0.0113 fC (D = Q = 0) and 0.0135 fC (D = Q = 1) per cycle for dotgen_ncdff_1, and the same command with `--max-step 0.5p` gave 0.0152 fC and 0.0165 fC. So the default step reads this figure 18% to 26% low, and the second run is the check that it is right to well within a factor of 2. The CLK pin charges (2.00 fC and 4.96 fC) and sg13g2_dfrbp_1's VDD charges (16.5 fC and 16.6 fC) moved by 0.3% or less.
 
 The runner adds the hand checks for dotgen_ncdff_1:
 
