@@ -80,8 +80,8 @@ Bpos_long_pmos pos_long_pmos 0 V=max(i(Vlong_pmos), 0)
 
 * analysis
 * Gear, because trapezoidal ringing inflates a positive part. The idle VDD
-* charge is a small difference of large edge charges: reltol and trtol are
-* tightened until a 0.5 ps step moves it by at most 20%, or 0.002 fC.
+* charge is a small difference of large edge charges, so reltol and trtol are
+* tight. A 0.5 ps step moves it by about a quarter (0.004 fC at most).
 .param maxstep = 20p
 .options method=gear reltol=1e-4 trtol=1
 .tran 20p 150n 0 {maxstep}
