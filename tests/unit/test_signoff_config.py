@@ -1,6 +1,7 @@
 # Signoff configuration tests
 
 import tomllib
+from fnmatch import fnmatch
 
 import pytest
 
@@ -14,7 +15,7 @@ PENDING = ROOT / "signoff" / "pending"
 CASES = ROOT / "tests" / "cases" / "signoff"
 CELL_CHECKS = {"lock", "drc", "abutment", "lvs", "pex", "lef", "original", "routed",
                "logic", "liberty", "arcs", "spec", "rebuilt", "goals", "faults"}
-PLAN_KINDS = {"cell", "bench", "block", "fault", "view", "layout"}
+PLAN_KINDS = {"cell", "bench", "block", "fault", "view", "layout", "target"}
 
 
 def all_cells():
@@ -142,6 +143,39 @@ def test_pending_holds_exactly_the_undrawn_cells():
     print(f"planned cells {sorted(planned)}")
     assert planned == undrawn
 
+
+def rows_naming_nothing(pending_path):
+    limits = tomllib.loads(LIMITS.read_text())
+    names = {"spec": [row["name"] for row in limits.get("spec", [])],
+             "goals": [goal["figure"] for goal in limits.get("goal", [])]}
+
+    # match each spec or goal row against the locked entries
+    stray = []
+    for key in read_pending(pending_path):
+        parts = key.split(":", 2)
+        if parts[0] != "dotgen" or len(parts) < 3 or parts[1] not in names:
+            continue
+        entry = parts[2].split("/")[0]
+        if not any(fnmatch(name, entry) for name in names[parts[1]]):
+            stray.append(key)
+    return stray
+
+
+def test_pending_spec_and_goal_rows_name_locked_entries():
+    stray = rows_naming_nothing(PENDING)
+    print(f"spec and goal rows naming no locked entry: {stray}")
+    assert stray == []
+
+
+def test_pending_row_of_no_locked_entry_is_found(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("dotgen:spec:keeper_ratio         waits for the keeper bench\n"
+                       "dotgen:spec:keeper_ratios        waits for the keeper bench\n"
+                       "dotgen:goals:power.alpha_limit   waits for the power bench\n"
+                       "dotgen:goals:power.*             waits for the power bench\n")
+    stray = rows_naming_nothing(pending)
+    print(f"  found: {stray}")
+    assert stray == ["dotgen:spec:keeper_ratios", "dotgen:goals:power.alpha_limit"]
 
 def test_garbled_pending_fails():
     with pytest.raises(ValueError) as caught:
