@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dotgen import rules as rule_table
+from dotgen.access import AccessError, Conductors, read_layout
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -53,17 +54,10 @@ def _where(box, dbu):
 
 def _read(circuit, gds_path):
     name = circuit.name
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise LefError(f"{name}: layout {gds_path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LefError(f"{name}: layout {gds_path} cannot be read ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{name}: layout {gds_path} has no cell named {name}")
+        layout, cell = read_layout(gds_path, name)
+    except AccessError as error:
+        raise LefError(str(error)) from None
     if not cell.is_top():
         raise LefError(f"{name}: cell {name} in {gds_path} is not a top cell")
     return layout, cell
@@ -133,12 +127,29 @@ def _pins(layout, cell, circuit, rules):
     return pins, metal
 
 
+def _nets(layout, cell, circuit, rules, pins):
+    """Return the Metal1 of each port's net, traced from its pin shapes."""
+    name = circuit.name
+    conductors = Conductors(layout, cell, rules)
+    nets = {}
+    for port in circuit.ports:
+        nets[port] = conductors.net(pins[port])
+
+    # two ports on one net are a short
+    for number, port in enumerate(circuit.ports):
+        for other in circuit.ports[number + 1:]:
+            if not (nets[port] & nets[other]).is_empty():
+                raise LefError(f"{name}: ports {port} and {other} are joined in one net")
+    return nets
+
+
 def _macro(circuit, gds_path, rules):
     name = circuit.name
     layout, cell = _read(circuit, gds_path)
     dbu = layout.dbu
     box = _boundary(layout, cell, rules)
     pins, metal = _pins(layout, cell, circuit, rules)
+    nets = _nets(layout, cell, circuit, rules, pins)
 
     # header
     lines = [f"MACRO {name}",
@@ -161,11 +172,11 @@ def _macro(circuit, gds_path, rules):
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        RECT {r} ;" for r in _rectangles(pins[port], dbu, name, f"pin {port}")]
+        lines += [f"        RECT {r} ;" for r in _rectangles(nets[port], dbu, name, f"pin {port}")]
         lines += ["    END", f"  END {port}"]
-        covered += pins[port]
+        covered += nets[port]
 
-    # obstruction, the metal outside every pin
+    # obstruction, the metal of the nets without a port
     obstruction = _rectangles(metal - covered, dbu, name, "Metal1")
     if obstruction:
         lines += ["  OBS", "    LAYER Metal1 ;"]

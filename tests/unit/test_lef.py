@@ -12,7 +12,8 @@ from dotgen.lef import LefError, write_lef
 
 GOLDEN = ROOT / "tests" / "cases" / "views" / "lef_cells.lef"
 
-LAYERS = {"boundary": (189, 4), "metal": (8, 0), "pin": (8, 2), "text": (8, 25)}
+LAYERS = {"boundary": (189, 4), "metal": (8, 0), "pin": (8, 2), "text": (8, 25),
+          "activ": (1, 0), "poly": (5, 0), "cont": (6, 0)}
 
 # a 6-site cell with rails, an input D, an L-shaped output Q and two inner wires
 CELL = {
@@ -39,9 +40,9 @@ def draw(path, name, spec, dbu=0.001):
     layout = db.Layout()
     layout.dbu = dbu
     cell = layout.create_cell(name)
-    for key in ("boundary", "metal", "pin"):
+    for key in ("boundary", "metal", "pin", "activ", "poly", "cont"):
         shapes = cell.shapes(layout.layer(*LAYERS[key]))
-        for box in spec[key]:
+        for box in spec.get(key, []):
             shapes.insert(db.DBox(*box))
     texts = cell.shapes(layout.layer(*LAYERS["text"]))
     for string, x, y in spec["text"]:
@@ -177,15 +178,71 @@ def test_library(tmp_path):
         assert boxes == [db.Box(0, 0, width, 3780)]
 
 
-def test_metal_beyond_a_pin_goes_to_obs(tmp_path):
-    print("Metal1 past the end of the D pin shape is written as OBS")
+def test_metal_beyond_a_pin_goes_to_the_pin(tmp_path):
+    print("Metal1 past the end of the D pin shape is written under PIN D")
     spec = copy.deepcopy(CELL)
     spec["metal"][2] = (0.30, 1.20, 0.46, 2.40)
     path = tmp_path / "cells.lef"
     write_lef([(circuit(), draw(tmp_path / "one.gds", "lef_one_1", spec))], path)
     one = parse(path.read_text())["lef_one_1"]
+    assert one["pins"]["D"]["rects"] == [(0.30, 1.20, 0.46, 2.40)]
+    assert (region(one["obs"]) ^ region(INNER)).is_empty()
+
+
+# a second D piece above the pin, joined to it through a Cont, GatPoly and a Cont
+JOINED = {
+    "metal": CELL["metal"] + [(0.30, 2.65, 0.46, 2.91)],
+    "poly": [(0.27, 1.93, 0.49, 2.93)],
+    "cont": [(0.30, 2.00, 0.46, 2.16), (0.30, 2.70, 0.46, 2.86)],
+}
+
+
+def test_net_joined_through_poly_is_one_pin(tmp_path):
+    print("two D pieces joined through poly are both under PIN D, the inner wires stay in OBS")
+    spec = broken(**JOINED)
+    path = tmp_path / "cells.lef"
+    write_lef([(circuit(), draw(tmp_path / "one.gds", "lef_one_1", spec))], path)
+    one = parse(path.read_text())["lef_one_1"]
+    assert one["pins"]["D"]["rects"] == [(0.30, 1.20, 0.46, 2.16), (0.30, 2.65, 0.46, 2.91)]
+    assert (region(one["obs"]) ^ region(INNER)).is_empty()
+    assert (region(one["pins"]["Q"]["rects"]) ^ region(CELL["pin"][3:5])).is_empty()
+    assert one["pins"]["VSS"]["rects"] == [(0, -0.22, 2.88, 0.22)]
+    assert one["pins"]["VDD"]["rects"] == [(0, 3.56, 2.88, 4.0)]
+
+    print("every Metal1 shape lies under a PIN or the OBS, and no two overlap")
+    pins = [region(p["rects"]) for p in one["pins"].values()]
+    every = region(one["obs"] + [r for p in one["pins"].values() for r in p["rects"]])
+    assert (region(spec["metal"]) ^ every).is_empty()
+    for k, first in enumerate(pins + [region(one["obs"])]):
+        for second in (pins + [region(one["obs"])])[k + 1:]:
+            assert (first & second).is_empty()
+
+
+def test_gate_does_not_join(tmp_path):
+    print("Activ joins the D pin to a second piece until a gate splits it")
+    # the D pin and a second piece contact one Activ strip, and a wire beside them is another net
+    spec = broken(metal=CELL["metal"] + [(0.30, 2.65, 0.46, 2.91), (1.30, 2.65, 1.70, 2.91)],
+                  activ=[(0.25, 1.95, 0.51, 3.20)],
+                  cont=[(0.30, 2.00, 0.46, 2.16), (0.30, 2.70, 0.46, 2.86)])
+    path = tmp_path / "cells.lef"
+    write_lef([(circuit(), draw(tmp_path / "one.gds", "lef_one_1", spec))], path)
+    one = parse(path.read_text())["lef_one_1"]
+    assert one["pins"]["D"]["rects"] == [(0.30, 1.20, 0.46, 2.16), (0.30, 2.65, 0.46, 2.91)]
+    assert (region(one["obs"]) ^ region(INNER + [(1.30, 2.65, 1.70, 2.91)])).is_empty()
+
+    spec["poly"] = [(0.15, 2.30, 0.61, 2.43)]
+    write_lef([(circuit(), draw(tmp_path / "gate.gds", "lef_one_1", spec))], path)
+    one = parse(path.read_text())["lef_one_1"]
     assert one["pins"]["D"]["rects"] == [(0.30, 1.20, 0.46, 2.16)]
-    assert (region(one["obs"]) ^ region(INNER + [(0.30, 2.16, 0.46, 2.40)])).is_empty()
+    assert (region(one["obs"]) ^ region(INNER + [(0.30, 2.65, 0.46, 2.91), (1.30, 2.65, 1.70, 2.91)])).is_empty()
+
+
+def test_two_ports_on_one_net(tmp_path):
+    print("a poly path from the D pin to the Q pin is refused as a short")
+    spec = broken(poly=[(0.23, 1.93, 2.63, 2.23)],
+                  cont=[(0.30, 2.00, 0.46, 2.16), (2.40, 2.00, 2.56, 2.16)])
+    with pytest.raises(LefError, match=r"lef_one_1: ports Q and D are joined in one net"):
+        write_lef([(circuit(), draw(tmp_path / "one.gds", "lef_one_1", spec))], tmp_path / "cells.lef")
 
 
 def test_cell_without_inner_metal_has_no_obs(tmp_path):
