@@ -8,8 +8,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dotgen.toml
 STAGE := $(PYTHON) -m dotgen.stage
 
-# Every drawn cell into build/, then its extraction
-BUILD := $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG)
+# Every drawn cell into build/, then its extraction and that of the kit
+# cells that the benches set beside it
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_buf_2
+BUILD := $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 # Test folder stage, skipped only when the folder has no test files
 define pytest_stage
@@ -20,7 +22,7 @@ else \
 fi
 endef
 
-.PHONY: all cell views test clean
+.PHONY: all cell views targets test clean
 
 all:
 	$(BUILD)
@@ -31,6 +33,17 @@ cell:
 
 views:
 	$(PYTHON) -m dotgen views
+
+# The targets of dotgen_ncdff_1 against sg13g2_dfrbp_1, at both corners. A
+# missed target is on the pending list; a run that fails stops the target.
+targets:
+	mkdir -p build/targets
+	for corner in typ slow; do \
+	  $(PYTHON) -m dotgen.targets build/extracted/dotgen_ncdff_1.spice --corner $$corner \
+	    --folder build/targets/$$corner > build/targets/$$corner.txt; code=$$?; \
+	  cat build/targets/$$corner.txt; \
+	  if [ $$code -gt 1 ]; then exit $$code; fi; \
+	done
 
 # Every stage runs, and any failure fails the target
 test:

@@ -5,6 +5,10 @@ The table below holds the findings of the design review of the architecture and 
 
 Finding A1 comes from a second review of the plan. Its cases were found by reading the circuit and have not been simulated. Findings B1 to B5 record the changes that drawing dotgen_ncdff_1 made to the architecture, with the case that each change answers or leaves open.
 
+Findings C1 to C6 record the changes that compacting and sizing dotgen_ncdff_1 made to the architecture, sections Circuits and Drawing. Each was found by a run of the generator, the router or a bench, which the row names.
+
+Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 28 24
@@ -119,3 +123,59 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
      - high
      - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The probe, now ``python3 -m dotgen.bench keeper_dc --sweep``, then gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value of the capture deck at fs, -40 C and 1.08 V, and in a one-off run of the same deck at six more of those corners. The long gate on VDD costs standing current. With CLK stopped the cell draws 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1.
      - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. tests/build/test_keeper_dc.py runs the probe and shows that a 1 um keeper falls below 2. The keeper bench, with mismatch, comes in a later issue.
+   * - S1
+     - The budget in CPU-minutes was set from the simulation rate of a quiet machine. One extracted flop with its two buffers runs about ten times slower under full load (the architecture, section Build and CI), and at that rate the constraint searches from both states of the gating, the power runs at five activities and the benches of release 1 come to about three times the 480 CPU-minutes that 8 cores give in 60 minutes. Even at the quiet rate, release 1 comes close to that limit.
+     - high
+     - Each bench's share of the budget is kept in simulated flop-nanoseconds at a measured rate. The maximum step of every deck is chosen against a reference run at 2 ps, the search brackets are shortened, and the kit flops are simulated once for each corner rather than once for each cell.
+     - Only in part. ``make test`` runs each stage under ``python3 -m dotgen.stage``, which prints its wall and CPU time (tests/unit/test_stage.py), but the characteriser and the benches, which take most of the budget, are not written yet (``plan:view:liberty`` and the ``dotgen:spec:`` rows). The only step comparison so far is the idle charge deck's second run with ``--max-step 0.5p``, a one-off run given in the guide Benches, section idle_charge.sp. No deck has been compared with a 2 ps reference run yet, and no check fails when the budget is exceeded.
+   * - S2
+     - The two-flop bench of the paper New Clock-Gating Techniques for Low-Power Flip-flops, Figure 11, ran at 50% duty. The second flop's D then changes while CLK is high, so its gating wakes only when CLK falls, and the shortest period is the larger of the path delay plus setup and twice the low pulse width. With the setup of 958 ps that the second round worked from, the disagreement figure is at least 3.2 at typ and 3.7 at slow, so the row fails for a reason that is not setup.
+     - high
+     - The bench holds the high phase of the clock shorter than the path delay while it sweeps the period. The second flop's D then changes in the low phase, and the shortest period measures setup. The result at 50% duty is printed beside it. Setup over that of sg13g2_dfrbp_1 is a locked goal of at most 2.
+     - Nothing runs it yet. The setup_hold_agreement spec row and the setup_ratio goal will cover it once the paper_setup_hold bench is written. Until then they wait on ``dotgen:spec:setup_hold_agreement`` and ``dotgen:goals:paper_setup_hold.setup_ratio``, and the spec row also waits for the Liberty constraint tables.
+   * - S3
+     - No sign-off row held the keeper margin, and spec rows run only at typ (tt, 25 C) and slow (ss, 125 C). A keeper sized to a ratio of 2.0 at the slow corner keeps only about 1.1 at fs and -40 C, where the first design of R7 never opened, and every row would still pass.
+     - high
+     - The keeper bench is a command bench with no_corners. It runs tt, ss, ff, sf and fs at -40 C and 125 C and at 1.08 V and 1.32 V, with mismatch from fixed seeds, on every cell with a keeper. The locked row keeper_ratio holds its least ratio at 2 or more. The architecture, section NC2MOS gating, describes the bench.
+     - The keeper_ratio spec row, which waits on ``dotgen:spec:keeper_ratio`` because the keeper bench is not written yet. Today only the probe ``python3 -m dotgen.bench keeper_dc --sweep`` runs, over the same 20 points with nominal devices and without mismatch (tests/build/test_keeper_dc.py). Its worst pull-up to keeper ratio of 2.31 (fs, -40 C, 1.08 V) does not show that the limit holds with mismatch.
+   * - S4
+     - The charge read on the supply of the CLK buffer holds the buffer's own charge, several times the charge that the pin takes. The C·V hand check of the gates on CLK then fails on a correct bench, and the idle charge ratio to sg13g2_dfrbp_1 reads 0.5, 0.1 or 0 depending on how the pin charge is taken.
+     - medium
+     - The clock-pin charge is the current into the pin integrated while it flows into the pin, as the locked row idle_charge_ratio states, and the buffer's supply is not used for it. The idle VDD charge is compared with the leakage current times the period and with a run at a finer time step. The architecture, section Study, pairs each hand check with its figure.
+     - In part. The idle charge deck already takes the pin charge this way. ``python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice`` holds it to within 40% of the C·V hand figure and prints the idle VDD charge beside the leakage times the period. tests/unit/test_bench.py checks the hand figures and the 40% limit, with cases off by a factor of 2 either way, of the wrong sign and just past the limit. No test runs the deck, and the finer-step run is a one-off given in the guide Benches, section idle_charge.sp. The power bench and its hand checks are not written yet, and the idle_vdd_charge and idle_charge_ratio rows wait on ``dotgen:spec:idle_vdd_charge`` and ``dotgen:spec:idle_charge_ratio``.
+   * - S5
+     - The counter row judged charge alone. A counter whose gated bits never toggle draws less charge than a working one and passes by a wider margin. The power bench at activity 1 had the same gap.
+     - medium
+     - The counter bench checks the count after every edge, and the power bench checks every capture. Each prints its error count, which the locked rows counter_count_errors and power_missed_captures hold at 0. The architecture, sections Study and Counter block, describes both benches.
+     - Nothing covers it today. The counter_count_errors and power_missed_captures spec rows will, and they wait on ``dotgen:spec:counter_count_errors`` and ``dotgen:spec:power_missed_captures`` because the counter and power benches are not written yet.
+   * - C1
+     - At the contacted gate pitch of 0.51 um that the architecture, section Drawing, gives, a contact column stands 0.255 um from each gate. A via on a contact column then comes too near the poly of the gates beside it (Gat_b), and a wire on a gate column too near the contact pads (M1_b), so no net can change layer between two columns. The router left tens of clashes on every plan tried at that pitch.
+     - high
+     - Routing columns stand at least 0.395 um apart, the distance at which a via keeps Gat_b and M1_b from a wire of another net in the next column. A shared node with a contact therefore puts its two gates 0.79 um apart. Series gates whose node leaves nowhere stay 0.31 um apart, with no column between them.
+     - tests/unit/test_plan.py (test_contacted_node_at_slot_pitch, test_uncontacted_node_at_gate_pitch), and the drc and abutment checks of ``signoff run signoff/dotgen.toml``
+   * - C2
+     - A layout in two diffusion rows joins each P contact to its N contact, and each P gate to its N gate, with a wall across the channel, one every 0.4 um. A net that runs along the cell must change layer at every wall, and no via fits between a poly wall and a Metal1 wall. At 37 sites (the plan without spare columns) the router left about 50 clashes, so the cell is 48 sites wide with six spare columns, against the target of 36 (1.25 times sg13g2_dfrbp_1) and the architecture's estimate of 31.
+     - high
+     - None within this issue. The plan orders the sections so that the long nets cross as few walls as they can, and places a spare column inside each feedback stack, beside the transmission gates, at the keeper and inside the comparator. The router's negotiation was changed so that Metal1 runs along the channel and poly across it, and walls tunnel. Reaching 36 sites needs another layout style, with contacts and diffusion at several heights as in sg13g2_dfrbp_1, and it stays on the pending list.
+     - ``plan:layout:width`` on the pending list; the width is printed by ``make`` and checked against the placement by tests/build/test_layout_sizes.py
+   * - C3
+     - The always-on keeper devices have their gates on the rails. The gate of the keeper NMOS, on VDD, had to be routed up through every track of the channel, and that of the keeper PMOS, on VSS, down through all of them.
+     - medium
+     - The plan marks the other side of each long keeper column as cut, so that no diffusion passes there. The keeper gate then runs straight in poly to a Cont beside the rail of its side. The keeper lengths follow the stronger pull-up stack (MN_kl 2.5 um, MP_kl 0.20 um).
+     - tests/unit/test_plan.py (test_cut_side_is_not_passed), the lvs and drc checks, and ``python3 -m dotgen.bench keeper_dc --sweep``, whose least ratio is 2.48 (fs, -40 C, 1.08 V) without mismatch
+   * - C4
+     - A device wider than the row's finger limit is drawn as fingers. With MP_cmp at 1.00 um in two fingers, the node pu between MP_ck and MP_cmp appears twice, needs a contact at each end and a route around the ckgb contact between them, and the router found none.
+     - medium
+     - MP_cmp stays at 0.75 um, one finger, and so do MP_q and MN_q (0.75 um and 0.60 um). The sizing study had chosen 1.00 um, 1.00 um and 0.80 um, so the pull-up and the output are a little weaker than it planned.
+     - tests/unit/test_plan.py (test_wide_device_in_fingers), tests/build/test_layout_sizes.py, which compares each device's drawn width with the description, and the lvs check
+   * - C5
+     - After extraction the wake-up path carries long wires (db 8.4 fF, ckgb 7.2 fF, ckg 6.1 fF, s2 5.8 fF, from the capacitors of build/extracted/dotgen_ncdff_1.spice). They double the delays of the circuit description, so setup, clock-to-Q and the charge with D toggling miss their targets, although the circuit description meets them.
+     - high
+     - None within this issue. The misses and their figures are on the pending list. Shorter wires need the denser layout of C2.
+     - ``make targets``, whose output the Layout section of the user guide gives, and the ``plan:target:`` rows on the pending list
+   * - C6
+     - A signal pin needs room for Via1 landings across two Metal2 pitches at any offset of the platform's tracks. A landing pad is 0.21 um high, so it comes too near wires of other nets on the tracks above and below.
+     - medium
+     - Each signal pin is a Metal1 bar 1.13 um long on a channel track, and the router keeps other nets off the tracks above and below it along the bar. The LEF gives each pin all the Metal1 of its net, and OBS only the metal of other nets.
+     - tests/build/test_pin_access.py, which counts the landings of each pin from the drawn shapes, tests/unit/test_access.py, and the lef check
+

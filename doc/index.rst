@@ -122,34 +122,72 @@ The Verilog model behaves as a plain D flip-flop, because the gating cannot be s
 Layout
 ------
 
-The generator draws every device 0.30 um wide, and the always-on keeper NMOS 5 um long, the narrowest Activ that holds a contact, with PMOS along the top and NMOS along the bottom of the 3.78 um row. Gate and contact columns are 0.48 um apart, and six routing tracks run between the two diffusions. A router joins the nets on poly and Metal1 only, so the block's router keeps every Metal2 track over the cell. It negotiates over a fixed count of passes and tries a fixed list of settings in turn, so a build is repeatable. The plan in dotgen/plans/ncdff.py orders the devices into columns and adds two spare columns where the comparator and the output stage crowd the tracks.
+The generator places the devices of the circuit description in gate columns, PMOS along the top of the 3.78 um row and NMOS along the bottom, in the order that the plan in dotgen/plans/ncdff.py gives. Each device has its own width. A device wider than its row's finger limit (0.61 um NMOS, 0.75 um PMOS) is drawn as fingers. Neighbouring devices that share a node share one diffusion, and their orientations are chosen so that as many neighbours as possible do. A node that only joins two series devices has no contact, and their gates stand 0.31 um apart. A node that leaves the diffusion has a contact, and routing columns then stand 0.395 um apart, so a shared contact puts its gates 0.79 um apart. A router joins the nets on poly and Metal1 only, so the block's router keeps every Metal2 track over the cell. It negotiates over a fixed count of passes and tries a fixed list of settings in turn, so a build is repeatable. The always-on keeper gates run straight in poly to their rails, through columns whose other side the plan keeps free of diffusion.
 
-The figures below come from ``make`` and ``signoff run signoff/dotgen.toml`` (area) and from ``python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice`` (charges per cycle at typ, 200 MHz, D held equal to Q, CLK and D driven through sg13g2_buf_2 on a supply of their own). The charges are a first look, and no limit is set on them yet.
+Each signal pin is a Metal1 bar 1.13 um long on a channel track, with the tracks above and below kept free of other nets along it. A Via1 therefore lands on it at two Metal2 tracks or more, wherever the platform's tracks fall, in both row orientations. The LEF gives each pin all the Metal1 of its net.
+
+The width comes from ``make``, and the other figures from ``make targets`` (``python3 -m dotgen.targets build/extracted/dotgen_ncdff_1.spice --corner typ``, and the same at slow), which runs the extracted cell beside sg13g2_dfrbp_1 in one testbench. The testbench and its limits are described in the Benches guide, section targets.sp and targets_charge.sp.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 16 16 10 12 12
 
    * - figure
-     - dotgen_ncdff_1
-     - sg13g2_dfrbp_1
+     - dotgen_ncdff_1, typ
+     - sg13g2_dfrbp_1, typ
+     - ratio, typ
+     - ratio, slow
+     - target
    * - width
-     - 69 sites (33.12 um)
-     - 29 sites (13.92 um)
-   * - area
-     - 125.2 um2
-     - 52.6 um2
-   * - idle charge from VDD
-     - 0.011 fC
-     - 16.5 fC
-   * - VDD current with CLK stopped
-     - 1.3 to 1.5 nA
-     - 0.4 to 0.7 nA
-   * - idle charge into the CLK pin
-     - 2.0 fC
-     - 5.0 fC
+     - 48 sites (87.1 um2)
+     - 29 sites (52.6 um2)
+     - 1.66
+     - 1.66
+     - at most 1.25
+   * - setup, D rise
+     - 487 ps
+     - 164 ps
+     - 2.96
+     - 2.85
+     - at most 2
+   * - setup, D fall
+     - 459 ps
+     - 147 ps
+     - 3.13
+     - 2.93
+     - at most 2
+   * - clock-to-Q, Q rise, 10 fF
+     - 419 ps
+     - 192 ps
+     - 2.18
+     - 2.30
+     - at most 1.5
+   * - clock-to-Q, Q fall, 10 fF
+     - 448 ps
+     - 187 ps
+     - 2.39
+     - 2.46
+     - at most 1.5
+   * - idle VDD charge per cycle
+     - 0.017 fC
+     - 18.4 fC
+     - 0.001
+     - 0.002
+     - at most 2 fC
+   * - idle charge per cycle, VDD and CLK pin
+     - 2.19 fC
+     - 22.8 fC
+     - 0.096
+     - 0.097
+     - at most 0.1
+   * - VDD charge per cycle, D toggling
+     - 79.7 fC
+     - 52.2 fC
+     - 1.53
+     - 1.53
+     - at most 1
 
-The cell is more than twice as wide as the kit's flop, which the pending list records. Its standing current is about twice the kit flop's. It rose from 0.4 nA to 1.3 nA when the always-on keeper NMOS, whose gate is tied to VDD, grew from 1 um to 5 um, so the long gate's leakage is most of it.
+The cell meets its idle targets, which are its purpose, and misses the others. The circuit description alone meets every target (Benches guide, section Figures before layout), but the long wires of the wake-up path (db, ckgb and ckg take 6 to 8 fF each) double its delays. The router needs six spare columns, so the cell is 48 sites wide rather than 36. The design review, findings C2 and C5, gives the reasons, and the misses are on the pending list.
 
 Building
 --------

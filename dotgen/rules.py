@@ -17,6 +17,7 @@ REQUIRED = {
         "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e",
         "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
         "M1_a", "M1_b", "M1_c1", "M1_d",
+        "V1_a", "V1_c", "V1_c1",
         "NW_c", "NW_d", "NW_e", "NW_f",
         "pSD_c", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     ),
@@ -27,11 +28,11 @@ REQUIRED = {
     "row": (
         "height", "site", "rail_width", "tap_activ_half", "tap_pitch", "tap_first",
         "nwell_outside", "nwell_bottom", "nwell_top", "psd_outside", "psd_tap_half", "psd_top",
-        "boundary", "pin",
+        "boundary", "pin", "metal2_pitch", "via1_pad_length", "via1_pad_width",
     ),
     "drawing": (
-        "nmos_bottom", "pmos_top", "device_width", "edge_slot", "slot_pitch",
-        "track_pitch", "pin_length", "keeper_length_n", "keeper_length_p",
+        "nmos_bottom", "pmos_top", "nmos_row_width", "pmos_row_width",
+        "nmos_finger_max", "pmos_finger_max",
     ),
 }
 

@@ -1,71 +1,100 @@
 # NC2MOS-gated D flip-flop
 
-from dotgen import rules as rule_table
 from dotgen.circuit import Circuit, CircuitError
 
+# Device sizes in um, as (width, length). A width over the row's finger limit
+# is drawn as fingers. The always-on keeper devices are long on purpose.
+SIZES = {
+    # input inverter
+    "MP_din": (0.75, 0.13), "MN_din": (0.60, 0.13),
+    # comparator
+    "MP_dbb": (0.30, 0.13), "MN_dbb": (0.60, 0.13),
+    "MP_xa": (0.30, 0.13), "MN_xa": (0.45, 0.13),
+    "MP_xb": (0.30, 0.13), "MN_xb": (0.60, 0.13),
+    # gating stage
+    "MN_ck": (0.30, 0.13), "MP_ck": (0.45, 0.13), "MP_cmp": (0.75, 0.13),
+    # gated clock inverter
+    "MP_ckg": (0.60, 0.13), "MN_ckg": (0.60, 0.13),
+    # keeper
+    "MP_kl": (0.30, 0.20), "MP_k": (0.30, 0.13),
+    "MN_k": (0.30, 0.13), "MN_kl": (0.30, 2.50),
+    # master latch
+    "MN_tgm": (0.30, 0.13), "MP_tgm": (0.60, 0.13),
+    "MP_mi": (0.50, 0.13), "MN_mi": (0.40, 0.13),
+    "MP_mfa": (0.30, 0.13), "MP_mfb": (0.30, 0.13),
+    "MN_mfb": (0.30, 0.13), "MN_mfa": (0.30, 0.13),
+    # slave latch
+    "MN_tgs": (0.45, 0.13), "MP_tgs": (0.45, 0.13),
+    "MP_si": (0.60, 0.13), "MN_si": (0.45, 0.13),
+    "MP_sfa": (0.30, 0.13), "MP_sfb": (0.30, 0.13),
+    "MN_sfb": (0.30, 0.13), "MN_sfa": (0.30, 0.13),
+    # output inverter, per drive step
+    "MP_q": (0.75, 0.13), "MN_q": (0.60, 0.13),
+}
 
-def build(name, drive=1, reset=False, bits=1, rules=None):
+
+def build(name, drive=1, reset=False, bits=1, rules=None, sizes=None):
     if reset or bits != 1:
         raise CircuitError(f"{name}: only the plain one-bit NC2MOS DFF is described so far")
-    rules = rules or rule_table.load()
-    w = rules.drawing("device_width")
-    keeper_n = rules.drawing("keeper_length_n")
-    keeper_p = rules.drawing("keeper_length_p")
+    sizes = {**SIZES, **(sizes or {})}
     c = Circuit(name, ["Q", "CLK", "D", "VDD", "VSS"],
                 {"Q": "O", "CLK": "I", "D": "I", "VDD": "B", "VSS": "B"})
 
+    def add(device, kind, drain, gate, source, scale=1):
+        w, l = sizes[device]
+        c.add(device, kind, drain, gate, source, round(w * scale, 3), l)
+
     # input inverter
-    c.add("MP_din", "pmos", "db", "D", "VDD", w)
-    c.add("MN_din", "nmos", "db", "D", "VSS", w)
+    add("MP_din", "pmos", "db", "D", "VDD")
+    add("MN_din", "nmos", "db", "D", "VSS")
 
     # comparator, compb = XOR(db, Q): a transmission-gate selector that passes
     # db while Q is low and its inverse dbb while Q is high
-    c.add("MP_dbb", "pmos", "dbb", "db", "VDD", w)
-    c.add("MN_dbb", "nmos", "dbb", "db", "VSS", w)
-    c.add("MP_xa", "pmos", "compb", "Q", "db", w)
-    c.add("MN_xa", "nmos", "compb", "s2", "db", w)
-    c.add("MP_xb", "pmos", "compb", "s2", "dbb", w)
-    c.add("MN_xb", "nmos", "compb", "Q", "dbb", w)
+    add("MP_dbb", "pmos", "dbb", "db", "VDD")
+    add("MN_dbb", "nmos", "dbb", "db", "VSS")
+    add("MP_xa", "pmos", "compb", "Q", "db")
+    add("MN_xa", "nmos", "compb", "s2", "db")
+    add("MP_xb", "pmos", "compb", "s2", "dbb")
+    add("MN_xb", "nmos", "compb", "Q", "dbb")
 
     # gating stage: CLK PMOS at VDD, compb PMOS at ckgb
-    c.add("MN_ck", "nmos", "ckgb", "CLK", "VSS", w)
-    c.add("MP_ck", "pmos", "pu", "CLK", "VDD", w)
-    c.add("MP_cmp", "pmos", "ckgb", "compb", "pu", w)
+    add("MN_ck", "nmos", "ckgb", "CLK", "VSS")
+    add("MP_ck", "pmos", "pu", "CLK", "VDD")
+    add("MP_cmp", "pmos", "ckgb", "compb", "pu")
 
     # gated clock inverter
-    c.add("MP_ckg", "pmos", "ckg", "ckgb", "VDD", w)
-    c.add("MN_ckg", "nmos", "ckg", "ckgb", "VSS", w)
+    add("MP_ckg", "pmos", "ckg", "ckgb", "VDD")
+    add("MN_ckg", "nmos", "ckg", "ckgb", "VSS")
 
     # keeper I1, each side a minimum device in series with an always-on long one
-    c.add("MP_kl", "pmos", "kp", "VSS", "VDD", w, keeper_p)
-    c.add("MP_k", "pmos", "ckgb", "ckg", "kp", w)
-    c.add("MN_k", "nmos", "ckgb", "ckg", "kn", w)
-    c.add("MN_kl", "nmos", "kn", "VDD", "VSS", w, keeper_n)
+    add("MP_kl", "pmos", "kp", "VSS", "VDD")
+    add("MP_k", "pmos", "ckgb", "ckg", "kp")
+    add("MN_k", "nmos", "ckgb", "ckg", "kn")
+    add("MN_kl", "nmos", "kn", "VDD", "VSS")
 
     # master latch, open while ckg is low
-    c.add("MN_tgm", "nmos", "m1", "ckgb", "db", w)
-    c.add("MP_tgm", "pmos", "m1", "ckg", "db", w)
-    c.add("MP_mi", "pmos", "m2", "m1", "VDD", w)
-    c.add("MN_mi", "nmos", "m2", "m1", "VSS", w)
-    c.add("MP_mfa", "pmos", "mfp", "m2", "VDD", w)
-    c.add("MP_mfb", "pmos", "m1", "ckgb", "mfp", w)
-    c.add("MN_mfb", "nmos", "m1", "ckg", "mfn", w)
-    c.add("MN_mfa", "nmos", "mfn", "m2", "VSS", w)
+    add("MN_tgm", "nmos", "m1", "ckgb", "db")
+    add("MP_tgm", "pmos", "m1", "ckg", "db")
+    add("MP_mi", "pmos", "m2", "m1", "VDD")
+    add("MN_mi", "nmos", "m2", "m1", "VSS")
+    add("MP_mfa", "pmos", "mfp", "m2", "VDD")
+    add("MP_mfb", "pmos", "m1", "ckgb", "mfp")
+    add("MN_mfb", "nmos", "m1", "ckg", "mfn")
+    add("MN_mfa", "nmos", "mfn", "m2", "VSS")
 
     # slave latch, open while ckg is high
-    c.add("MN_tgs", "nmos", "s1", "ckg", "m2", w)
-    c.add("MP_tgs", "pmos", "s1", "ckgb", "m2", w)
-    c.add("MP_si", "pmos", "s2", "s1", "VDD", w)
-    c.add("MN_si", "nmos", "s2", "s1", "VSS", w)
-    c.add("MP_sfa", "pmos", "sfp", "s2", "VDD", w)
-    c.add("MP_sfb", "pmos", "s1", "ckg", "sfp", w)
-    c.add("MN_sfb", "nmos", "s1", "ckgb", "sfn", w)
-    c.add("MN_sfa", "nmos", "sfn", "s2", "VSS", w)
+    add("MN_tgs", "nmos", "s1", "ckg", "m2")
+    add("MP_tgs", "pmos", "s1", "ckgb", "m2")
+    add("MP_si", "pmos", "s2", "s1", "VDD")
+    add("MN_si", "nmos", "s2", "s1", "VSS")
+    add("MP_sfa", "pmos", "sfp", "s2", "VDD")
+    add("MP_sfb", "pmos", "s1", "ckg", "sfp")
+    add("MN_sfb", "nmos", "s1", "ckgb", "sfn")
+    add("MN_sfa", "nmos", "sfn", "s2", "VSS")
 
-    # output inverter, two fingers a drive step
-    for k in range(2 * drive):
-        c.add(f"MP_q{k}", "pmos", "Q", "s2", "VDD", w)
-        c.add(f"MN_q{k}", "nmos", "Q", "s2", "VSS", w)
+    # output inverter, one device a side, scaled by drive
+    add("MP_q", "pmos", "Q", "s2", "VDD", drive)
+    add("MN_q", "nmos", "Q", "s2", "VSS", drive)
 
     c.check()
     return c

@@ -1,40 +1,49 @@
 # Plan of the NC2MOS-gated DFF
 
 # Gate columns from left to right, each a (PMOS, NMOS) pair of device names
-# from the circuit description, None where a side has no device, "break"
-# where both diffusions are cut, and "spare" for a column without devices
-# that gives the router room where the comparator and output crowd it. The transmission gates of the latches take
-# a column for each side, so that each gate reaches its own clock.
-# Tracks are channel rows counted from the NMOS side (0); the router prefers
-# a net's row for its horizontal runs. Pins are Metal1 runs on a track
-# between two gate columns.
+# from the circuit description, None where a side has no device, and "spare"
+# for a column without devices that gives the router room. "cut" marks an
+# empty side that no diffusion may pass, so that the always-on keeper gates
+# reach their rails in straight poly. The gating stage sits after the slave,
+# turned so that its clock input faces the comparator and compb stays short.
+# The output stands at the right end, because the Q pin and the wide output
+# devices leave too few free rows for other nets to pass. A device wider than
+# its row's finger limit takes one column a finger.
+# Pins are Metal1 bars on a channel track, centred on a device's column.
 
 
 def columns(drive=1):
-    gating = [("MP_ck", "MN_ck"), ("MP_cmp", None), ("MP_k", "MN_k"),
-              ("MP_kl", None), (None, "MN_kl"), ("MP_ckg", "MN_ckg")]
-    master = [("MP_tgm", None), (None, "MN_tgm"), ("MP_mfb", None), (None, "MN_mfb"),
-              ("MP_mfa", "MN_mfa"), ("MP_mi", "MN_mi")]
-    slave = [("MP_tgs", None), (None, "MN_tgs"), ("MP_sfb", None), (None, "MN_sfb"),
-             ("MP_sfa", "MN_sfa"), ("MP_si", "MN_si")]
-    comparator = [("MP_din", "MN_din"), ("MP_xa", "MN_xa"), "spare", ("MP_xb", "MN_xb"),
-                  ("MP_dbb", "MN_dbb")]
-    output = []
-    for k in range(2 * drive):
-        if k % 2:
-            output.append("spare")
-        output.append((f"MP_q{k}", f"MN_q{k}"))
-    return comparator + output + ["break"] + gating + ["break"] + master + slave
+    data = [("MP_din", "MN_din")]
+    master = [("MP_tgm", "MN_tgm"), ("MP_mfb", "MN_mfb"), ("MP_mfa", "MN_mfa"),
+              ("MP_mi", "MN_mi")]
+    gating = [("MP_ckg", "MN_ckg"), ("MP_kl", "cut"), ("MP_k", "cut"), ("cut", "MN_kl"),
+              ("MP_cmp", "MN_k"), ("MP_ck", "MN_ck")]
+    slave = [("MP_tgs", "MN_tgs"), ("MP_sfb", "MN_sfb"), ("MP_sfa", "MN_sfa"),
+             ("MP_si", "MN_si")]
+    comparator = [("MP_xa", "MN_xa"), ("MP_xb", "MN_xb"), ("MP_dbb", "MN_dbb")]
+    output = [("MP_q", "MN_q")]
+    order = data + master + slave + gating + comparator + output
+
+    # A spare column gives the router room inside the two feedback stacks,
+    # whose gates stand only a Gat_b apart, beside the transmission gates, at
+    # the keeper and inside the comparator, whose gates cross over.
+    columns = []
+    for column in order:
+        columns.append(column)
+        if any(name in SPARE_AFTER for name in column if name):
+            columns.append("spare")
+    return columns
 
 
-TRACKS = {}
+SPARE_AFTER = {"MP_din", "MP_mfb", "MP_tgs", "MP_sfb", "MP_k", "MP_xa"}
+
 
 PINS = {
-    "D": (2, "MP_din", "MP_xa"),
-    "Q": (3, "MP_q0", "MP_q1"),
-    "CLK": (1, "MP_ck", "MP_cmp"),
+    "D": (2, "MP_din"),
+    "CLK": (2, "MP_ck"),
+    "Q": (2, "MP_q"),
 }
 
 
 def plan(drive=1):
-    return {"columns": columns(drive), "tracks": TRACKS, "pins": PINS}
+    return {"columns": columns(drive), "pins": PINS}

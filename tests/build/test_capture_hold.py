@@ -1,4 +1,4 @@
-"""Capture and hold of dotgen_ncdff_1 at typ."""
+# Capture and hold of dotgen_ncdff_1
 
 import pytest
 
@@ -11,15 +11,7 @@ EXTRACTED = ROOT / "build" / "extracted" / "dotgen_ncdff_1.spice"
 VDD = bench.CORNERS["typ"].vdd
 
 # a wire of two inverters in the flop's place
-BUFFER = """* not a flop
-.subckt dotgen_ncdff_1 Q CLK D VDD VSS
-MP_a n D VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MN_a n D VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MP_b Q n VDD VDD sg13_lv_pmos w=0.42u l=0.13u
-MN_b Q n VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-MN_c CLK CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-.ends
-"""
+BUFFER = (ROOT / "tests" / "cases" / "benches" / "buffer.spice").read_text()
 
 
 def capture(netlist, folder, corner="typ"):
@@ -39,13 +31,15 @@ def test_extracted_fs_cold(tmp_path):
 
 
 def test_short_keeper_fails_fs_cold(tmp_path):
-    # plant the first sizing, a 1 um keeper NMOS, in a copy of the netlist
+    # plant a keeper NMOS a fifth as long, in a copy of the netlist
+    length = ncdff.SIZES["MN_kl"][1]
     text = EXTRACTED.read_text()
     long_device = [line for line in text.splitlines()
-                   if " sg13_lv_nmos " in line and " l=5u " in line]
+                   if " sg13_lv_nmos " in line and f" l={length:g}u " in line]
     assert len(long_device) == 1, long_device
     planted = tmp_path / "short_keeper.spice"
-    planted.write_text(text.replace(long_device[0], long_device[0].replace(" l=5u ", " l=1u ")))
+    short = long_device[0].replace(f" l={length:g}u ", f" l={length / 5:g}u ")
+    planted.write_text(text.replace(long_device[0], short))
     failures = capture(planted, tmp_path / "run", "fs_cold")
     print("short keeper at fs_cold:", failures)
     assert any(line.startswith("q_cycle1") for line in failures)

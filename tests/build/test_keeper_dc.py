@@ -51,7 +51,7 @@ def test_one_point_matches_sweep(tmp_path, capsys):
 
 
 def test_short_keeper_fails(tmp_path):
-    # plant the first sizing, a 1 um keeper NMOS, in a copy of the circuit
+    # plant a 1 um keeper NMOS in a copy of the circuit
     results = bench.keeper_sweep(circuit(keeper_length=1.0), tmp_path)
     lines, failures = bench.keeper_report(results)
     print("short keeper:", lines, failures)

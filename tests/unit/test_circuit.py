@@ -15,8 +15,8 @@ COMPARATOR = {"MP_xa", "MN_xa", "MP_xb", "MN_xb"}
 SIZE = re.compile(r"^(w|l)=(\d+\.\d\d)n$")
 
 
-def flop():
-    return ncdff.build(CELL)
+def flop(sizes=None):
+    return ncdff.build(CELL, sizes=sizes)
 
 
 def copy_with(circuit, name=None, **changes):
@@ -102,10 +102,10 @@ def test_cdl_lists_every_device():
 
 
 def test_cdl_sizes_in_kit_form():
-    text = cdl(flop())
+    text = cdl(flop(sizes={"MN_din": (0.42, 0.13), "MP_kl": (0.30, 1.00)}))
     line = next(line for line in text.splitlines() if line.startswith("MN_din "))
     print(line)
-    assert "sg13_lv_nmos" in line and " w=300.00n l=130.00n" in line
+    assert "sg13_lv_nmos" in line and " w=420.00n l=130.00n" in line
     line = next(line for line in text.splitlines() if line.startswith("MP_kl "))
     print(line)
     assert "sg13_lv_pmos" in line and " w=300.00n l=1000.00n" in line

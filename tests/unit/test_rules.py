@@ -50,8 +50,8 @@ def test_table_loads():
     assert rules.layer("prBoundary") == (189, 4)
     assert rules.row("height") == 3.78
     assert rules.row("pin") == (8, 2)
-    assert rules.drawing("keeper_length_n") == 5.00
-    assert rules.drawing("keeper_length_p") == 1.00
+    assert rules.drawing("nmos_finger_max") == 0.61
+    assert rules.drawing("pmos_row_width") == 0.30
     for name in REQUIRED["rules"]:
         assert isinstance(rules.rule(name), float)
     with pytest.raises(RuleError):
@@ -274,7 +274,7 @@ def test_missing_section():
 @pytest.mark.parametrize("old, new, words", [
     ("Cnt_f = 0.11 ", "", ("[rules] Cnt_f", "missing")),
     ("prBoundary = [189, 4]\n", "", ("[layers] prBoundary", "missing")),
-    ("keeper_length_n = 5.00 ", "", ("[drawing] keeper_length_n", "missing")),
+    ("nmos_finger_max = 0.61 ", "", ("[drawing] nmos_finger_max", "missing")),
     ("[row.psd_top]\nvalue = 3.60\n", "[row.psd_top]\n", ("[row.psd_top] value", "missing")),
 ])
 def test_missing_value(tmp_path, old, new, words):
@@ -289,7 +289,7 @@ def test_missing_row(tmp_path):
 @pytest.mark.parametrize("old, new, words", [
     ("Gat_a = 0.13 ", 'Gat_a = "0.13" ', ("[rules] Gat_a", "number")),
     ("Gat_b = 0.18 ", "Gat_b = -0.18 ", ("[rules] Gat_b", "negative")),
-    ("device_width = 0.30 ", "device_width = true ", ("[drawing] device_width", "number")),
+    ("nmos_row_width = 0.30 ", "nmos_row_width = true ", ("[drawing] nmos_row_width", "number")),
     ("value = 3.78\n", "value = -3.78\n", ("[row.height] value", "negative")),
     ("Cont = [6, 0]", 'Cont = ["6", 0]', ("[layers] Cont", "pair")),
     ("Activ = [1, 0]", "Activ = [1]", ("[layers] Activ", "pair")),

@@ -32,9 +32,10 @@ The second command installs Make and Git with apt-get and the Python package wit
 
 | command | what it does |
 |---|---|
-| `make` | builds the layout, schematic, LEF and Verilog of every drawn cell of cells.toml into build/, then extracts each cell with `signoff extract` |
+| `make` | builds the layout, schematic, LEF and Verilog of every drawn cell of cells.toml into build/, then extracts each cell, and the kit cells that the benches set beside it, with `signoff extract` |
 | `make cell CELL=NAME` | builds the layout and schematic of one cell |
 | `make views` | copies the built views over the committed ones in cdl/, lef/ and verilog/ and regenerates the signoff configuration |
+| `make targets` | measures dotgen_ncdff_1 against sg13g2_dfrbp_1 at typ and slow (setup, clock-to-Q, charges), after `make`; see the Benches guide |
 | `make test` | runs the test stages below and lists the open items |
 | `make clean` | removes build/ |
 

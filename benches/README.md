@@ -1,6 +1,6 @@
 # Benches
 
-Three ngspice decks. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist.
+Five ngspice decks. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist. `dotgen/targets.py` runs targets.sp and targets_charge.sp, which set dotgen_ncdff_1 beside sg13g2_dfrbp_1, and judges the cell's targets.
 
     python3 -m dotgen.bench capture_hold build/extracted/dotgen_ncdff_1.spice
     python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice
@@ -44,7 +44,7 @@ The deck uses Gear integration. With trapezoidal integration the currents ring f
 The runner adds the hand checks for dotgen_ncdff_1:
 
 - `clk_pin_hand_ncdff`: the area of the gates on CLK times the gate charge per area at L 0.13 um, plus the netlist's wiring capacitance on CLK times VDD. Both are read from the netlist. The CLK pin charge must be within 40% of this figure, which catches a factor of 2 either way or a wrong sign. `clk_pin_hand_long_ncdff` uses the long-channel charge per area instead. It leaves out the overlap charge of a short gate, so it reads low. The reference devices are schematic devices (pre_layout=1), while an extracted netlist's devices have pre_layout=0 and a little less gate charge.
-- `vdd_leakage_hand_ncdff`: the mean of the VDD currents with CLK held low and held high, times the period. The clock stops before they are measured, because the 5 um keeper NMOS lets `ckgb` settle for several ns after each CLK edge, and its gate on VDD draws current while it does. It is printed with its ratio to the VDD charge, and it is not a pass mark. The rest of the charge is the coupling through the CLK PMOS. The rising edge lifts its floating drain above VDD, and part of that charge leaks to VSS before CLK falls. That part depends exponentially on the lift, so no hand figure fixes it to within a factor of 2. The second run with a finer step checks this figure instead.
+- `vdd_leakage_hand_ncdff`: the mean of the VDD currents with CLK held low and held high, times the period. The clock stops before they are measured, because the long keeper NMOS lets `ckgb` settle for several ns after each CLK edge, and its gate on VDD draws current while it does. It is printed with its ratio to the VDD charge, and it is not a pass mark. The rest of the charge is the coupling through the CLK PMOS. The rising edge lifts its floating drain above VDD, and part of that charge leaks to VSS before CLK falls. That part depends exponentially on the lift, so no hand figure fixes it to within a factor of 2. The second run with a finer step checks this figure instead.
 
 A run takes about 35 s, and about 10 minutes with `--max-step 0.5p`.
 
@@ -66,4 +66,57 @@ The runner fills `{w_DEVICE}` and `{l_DEVICE}` in um for these seven devices fro
 
 The sweep runs every process (tt, ss, ff, sf, fs) at -40 C and 125 C and at 1.08 V and 1.32 V, 20 points in about 5 s, each in its own folder under build/benches/keeper_dc/ (or under `--folder`). It prints a table of the points, then `worst_pullup_keeper_ratio` and `worst_clk_keeper_ratio` with the point of each, then `keeper_dc: pass` or `keeper_dc: FAIL: reason`. A single point takes its process, temperature and VDD from `--corner` (default typ) unless `--process`, `--temp` or `--vdd` is given. The devices are nominal. The limit of 2 must hold with mismatch too, which this probe does not cover, so a ratio only a little above 2 here is not yet a pass of the keeper bench.
 
-On the circuit as now described, `python3 -m dotgen.bench keeper_dc --sweep` gave a least `pullup_keeper_ratio` of 2.306 at fs, -40 C and 1.08 V, and a least `clk_keeper_ratio` of 8.66 at sf, -40 C and 1.08 V. With MN_kl at L 1 um (the first sizing), the pull-up ratio at fs, -40 C and 1.08 V falls to 0.73. tests/build/test_keeper_dc.py checks both, and that an ngspice error, a missing current and a current of the wrong sign fail.
+On the circuit as now described (MP_ck 0.45 um and MP_cmp 0.75 um in the pull-up, MN_kl 2.5 um long), `python3 -m dotgen.bench keeper_dc --sweep` gave a least `pullup_keeper_ratio` of 2.48 at fs, -40 C and 1.08 V, and a least `clk_keeper_ratio` of 3.371 at sf, -40 C and 1.08 V. With MN_kl at L 1 um, the pull-up ratio at fs, -40 C and 1.08 V falls below 2. tests/build/test_keeper_dc.py checks both, and that an ngspice error, a missing current and a current of the wrong sign fail.
+
+## targets.sp and targets_charge.sp
+
+`dotgen/targets.py` measures dotgen_ncdff_1 beside sg13g2_dfrbp_1 in one testbench and judges each target of the cell against the kit flop. Give it a netlist of dotgen_ncdff_1, either the extracted one or the CDL of the circuit description (build/cdl/dotgen_ncdff_1.cdl, which `python3 -m dotgen build` writes) for a pre-layout run.
+
+    python3 -m dotgen.targets build/extracted/dotgen_ncdff_1.spice
+    python3 -m dotgen.targets build/extracted/dotgen_ncdff_1.spice --corner slow
+
+Options: `--corner typ|slow` (default typ), `--kit-netlist` and `--buffer-netlist` for the netlists of sg13g2_dfrbp_1 and sg13g2_buf_2 (default build/extracted/, which `signoff extract signoff/dotgen.toml sg13g2_dfrbp_1 sg13g2_buf_2` writes), `--max-step 1p` for a second run at a finer step, and `--folder DIR` for the run folder (default build/benches/targets/).
+
+Every flop has its own sg13g2_buf_2 on CLK and on D, driven from ideal 50 ps ramps, and the buffers have a supply apart from the flops' VDD. Q is loaded with 10 fF, and RESET_B of the kit flop is tied to its VDD. Times are taken at 50% of VDD at the cell's pins.
+
+| target | figure | limit |
+|---|---|---|
+| setup_d_rise, setup_d_fall | least setup of a rising and of a falling D | at most 2 x sg13g2_dfrbp_1's |
+| clock_to_q_rise, clock_to_q_fall | CLK to Q at the longest offset, for a rising and a falling Q | at most 1.5 x sg13g2_dfrbp_1's |
+| idle_vdd_charge | VDD charge per cycle with D held equal to Q, the greater of D = 0 and D = 1 | at most 2 fC |
+| idle_vdd_clk_charge | VDD charge plus the charge into the CLK pin per cycle, the greater of D = 0 and D = 1 | at most 0.1 x sg13g2_dfrbp_1's |
+| toggle_vdd_charge | VDD charge per cycle with D, and so Q, toggling every cycle | at most 1 x sg13g2_dfrbp_1's |
+
+The tool prints each figure as `name = value unit`, with names ending in `_ncdff` or `_dfrbp`, then `cpu_time` (the CPU seconds of its ngspice runs) and a table of the two cells with the ratio, the limit and `met` or `missed` for each target. The last line is `targets: pass` (exit code 0) or `targets: missed: ROW, ROW` (exit code 1). A failed or garbled simulation, a Q that is wrong in a charge run, or a setup search that never brackets ends the run with `targets: FAIL: reason` (exit code 2).
+
+### Setup and clock-to-Q
+
+The runner fills targets.sp with one flop for each search, that is for each cell and each direction of D. The clock has a period of 6 ns and a high phase of 2.5 ns. Two edges set the state, and each trial then takes two cycles. D changes to its new value at the trial's offset before the trial edge, in the low phase of CLK, and changes back 0.3 ns after CLK falls, so that the next edge restores the old Q. Every trial therefore starts with Q equal to the old D and the gating asleep, so the gating must wake. A trial whose edge finds Q away from its old value fails the run, because its restore failed. ngspice writes the pin waveforms with `wrdata`, and the runner reads the crossings from them.
+
+A trial passes when Q crosses 50% before the next edge, stays there, and has a clock-to-Q at most 10% above that of the longest offset. This is the characteriser's criterion, and it is used for both cells. The search first tries 16 offsets, from 3000 ps down to 0 ps, in successive cycles of one transient. The first failure from the long side and the pass before it form the bracket. A search whose longest offset fails, or whose shortest offset passes, never brackets and fails the run. Each bracket is then halved, with one transient a step for every search still open, until it is narrower than 2 ps or 3% of its passing offset. A bracket still wider after five steps fails the run. The setup printed is the offset at the pins of the passing end, and the clock-to-Q printed is that of the 3000 ps offset.
+
+### Charges
+
+targets_charge.sp runs each cell three times at 200 MHz: holding D = Q = 0, holding D = Q = 1, and with D changing in the middle of every high phase, so that Q toggles at every edge. Each flop has its own VDD and its own CLK pin sensor. The CLK pin charge is the current into the pin integrated while it flows into the pin, without the buffer's own charge. Charges are averaged over 8 cycles, from 21.25 ns to 61.25 ns, after 4 cycles of settling. The deck uses Gear integration with reltol 1e-4 and trtol 1, for the reasons given under idle_charge.sp. The run fails unless each idle Q holds its D at the end and the toggling Q holds the D of the edge before at each of 8 edges.
+
+### Time step and run time
+
+The timing deck runs at a 5 ps maximum step and the charge deck at 20 ps. At 1 ps, the 16-offset scan takes about 4 times as long. On the CDL of the circuit description at typ, `python3 -m dotgen.targets build/cdl/dotgen_ncdff_1.cdl --max-step 1p` gave the same four setups as the default step to within 0.2 ps, every clock-to-Q within 0.6 ps, the charges into VDD and the CLK pin within 0.2%, and the idle VDD charge of dotgen_ncdff_1 3% higher (0.0382 fC against 0.0370 fC). It took 1000 CPU seconds. At the default steps, each of the runs in the table below took 209 to 215 CPU seconds (the `cpu_time` line), with three runs at once on the machine, and about half of it went to the 16-offset scan.
+
+tests/build/test_targets.py repeats the setup search of dotgen_ncdff_1 on the extracted netlist at typ, once at the default step and once at `--max-step 1p`. Each setup must agree within 5% or 5 ps, and each clock-to-Q within 2%. A factor of 2, or a search on the wrong D edge (the two setups of the drawn cell differ by about 10%), falls outside that. On the cell as now drawn, the two runs gave setups of 874.7 ps and 874.7 ps (D rise) and 969.5 ps and 969.4 ps (D fall), and clock-to-Q of 524.2 ps and 524.0 ps (Q rise) and 612.1 ps and 611.9 ps (Q fall). The test also checks that a netlist with two inverters in the flop's place fails, because its Q has left the old value before the first trial edge. The two tests take about 470 CPU seconds, and the two runs of the first one are made at once.
+
+### Figures before layout
+
+On the CDL of the circuit description, `python3 -m dotgen.targets build/cdl/dotgen_ncdff_1.cdl --corner typ` and the same with `--corner slow` gave the figures below. There is no wiring in them, so the drawn cell will be slower and take more charge.
+
+| target | typ, dotgen_ncdff_1 | typ, sg13g2_dfrbp_1 | typ, ratio | slow, dotgen_ncdff_1 | slow, sg13g2_dfrbp_1 | slow, ratio |
+|---|---|---|---|---|---|---|
+| setup_d_rise (ps) | 243.2 | 164.4 | 1.48 | 383.6 | 275.7 | 1.39 |
+| setup_d_fall (ps) | 245.5 | 146.8 | 1.67 | 377.6 | 249.1 | 1.52 |
+| clock_to_q_rise (ps) | 256.0 | 191.8 | 1.33 | 418.0 | 306.1 | 1.37 |
+| clock_to_q_fall (ps) | 264.4 | 187.3 | 1.41 | 430.2 | 305.3 | 1.41 |
+| idle_vdd_charge (fC) | 0.0370 | 18.40 | 0.0020 | 0.0478 | 16.45 | 0.0029 |
+| idle_vdd_clk_charge (fC) | 1.572 | 22.77 | 0.069 | 1.364 | 20.28 | 0.067 |
+| toggle_vdd_charge (fC) | 46.41 | 52.24 | 0.89 | 41.04 | 46.87 | 0.88 |
+
+Note that the setup of sg13g2_dfrbp_1 by this criterion (164 ps and 147 ps at typ) is longer than the kit's Liberty gives at its least slews (112 ps and 115 ps), so the Liberty is not a reference for these figures.
