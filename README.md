@@ -12,6 +12,7 @@ dotgen is a standard-cell library of clock-gated flip-flops and latches for the 
 | KLayout | DRC, run by signoff |
 | Icarus Verilog | the Verilog models |
 | the IHP SG13G2 kit | every cell, found under `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT is /opt/pdk if you leave it unset) |
+| OpenROAD-flow-scripts | its ihp-sg13g2 platform gives the Metal2 tracks that the pin access check counts, found under `$FLOW_HOME/platforms` (FLOW_HOME is /opt/orfs/flow if you leave it unset) |
 | Python 3.11 with klayout and pytest | the generator, which draws with klayout.db, and the tests |
 | GNU Make and Git | the build and the tests |
 
