@@ -131,27 +131,35 @@ def _boundary(layout, cell, rules, grid):
     return box
 
 
+def label_owners(shapes, labels, name, dbu, error):
+    """The label of each pin shape, or None; error for a label outside every
+    shape or a shape with two labels."""
+    owners = [None] * len(shapes)
+    for text in labels:
+        point = db.Point(text.x, text.y)
+        hits = [k for k, shape in enumerate(shapes) if shape.inside(point)]
+        if not hits:
+            raise error(f"{name}: label {text.string} at ({text.x * dbu:g}, {text.y * dbu:g}) "
+                        f"lies outside every pin shape")
+        for k in hits:
+            if owners[k] not in (None, text.string):
+                box = shapes[k].bbox()
+                raise error(f"{name}: the pin shape at ({box.left * dbu:g}, {box.bottom * dbu:g}) "
+                            f"carries the labels {owners[k]} and {text.string}")
+            owners[k] = text.string
+    return owners
+
+
 def _pins(layout, cell, rules, ports):
     name = cell.name
     dbu = layout.dbu
     index = layout.find_layer(*rules.layer("Metal1_pin"))
     shapes = list(db.Region(cell.begin_shapes_rec(index)).merged().each()) if index is not None else []
-    owners = [None] * len(shapes)
 
     # give each pin shape its label
     index = layout.find_layer(*rules.layer("Metal1_text"))
-    labels = list(cell.shapes(index).each(db.Shapes.STexts)) if index is not None else []
-    for label in labels:
-        text = label.text
-        point = db.Point(text.x, text.y)
-        hits = [k for k, shape in enumerate(shapes) if shape.inside(point)]
-        if not hits:
-            raise AccessError(f"{name}: label {text.string} at ({text.x * dbu:g}, {text.y * dbu:g}) "
-                              f"lies outside every pin shape")
-        for k in hits:
-            if owners[k] not in (None, text.string):
-                raise AccessError(f"{name}: one pin shape carries the labels {owners[k]} and {text.string}")
-            owners[k] = text.string
+    labels = [s.text for s in cell.shapes(index).each(db.Shapes.STexts)] if index is not None else []
+    owners = label_owners(shapes, labels, name, dbu, AccessError)
 
     for shape, owner in zip(shapes, owners):
         if owner is None:

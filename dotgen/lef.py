@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dotgen import rules as rule_table
-from dotgen.access import AccessError, Conductors, read_layout
+from dotgen.access import AccessError, Conductors, label_owners, read_layout
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -91,23 +91,13 @@ def _pins(layout, cell, circuit, rules):
     name = circuit.name
     dbu = layout.dbu
     shapes = list(_region(layout, cell, rules.layer("Metal1_pin")).merged().each())
-    owners = [None] * len(shapes)
 
     # give each pin shape the port of its label
-    for label in _labels(layout, cell, rules.layer("Metal1_text")):
-        port = label.string
-        if port not in circuit.ports:
-            raise LefError(f"{name}: label {port} names no port of the circuit")
-        point = db.Point(label.x, label.y)
-        hits = [k for k, shape in enumerate(shapes) if shape.inside(point)]
-        if not hits:
-            raise LefError(f"{name}: label {port} at ({label.x * dbu:g}, {label.y * dbu:g}) "
-                           f"lies outside every pin shape")
-        for k in hits:
-            if owners[k] not in (None, port):
-                raise LefError(f"{name}: the pin shape at {_where(shapes[k].bbox(), dbu)} "
-                               f"carries the labels {owners[k]} and {port}")
-            owners[k] = port
+    labels = _labels(layout, cell, rules.layer("Metal1_text"))
+    for label in labels:
+        if label.string not in circuit.ports:
+            raise LefError(f"{name}: label {label.string} names no port of the circuit")
+    owners = label_owners(shapes, labels, name, dbu, LefError)
 
     # gather each port's shapes
     metal = _region(layout, cell, rules.layer("Metal1"))

@@ -306,7 +306,7 @@ ERRORS = [
     ("no signal pin", cell(),
      None, r"access_one_1: no signal pin is labelled"),
     ("two labels on one pin shape", cell([("D", STRIP)], text=[("D", 1.2, 1.88), ("Q", 1.6, 1.88)]),
-     None, r"access_one_1: one pin shape carries the labels D and Q"),
+     None, r"access_one_1: the pin shape at \(.*\) carries the labels D and Q"),
 ]
 
 
