@@ -13,6 +13,10 @@ STAGE := $(PYTHON) -m dotgen.stage
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_buf_2
 BUILD := $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
+# Liberty of every drawn cell at both corners from the extracted netlists,
+# then the Verilog models whose specify blocks read the typical Liberty
+CHARACTERISE := $(PYTHON) -m dotgen.characterise && $(PYTHON) -m dotgen verilog
+
 # Test folder stage, skipped only when the folder has no test files
 define pytest_stage
 if find $(2) -name 'test_*.py' 2>/dev/null | grep -q .; then \
@@ -22,10 +26,11 @@ else \
 fi
 endef
 
-.PHONY: all cell views targets test clean
+.PHONY: all cell views datasheets targets test clean
 
 all:
 	$(BUILD)
+	$(CHARACTERISE)
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell: give the cell as CELL=NAME" >&2; exit 2; }
@@ -33,6 +38,10 @@ cell:
 
 views:
 	$(PYTHON) -m dotgen views
+
+# One page a drawn cell from the committed Liberty and the last signoff run
+datasheets:
+	$(PYTHON) -m dotgen datasheets
 
 # The targets of dotgen_ncdff_1 against sg13g2_dfrbp_1, at both corners. A
 # missed target is on the pending list; a run that fails stops the target.
@@ -50,6 +59,7 @@ test:
 	@failed=""; \
 	$(call pytest_stage,unit,tests/unit) || failed="$$failed unit"; \
 	$(STAGE) build -- sh -c '$(BUILD)' || failed="$$failed build"; \
+	$(STAGE) characterise -- sh -c '$(CHARACTERISE)' || failed="$$failed characterise"; \
 	$(call pytest_stage,build-tests,tests/build) || failed="$$failed build-tests"; \
 	$(STAGE) signoff -- $(SIGNOFF) run $(CONFIG) || failed="$$failed signoff"; \
 	echo; \

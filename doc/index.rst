@@ -117,7 +117,7 @@ The pins follow the names of the kit's cells.
      - supply
      - ground
 
-The Verilog model behaves as a plain D flip-flop, because the gating cannot be seen at the pins. It has no specify block yet, because its delays will be taken from the typical Liberty, which is not built yet.
+The Verilog model behaves as a plain D flip-flop, because the gating cannot be seen at the pins. Its specify block takes the clock-to-Q delays, setup, hold and pulse widths from the typical Liberty at one index point (every input slew 0.0186 ns, Q loaded with 0.0234 pF), and a comment above the block names the file and the point.
 
 Layout
 ------
@@ -201,11 +201,13 @@ Run every command from the root of the repository.
    * - command
      - does
    * - ``make``
-     - generates every drawn cell, writes its layout (GDS), CDL, LEF and Verilog into build/, and extracts it with ``signoff extract``. It leaves the committed views alone.
+     - generates every drawn cell, writes its layout (GDS), CDL and LEF into build/, extracts it with ``signoff extract``, characterises it at typ and slow into build/lib/, and writes its Verilog model from the typical Liberty. It leaves the committed views alone.
    * - ``make cell CELL=NAME``
      - generates the layout and CDL of one cell, as the build of a planted fault does
    * - ``make views``
-     - copies the built views over the committed ones in cdl/, lef/ and verilog/. Run it before you commit. CI never runs it.
+     - copies the built views over the committed ones in cdl/, lef/, lib/ and verilog/. Run it before you commit. CI never runs it.
+   * - ``make datasheets``
+     - writes one page a drawn cell into doc/datasheets/ from the committed Liberty and the report of the last ``signoff run``, which the page names. Run it after a finished signoff run, before you commit.
    * - ``make test``
      - runs the unit tests, ``make``, the build tests and the sign-off, then prints the open items. CI runs this target.
 

@@ -16,8 +16,15 @@ KIT_LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
 # The kit's technology LEF holds the layers, and CoreSite is defined only in its cell LEF.
 LEF = [f"{KIT_LEF}/sg13g2_tech.lef", f"{KIT_LEF}/sg13g2_stdcell.lef", "build/lef/dotgen.lef"]
 
+# Liberty of each locked corner, written by the characteriser
+CORNER_LIBS = [
+    ("typ", "build/lib/dotgen_typ_1p20V_25C.lib"),
+    ("slow", "build/lib/dotgen_slow_1p08V_125C.lib"),
+]
+
 REBUILT = [
     ("cdl/*.cdl", "build/cdl/*.cdl"),
+    ("lib/*.lib", "build/lib/*.lib"),
     ("lef/dotgen.lef", "build/lef/dotgen.lef"),
     ("verilog/*.v", "build/verilog/*.v"),
 ]
@@ -80,6 +87,13 @@ def render(cells_toml_path=None):
         f"lef = {quoted(LEF)}",
         'verilog = "build/verilog/{cell}.v"',
     ]
+    for corner, lib in CORNER_LIBS:
+        lines += [
+            "",
+            "[[corner]]",
+            f'name = "{corner}"',
+            f"lib = {quoted([lib])}",
+        ]
     for committed, built in REBUILT:
         lines += [
             "",

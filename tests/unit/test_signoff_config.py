@@ -54,10 +54,21 @@ def test_configuration_pairs_committed_views():
     pairs = {(entry["committed"], entry["built"]) for entry in config["rebuilt"]}
     print(f"rebuilt pairs: {sorted(pairs)}")
     assert pairs == {("cdl/*.cdl", "build/cdl/*.cdl"),
+                     ("lib/*.lib", "build/lib/*.lib"),
                      ("lef/dotgen.lef", "build/lef/dotgen.lef"),
                      ("verilog/*.v", "build/verilog/*.v")}
     assert "routed" not in config
     assert "fault" not in config
+
+
+def test_configuration_gives_each_locked_corner_its_liberty():
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads(LIMITS.read_text())
+    libs = {entry["name"]: entry["lib"] for entry in config["corner"]}
+    print(f"corner libs: {libs}")
+    assert set(libs) == {c["name"] for c in limits["corner"]}
+    assert libs == {"typ": ["build/lib/dotgen_typ_1p20V_25C.lib"],
+                    "slow": ["build/lib/dotgen_slow_1p08V_125C.lib"]}
 
 
 def test_limits_hold_both_corners():

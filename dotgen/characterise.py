@@ -1,0 +1,947 @@
+# Liberty characteriser
+
+import argparse
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from bisect import bisect_left
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dotgen import ROOT
+from dotgen.bench import (CORNERS, DUT_PORTS, ERROR_LINE, MODEL_FILE, SPICEINIT_FILE, BenchError, fill,
+                          kit_root, prepare_netlist, say)
+from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
+                            SLEW_LOWER, SLEW_UPPER, WHEN_DIFFER, WHEN_EQUAL, FlopFigures, library)
+
+DECK = "benches/characterise.sp"
+CORNER_NAMES = ("typ", "slow")
+SLEW_SPAN = (SLEW_UPPER - SLEW_LOWER) / 100
+
+# largest time steps, chosen against runs at 2 ps (see the benches guide)
+DELAY_STEP = 0.01  # ns
+SEARCH_STEP = 0.02  # ns
+
+# search
+SWEEP_POINTS = 8
+BISECT_STEPS = 5
+BISECT_ABSOLUTE = 0.002  # ns
+BISECT_RELATIVE = 0.03
+PUSH_OUT = 0.10
+RAIL_TOLERANCE = 0.10  # of VDD
+SWEEP_SCALE = 0.1  # ns, where the sweep's spacing turns from even to geometric
+
+# slot of a search, ns: the largest setup or hold it can try, the hold margin
+# after an edge, the least high phase beyond the CLK ramp, and a gap between ramps
+REACH = {"typ": 1.3, "slow": 2.0}
+MARGIN = {"typ": 0.4, "slow": 0.6}
+HIGH_PHASE = {"typ": 0.8, "slow": 1.4}
+GAP = 0.05
+SETTLE = {"typ": 5.0, "slow": 8.0}
+SETTLE_LIGHT = {"typ": 2.0, "slow": 3.0}
+LOAD_SPLIT = range(2, len(DELAY_LOADS))  # loads of the heavy delay decks
+PIN_SETTLE = 0.5  # ns after an input ramp, for the charge into the pin
+
+# Leakage needs microseconds to settle after the state is set (10 ns after the
+# last edge the supply current was twice its value after 2 us), so the deck
+# holds each state long, at a large step, and averages over its end.
+LEAKAGE_HOLD = 2000.0  # ns
+LEAKAGE_STEP = 5.0  # ns
+LEAKAGE_WINDOW = 100.0  # ns
+START = 1.0  # ns, first edge after this
+
+# budget of simulated flop-ns for one cell at one corner
+BUDGET_FLOP_NS = 20000
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def full_ramp(slew):
+    """0% to 100% time of a straight ramp whose 20% to 80% time is slew."""
+    return slew / SLEW_SPAN
+
+
+# piecewise-linear sources
+@dataclass
+class Signal:
+    initial: int
+    changes: list = field(default_factory=list)  # (t50 ns, level, full ramp ns)
+
+    def to(self, t50, level, ramp):
+        self.changes.append((t50, level, ramp))
+
+    def pwl(self, vdd):
+        points = [(0.0, self.initial * vdd)]
+        level = self.initial
+        end = 0.0
+        for t50, new, ramp in sorted(self.changes):
+            start = t50 - ramp / 2
+            if start < end + 1e-4:
+                raise CharacteriseError(f"ramps overlap at {t50:.4f} ns")
+            if new == level:
+                raise CharacteriseError(f"a change at {t50:.4f} ns keeps the level {new}")
+            points += [(start, level * vdd), (t50 + ramp / 2, new * vdd)]
+            level, end = new, t50 + ramp / 2
+        return " ".join(f"{t:.5f}n {v:.4g}" for t, v in points)
+
+    def level_at(self, t):
+        level = self.initial
+        for t50, new, _ in sorted(self.changes):
+            if t50 <= t:
+                level = new
+        return level
+
+
+@dataclass
+class Instance:
+    name: str
+    clk: Signal
+    data: Signal
+    load: float = 0.0  # pF
+
+
+# run context
+@dataclass
+class Context:
+    cell: str
+    corner: str
+    kit: Path
+    folder: Path
+    netlist: Path
+    ports: list
+    budget: float = BUDGET_FLOP_NS
+    max_step: float = None  # ns, in place of each deck's own
+    flop_ns: float = 0.0
+    runs: int = 0
+    lock: threading.Lock = field(default_factory=threading.Lock)
+
+    @property
+    def vdd(self):
+        return CORNERS[self.corner].vdd
+
+    def spend(self, flop_ns):
+        with self.lock:
+            if self.flop_ns + flop_ns > self.budget:
+                raise CharacteriseError(
+                    f"{self.cell} at {self.corner}: the budget of {self.budget:g} flop-ns "
+                    f"would be passed ({self.flop_ns:.0f} spent, {flop_ns:.0f} asked)")
+            self.flop_ns += flop_ns
+            self.runs += 1
+
+
+def instance_lines(cell, ports, instance, vdd):
+    name = instance.name
+    nets = {"CLK": f"ck_{name}", "D": f"d_{name}", "Q": f"q_{name}",
+            "VDD": f"vdd_{name}", "VSS": "0"}
+    lines = [f"Vdd_{name} vdd_{name} 0 {vdd:.2f}",
+             f"Vck_{name} ck_{name} 0 PWL({instance.clk.pwl(vdd)})",
+             f"Vd_{name} d_{name} 0 PWL({instance.data.pwl(vdd)})",
+             f"X{name} {' '.join(nets[p] for p in ports)} {cell}"]
+    if instance.load > 0:
+        lines.append(f"Cq_{name} q_{name} 0 {instance.load * 1e3:g}f")
+    return lines
+
+
+def columns(instance):
+    name = instance.name
+    return [f"v(ck_{name})", f"v(d_{name})", f"v(q_{name})",
+            f"i(vdd_{name})", f"i(vck_{name})", f"i(vd_{name})"]
+
+
+# waveforms
+class Waves:
+    def __init__(self, path, names, rows):
+        path = Path(path)
+        if not path.is_file():
+            raise CharacteriseError(f"waveform file missing: {path}")
+        lines = path.read_text(errors="replace").splitlines()
+        expected = ["time"] + list(names)
+        if not lines or lines[0].split() != expected:
+            raise CharacteriseError(f"{path}: header is not time and the saved vectors")
+        data = {name: [] for name in expected}
+        for number, line in enumerate(lines[1:], 2):
+            try:
+                values = [float(word) for word in line.split()]
+            except ValueError:
+                values = []
+            if len(values) != len(expected) or not all(math.isfinite(v) for v in values):
+                raise CharacteriseError(f"{path}:{number}: garbled row: {line.strip()[:80]}")
+            for name, value in zip(expected, values):
+                data[name].append(value)
+        if len(data["time"]) != rows:
+            raise CharacteriseError(f"{path}: {len(data['time'])} rows, ngspice wrote {rows}")
+        self.time = [t * 1e9 for t in data["time"]]
+        if any(b <= a for a, b in zip(self.time, self.time[1:])):
+            raise CharacteriseError(f"{path}: time does not rise row by row")
+        self.data = data
+
+    def column(self, name):
+        return self.data[name]
+
+    def at(self, name, t):
+        times, values = self.time, self.data[name]
+        if not times[0] <= t <= times[-1]:
+            raise CharacteriseError(f"time {t:.3f} ns outside the run")
+        k = min(max(bisect_left(times, t), 1), len(times) - 1)
+        a, b = times[k - 1], times[k]
+        return values[k - 1] + (values[k] - values[k - 1]) * (t - a) / (b - a)
+
+    def crossing(self, name, level, direction, start, stop):
+        """First time in [start, stop] at which the column crosses level."""
+        times, values = self.time, self.data[name]
+        sign = 1 if direction == "rise" else -1
+        for k in range(max(1, bisect_left(times, start)), len(times)):
+            if times[k - 1] > stop:
+                break
+            a, b = sign * (values[k - 1] - level), sign * (values[k] - level)
+            if a < 0 <= b:
+                t = times[k - 1] + (times[k] - times[k - 1]) * (-a) / (b - a)
+                if start <= t <= stop:
+                    return t
+        return None
+
+    def extremes(self, name, start, stop):
+        times, values = self.time, self.data[name]
+        inside = [values[k] for k in range(bisect_left(times, start), len(times))
+                  if times[k] <= stop]
+        inside += [self.at(name, start), self.at(name, stop)]
+        return min(inside), max(inside)
+
+    def charge(self, name, start, stop):
+        """Integral of a current column over [start, stop], in fC (ns times A gives nC)."""
+        times, values = self.time, self.data[name]
+        points = [(start, self.at(name, start))]
+        points += [(times[k], values[k]) for k in range(bisect_left(times, start), len(times))
+                   if start < times[k] < stop]
+        points.append((stop, self.at(name, stop)))
+        total = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+        return total * 1e6
+
+
+def simulate(context, label, instances, stop, step, counted=True):
+    """Run one deck of instances in its own folder and return its waveforms.
+    A deck at a step far above the search step is not counted in the budget."""
+    folder = context.folder / label
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in ("deck.sp", "run.log", "wave.txt"):
+        (folder / old).unlink(missing_ok=True)
+    # A stop on the 10 ps print grid ended one run with a timestep too small at
+    # its last point, so the stop lies just off the grid.
+    stop = math.ceil(stop * 10 + 0.5) / 10 + 0.0037
+    if counted:
+        context.spend(len(instances) * stop)
+    step = context.max_step or step
+    lines = []
+    for instance in instances:
+        lines += instance_lines(context.cell, context.ports, instance, context.vdd)
+    names = [name for instance in instances for name in columns(instance)]
+    corner = CORNERS[context.corner]
+    deck = fill((ROOT / DECK).read_text(), {
+        "models": context.kit / MODEL_FILE, "section": corner.section,
+        "netlist": context.netlist, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:.2f}",
+        "maxstep": f"{step * 1000:g}p", "stop": f"{stop:.4f}n",
+        "instances": "\n".join(lines), "save": " ".join(names), "wave": "wave.txt"})
+    spiceinit = (context.kit / SPICEINIT_FILE).read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
+               PDK_ROOT=str(context.kit.parent))
+    start = time.monotonic()
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    say(f"{context.cell} {context.corner} {label}: {len(instances)} instances, "
+        f"{len(instances) * stop:.0f} flop-ns, {time.monotonic() - start:.1f} s")
+    if result.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    return Waves(folder / "wave.txt", names, printed_rows(folder / "run.log"))
+
+
+def printed_rows(log):
+    """The row count that the deck prints, or CharacteriseError."""
+    text = Path(log).read_text(errors="replace")
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise CharacteriseError(f"ngspice reported: {line.strip()} ({log})")
+    rows = [line.split("=", 1)[1] for line in text.splitlines() if line.strip().startswith("rows =")]
+    if len(rows) != 1:
+        raise CharacteriseError(f"{log}: no single line 'rows = N'")
+    try:
+        return int(float(rows[0]))
+    except ValueError:
+        raise CharacteriseError(f"{log}: garbled line 'rows = {rows[0].strip()}'") from None
+
+
+# trials
+@dataclass(frozen=True)
+class Trial:
+    """One prep edge A and one trial edge B of a search, for one instance."""
+    kind: str  # setup, hold, pulse_high, pulse_low
+    state: str  # "wake" (Q differs from the captured value) or "sleep" (Q equals it)
+    direction: str  # of the D change that the constraint is named after
+    offset: float  # ns: setup, hold or pulse width
+
+
+def captured(kind, direction):
+    """Value that the trial edge must store."""
+    if kind == "hold":
+        return 0 if direction == "rise" else 1
+    return 1 if direction == "rise" else 0
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Slot of one trial: a prep edge, then the trial edge one period later.
+    A change of D that sets up the trial comes early in the prep edge's high
+    phase, and D goes back to the next slot's prep value early in the trial
+    edge's high phase, so that each edge has most of a period of setup."""
+    period: float
+    data_ramp: float
+    clock_ramp: float
+    margin: float
+
+    @property
+    def early(self):
+        """Time of the early change after an edge, 50% to 50%."""
+        return self.margin + self.clock_ramp / 2 + self.data_ramp / 2
+
+    def limits(self, kind):
+        """Least and greatest offset that the slot can hold, ns."""
+        p, rd, rc, m = self.period, self.data_ramp, self.clock_ramp, self.margin
+        reach = p - self.early - rd - GAP
+        if kind == "setup":
+            return -(p / 2 - rd - rc / 2 - GAP), reach
+        if kind == "hold":
+            return -reach, p / 2 - rd - rc / 2 - GAP
+        if kind == "pulse_high":
+            return rc + 0.005, p / 2
+        return rc + 0.005, min(p / 2, p - self.early - rd / 2 - rc / 2 - GAP)
+
+
+def geometry(corner, data_slew, clock_slew):
+    data_ramp, clock_ramp = full_ramp(data_slew), full_ramp(clock_slew)
+    margin = MARGIN[corner]
+    period = REACH[corner] + margin + clock_ramp / 2 + 1.5 * data_ramp + GAP
+    period = max(period, 2 * (clock_ramp + HIGH_PHASE[corner]))
+    return Geometry(period, data_ramp, clock_ramp, margin)
+
+
+def place_trial(trial, shape, clk, data, prep_edge, restore_level):
+    """Add the ramps of one trial to clk and data from prep_edge on; return
+    (trial edge, captured value)."""
+    p, rd, rc = shape.period, shape.data_ramp, shape.clock_ramp
+    low, high = shape.limits(trial.kind)
+    if not low - 1e-9 <= trial.offset <= high + 1e-9:
+        raise CharacteriseError(f"{trial.kind} offset {trial.offset:.4f} ns outside "
+                                f"{low:.4f} to {high:.4f} ns of the slot")
+    a, b = prep_edge, prep_edge + p
+    value = captured(trial.kind, trial.direction)
+    wake = trial.state == "wake"
+    level = data.level_at(a - 1e-6)
+
+    def move(t, new):
+        nonlocal level
+        if new != level:
+            data.to(t, new, rd)
+            level = new
+
+    # the prep edge stores the opposite of the value when waking, else the value
+    if level != prep_level(trial):
+        raise CharacteriseError("the slot does not start at its prep value")
+    clk.to(a, 1, rc)
+    clk.to(b - trial.offset if trial.kind == "pulse_low" else a + p / 2, 0, rc)
+    clk.to(b, 1, rc)
+    fall = b + (trial.offset if trial.kind == "pulse_high" else p / 2)
+    clk.to(fall, 0, rc)
+
+    # data around the trial edge
+    after = b + shape.early
+    if trial.kind == "setup":
+        if not wake:
+            move(a + shape.early, 1 - value)
+        move(b - trial.offset, value)
+        after = max(after, b - trial.offset + rd + GAP)
+    elif trial.kind == "hold":
+        if wake:
+            move(a + shape.early, value)
+        move(b + trial.offset, 1 - value)
+        after = max(after, b + trial.offset + rd + GAP)
+    else:
+        move(a + shape.early, value)
+        if trial.kind == "pulse_high":
+            after = max(after, fall + rc / 2 + rd / 2 + GAP)
+
+    # back to the next slot's prep value
+    if restore_level is not None:
+        move(after, restore_level)
+    return b, value
+
+
+def prep_level(trial):
+    value = captured(trial.kind, trial.direction)
+    return 1 - value if trial.state == "wake" else value
+
+
+def build_instances(name, trials, shape):
+    """One instance running trials in successive slots; returns the instance and
+    the (trial edge, value) of each slot."""
+    first = prep_level(trials[0])
+    clk, data = Signal(0), Signal(first)
+    edges = []
+    start = START + shape.clock_ramp
+    for k, trial in enumerate(trials):
+        following = prep_level(trials[k + 1]) if k + 1 < len(trials) else None
+        edges.append(place_trial(trial, shape, clk, data, start + 2 * k * shape.period, following))
+    return Instance(name, clk, data, 0.0), edges
+
+
+@dataclass(frozen=True)
+class Outcome:
+    passed: bool
+    clock_to_q: float  # ns, nan when Q stayed
+
+
+def judge(waves, name, edge, value, wake, period, vdd, reference=None):
+    """Did the trial edge store value, with a clock-to-Q within PUSH_OUT of reference?"""
+    q = f"v(q_{name})"
+    band = RAIL_TOLERANCE * vdd
+    end = edge + period - 0.05
+    before = waves.at(q, edge - 0.01)
+    expected_before = (1 - value if wake else value) * vdd
+    if abs(before - expected_before) > band:
+        raise CharacteriseError(f"{name}: Q was {before:.3f} V before the trial edge at "
+                                f"{edge:.3f} ns, the prep edge should have left "
+                                f"{expected_before:.2f} V")
+    if not wake:
+        low, high = waves.extremes(q, edge, end)
+        rail = value * vdd
+        return Outcome(max(abs(low - rail), abs(high - rail)) <= band, math.nan)
+    crossing = waves.crossing(q, vdd / 2, "rise" if value else "fall", edge - 0.5, end)
+    if crossing is None or abs(waves.at(q, end) - value * vdd) > band:
+        return Outcome(False, math.nan)
+    delay = crossing - edge
+    if reference is not None and delay > (1 + PUSH_OUT) * reference:
+        return Outcome(False, delay)
+    return Outcome(True, delay)
+
+
+def sweep_offsets(low, high, points=SWEEP_POINTS, scale=SWEEP_SCALE):
+    """Offsets from high (safest) to low, even near zero and geometric far from it."""
+    if not low < high or points < 2:
+        raise CharacteriseError(f"no sweep from {high} down to {low}")
+    a, b = math.asinh(high / scale), math.asinh(low / scale)
+    return [scale * math.sinh(a + (b - a) * k / (points - 1)) for k in range(points)]
+
+
+def bracket(results):
+    """(last pass, first fail) of results [(offset, Outcome)] in sweep order."""
+    if not results:
+        raise CharacteriseError("no trial")
+    if not results[0][1].passed:
+        raise CharacteriseError(f"the search never brackets: the safest offset "
+                                f"{results[0][0]:.4f} ns fails")
+    for (passed_at, _), (offset, outcome) in zip(results, results[1:]):
+        if not outcome.passed:
+            return passed_at, offset
+    return results[-1][0], None
+
+
+def narrow(passed, failed):
+    return abs(passed - failed) <= max(BISECT_ABSOLUTE, BISECT_RELATIVE * abs(passed))
+
+
+def worst(kind, first, second):
+    """The worse of two constraints from the two gating states: the larger."""
+    for value in (first, second):
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{kind}: a state gave no value")
+    return max(first, second)
+
+
+# searches
+@dataclass
+class Search:
+    """One constraint at one slew pair and state, bisected within its bracket."""
+    key: tuple  # (slew index, ...) of its table
+    trial: Trial  # its kind, state and direction; offset of the current try
+    shape: Geometry
+    reference: float = math.nan
+    passed: float = math.nan
+    failed: float = math.nan
+    done: bool = False
+
+
+def run_searches(context, label, searches, sweep=True):
+    """Sweep then bisect every search; each round is one deck with one instance a search."""
+    vdd = context.vdd
+    if sweep:
+        instances, plan = [], []
+        for k, search in enumerate(searches):
+            low, high = search.shape.limits(search.trial.kind)
+            offsets = sweep_offsets(low, high)
+            trials = [Trial(search.trial.kind, search.trial.state, search.trial.direction, o)
+                      for o in offsets]
+            instance, edges = build_instances(f"s{k}", trials, search.shape)
+            instances.append(instance)
+            plan.append((offsets, edges))
+        stop = max(edges[-1][0] + s.shape.period for (_, edges), s in zip(plan, searches))
+        waves = simulate(context, f"{label}_sweep", instances, stop, SEARCH_STEP)
+        for k, (search, (offsets, edges)) in enumerate(zip(searches, plan)):
+            wake = search.trial.state == "wake"
+            results = []
+            for offset, (edge, value) in zip(offsets, edges):
+                reference = search.reference if results else None
+                outcome = judge(waves, f"s{k}", edge, value, wake, search.shape.period, vdd,
+                                reference)
+                if not results:
+                    search.reference = outcome.clock_to_q
+                results.append((offset, outcome))
+            passed, failed = bracket(results)
+            if failed is None:
+                if search.trial.kind.startswith("pulse"):
+                    search.passed, search.done = passed, True
+                    continue
+                raise CharacteriseError(f"{label}: the search never brackets: every offset "
+                                        f"down to {passed:.4f} ns passes")
+            search.passed, search.failed = passed, failed
+
+    # bisect
+    for step in range(BISECT_STEPS):
+        open_searches = [s for s in searches if not s.done and not narrow(s.passed, s.failed)]
+        if not open_searches:
+            break
+        instances, plan = [], []
+        for k, search in enumerate(open_searches):
+            middle = (search.passed + search.failed) / 2
+            trial = Trial(search.trial.kind, search.trial.state, search.trial.direction, middle)
+            instance, edges = build_instances(f"b{k}", [trial], search.shape)
+            instances.append(instance)
+            plan.append((middle, edges[0]))
+        stop = max(edge + s.shape.period for (_, (edge, _)), s in zip(plan, open_searches))
+        waves = simulate(context, f"{label}_bisect{step + 1}", instances, stop, SEARCH_STEP)
+        for k, (search, (middle, (edge, value))) in enumerate(zip(open_searches, plan)):
+            wake = search.trial.state == "wake"
+            outcome = judge(waves, f"b{k}", edge, value, wake, search.shape.period, vdd,
+                            search.reference)
+            if outcome.passed:
+                search.passed = middle
+            else:
+                search.failed = middle
+    for search in searches:
+        search.done = True
+    return searches
+
+
+def check_states(context, label, searches, state):
+    """Try each search's result in the given gating state; return the searches
+    whose result fails there, as new searches in that state. In the wake state
+    a trial at the safest offset comes first and gives the reference clock-to-Q."""
+    vdd = context.vdd
+    wake = state == "wake"
+    instances, plan = [], []
+    for k, search in enumerate(searches):
+        low, high = search.shape.limits(search.trial.kind)
+        offset = min(max(search.passed, low), high)
+        trials = [Trial(search.trial.kind, state, search.trial.direction, offset)]
+        if wake:
+            trials.insert(0, Trial(search.trial.kind, state, search.trial.direction, high))
+        instance, edges = build_instances(f"v{k}", trials, search.shape)
+        instances.append(instance)
+        plan.append(edges)
+    stop = max(edges[-1][0] + s.shape.period for edges, s in zip(plan, searches))
+    waves = simulate(context, f"{label}_{state}_try", instances, stop, SEARCH_STEP)
+    again = []
+    for k, (search, edges) in enumerate(zip(searches, plan)):
+        reference = None
+        if wake:
+            first = judge(waves, f"v{k}", *edges[0], True, search.shape.period, vdd)
+            if not first.passed:
+                raise CharacteriseError(f"{label}: the safest offset fails at {search.key}")
+            reference = first.clock_to_q
+        outcome = judge(waves, f"v{k}", *edges[-1], wake, search.shape.period, vdd, reference)
+        if not outcome.passed:
+            again.append(Search(search.key, Trial(search.trial.kind, state,
+                                                  search.trial.direction, 0.0), search.shape))
+    return again
+
+
+def slew_groups():
+    """Slew pairs [D slew index, CLK slew index] grouped by their slower ramp, so
+    that each deck's slot fits its own ramps."""
+    groups = {}
+    for i in range(len(CONSTRAINT_SLEWS)):
+        for j in range(len(CONSTRAINT_SLEWS)):
+            groups.setdefault(max(i, j), []).append((i, j))
+    return [groups[k] for k in sorted(groups)]
+
+
+def constraint_group(context, kind, pairs):
+    """Setup or hold at some slew pairs, both D edges, worse of both gating states."""
+    searches = []
+    for i, j in pairs:
+        shape = geometry(context.corner, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
+        for direction in ("rise", "fall"):
+            searches.append(Search((i, j, direction), Trial(kind, "wake", direction, 0.0), shape))
+    label = f"{kind}{max(max(pair) for pair in pairs)}"
+    say(f"{context.cell} {context.corner}: {label}, {len(searches)} searches")
+    run_searches(context, label, searches)
+    again = check_states(context, label, searches, "sleep")
+    if again:
+        say(f"{context.cell} {context.corner}: {label}, {len(again)} searches again "
+            f"from the other gating state")
+        run_searches(context, f"{label}_sleep", again)
+    result = {s.key: s.passed for s in searches}
+    for search in again:
+        result[search.key] = worst(kind, result[search.key], search.passed)
+    return result
+
+
+def constraint_tables(results):
+    """Rise and fall tables [D slew][CLK slew] from the merged group results."""
+    merged = {}
+    for result in results:
+        merged.update(result)
+    size = range(len(CONSTRAINT_SLEWS))
+    try:
+        return {direction: [[merged[(i, j, direction)] for j in size] for i in size]
+                for direction in ("rise", "fall")}
+    except KeyError as missing:
+        raise CharacteriseError(f"no constraint at {missing}") from None
+
+
+def pulse_table(context, kind):
+    """Least CLK pulse width at each CLK slew, worse of the two Q directions. The
+    narrowest pulse that still reaches both rails is tried first, and only the
+    slews at which it fails are searched."""
+    searches = []
+    for j, clock_slew in enumerate(PULSE_SLEWS):
+        shape = geometry(context.corner, CONSTRAINT_SLEWS[0], clock_slew)
+        for direction in ("rise", "fall"):
+            low, _ = shape.limits(kind)
+            searches.append(Search((j, direction), Trial(kind, "wake", direction, low), shape,
+                                   passed=low))
+    say(f"{context.cell} {context.corner}: {kind}, {len(searches)} pulses at full ramp")
+    failing = check_states(context, kind, searches, "wake")
+    if failing:
+        run_searches(context, kind, failing)
+    values = {s.key: s.passed for s in searches}
+    values.update({s.key: s.passed for s in failing})
+    return [worst(kind, values[(j, "rise")], values[(j, "fall")]) for j in range(len(PULSE_SLEWS))]
+
+
+# delay, energy and capacitance
+def delay_deck(context, slew_index, heavy):
+    """Figures at one input slew. The heavy deck toggles Q into the two largest
+    loads, with a long high phase for their slow edges. The light deck toggles Q
+    into the two smallest loads and holds an idle instance, a wake-up instance and
+    two instances for D power."""
+    corner = context.corner
+    slew = DELAY_SLEWS[slew_index]
+    ramp = full_ramp(slew)
+    fast = full_ramp(DELAY_SLEWS[0])
+    high = ramp + (SETTLE if heavy else SETTLE_LIGHT)[corner]
+    period = 2 * high
+    edges = [START + ramp + k * period for k in range(3)]
+    stop = edges[-1] + period
+    loads = LOAD_SPLIT if heavy else range(LOAD_SPLIT.start)
+
+    def clock():
+        clk = Signal(0)
+        for edge in edges:
+            clk.to(edge, 1, ramp)
+            clk.to(edge + high, 0, ramp)
+        return clk
+
+    # toggling at each load: D 0 at edge 0, 1 at edge 1, 0 at edge 2
+    instances = []
+    data_change = high + ramp / 2 + fast / 2 + 0.1
+    for k in loads:
+        data = Signal(0)
+        data.to(edges[0] + data_change, 1, fast)
+        data.to(edges[1] + data_change, 0, fast)
+        instances.append(Instance(f"t{k}", clock(), data, DELAY_LOADS[k]))
+
+    data_times = [edges[1], edges[1] + high]
+    if not heavy:
+        # idle: D and Q stay 1
+        instances.append(Instance("idle", clock(), Signal(1), DELAY_LOADS[1]))
+
+        # wake-up in the high phase: D changes just after each edge
+        wake = Signal(0)
+        wake.to(edges[0] + ramp / 2 + MARGIN[corner], 1, fast)
+        wake.to(edges[1] + ramp / 2 + MARGIN[corner], 0, fast)
+        instances.append(Instance("wake", clock(), wake, DELAY_LOADS[1]))
+
+        # D toggling at this slew with CLK low and with CLK high, after one capture of 0
+        for name, final in (("dlow", 0), ("dhigh", 1)):
+            clk = Signal(0)
+            clk.to(edges[0], 1, fast)
+            if final == 0:
+                clk.to(edges[0] + SETTLE_LIGHT[corner] / 2, 0, fast)
+            data = Signal(0)
+            data.to(data_times[0], 1, ramp)
+            data.to(data_times[1], 0, ramp)
+            instances.append(Instance(name, clk, data, DELAY_LOADS[1]))
+
+    label = f"delay{slew_index}_{'heavy' if heavy else 'light'}"
+    waves = simulate(context, label, instances, stop, DELAY_STEP)
+    return read_delay_deck(waves, edges, high, ramp, data_times, context.vdd, loads, not heavy)
+
+
+def leakage_current(waves, name, start, stop):
+    """Mean supply current in A over [start, stop], positive into the cell."""
+    return -waves.charge(f"i(vdd_{name})", start, stop) * 1e-15 / ((stop - start) * 1e-9)
+
+
+def energy(waves, name, start, stop, leak_current, vdd):
+    """Supply energy in pJ over [start, stop], less leakage."""
+    charge = -waves.charge(f"i(vdd_{name})", start, stop)  # fC
+    leak = leak_current * (stop - start) * 1e-9 * 1e15  # fC
+    return (charge - leak) * vdd * 1e-3
+
+
+def pin_capacitance(waves, source, rise_time, fall_time, ramp, vdd):
+    """Charge into a pin over its swing, rise and fall, in pF, taken from the start
+    of each ramp until PIN_SETTLE after its end."""
+    pin = f"i({source})"
+    rise = -waves.charge(pin, rise_time - ramp / 2, rise_time + ramp / 2 + PIN_SETTLE)
+    fall = waves.charge(pin, fall_time - ramp / 2, fall_time + ramp / 2 + PIN_SETTLE)
+    return rise / vdd * 1e-3, fall / vdd * 1e-3
+
+
+def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, light):
+    figures = {"delay": {}, "power": {}}
+    low_level, high_level = SLEW_LOWER / 100 * vdd, SLEW_UPPER / 100 * vdd
+
+    # clock-to-Q and slews at each load
+    for k in loads:
+        q = f"v(q_t{k})"
+        for edge, direction in ((edges[1], "rise"), (edges[2], "fall")):
+            window = (edge - ramp, edge + high)
+            clock = waves.crossing(f"v(ck_t{k})", vdd / 2, "rise", *window)
+            middle = waves.crossing(q, vdd / 2, direction, *window)
+            if direction == "rise":
+                first = waves.crossing(q, low_level, "rise", *window)
+                last = waves.crossing(q, high_level, "rise", *window)
+            else:
+                first = waves.crossing(q, high_level, "fall", *window)
+                last = waves.crossing(q, low_level, "fall", *window)
+            if None in (clock, middle, first, last):
+                raise CharacteriseError(f"Q of t{k} did not {direction} after the edge at "
+                                        f"{edge:.3f} ns")
+            figures["delay"][(k, direction)] = (middle - clock, last - first)
+
+    # leakage of each instance once the last edge has settled
+    names = [f"t{k}" for k in loads] + (["idle", "wake"] if light else [])
+    quiet = {name: leakage_current(waves, name, edges[2] + high - 1.0, edges[2] + high - 0.2)
+             for name in names}
+
+    # arc energy at each load, less the load's CV2 on a rise
+    for k in loads:
+        for edge, direction in ((edges[1], "rise"), (edges[2], "fall")):
+            total = energy(waves, f"t{k}", edge - ramp, edge + high - ramp, quiet[f"t{k}"], vdd)
+            if direction == "rise":
+                total -= DELAY_LOADS[k] * vdd * vdd
+            figures["power"][(k, direction)] = total
+    if not light:
+        return figures
+
+    # CLK edges while D equals Q, and the wake-up at a falling edge
+    figures["clk_equal"] = (
+        energy(waves, "idle", edges[1] - ramp, edges[1] + high - ramp, quiet["idle"], vdd),
+        energy(waves, "idle", edges[1] + high - ramp, edges[2] - ramp, quiet["idle"], vdd))
+    figures["clk_differ_fall"] = energy(waves, "wake", edges[1] + high - ramp, edges[2] - ramp,
+                                        quiet["wake"], vdd)
+    figures["clk_capacitance"] = pin_capacitance(waves, "vck_idle", edges[1], edges[1] + high,
+                                                 ramp, vdd)
+
+    # D energy and capacitance, with CLK low and CLK high
+    for name in ("dlow", "dhigh"):
+        leak = leakage_current(waves, name, data_times[0] - 1.0, data_times[0] - 0.2)
+        rise = energy(waves, name, data_times[0] - ramp, data_times[1] - ramp, leak, vdd)
+        fall = energy(waves, name, data_times[1] - ramp, data_times[1] + high - ramp, leak, vdd)
+        figures[f"d_power_{name}"] = (rise, fall)
+        figures[f"d_capacitance_{name}"] = pin_capacitance(waves, f"vd_{name}", data_times[0],
+                                                           data_times[1], ramp, vdd)
+    return figures
+
+
+LEAKAGE_STATES = [(clk, d, q) for clk in (0, 1) for d in (0, 1) for q in (0, 1)]
+
+
+def state_name(clk, d, q):
+    return "&".join(("" if v else "!") + n for n, v in (("CLK", clk), ("D", d), ("Q", q)))
+
+
+def leakage_deck(context):
+    """Supply power in pW of each static state of CLK, D and Q."""
+    corner = context.corner
+    fast = full_ramp(DELAY_SLEWS[0])
+    edge = START + 0.5
+    settle = SETTLE[corner]
+    instances = []
+    for k, (clk_level, d_level, q_level) in enumerate(LEAKAGE_STATES):
+        clk, data = Signal(0), Signal(q_level)
+        clk.to(edge, 1, fast)
+        clk.to(edge + settle / 2, 0, fast)
+        if clk_level:
+            clk.to(edge + settle, 1, fast)
+        if d_level != q_level:
+            data.to(edge + settle * 1.5, d_level, fast)
+        instances.append(Instance(f"l{k}", clk, data, 0.0))
+    stop = edge + 2 * settle + LEAKAGE_HOLD
+    waves = simulate(context, "leakage", instances, stop, LEAKAGE_STEP, counted=False)
+    vdd = context.vdd
+    power = {}
+    for k, (clk_level, d_level, q_level) in enumerate(LEAKAGE_STATES):
+        q = waves.at(f"v(q_l{k})", stop)
+        if abs(q - q_level * vdd) > RAIL_TOLERANCE * vdd:
+            raise CharacteriseError(f"leakage state {state_name(clk_level, d_level, q_level)}: "
+                                    f"Q is {q:.3f} V")
+        current = leakage_current(waves, f"l{k}", stop - LEAKAGE_WINDOW, stop)
+        power[state_name(clk_level, d_level, q_level)] = current * vdd * 1e12
+    return power
+
+
+# one cell at one corner
+def characterise(context, pool):
+    """Figures of one flop at one corner, its decks spread over the pool."""
+    jobs = {
+        "delay": [(pool.submit(delay_deck, context, k, False), pool.submit(delay_deck, context, k, True))
+                  for k in range(len(DELAY_SLEWS))],
+        "leakage": pool.submit(leakage_deck, context),
+        "setup": [pool.submit(constraint_group, context, "setup", g) for g in slew_groups()],
+        "hold": [pool.submit(constraint_group, context, "hold", g) for g in slew_groups()],
+        "pulse_high": pool.submit(pulse_table, context, "pulse_high"),
+        "pulse_low": pool.submit(pulse_table, context, "pulse_low"),
+    }
+    return jobs
+
+
+def collect(context, jobs, area):
+    delays = []
+    for light, heavy in jobs["delay"]:
+        merged = light.result()
+        for key in ("delay", "power"):
+            merged[key].update(heavy.result()[key])
+        delays.append(merged)
+    setup = constraint_tables([job.result() for job in jobs["setup"]])
+    hold = constraint_tables([job.result() for job in jobs["hold"]])
+
+    def table(key, direction, part):
+        return [[delays[i][key][(k, direction)][part] if key == "delay"
+                 else delays[i][key][(k, direction)]
+                 for k in range(len(DELAY_LOADS))] for i in range(len(DELAY_SLEWS))]
+
+    fast = delays[0]
+    return FlopFigures(
+        cell=context.cell, area=area,
+        cell_rise=table("delay", "rise", 0), rise_transition=table("delay", "rise", 1),
+        cell_fall=table("delay", "fall", 0), fall_transition=table("delay", "fall", 1),
+        q_rise_power=[[delays[i]["power"][(k, "rise")] for k in range(len(DELAY_LOADS))]
+                      for i in range(len(DELAY_SLEWS))],
+        q_fall_power=[[delays[i]["power"][(k, "fall")] for k in range(len(DELAY_LOADS))]
+                      for i in range(len(DELAY_SLEWS))],
+        setup_rise=setup["rise"], setup_fall=setup["fall"],
+        hold_rise=hold["rise"], hold_fall=hold["fall"],
+        pulse_high=jobs["pulse_high"].result(), pulse_low=jobs["pulse_low"].result(),
+        capacitance={"CLK": fast["clk_capacitance"], "D": fast["d_capacitance_dlow"]},
+        leakage=jobs["leakage"].result(),
+        clk_power={
+            WHEN_EQUAL: ([d["clk_equal"][0] for d in delays], [d["clk_equal"][1] for d in delays]),
+            WHEN_DIFFER: ([0.0] * len(delays), [d["clk_differ_fall"] for d in delays])},
+        d_power={
+            "CLK": ([d["d_power_dhigh"][0] for d in delays], [d["d_power_dhigh"][1] for d in delays]),
+            "!CLK": ([d["d_power_dlow"][0] for d in delays], [d["d_power_dlow"][1] for d in delays])},
+    )
+
+
+# command line
+def cell_area(gds):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    boundary = layout.find_layer(189, 4)
+    if boundary is None:
+        raise CharacteriseError(f"{gds}: no boundary on 189/4")
+    box = top.bbox_per_layer(boundary)
+    return round(box.width() * box.height() * layout.dbu ** 2, 4)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dotgen.characterise")
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every drawn cell)")
+    parser.add_argument("--corner", action="append", choices=CORNER_NAMES)
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--runs", default=str(ROOT / "build" / "characterise"))
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--max-step", type=float, help="one largest step for every deck, ns "
+                        "(for the comparison with a 2 ps run)")
+    args = parser.parse_args(argv)
+    corners = args.corner or list(CORNER_NAMES)
+    if not args.cells:
+        from dotgen.cli import drawn
+        args.cells = [cell["name"] for cell in drawn()]
+    wall, cpu = time.monotonic(), cpu_seconds()
+    try:
+        if shutil.which("ngspice") is None:
+            raise CharacteriseError("ngspice is not installed")
+        kit = kit_root()
+        contexts, areas = [], {}
+        for cell in args.cells:
+            areas[cell] = cell_area(Path(args.gds) / f"{cell}.gds")
+            for corner in corners:
+                folder = Path(args.runs).resolve() / cell / corner
+                folder.mkdir(parents=True, exist_ok=True)
+                netlist = folder / "cell.spice"
+                prepare_netlist(Path(args.extracted) / f"{cell}.spice", netlist, cell, DUT_PORTS)
+                contexts.append(Context(cell, corner, kit, folder, netlist, DUT_PORTS,
+                                        max_step=args.max_step))
+        pool = ThreadPoolExecutor(max_workers=max(1, args.jobs))
+        try:
+            jobs = [(context, characterise(context, pool)) for context in contexts]
+            results = {}
+            for context, job in jobs:
+                results[(context.cell, context.corner)] = collect(context, job, areas[context.cell])
+                say(f"{context.cell} {context.corner}: {context.runs} runs, "
+                    f"{context.flop_ns:.0f} simulated flop-ns")
+        finally:
+            # a failed job stops the queued ones; running decks finish
+            pool.shutdown(wait=True, cancel_futures=True)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            text = library(corner, [results[(cell, corner)] for cell in args.cells])
+            path = out / f"{FILE_NAMES[corner]}.lib"
+            path.write_text(text)
+            print(f"wrote {path}")
+    except (CharacteriseError, BenchError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    spent_wall, spent_cpu = time.monotonic() - wall, cpu_seconds() - cpu
+    flop_ns = sum(c.flop_ns for c in contexts)
+    print(f"characterised {len(args.cells)} cells at {len(corners)} corners: "
+          f"{sum(c.runs for c in contexts)} runs, {flop_ns:.0f} simulated flop-ns, "
+          f"wall {spent_wall:.1f} s, CPU {spent_cpu:.1f} s, "
+          f"{spent_cpu / max(flop_ns, 1):.3f} CPU-s per flop-ns, {args.jobs} jobs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

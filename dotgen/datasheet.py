@@ -1,0 +1,230 @@
+# Cell datasheets
+
+import json
+from pathlib import Path
+
+from dotgen import ROOT, libread
+from dotgen.liberty import FILE_NAMES, QUOTE_LOAD, QUOTE_SLEW, WHEN_DIFFER, WHEN_EQUAL
+from dotgen.libread import (DELAY_AXES, PASSIVE_AXES, LibertyReadError, check_units, flop_timing,
+                            internal_power, pin, quoted)
+
+DESCRIPTIONS = {
+    "nc2mos": ("{name} is a positive-edge D flip-flop with a gated clock. It stores D on the "
+               "rising edge of CLK. A comparator lets the clock reach its latches only while D "
+               "differs from Q, so the latches of a flop whose D equals Q do not switch on a "
+               "clock edge."),
+}
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+SUPPLIES = {"VDD": "power", "VSS": "ground"}
+
+TIMING_ROWS = (
+    ("clock to Q, Q rising", "cell_rise"),
+    ("clock to Q, Q falling", "cell_fall"),
+    ("Q transition, rising", "rise_transition"),
+    ("Q transition, falling", "fall_transition"),
+    ("setup, D rising", "setup_rise"),
+    ("setup, D falling", "setup_fall"),
+    ("hold, D rising", "hold_rise"),
+    ("hold, D falling", "hold_fall"),
+    ("minimum pulse width, CLK high", "pulse_high"),
+    ("minimum pulse width, CLK low", "pulse_low"),
+)
+POWER_ROWS = (
+    ("CLK rising edge, D equal to Q", "clk_equal_rise"),
+    ("CLK falling edge, D equal to Q", "clk_equal_fall"),
+    ("CLK rising edge, D different from Q", "clk_differ_rise"),
+    ("CLK falling edge, D different from Q", "clk_differ_fall"),
+    ("Q rising after CLK", "q_rise"),
+    ("Q falling after CLK", "q_fall"),
+)
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_library(path, corner):
+    library = libread.read(path)
+    if library.name != FILE_NAMES[corner]:
+        raise DatasheetError(f"{path}: library {library.name} is not the {corner} library "
+                             f"{FILE_NAMES[corner]}")
+    check_units(library)
+    return library
+
+
+def read_report(folder):
+    """Version, verdict and name of one signoff run."""
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no signoff report; run signoff first") from None
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: cannot read the signoff report: {error}") from None
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: the signoff report is not an object")
+    for key in ("version", "verdict", "name"):
+        if not isinstance(report.get(key), str) or not report[key]:
+            raise DatasheetError(f"{path}: the signoff report has no {key}")
+    return {key: report[key] for key in ("version", "verdict", "name")}
+
+
+def corner_title(library, corner):
+    voltage, temperature = library.number("nom_voltage"), library.number("nom_temperature")
+    return f"{corner} ({voltage:g} V, {temperature:g} C)"
+
+
+def power(cell_group):
+    """Energies in fJ at the quoted point, and leakage in pW."""
+    q, clk = pin(cell_group, "Q"), pin(cell_group, "CLK")
+    figures = {}
+    for name, when in (("equal", WHEN_EQUAL), ("differ", WHEN_DIFFER)):
+        group = internal_power(clk, when)
+        for edge in ("rise", "fall"):
+            figures[f"clk_{name}_{edge}"] = 1000 * quoted(group, f"{edge}_power", PASSIVE_AXES, QUOTE_SLEW)
+    group = internal_power(q, related_pin="CLK")
+    for edge in ("rise", "fall"):
+        figures[f"q_{edge}"] = 1000 * quoted(group, f"{edge}_power", DELAY_AXES, QUOTE_SLEW, QUOTE_LOAD)
+
+    # leakage over every stated state
+    states = [group.number("value") for group in cell_group.children("leakage_power")]
+    if not states:
+        cell_group.fail(f"{cell_group.title()} has no leakage_power group")
+    figures["leakage"] = cell_group.number("cell_leakage_power")
+    figures["leakage_least"], figures["leakage_most"] = min(states), max(states)
+    return figures
+
+
+def size(cell_group, rules):
+    area = cell_group.number("area")
+    height, site = rules.row("height"), rules.row("site")
+    width = area / height
+    sites = round(width / site)
+    if abs(width - sites * site) > 0.0005:
+        raise DatasheetError(f"{cell_group.path}: {cell_group.name} has an area of {area:g} um2, "
+                             f"which is not a whole number of {site:g} um sites at {height:g} um")
+    return area, width, height, site, sites
+
+
+def function(cell_group):
+    flops = cell_group.children("ff")
+    if len(flops) != 1:
+        cell_group.fail(f"{cell_group.title()} has {len(flops)} ff groups, not one")
+    flop = flops[0]
+    clocked_on, next_state = flop.value("clocked_on"), flop.value("next_state")
+    if (clocked_on, next_state) != ("CLK", "D"):
+        flop.fail(f"{cell_group.name} is clocked_on {clocked_on} with next_state {next_state}, "
+                  f"which is not the D flop the description gives")
+    return flop, clocked_on, next_state, pin(cell_group, "Q").value("function")
+
+
+def pin_rows(circuit, cell_group):
+    signals = [p for p in circuit.ports if p not in SUPPLIES]
+    stated = sorted(group.name for group in cell_group.children("pin"))
+    if sorted(signals) != stated:
+        cell_group.fail(f"{cell_group.name} has the Liberty pins {', '.join(stated)}, "
+                        f"and the circuit {', '.join(sorted(signals))}")
+    rows = []
+    for port in circuit.ports:
+        if port in SUPPLIES:
+            rows.append(f"| {port} | {SUPPLIES[port]} | | |")
+            continue
+        group = pin(cell_group, port)
+        direction = group.value("direction")
+        if direction != DIRECTIONS[circuit.directions[port]]:
+            group.fail(f"{port} is an {direction} in Liberty and an "
+                       f"{DIRECTIONS[circuit.directions[port]]} in the circuit")
+        if direction == "input":
+            rise, fall = (1000 * group.number(key) for key in ("rise_capacitance", "fall_capacitance"))
+            rows.append(f"| {port} | {direction} | {rise:.2f} | {fall:.2f} |")
+        else:
+            rows.append(f"| {port} | {direction} | | |")
+    return rows
+
+
+def page(cell, circuit, rules, libraries, paths, report):
+    """Markdown datasheet of one drawn cell; libraries and paths are keyed by corner."""
+    name = cell["name"]
+    if cell["style"] not in DESCRIPTIONS:
+        raise DatasheetError(f"{name}: style {cell['style']} has no description yet")
+    typ = libread.cell(libraries["typ"], name)
+    slow = libread.cell(libraries["slow"], name)
+    flop, clocked_on, next_state, q_function = function(typ)
+    area, width, height, site, sites = size(typ, rules)
+    timing = {"typ": flop_timing(typ), "slow": flop_timing(slow)}
+    energy = {"typ": power(typ), "slow": power(slow)}
+    corners = [corner_title(libraries[corner], corner) for corner in ("typ", "slow")]
+
+    # title, description and pins
+    lines = ["<!-- Generated by dotgen datasheets from the Liberty files and the signoff report; do not edit. -->",
+             "", f"# {name}", "", DESCRIPTIONS[cell["style"]].format(name=name), "",
+             "## Pins", "",
+             "| pin | direction | rise capacitance (fF) | fall capacitance (fF) |",
+             "|---|---|---|---|",
+             *pin_rows(circuit, typ), "",
+             f"Capacitances are given at {corners[0]}.", ""]
+
+    # function and size
+    lines += ["## Function", "",
+              "| Liberty attribute | value |", "|---|---|",
+              f"| ff | {', '.join(flop.names)} |",
+              f"| clocked_on | {clocked_on} |",
+              f"| next_state | {next_state} |",
+              f"| function of Q | {q_function} |", "",
+              "## Size", "",
+              "| figure | value |", "|---|---|",
+              f"| area | {area:.4f} um2 |",
+              f"| width | {width:.2f} um ({sites} sites of {site:g} um) |",
+              f"| height | {height:g} um |", ""]
+
+    # timing and power at both corners
+    lines += ["## Timing", "",
+              f"Every figure is taken at an input slew of {QUOTE_SLEW:g} ns on each input and a "
+              f"load of {QUOTE_LOAD:g} pF on Q. Both are index points of the Liberty tables, so no "
+              "figure is interpolated.", "",
+              f"| figure (ns) | {corners[0]} | {corners[1]} |", "|---|---|---|"]
+    lines += [f"| {label} | {timing['typ'][key]:.3f} | {timing['slow'][key]:.3f} |"
+              for label, key in TIMING_ROWS]
+    lines += ["", "## Power", "",
+              "Energies are given per edge at the same slew and load as the timing.", "",
+              f"| figure | {corners[0]} | {corners[1]} |", "|---|---|---|"]
+    lines += [f"| {label} (fJ) | {energy['typ'][key]:.2f} | {energy['slow'][key]:.2f} |"
+              for label, key in POWER_ROWS]
+    lines += [f"| leakage, average (pW) | {energy['typ']['leakage']:.1f} | {energy['slow']['leakage']:.1f} |",
+              "| leakage, range over the states (pW) | "
+              + " | ".join(f"{energy[c]['leakage_least']:.1f} to {energy[c]['leakage_most']:.1f}"
+                           for c in ("typ", "slow")) + " |", ""]
+
+    # source
+    lines += ["## Source of these figures", "",
+              "Every capacitance, area, timing and power figure on this page comes from the "
+              f"Liberty written by the characteriser, {paths['typ']} for typ and {paths['slow']} "
+              "for slow. The list of pins is that of the circuit description.", "",
+              f"The signoff run of {report['name']} read from {paths['signoff']} was made with "
+              f"signoff {report['version']} and ended with the verdict {report['verdict']}. Only "
+              "the verdict PASS means that the library is signed off."]
+    return "\n".join(lines) + "\n"
+
+
+def write_pages(cells, circuits, rules, typ, slow, signoff, out):
+    """Write one page per cell into out; read every input before writing any page."""
+    paths = {"typ": shown(typ), "slow": shown(slow), "signoff": shown(signoff)}
+    try:
+        libraries = {"typ": read_library(typ, "typ"), "slow": read_library(slow, "slow")}
+        report = read_report(signoff)
+        pages = {cell["name"]: page(cell, circuit, rules, libraries, paths, report)
+                 for cell, circuit in zip(cells, circuits)}
+    except LibertyReadError as error:
+        raise DatasheetError(str(error)) from None
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in pages.items():
+        (out / f"{name}.md").write_text(text)
+        written.append(out / f"{name}.md")
+    return written

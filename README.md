@@ -33,9 +33,10 @@ The second command installs Make and Git with apt-get and the Python package wit
 
 | command | what it does |
 |---|---|
-| `make` | builds the layout, schematic, LEF and Verilog of every drawn cell of cells.toml into build/, then extracts each cell, and the kit cells that the benches set beside it, with `signoff extract` |
+| `make` | builds the layout, schematic and LEF of every drawn cell of cells.toml into build/, extracts each cell, and the kit cells that the benches set beside it, with `signoff extract`, characterises the cells into the typical and slow Liberty in build/lib/, and writes their Verilog models from the typical Liberty |
 | `make cell CELL=NAME` | builds the layout and schematic of one cell |
-| `make views` | copies the built views over the committed ones in cdl/, lef/ and verilog/ and regenerates the signoff configuration |
+| `make views` | copies the built views over the committed ones in cdl/, lef/, lib/ and verilog/ and regenerates the signoff configuration |
+| `make datasheets` | writes doc/datasheets/CELL.md for every drawn cell from the committed Liberty and the last signoff run's report |
 | `make targets` | measures dotgen_ncdff_1 against sg13g2_dfrbp_1 at typ and slow (setup, clock-to-Q, charges), after `make`; see the Benches guide |
 | `make test` | runs the test stages below and lists the open items |
 | `make clean` | removes build/ |
@@ -44,12 +45,13 @@ The second command installs Make and Git with apt-get and the Python package wit
 
 ## Tests
 
-`make test` runs four stages in this order, and each prints its wall and CPU time.
+`make test` runs five stages in this order, and each prints its wall and CPU time.
 
 | stage | what it runs |
 |---|---|
 | unit | the fast tests in tests/unit, which need no build |
-| build | `make` |
+| build | generates and extracts the cells, as the first half of `make` |
+| characterise | the Liberty at typ and slow and the Verilog models, as the second half of `make` |
 | build-tests | the tests in tests/build, which read the built and extracted cells |
 | signoff | `signoff run signoff/dotgen.toml` |
 
