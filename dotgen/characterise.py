@@ -25,11 +25,13 @@ CORNER_NAMES = ("typ", "slow")
 SLEW_SPAN = (SLEW_UPPER - SLEW_LOWER) / 100
 
 # largest time steps, chosen against runs at 2 ps (see the benches guide)
-DELAY_STEP = 0.01  # ns
+DELAY_STEP = 0.01  # ns, heavy decks
+LIGHT_STEP = 0.005  # ns, light decks, whose Q edges are fast
 SEARCH_STEP = 0.02  # ns
+REFERENCE_STEP = 0.002  # ns
 
 # search
-SWEEP_POINTS = 8
+SWEEP_POINTS = 6
 BISECT_STEPS = 5
 BISECT_ABSOLUTE = 0.002  # ns
 BISECT_RELATIVE = 0.03
@@ -638,11 +640,15 @@ def pulse_table(context, kind):
 
 
 # delay, energy and capacitance
-def delay_deck(context, slew_index, heavy):
+DECK_PARTS = ("heavy", "light", "power")
+
+
+def delay_deck(context, slew_index, part):
     """Figures at one input slew. The heavy deck toggles Q into the two largest
     loads, with a long high phase for their slow edges. The light deck toggles Q
-    into the two smallest loads and holds an idle instance, a wake-up instance and
-    two instances for D power."""
+    into the two smallest loads, at a finer step for their fast edges. The power
+    deck holds an idle instance, a wake-up instance and two for D power."""
+    heavy = part == "heavy"
     corner = context.corner
     slew = DELAY_SLEWS[slew_index]
     ramp = full_ramp(slew)
@@ -651,7 +657,7 @@ def delay_deck(context, slew_index, heavy):
     period = 2 * high
     edges = [START + ramp + k * period for k in range(3)]
     stop = edges[-1] + period
-    loads = LOAD_SPLIT if heavy else range(LOAD_SPLIT.start)
+    loads = {"heavy": LOAD_SPLIT, "light": range(LOAD_SPLIT.start), "power": ()}[part]
 
     def clock():
         clk = Signal(0)
@@ -670,7 +676,7 @@ def delay_deck(context, slew_index, heavy):
         instances.append(Instance(f"t{k}", clock(), data, DELAY_LOADS[k]))
 
     data_times = [edges[1], edges[1] + high]
-    if not heavy:
+    if part == "power":
         # idle: D and Q stay 1
         instances.append(Instance("idle", clock(), Signal(1), DELAY_LOADS[1]))
 
@@ -691,9 +697,10 @@ def delay_deck(context, slew_index, heavy):
             data.to(data_times[1], 0, ramp)
             instances.append(Instance(name, clk, data, DELAY_LOADS[1]))
 
-    label = f"delay{slew_index}_{'heavy' if heavy else 'light'}"
-    waves = simulate(context, label, instances, stop, DELAY_STEP)
-    return read_delay_deck(waves, edges, high, ramp, data_times, context.vdd, loads, not heavy)
+    step = LIGHT_STEP if part == "light" else DELAY_STEP
+    waves = simulate(context, f"delay{slew_index}_{part}", instances, stop, step)
+    return read_delay_deck(waves, edges, high, ramp, data_times, context.vdd, loads,
+                           part == "power")
 
 
 def leakage_current(waves, name, start, stop):
@@ -717,7 +724,7 @@ def pin_capacitance(waves, source, rise_time, fall_time, ramp, vdd):
     return rise / vdd * 1e-3, fall / vdd * 1e-3
 
 
-def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, light):
+def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power):
     figures = {"delay": {}, "power": {}}
     low_level, high_level = SLEW_LOWER / 100 * vdd, SLEW_UPPER / 100 * vdd
 
@@ -740,7 +747,7 @@ def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, light):
             figures["delay"][(k, direction)] = (middle - clock, last - first)
 
     # leakage of each instance once the last edge has settled
-    names = [f"t{k}" for k in loads] + (["idle", "wake"] if light else [])
+    names = [f"t{k}" for k in loads] + (["idle", "wake"] if power else [])
     quiet = {name: leakage_current(waves, name, edges[2] + high - 1.0, edges[2] + high - 0.2)
              for name in names}
 
@@ -751,7 +758,7 @@ def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, light):
             if direction == "rise":
                 total -= DELAY_LOADS[k] * vdd * vdd
             figures["power"][(k, direction)] = total
-    if not light:
+    if not power:
         return figures
 
     # CLK edges while D equals Q, and the wake-up at a falling edge
@@ -815,7 +822,7 @@ def leakage_deck(context):
 def characterise(context, pool):
     """Figures of one flop at one corner, its decks spread over the pool."""
     jobs = {
-        "delay": [(pool.submit(delay_deck, context, k, False), pool.submit(delay_deck, context, k, True))
+        "delay": [[pool.submit(delay_deck, context, k, part) for part in DECK_PARTS]
                   for k in range(len(DELAY_SLEWS))],
         "leakage": pool.submit(leakage_deck, context),
         "setup": [pool.submit(constraint_group, context, "setup", g) for g in slew_groups()],
@@ -828,10 +835,15 @@ def characterise(context, pool):
 
 def collect(context, jobs, area):
     delays = []
-    for light, heavy in jobs["delay"]:
-        merged = light.result()
-        for key in ("delay", "power"):
-            merged[key].update(heavy.result()[key])
+    for parts in jobs["delay"]:
+        merged = {"delay": {}, "power": {}}
+        for job in parts:
+            result = job.result()
+            for key, value in result.items():
+                if key in ("delay", "power"):
+                    merged[key].update(value)
+                else:
+                    merged[key] = value
         delays.append(merged)
     setup = constraint_tables([job.result() for job in jobs["setup"]])
     hold = constraint_tables([job.result() for job in jobs["hold"]])
@@ -864,6 +876,39 @@ def collect(context, jobs, area):
     )
 
 
+# step check
+def step_check(context, pool, reference_step=REFERENCE_STEP):
+    """Figures of a few decks at their own steps and at reference_step; returns
+    lines of the largest differences."""
+    fine = Context(context.cell, context.corner, context.kit, context.folder / "reference",
+                   context.netlist, context.ports, max_step=reference_step)
+    fine.folder.mkdir(parents=True, exist_ok=True)
+    runs = [("delay, fastest slew", delay_deck, (0, "light")),
+            ("delay, largest loads, slowest slew", delay_deck, (len(DELAY_SLEWS) - 1, "heavy")),
+            ("energy and pin capacitance, fastest slew", delay_deck, (0, "power")),
+            ("setup, fastest slews", constraint_group, ("setup", slew_groups()[0])),
+            ("hold, fastest slews", constraint_group, ("hold", slew_groups()[0]))]
+    jobs = [(name, pool.submit(work, context, *args), pool.submit(work, fine, *args))
+            for name, work, args in runs]
+    lines = []
+    for name, own, reference in jobs:
+        worst = max(differences(own.result(), reference.result()), key=lambda d: abs(d[1]))
+        lines.append(f"{name}: largest difference {worst[1] * 1000:+.2f} ps or fJ or fF "
+                     f"({worst[0]}), of {worst[2]:.4g}")
+    return lines
+
+
+def differences(own, reference, path=""):
+    """(where, own - reference, reference) of every number in two results."""
+    if isinstance(reference, dict):
+        return [d for key in reference for d in differences(own[key], reference[key],
+                                                             f"{path}/{key}")]
+    if isinstance(reference, (list, tuple)):
+        return [d for k, value in enumerate(reference)
+                for d in differences(own[k], value, f"{path}/{k}")]
+    return [(path, own - reference, reference)]
+
+
 # command line
 def cell_area(gds):
     import klayout.db as kdb
@@ -891,8 +936,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--runs", default=str(ROOT / "build" / "characterise"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
-    parser.add_argument("--max-step", type=float, help="one largest step for every deck, ns "
-                        "(for the comparison with a 2 ps run)")
+    parser.add_argument("--max-step", type=float, help="one largest step for every deck, ns")
+    parser.add_argument("--step-check", action="store_true",
+                        help="run a few decks at their own steps and at 2 ps, and print the "
+                             "differences, in place of the characterisation")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNER_NAMES)
     if not args.cells:
@@ -914,6 +961,14 @@ def main(argv=None):
                 contexts.append(Context(cell, corner, kit, folder, netlist, DUT_PORTS,
                                         max_step=args.max_step))
         pool = ThreadPoolExecutor(max_workers=max(1, args.jobs))
+        if args.step_check:
+            try:
+                for context in contexts:
+                    for line in step_check(context, pool):
+                        print(f"{context.cell} {context.corner}: {line}")
+            finally:
+                pool.shutdown(wait=True, cancel_futures=True)
+            return 0
         try:
             jobs = [(context, characterise(context, pool)) for context in contexts]
             results = {}
