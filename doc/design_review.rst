@@ -7,6 +7,8 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
 
 Findings C1 to C6 record the changes that compacting and sizing dotgen_ncdff_1 made to the architecture, sections Circuits and Drawing. Each was found by a run of the generator, the router or a bench, which the row names.
 
+Findings L1 to L6 record what building the characteriser found and changed, against the architecture, sections Characterisation and Build and CI. Each was found by a run of the characteriser or of ``signoff run --only liberty,arcs``, which the row names.
+
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
 
 .. list-table::
@@ -27,7 +29,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - When ``make`` wrote into the committed folders before the sign-off ran, CI compared the rebuilt views with themselves and the rebuilt check could not fail. Datasheets were also written before the run whose figures they quote.
      - high
      - ``make`` writes into build/ only. ``make views`` copies the built views over the committed ones, and CI never runs it. A datasheet is written from a finished signoff run.
-     - tests/build/test_committed_untouched.py runs ``make`` and checks that cdl/, lef/, lib/, verilog/ and doc/ are left unchanged. The datasheets come with the Liberty, a later issue.
+     - tests/build/test_committed_untouched.py runs ``make`` and checks that cdl/, lef/, lib/, verilog/ and doc/ are left unchanged. ``make datasheets`` writes each page from the committed Liberty and the report.json of a finished signoff run, whose verdict the page quotes, and tests/unit/test_datasheet.py checks that a missing report or Liberty fails.
    * - R3
      - A transistor-level run of the 16-bit counter over 256 cycles takes far too long for the CI budget, and the bench needs several such runs. Started from reset, bits 9 to 15 do not switch within 256 cycles anyway.
      - high
@@ -52,22 +54,22 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The keeper margin was to be set at ss and 125 C only. The NMOS keeper grows stronger when cold, so at -40 C, and worst at fs, it can overpower a pull-up stack of three PMOS, and the flop never opens.
      - high
      - The keeper bench covers tt, ss, ff, sf and fs at -40 C and 125 C, at 1.08 V and 1.32 V, with mismatch. It requires the stack current to be at least twice the keeper current at every point, on the plain cell and on the reset cell.
-     - The spec row of the keeper bench, a later issue.
+     - The keeper_ratio spec row, which waits on ``dotgen:spec:keeper_ratio`` because the keeper bench is not written yet.
    * - R8
      - The second catch of the planted fault counted transitions of the internal net ``ckg``. Under a layout fault a bench can only probe nets labelled in the top cell, so that run proved nothing. A comparison of idle charge with the kit flop is no backstop, because an ungated cell lands close to the kit flop.
      - high
      - A spec row limits the idle VDD charge of each gated cell to 2 fC per cycle, which the ungated fault is expected to exceed, and the fault's entry points at that row. The glitch entry is kept as specified.
-     - The idle charge row of the power bench and the [[fault]] entries of comp_pmos_short. Both are later issues on the pending list.
+     - The idle_vdd_charge spec row and the [[fault]] entries of comp_pmos_short, which wait on ``dotgen:spec:idle_vdd_charge`` and ``plan:fault:comp_pmos_short``.
    * - R9
      - Hold depends on the state of the gating. With Q different from D the master closes one inverter delay after CLK rises and hold is positive. With Q equal to D the gating sleeps and hold comes out strongly negative. A search from the wrong state writes a hold that lets a wrong capture pass STA.
      - high
      - Every constraint is searched from both states of the gating, and the worse result is kept.
-     - A unit test of the characteriser with unequal results in both orders, and the arcs check of signoff. Both come with the characteriser, a later issue.
+     - tests/unit/test_characterise.py, whose worst-of-two pick is tested with unequal values in both orders, and the setup and hold items of signoff's arcs check, which find the cell working at each table value and failing 30% short of it. The search is described in the user guide, section Timing views.
    * - R10
      - Characterising ten cells at two corners needed far more runs than the budget allowed, and the times given for 8 and for 2 cores contradicted each other.
      - high
      - A bisection stops when its bracket is narrower than the larger of 2 ps and 3%, after five steps at most. The nine slew pairs of a table share one deck. The budget is stated in CPU-minutes.
-     - The stage times that CI prints once the characteriser is built, a later issue.
+     - The characterise stage of ``make test``, which prints its wall and CPU time, and the cost table in the user guide, section Timing views. The search was changed again by L1.
    * - R11
      - CI on 2 cores ran far past its time, because each fault rebuilt and recharacterised all ten cells and the benches ran long.
      - high
@@ -77,12 +79,12 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The idle peak VDD current of a gated cell is gate coupling at the clock edge and grows with the edge rate. With an ideal source, the edge chosen for the bench decided whether the cell beat the kit flop.
      - medium
      - CLK and D reach the cell through a kit sg13g2_buf_2 on a supply of its own. The edge at the cell is then a real buffer's edge, and the pin charge is measured apart from the cell's VDD.
-     - The power bench, a later issue.
+     - The power bench, which is not written yet. Its rows wait on ``dotgen:spec:peak_current_ratio`` and ``dotgen:spec:idle_charge_ratio``.
    * - R13
      - The two-flop method of the paper New Clock-Gating Techniques for Low-Power Flip-flops, section 4, finds the point of failure, while the Liberty constraint allows a 10% push-out of clock-to-Q. On the kit flop the two differ by more than the bench allows, and a correct cell would fail.
      - high
      - The two-flop bench counts a clock-to-Q more than 10% above its long-offset value as a failure, as the characteriser does.
-     - The paper_setup_hold bench, a later issue.
+     - The paper_setup_hold bench, which is not written yet. Its rows wait on ``dotgen:spec:setup_hold_agreement`` and ``dotgen:goals:paper_setup_hold.setup_ratio``.
    * - R14
      - If the comparator fed the inverted input ``db`` into an XNOR, ``compb`` would be high while D differs from Q, and the cell would never load a new value.
      - low
@@ -123,6 +125,36 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - high
      - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The probe, now ``python3 -m dotgen.bench keeper_dc --sweep``, then gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value of the capture deck at fs, -40 C and 1.08 V, and in a one-off run of the same deck at six more of those corners. The long gate on VDD costs standing current. With CLK stopped the cell draws 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1.
      - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. tests/build/test_keeper_dc.py runs the probe and shows that a 1 um keeper falls below 2. The keeper bench, with mismatch, comes in a later issue.
+   * - L1
+     - The search of the architecture puts the nine slew pairs of a table in one deck and tries 16 offsets in successive cycles of one transient. Every pair then waits on the period of the slowest ramp, and a first version that did so, with constraint slews up to 1.263 ns, took 1394 CPU seconds for dotgen_ncdff_1 at both corners (build/characterise, 8 jobs), against the 180 CPU seconds a cell that the budget of Build and CI allows.
+     - high
+     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to five times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 935 CPU seconds, still about five times the share planned, so ten cells need about 156 CPU minutes rather than 30.
+     - The characteriser's last line and the stage times that CI prints. The cost table in the user guide, section Timing views, gives the runs on 8 and on 2 cores.
+   * - L2
+     - The leakage read 10 ns after the last edge was 2.4 times the value at rest. signoff's arcs check, which takes leakage from an operating point, failed three states at each corner (2133 pW against 909 pW, typ, !CLK&D&Q).
+     - medium
+     - Each state is held for 2 us at a 5 ns step and the supply current is averaged over the last 100 ns. The three states agree within 2% after the change.
+     - The arcs check's leakage items, and the DC comparison in tests/build/test_liberty_checks.py
+   * - L3
+     - Hold grows steeply with the CLK slew when the gating is awake. At D slew 0.0186 ns and CLK slew 0.6408 ns the hold of a falling D is 348 ps at typ and 420 ps at slow, where sg13g2_dfrbp_1 has 70 to 135 ps in the kit's Liberty. The CLK PMOS of the ``ckgb`` pull-up stays on until CLK is near VDD less its threshold, so the master stays open well past the 50% point of a slow edge.
+     - medium
+     - None within this issue. The Liberty gives the hold as measured, so a block's timing sees it, and a clock tree with sharp edges avoids it. A stronger CLK NMOS against the pull-up would shorten it, at a cost in idle CLK charge.
+     - The hold tables of lib/, and the hold items of the arcs check, which find the cell working at the table's hold and failing 30% short of it
+   * - L4
+     - With D equal to Q, the CLK rise and fall energies nearly cancel (-1.0 fJ and +1.0 fJ at typ, the supply taking back on the rise the charge that the CLK gates couple into it). signoff's energy check compares their sum, which is near zero, so a factor of 2 in either edge would pass it.
+     - medium
+     - Each edge is compared on its own with a power run at one point in tests/build/test_liberty_checks.py.
+     - tests/build/test_liberty_checks.py
+   * - L5
+     - A run whose stop time lay on the 10 ps print grid ended with a timestep too small at its last point, in one of the slow delay decks, each time it was run.
+     - low
+     - The stop time is rounded up to 0.1 ns and moved 3.7 ps off the grid.
+     - Every characterisation in CI, which fails on any ngspice error line
+   * - L6
+     - The constraint and pulse tables stop at a slew of 0.6408 ns, while the kit's reach 2.5074 ns, so STA extrapolates a slower edge.
+     - low
+     - Kept for cost (L1). The delay, slew and power tables reach 2.5074 ns.
+     - The tables of lib/, which signoff's liberty and arcs checks read
    * - S1
      - The budget in CPU-minutes was set from the simulation rate of a quiet machine. One extracted flop with its two buffers runs about ten times slower under full load (the architecture, section Build and CI), and at that rate the constraint searches from both states of the gating, the power runs at five activities and the benches of release 1 come to about three times the 480 CPU-minutes that 8 cores give in 60 minutes. Even at the quiet rate, release 1 comes close to that limit.
      - high

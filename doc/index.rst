@@ -189,6 +189,100 @@ The width comes from ``make``, and the other figures from ``make targets`` (``py
 
 The cell meets its idle targets, which are its purpose, and misses the others. The circuit description alone meets every target (Benches guide, section Figures before layout), but the long wires of the wake-up path (db, ckgb and ckg take 6 to 8 fF each) double its delays. The router needs six spare columns, so the cell is 48 sites wide rather than 36. The design review, findings C2 and C5, gives the reasons, and the misses are on the pending list.
 
+Timing views
+------------
+
+The Liberty files lib/dotgen_typ_1p20V_25C.lib and lib/dotgen_slow_1p08V_125C.lib come from the project's own ngspice runs on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's models. ``make`` runs the characteriser after the extraction:
+
+.. code-block:: sh
+
+   python3 -m dotgen.characterise                  # every drawn cell, typ and slow, into build/lib/
+   python3 -m dotgen.characterise --corner typ --jobs 4
+
+It runs one single-threaded ngspice at a time in each worker, each deck in its own folder under build/characterise/CELL/CORNER/, and prints a line for every run and a last line with its runs, simulated flop-ns, wall and CPU time. A run that fails, a waveform that cannot be read, or a search that never brackets stops it with a message and exit code 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 16 52
+
+   * - corner
+     - models
+     - VDD, temperature
+     - file
+   * - typ
+     - mos_tt
+     - 1.20 V, 25 C
+     - dotgen_typ_1p20V_25C.lib
+   * - slow
+     - mos_ss
+     - 1.08 V, 125 C
+     - dotgen_slow_1p08V_125C.lib
+
+Thresholds are those of the kit's Liberty (delays at 50%, slews from 20% to 80%), and every input is a straight ramp. The index points are a subset of the kit's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - table
+     - first index
+     - second index
+   * - CLK to Q delay, Q slew, Q arc energy
+     - CLK slew 0.0186, 0.174, 0.6408, 2.5074 ns
+     - Q load 0.001, 0.0234, 0.108, 0.3 pF
+   * - setup and hold, each D edge
+     - D slew 0.0186, 0.174, 0.6408 ns
+     - CLK slew 0.0186, 0.174, 0.6408 ns
+   * - CLK min_pulse_width, high and low
+     - CLK slew 0.0186, 0.174, 0.6408 ns
+     -
+   * - CLK and D internal power
+     - input slew 0.0186, 0.174, 0.6408, 2.5074 ns
+     -
+
+A constraint is the smallest offset at which the cell stores the right value with a clock-to-Q at most 10% above its value at a long offset. Each trial has a prep edge that sets Q, then the trial edge one period later. Hold depends on the gating, so every setup and hold is first searched with Q different from the value that the edge stores (the gating awake), then tried once at that result with Q equal to it (the gating asleep). Where the second try fails, the second state is searched too and the larger value is kept. A search tries six offsets in one transient, from the longest down, then halves the bracket up to five times, until it is narrower than 2 ps or 3% of its value. The slew pairs are grouped by their slower ramp, and each group runs in decks of its own, with a slot period that fits its ramps.
+
+The low min_pulse_width of CLK covers the wake-up. D changes in the high phase, so the gating wakes only when CLK falls, and the low phase must hold the wake-up and the master's write. The high one covers the slave's write. Each width is first tried at the full ramp, the narrowest pulse that reaches both rails, and searched only where the cell fails there. At the slowest CLK slew both widths are the full ramp.
+
+The CLK pin has internal power in two states. With D equal to Q the gating sleeps, and a CLK edge only switches the two CLK gates. With D different from Q, the rising edge is a capture, whose energy is in the table of pin Q, so its CLK rise_power is 0, and the falling edge gives the wake-up after a change of D in the high phase. Energies are the charge from the cell's VDD times VDD, less leakage, and less the load's CV\ :sup:`2` on a rising Q. Pin capacitance is the charge into the pin over the swing, until 0.5 ns after the ramp. Leakage is given for each of the eight states of CLK, D and Q, from the supply current averaged over the last 100 ns of a 2 us hold, because the current 10 ns after an edge is still twice its value at rest.
+
+Each deck's largest time step was chosen against a run at 2 ps (``python3 -m dotgen.characterise --corner typ --step-check``, which runs a few decks both ways and prints the largest difference of each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 27 27
+
+   * - deck
+     - step
+     - largest difference from 2 ps, typ
+     - largest difference from 2 ps, slow
+   * - light delay deck (Q loads 0.001 and 0.0234 pF), CLK slew 0.0186 ns
+     - 5 ps
+     - +0.49 ps, the Q slew of 37.1 ps
+     - -0.45 ps, a clock-to-Q of 630.5 ps
+   * - heavy delay deck (0.108 and 0.3 pF), CLK slew 2.5074 ns
+     - 10 ps
+     - +0.33 ps, a clock-to-Q of 1731 ps
+     - +0.28 ps, a clock-to-Q of 2419 ps
+   * - power deck (energies and pin capacitance), slew 0.0186 ns
+     - 10 ps
+     - -0.13 fJ, a D energy of 11.8 fJ
+     - -0.06 fJ, a D energy of 9.9 fJ
+   * - setup search, slews 0.0186 ns
+     - 20 ps
+     - 0.00 ps, of 496.7 ps
+     - 0.00 ps, of 826.2 ps
+   * - hold search, slews 0.0186 ns
+     - 20 ps
+     - +4.13 ps, of -48.9 ps
+     - 0.00 ps, of -74.5 ps
+
+The hold search at typ lands 4 ps away at 2 ps, more than its 2 ps bracket, so a hold near zero is good to about 4 ps. At a 10 ps step the light deck's Q slew was 2.1 ps off (5.7%), more than the 5% that signoff's arcs check allows, so that deck runs at 5 ps. These figures come from ``python3 -m dotgen.characterise --step-check`` on the cell as now drawn.
+
+The characteriser's budget is kept in simulated flop-ns, one instance of a cell for one ns. A cell at one corner may take at most 20,000 flop-ns, and a run that would pass it stops. The leakage deck, whose step is 5 ns, is outside the budget.
+
+COST_TABLE
+
 Building
 --------
 

@@ -24,7 +24,7 @@ DECK = "benches/characterise.sp"
 CORNER_NAMES = ("typ", "slow")
 SLEW_SPAN = (SLEW_UPPER - SLEW_LOWER) / 100
 
-# largest time steps, chosen against runs at 2 ps (see the benches guide)
+# largest time steps, each chosen against a run at 2 ps
 DELAY_STEP = 0.01  # ns, heavy decks
 LIGHT_STEP = 0.005  # ns, light decks, whose Q edges are fast
 SEARCH_STEP = 0.02  # ns
@@ -819,18 +819,24 @@ def leakage_deck(context):
 
 
 # one cell at one corner
-def characterise(context, pool):
-    """Figures of one flop at one corner, its decks spread over the pool."""
-    jobs = {
-        "delay": [[pool.submit(delay_deck, context, k, part) for part in DECK_PARTS]
-                  for k in range(len(DELAY_SLEWS))],
-        "leakage": pool.submit(leakage_deck, context),
-        "setup": [pool.submit(constraint_group, context, "setup", g) for g in slew_groups()],
-        "hold": [pool.submit(constraint_group, context, "hold", g) for g in slew_groups()],
-        "pulse_high": pool.submit(pulse_table, context, "pulse_high"),
-        "pulse_low": pool.submit(pulse_table, context, "pulse_low"),
-    }
-    return jobs
+def characterise(contexts, pool):
+    """Jobs of every cell and corner on the pool, the longest chains of runs
+    first, so that the short decks fill the workers at the end."""
+    jobs = {id(context): {} for context in contexts}
+    groups = slew_groups()
+    for k in reversed(range(len(groups))):
+        for context in contexts:
+            for kind in ("setup", "hold"):
+                jobs[id(context)].setdefault(kind, []).insert(
+                    0, pool.submit(constraint_group, context, kind, groups[k]))
+    for context in contexts:
+        for kind in ("pulse_high", "pulse_low"):
+            jobs[id(context)][kind] = pool.submit(pulse_table, context, kind)
+    for context in contexts:
+        jobs[id(context)]["delay"] = [[pool.submit(delay_deck, context, k, part)
+                                       for part in DECK_PARTS] for k in range(len(DELAY_SLEWS))]
+        jobs[id(context)]["leakage"] = pool.submit(leakage_deck, context)
+    return [jobs[id(context)] for context in contexts]
 
 
 def collect(context, jobs, area):
@@ -970,7 +976,7 @@ def main(argv=None):
                 pool.shutdown(wait=True, cancel_futures=True)
             return 0
         try:
-            jobs = [(context, characterise(context, pool)) for context in contexts]
+            jobs = zip(contexts, characterise(contexts, pool))
             results = {}
             for context, job in jobs:
                 results[(context.cell, context.corner)] = collect(context, job, areas[context.cell])

@@ -1,6 +1,7 @@
 # Cell datasheets
 
 import json
+from datetime import datetime, timezone
 from pathlib import Path
 
 from dotgen import ROOT, libread
@@ -71,7 +72,9 @@ def read_report(folder):
     for key in ("version", "verdict", "name"):
         if not isinstance(report.get(key), str) or not report[key]:
             raise DatasheetError(f"{path}: the signoff report has no {key}")
-    return {key: report[key] for key in ("version", "verdict", "name")}
+    finished = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    return {**{key: report[key] for key in ("version", "verdict", "name")},
+            "finished": finished.strftime("%Y-%m-%d %H:%M UTC")}
 
 
 def corner_title(library, corner):
@@ -206,8 +209,9 @@ def page(cell, circuit, rules, libraries, paths, report):
               f"Liberty written by the characteriser, {paths['typ']} for typ and {paths['slow']} "
               "for slow. The list of pins is that of the circuit description.", "",
               f"The signoff run of {report['name']} read from {paths['signoff']} was made with "
-              f"signoff {report['version']} and ended with the verdict {report['verdict']}. Only "
-              "the verdict PASS means that the library is signed off."]
+              f"signoff {report['version']}, wrote its report at {report['finished']} and ended "
+              f"with the verdict {report['verdict']}. Only the verdict PASS means that the "
+              "library is signed off."]
     return "\n".join(lines) + "\n"
 
 

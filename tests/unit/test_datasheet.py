@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import re
 import tomllib
 
 import pytest
@@ -106,12 +107,14 @@ def test_page_of_the_made_up_case(drawn, tmp_path):
     assert "Liberty written by the characteriser" in source
     assert "tests/cases/liberty/dotgen_typ_1p20V_25C.lib for typ" in source
     assert "tests/cases/liberty/dotgen_slow_1p08V_125C.lib for slow" in source
-    assert "signoff 1.6c and ended with the verdict OPEN" in source
+    assert "signoff 1.6c, wrote its report at " in source
+    assert re.search(r"at \d{4}-\d\d-\d\d \d\d:\d\d UTC and ended with the verdict OPEN", source)
 
 
 def test_page_quotes_the_verdict_as_read(drawn, tmp_path):
     text = write(drawn, tmp_path, report={"version": "9.9", "name": "nokit", "verdict": "FAIL"})
-    assert "The signoff run of nokit" in text and "signoff 9.9 and ended with the verdict FAIL" in text
+    assert "The signoff run of nokit" in text and "signoff 9.9, wrote its report" in text
+    assert "UTC and ended with the verdict FAIL" in text
 
 
 @pytest.mark.parametrize("order", ["least first", "most first"])
