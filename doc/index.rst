@@ -281,7 +281,26 @@ The hold search at typ lands 4 ps away at 2 ps, more than its 2 ps bracket, so a
 
 The characteriser's budget is kept in simulated flop-ns, one instance of a cell for one ns. A cell at one corner may take at most 20,000 flop-ns, and a run that would pass it stops. The leakage deck, whose step is 5 ns, is outside the budget.
 
-COST_TABLE
+The table gives the cost of dotgen_ncdff_1 at both corners, 10,769 simulated flop-ns in 136 runs. The 8-core run shared the machine with other ngspice runs, and the 2-core run was pinned to two cores with ``taskset -c 0,1 python3 -m dotgen.characterise --jobs 2``. Both wrote the same Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - run
+     - wall
+     - CPU
+     - CPU per flop-ns
+   * - 8 cores, ``--jobs 8``
+     - 207 s
+     - 936 s
+     - 0.087 s
+   * - 2 cores, ``--jobs 2``
+     - 459 s
+     - 852 s
+     - 0.079 s
+
+At these rates ten cells at both corners take about 140 to 160 CPU minutes, or at least 18 to 20 minutes on 8 cores, against the 30 CPU minutes that the architecture planned (design review, finding L1).
 
 Building
 --------
