@@ -128,7 +128,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - L1
      - The search of the architecture puts the nine slew pairs of a table in one deck and tries 16 offsets in successive cycles of one transient. Every pair then waits on the period of the slowest ramp, and a first version that did so, with constraint slews up to 1.263 ns, took 1394 CPU seconds for dotgen_ncdff_1 at both corners (build/characterise, 8 jobs), against the 180 CPU seconds a cell that the budget of Build and CI allows.
      - high
-     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to five times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 936 CPU seconds on 8 cores and 852 on 2, still about five times the share planned, so ten cells need about 140 to 160 CPU minutes rather than 30.
+     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to six times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 936 CPU seconds on 8 cores and 852 on 2, still about five times the share planned, so ten cells need about 140 to 160 CPU minutes rather than 30.
      - The characteriser's last line and the stage times that CI prints. The cost table in the user guide, section Timing views, gives the runs on 8 and on 2 cores.
    * - L2
      - The leakage read 10 ns after the last edge was 2.4 times the value at rest. signoff's arcs check, which takes leakage from an operating point, failed three states at each corner (2133 pW against 909 pW, typ, !CLK&D&Q).
@@ -143,7 +143,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - L4
      - With D equal to Q, the CLK rise and fall energies nearly cancel (-1.0 fJ and +1.0 fJ at typ, the supply taking back on the rise the charge that the CLK gates couple into it). signoff's energy check compares their sum, which is near zero, so a factor of 2 in either edge would pass it.
      - medium
-     - Each edge is compared on its own with a power run at one point in tests/build/test_liberty_checks.py.
+     - Each edge is compared on its own with a power run at one point in tests/build/test_liberty_checks.py. That comparison found the two idle states 40% apart, and the idle energies short of the charge that settles after each edge, because the current read 1 ns after an edge was taken off as leakage. The CLK power now has a state for D and Q high and one for D and Q low, D power has one for each level of CLK and Q, and every energy takes off the cell's mean leakage from the leakage deck.
      - tests/build/test_liberty_checks.py
    * - L5
      - A run whose stop time lay on the 10 ps print grid ended with a timestep too small at its last point, in one of the slow delay decks, each time it was run.

@@ -240,11 +240,13 @@ Thresholds are those of the kit's Liberty (delays at 50%, slews from 20% to 80%)
      - input slew 0.0186, 0.174, 0.6408, 2.5074 ns
      -
 
-A constraint is the smallest offset at which the cell stores the right value with a clock-to-Q at most 10% above its value at a long offset. Each trial has a prep edge that sets Q, then the trial edge one period later. Hold depends on the gating, so every setup and hold is first searched with Q different from the value that the edge stores (the gating awake), then tried once at that result with Q equal to it (the gating asleep). Where the second try fails, the second state is searched too and the larger value is kept. A search tries six offsets in one transient, from the longest down, then halves the bracket up to five times, until it is narrower than 2 ps or 3% of its value. The slew pairs are grouped by their slower ramp, and each group runs in decks of its own, with a slot period that fits its ramps.
+A constraint is the smallest offset at which the cell stores the right value with a clock-to-Q at most 10% above its value at a long offset. Each trial has a prep edge that sets Q, then the trial edge one period later. Hold depends on the gating, so every setup and hold is first searched with Q different from the value that the edge stores (the gating awake), then tried once at that result with Q equal to it (the gating asleep). Where the second try fails, the second state is searched too and the larger value is kept. A search tries six offsets in one transient, from the longest down, then halves the bracket up to six times, until it is narrower than 2 ps or 3% of its value. A search whose bracket is still wider after six steps keeps its passing end and says so in the run's output. The slew pairs are grouped by their slower ramp, and each group runs in decks of its own, with a slot period that fits its ramps.
 
 The low min_pulse_width of CLK covers the wake-up. D changes in the high phase, so the gating wakes only when CLK falls, and the low phase must hold the wake-up and the master's write. The high one covers the slave's write. Each width is first tried at the full ramp, the narrowest pulse that reaches both rails, and searched only where the cell fails there. At the slowest CLK slew both widths are the full ramp.
 
-The CLK pin has internal power in two states. With D equal to Q the gating sleeps, and a CLK edge only switches the two CLK gates. With D different from Q, the rising edge is a capture, whose energy is in the table of pin Q, so its CLK rise_power is 0, and the falling edge gives the wake-up after a change of D in the high phase. Energies are the charge from the cell's VDD times VDD, less leakage, and less the load's CV\ :sup:`2` on a rising Q. Pin capacitance is the charge into the pin over the swing, until 0.5 ns after the ramp. Leakage is given for each of the eight states of CLK, D and Q, from the supply current averaged over the last 100 ns of a 2 us hold, because the current 10 ns after an edge is still twice its value at rest.
+The CLK pin has internal power in three states. With D equal to Q the gating sleeps, and a CLK edge only switches the two CLK gates. This is given apart for D and Q high (``D&Q``) and for D and Q low (``!D&!Q``), because the two differ by about 40%. With D different from Q, the rising edge is a capture, whose energy is in the table of pin Q, so its CLK rise_power is 0, and the falling edge gives the wake-up after a change of D in the high phase. D has internal power for each level of CLK and Q (``CLK&Q``, ``CLK&!Q``, ``!CLK&Q``, ``!CLK&!Q``), measured as D leaves Q and comes back.
+
+Energies are the charge from the cell's VDD times VDD over a window from half a ramp before the edge to half a ramp before the next event, less the cell's mean leakage over the window and less the load's CV\ :sup:`2` on a rising Q. The charge that still flows a few ns after an edge therefore counts with that edge. Pin capacitance is the charge into the pin over the swing, until 0.5 ns after the ramp. Leakage is given for each of the eight states of CLK, D and Q, from the supply current averaged over the last 100 ns of a 2 us hold, because the current 10 ns after an edge is still twice its value at rest.
 
 Each deck's largest time step was chosen against a run at 2 ps (``python3 -m dotgen.characterise --corner typ --step-check``, which runs a few decks both ways and prints the largest difference of each).
 

@@ -12,13 +12,15 @@ import time
 from bisect import bisect_left
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from typing import NamedTuple
 from pathlib import Path
 
 from dotgen import ROOT
 from dotgen.bench import (CORNERS, DUT_PORTS, ERROR_LINE, MODEL_FILE, SPICEINIT_FILE, BenchError, fill,
                           kit_root, prepare_netlist, say)
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
-                            SLEW_LOWER, SLEW_UPPER, WHEN_DIFFER, WHEN_EQUAL, FlopFigures, library)
+                            SLEW_LOWER, SLEW_UPPER, WHEN_DIFFER, WHEN_EQUAL_HIGH,
+                            WHEN_EQUAL_LOW, D_WHENS, FlopFigures, library)
 
 DECK = "benches/characterise.sp"
 CORNER_NAMES = ("typ", "slow")
@@ -32,7 +34,7 @@ REFERENCE_STEP = 0.002  # ns
 
 # search
 SWEEP_POINTS = 6
-BISECT_STEPS = 5
+BISECT_STEPS = 6
 BISECT_ABSOLUTE = 0.002  # ns
 BISECT_RELATIVE = 0.03
 PUSH_OUT = 0.10
@@ -538,6 +540,9 @@ def run_searches(context, label, searches, sweep=True):
             else:
                 search.failed = middle
     for search in searches:
+        if not search.done and not narrow(search.passed, search.failed):
+            say(f"{context.cell} {context.corner} {label}: {search.key} stops with a bracket of "
+                f"{abs(search.passed - search.failed) * 1000:.1f} ps, at its passing end")
         search.done = True
     return searches
 
@@ -677,8 +682,9 @@ def delay_deck(context, slew_index, part):
 
     data_times = [edges[1], edges[1] + high]
     if part == "power":
-        # idle: D and Q stay 1
-        instances.append(Instance("idle", clock(), Signal(1), DELAY_LOADS[1]))
+        # idle: D and Q stay at each level
+        for level in (0, 1):
+            instances.append(Instance(f"idle{level}", clock(), Signal(level), DELAY_LOADS[1]))
 
         # wake-up in the high phase: D changes just after each edge
         wake = Signal(0)
@@ -686,16 +692,16 @@ def delay_deck(context, slew_index, part):
         wake.to(edges[1] + ramp / 2 + MARGIN[corner], 0, fast)
         instances.append(Instance("wake", clock(), wake, DELAY_LOADS[1]))
 
-        # D toggling at this slew with CLK low and with CLK high, after one capture of 0
-        for name, final in (("dlow", 0), ("dhigh", 1)):
+        # D away from Q and back at this slew, with CLK low or high, after one capture of Q
+        for (clk_level, q_level) in D_WHENS:
             clk = Signal(0)
             clk.to(edges[0], 1, fast)
-            if final == 0:
+            if clk_level == 0:
                 clk.to(edges[0] + SETTLE_LIGHT[corner] / 2, 0, fast)
-            data = Signal(0)
-            data.to(data_times[0], 1, ramp)
-            data.to(data_times[1], 0, ramp)
-            instances.append(Instance(name, clk, data, DELAY_LOADS[1]))
+            data = Signal(q_level)
+            data.to(data_times[0], 1 - q_level, ramp)
+            data.to(data_times[1], q_level, ramp)
+            instances.append(Instance(f"d{clk_level}{q_level}", clk, data, DELAY_LOADS[1]))
 
     step = LIGHT_STEP if part == "light" else DELAY_STEP
     waves = simulate(context, f"delay{slew_index}_{part}", instances, stop, step)
@@ -708,11 +714,20 @@ def leakage_current(waves, name, start, stop):
     return -waves.charge(f"i(vdd_{name})", start, stop) * 1e-15 / ((stop - start) * 1e-9)
 
 
-def energy(waves, name, start, stop, leak_current, vdd):
-    """Supply energy in pJ over [start, stop], less leakage."""
-    charge = -waves.charge(f"i(vdd_{name})", start, stop)  # fC
-    leak = leak_current * (stop - start) * 1e-9 * 1e15  # fC
-    return (charge - leak) * vdd * 1e-3
+class Supply(NamedTuple):
+    energy: float  # pJ from VDD, leakage still in
+    window: float  # ns
+
+
+def supply(waves, name, start, stop, vdd):
+    """Energy from an instance's VDD over [start, stop]; leakage is taken off
+    later, from the leakage deck."""
+    return Supply(-waves.charge(f"i(vdd_{name})", start, stop) * vdd * 1e-3, stop - start)
+
+
+def net_energy(value, leakage):
+    """Energy in pJ less leakage in pW over the window."""
+    return value.energy - leakage * value.window * 1e-9
 
 
 def pin_capacitance(waves, source, rise_time, fall_time, ramp, vdd):
@@ -746,38 +761,36 @@ def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power):
                                         f"{edge:.3f} ns")
             figures["delay"][(k, direction)] = (middle - clock, last - first)
 
-    # leakage of each instance once the last edge has settled
-    names = [f"t{k}" for k in loads] + (["idle", "wake"] if power else [])
-    quiet = {name: leakage_current(waves, name, edges[2] + high - 1.0, edges[2] + high - 0.2)
-             for name in names}
-
     # arc energy at each load, less the load's CV2 on a rise
     for k in loads:
         for edge, direction in ((edges[1], "rise"), (edges[2], "fall")):
-            total = energy(waves, f"t{k}", edge - ramp, edge + high - ramp, quiet[f"t{k}"], vdd)
+            total = supply(waves, f"t{k}", edge - ramp / 2, edge + high - ramp / 2, vdd)
             if direction == "rise":
-                total -= DELAY_LOADS[k] * vdd * vdd
+                total = total._replace(energy=total.energy - DELAY_LOADS[k] * vdd * vdd)
             figures["power"][(k, direction)] = total
     if not power:
         return figures
 
     # CLK edges while D equals Q, and the wake-up at a falling edge
-    figures["clk_equal"] = (
-        energy(waves, "idle", edges[1] - ramp, edges[1] + high - ramp, quiet["idle"], vdd),
-        energy(waves, "idle", edges[1] + high - ramp, edges[2] - ramp, quiet["idle"], vdd))
-    figures["clk_differ_fall"] = energy(waves, "wake", edges[1] + high - ramp, edges[2] - ramp,
-                                        quiet["wake"], vdd)
-    figures["clk_capacitance"] = pin_capacitance(waves, "vck_idle", edges[1], edges[1] + high,
+    rise = (edges[1] - ramp / 2, edges[1] + high - ramp / 2)
+    fall = (edges[1] + high - ramp / 2, edges[2] - ramp / 2)
+    for level in (0, 1):
+        figures[f"clk_equal{level}"] = (supply(waves, f"idle{level}", *rise, vdd),
+                                        supply(waves, f"idle{level}", *fall, vdd))
+    figures["clk_differ_fall"] = supply(waves, "wake", *fall, vdd)
+    figures["clk_capacitance"] = pin_capacitance(waves, "vck_idle1", edges[1], edges[1] + high,
                                                  ramp, vdd)
 
-    # D energy and capacitance, with CLK low and CLK high
-    for name in ("dlow", "dhigh"):
-        leak = leakage_current(waves, name, data_times[0] - 1.0, data_times[0] - 0.2)
-        rise = energy(waves, name, data_times[0] - ramp, data_times[1] - ramp, leak, vdd)
-        fall = energy(waves, name, data_times[1] - ramp, data_times[1] + high - ramp, leak, vdd)
-        figures[f"d_power_{name}"] = (rise, fall)
-        figures[f"d_capacitance_{name}"] = pin_capacitance(waves, f"vd_{name}", data_times[0],
-                                                           data_times[1], ramp, vdd)
+    # D away from Q and back, with CLK low and CLK high
+    away = (data_times[0] - ramp / 2, data_times[1] - ramp / 2)
+    back = (data_times[1] - ramp / 2, data_times[1] + high - ramp / 2)
+    for clk_level, q_level in D_WHENS:
+        name = f"d{clk_level}{q_level}"
+        first, second = supply(waves, name, *away, vdd), supply(waves, name, *back, vdd)
+        figures[f"d_power{clk_level}{q_level}"] = (first, second) if q_level == 0 else (second, first)
+    rise_cap, _ = pin_capacitance(waves, "vd_d00", data_times[0], data_times[1], ramp, vdd)
+    _, fall_cap = pin_capacitance(waves, "vd_d01", data_times[1], data_times[0], ramp, vdd)
+    figures["d_capacitance"] = (rise_cap, fall_cap)
     return figures
 
 
@@ -859,26 +872,37 @@ def collect(context, jobs, area):
                  else delays[i][key][(k, direction)]
                  for k in range(len(DELAY_LOADS))] for i in range(len(DELAY_SLEWS))]
 
+    # energies less the cell's mean leakage over each window
+    leakage = jobs["leakage"].result()
+    mean = sum(leakage.values()) / len(leakage)
+
+    def net(value):
+        return net_energy(value, mean)
+
+    def power_table(direction):
+        return [[net(delays[i]["power"][(k, direction)]) for k in range(len(DELAY_LOADS))]
+                for i in range(len(DELAY_SLEWS))]
+
+    def passive(key, edge):
+        return [net(d[key][edge]) for d in delays]
+
     fast = delays[0]
     return FlopFigures(
         cell=context.cell, area=area,
         cell_rise=table("delay", "rise", 0), rise_transition=table("delay", "rise", 1),
         cell_fall=table("delay", "fall", 0), fall_transition=table("delay", "fall", 1),
-        q_rise_power=[[delays[i]["power"][(k, "rise")] for k in range(len(DELAY_LOADS))]
-                      for i in range(len(DELAY_SLEWS))],
-        q_fall_power=[[delays[i]["power"][(k, "fall")] for k in range(len(DELAY_LOADS))]
-                      for i in range(len(DELAY_SLEWS))],
+        q_rise_power=power_table("rise"), q_fall_power=power_table("fall"),
         setup_rise=setup["rise"], setup_fall=setup["fall"],
         hold_rise=hold["rise"], hold_fall=hold["fall"],
         pulse_high=jobs["pulse_high"].result(), pulse_low=jobs["pulse_low"].result(),
-        capacitance={"CLK": fast["clk_capacitance"], "D": fast["d_capacitance_dlow"]},
-        leakage=jobs["leakage"].result(),
+        capacitance={"CLK": fast["clk_capacitance"], "D": fast["d_capacitance"]},
+        leakage=leakage,
         clk_power={
-            WHEN_EQUAL: ([d["clk_equal"][0] for d in delays], [d["clk_equal"][1] for d in delays]),
-            WHEN_DIFFER: ([0.0] * len(delays), [d["clk_differ_fall"] for d in delays])},
-        d_power={
-            "CLK": ([d["d_power_dhigh"][0] for d in delays], [d["d_power_dhigh"][1] for d in delays]),
-            "!CLK": ([d["d_power_dlow"][0] for d in delays], [d["d_power_dlow"][1] for d in delays])},
+            WHEN_EQUAL_HIGH: (passive("clk_equal1", 0), passive("clk_equal1", 1)),
+            WHEN_EQUAL_LOW: (passive("clk_equal0", 0), passive("clk_equal0", 1)),
+            WHEN_DIFFER: ([0.0] * len(delays), [net(d["clk_differ_fall"]) for d in delays])},
+        d_power={when: (passive(f"d_power{c}{q}", 0), passive(f"d_power{c}{q}", 1))
+                 for (c, q), when in D_WHENS.items()},
     )
 
 
@@ -918,8 +942,13 @@ def differences(own, reference, path=""):
 # command line
 def cell_area(gds):
     import klayout.db as kdb
+    if not Path(gds).is_file():
+        raise CharacteriseError(f"layout missing: {gds}")
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise CharacteriseError(f"{gds}: cannot be read ({error})") from None
     top = layout.top_cell()
     boundary = layout.find_layer(189, 4)
     if boundary is None:

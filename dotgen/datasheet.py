@@ -5,7 +5,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from dotgen import ROOT, libread
-from dotgen.liberty import FILE_NAMES, QUOTE_LOAD, QUOTE_SLEW, WHEN_DIFFER, WHEN_EQUAL
+from dotgen.liberty import (FILE_NAMES, QUOTE_LOAD, QUOTE_SLEW, WHEN_DIFFER, WHEN_EQUAL_HIGH,
+                            WHEN_EQUAL_LOW)
 from dotgen.libread import (DELAY_AXES, PASSIVE_AXES, LibertyReadError, check_units, flop_timing,
                             internal_power, pin, quoted)
 
@@ -31,8 +32,10 @@ TIMING_ROWS = (
     ("minimum pulse width, CLK low", "pulse_low"),
 )
 POWER_ROWS = (
-    ("CLK rising edge, D equal to Q", "clk_equal_rise"),
-    ("CLK falling edge, D equal to Q", "clk_equal_fall"),
+    ("CLK rising edge, D and Q high", "clk_high_rise"),
+    ("CLK falling edge, D and Q high", "clk_high_fall"),
+    ("CLK rising edge, D and Q low", "clk_low_rise"),
+    ("CLK falling edge, D and Q low", "clk_low_fall"),
     ("CLK rising edge, D different from Q", "clk_differ_rise"),
     ("CLK falling edge, D different from Q", "clk_differ_fall"),
     ("Q rising after CLK", "q_rise"),
@@ -86,7 +89,7 @@ def power(cell_group):
     """Energies in fJ at the quoted point, and leakage in pW."""
     q, clk = pin(cell_group, "Q"), pin(cell_group, "CLK")
     figures = {}
-    for name, when in (("equal", WHEN_EQUAL), ("differ", WHEN_DIFFER)):
+    for name, when in (("high", WHEN_EQUAL_HIGH), ("low", WHEN_EQUAL_LOW), ("differ", WHEN_DIFFER)):
         group = internal_power(clk, when)
         for edge in ("rise", "fall"):
             figures[f"clk_{name}_{edge}"] = 1000 * quoted(group, f"{edge}_power", PASSIVE_AXES, QUOTE_SLEW)

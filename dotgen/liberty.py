@@ -26,9 +26,13 @@ SLEW_UPPER = 80
 QUOTE_SLEW = DELAY_SLEWS[0]
 QUOTE_LOAD = DELAY_LOADS[1]
 
-# CLK power states of a gated cell
-WHEN_EQUAL = "(D&Q)|(!D&!Q)"
+# CLK power states of a gated cell: asleep with Q high, asleep with Q low, awake
+WHEN_EQUAL_HIGH = "D&Q"
+WHEN_EQUAL_LOW = "!D&!Q"
 WHEN_DIFFER = "(D&!Q)|(!D&Q)"
+
+# D power states, by the level of CLK and of Q
+D_WHENS = {(1, 0): "CLK&!Q", (1, 1): "CLK&Q", (0, 0): "!CLK&!Q", (0, 1): "!CLK&Q"}
 
 FILE_NAMES = {"typ": "dotgen_typ_1p20V_25C", "slow": "dotgen_slow_1p08V_125C"}
 

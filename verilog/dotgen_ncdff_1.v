@@ -12,7 +12,7 @@ module dotgen_ncdff_1 (Q, CLK, D);
   // timing from dotgen_typ_1p20V_25C.lib at input slew 0.0186 ns and output load 0.0234 pF
   specify
     (posedge CLK => (Q +: D)) = (0.472, 0.486);
-    $setuphold(posedge CLK, posedge D, 0.497, -0.045);
+    $setuphold(posedge CLK, posedge D, 0.497, -0.047);
     $setuphold(posedge CLK, negedge D, 0.468, 0.038);
     $width(posedge CLK, 0.214);
     $width(negedge CLK, 0.355);

@@ -96,7 +96,8 @@ def test_page_of_the_made_up_case(drawn, tmp_path):
     assert "| minimum pulse width, CLK low | 0.141 | 0.218 |" in timing
     assert sum(line.startswith("| ") for line in timing) == 11
     power = section(text, "Power")
-    assert "| CLK rising edge, D equal to Q (fJ) | 0.61 | 0.50 |" in power
+    assert "| CLK rising edge, D and Q high (fJ) | 0.61 | 0.50 |" in power
+    assert "| CLK rising edge, D and Q low (fJ) | 0.52 | 0.43 |" in power
     assert "| CLK rising edge, D different from Q (fJ) | 6.95 | 5.70 |" in power
     assert "| Q falling after CLK (fJ) | 4.71 | 3.86 |" in power
     assert "| leakage, average (pW) | 429.5 | 4724.6 |" in power

@@ -15,7 +15,7 @@ PENDING = ROOT / "signoff" / "pending"
 CASES = ROOT / "tests" / "cases" / "signoff"
 CELL_CHECKS = {"lock", "drc", "abutment", "lvs", "pex", "lef", "original", "routed",
                "logic", "liberty", "arcs", "spec", "rebuilt", "goals", "faults"}
-PLAN_KINDS = {"cell", "bench", "block", "fault", "view", "layout", "target"}
+PLAN_KINDS = {"cell", "bench", "block", "fault", "view", "layout", "target", "budget"}
 
 
 def all_cells():
