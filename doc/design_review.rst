@@ -7,7 +7,7 @@ Finding A1 comes from a second review of the plan. Its cases were found by readi
 
 Findings C1 to C6 record the changes that compacting and sizing dotgen_ncdff_1 made to the architecture, sections Circuits and Drawing. Each was found by a run of the generator, the router or a bench, which the row names.
 
-Findings L1 to L6 record what building the characteriser found and changed, against the architecture, sections Characterisation and Build and CI. Each was found by a run of the characteriser or of ``signoff run --only liberty,arcs``, which the row names.
+Findings L1 to L7 record what building the characteriser found and changed, against the architecture, sections Characterisation and Build and CI. Each was found by a run of the characteriser or of ``signoff run --only liberty,arcs``, which the row names.
 
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
 
@@ -143,7 +143,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - L4
      - With D equal to Q, the CLK rise and fall energies nearly cancel (-1.0 fJ and +1.0 fJ at typ, the supply taking back on the rise the charge that the CLK gates couple into it). signoff's energy check compares their sum, which is near zero, so a factor of 2 in either edge would pass it.
      - medium
-     - Each edge is compared on its own with a power run at one point in tests/build/test_liberty_checks.py. That comparison found the two idle states 40% apart, and the idle energies short of the charge that settles after each edge, because the current read 1 ns after an edge was taken off as leakage. The CLK power now has a state for D and Q high and one for D and Q low, D power has one for each level of CLK and Q, and every energy takes off the cell's mean leakage from the leakage deck.
+     - Each edge is compared on its own with a power run at one point in tests/build/test_liberty_checks.py. That comparison found the two idle states 40% apart, and the idle energies short of the charge that settles after each edge, because the current read 1 ns after an edge was taken off as leakage. The CLK power now has a state for each level of D and Q, awake or asleep, D power has one for each level of CLK and Q, and every energy takes off the cell's mean leakage from the leakage deck.
      - tests/build/test_liberty_checks.py
    * - L5
      - A run whose stop time lay on the 10 ps print grid ended with a timestep too small at its last point, in one of the slow delay decks, each time it was run.
@@ -155,6 +155,11 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - low
      - Kept for cost (L1). The delay, slew and power tables reach 2.5074 ns.
      - The tables of lib/, which signoff's liberty and arcs checks read
+   * - L7
+     - A pulse on D while CLK is low wakes the gating, and when D comes back the keeper holds ``ckgb`` high until the next rising edge of CLK. That edge then takes about 22 fJ more than an idle edge at typ, and no table holds it, because a ``when`` can only name pins. The same pulse while CLK is high leaves a floating node of the pull-up stack to be charged again at the next falling edge, about 0.1 fJ.
+     - low
+     - None within this issue. Such a pulse is a glitch on D, and its cost shows in the glitch and power benches. The energy could be added to the return of D with CLK low, at the cost of a deck with a CLK edge after each D pulse.
+     - tests/build/test_liberty_checks.py, which keeps the case as a listed miss with its measured energy
    * - S1
      - The budget in CPU-minutes was set from the simulation rate of a quiet machine. One extracted flop with its two buffers runs about ten times slower under full load (the architecture, section Build and CI), and at that rate the constraint searches from both states of the gating, the power runs at five activities and the benches of release 1 come to about three times the 480 CPU-minutes that 8 cores give in 60 minutes. Even at the quiet rate, release 1 comes close to that limit.
      - high

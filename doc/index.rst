@@ -244,7 +244,7 @@ A constraint is the smallest offset at which the cell stores the right value wit
 
 The low min_pulse_width of CLK covers the wake-up. D changes in the high phase, so the gating wakes only when CLK falls, and the low phase must hold the wake-up and the master's write. The high one covers the slave's write. Each width is first tried at the full ramp, the narrowest pulse that reaches both rails, and searched only where the cell fails there. At the slowest CLK slew both widths are the full ramp.
 
-The CLK pin has internal power in three states. With D equal to Q the gating sleeps, and a CLK edge only switches the two CLK gates. This is given apart for D and Q high (``D&Q``) and for D and Q low (``!D&!Q``), because the two differ by about 40%. With D different from Q, the rising edge is a capture, whose energy is in the table of pin Q, so its CLK rise_power is 0, and the falling edge gives the wake-up after a change of D in the high phase. D has internal power for each level of CLK and Q (``CLK&Q``, ``CLK&!Q``, ``!CLK&Q``, ``!CLK&!Q``), measured as D leaves Q and comes back.
+The CLK pin has internal power in four states. With D equal to Q the gating sleeps, and a CLK edge only switches the two CLK gates. This is given apart for D and Q high (``D&Q``) and for D and Q low (``!D&!Q``), because the two differ by about 40%. With D different from Q (``D&!Q`` and ``!D&Q``), the rising edge is a capture, whose energy is in the table of pin Q, so its CLK rise_power is 0, and the falling edge gives the wake-up after a change of D in the high phase, which costs about 14% more when D is high. D has internal power for each level of CLK and Q (``CLK&Q``, ``CLK&!Q``, ``!CLK&Q``, ``!CLK&!Q``), measured as D leaves Q and comes back.
 
 Energies are the charge from the cell's VDD times VDD over a window from half a ramp before the edge to half a ramp before the next event, less the cell's mean leakage over the window and less the load's CV\ :sup:`2` on a rising Q. The charge that still flows a few ns after an edge therefore counts with that edge. Pin capacitance is the charge into the pin over the swing, until 0.5 ns after the ramp. Leakage is given for each of the eight states of CLK, D and Q, from the supply current averaged over the last 100 ns of a 2 us hold, because the current 10 ns after an edge is still twice its value at rest.
 

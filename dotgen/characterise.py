@@ -19,7 +19,7 @@ from dotgen import ROOT
 from dotgen.bench import (CORNERS, DUT_PORTS, ERROR_LINE, MODEL_FILE, SPICEINIT_FILE, BenchError, fill,
                           kit_root, prepare_netlist, say)
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
-                            SLEW_LOWER, SLEW_UPPER, WHEN_DIFFER, WHEN_EQUAL_HIGH,
+                            SLEW_LOWER, SLEW_UPPER, WHEN_WAKE, WHEN_EQUAL_HIGH,
                             WHEN_EQUAL_LOW, D_WHENS, FlopFigures, library)
 
 DECK = "benches/characterise.sp"
@@ -777,7 +777,9 @@ def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power):
     for level in (0, 1):
         figures[f"clk_equal{level}"] = (supply(waves, f"idle{level}", *rise, vdd),
                                         supply(waves, f"idle{level}", *fall, vdd))
-    figures["clk_differ_fall"] = supply(waves, "wake", *fall, vdd)
+    figures["clk_wake"] = {
+        1: supply(waves, "wake", edges[0] + high - ramp / 2, edges[1] - ramp / 2, vdd),
+        0: supply(waves, "wake", *fall, vdd)}
     figures["clk_capacitance"] = pin_capacitance(waves, "vck_idle1", edges[1], edges[1] + high,
                                                  ramp, vdd)
 
@@ -900,7 +902,8 @@ def collect(context, jobs, area):
         clk_power={
             WHEN_EQUAL_HIGH: (passive("clk_equal1", 0), passive("clk_equal1", 1)),
             WHEN_EQUAL_LOW: (passive("clk_equal0", 0), passive("clk_equal0", 1)),
-            WHEN_DIFFER: ([0.0] * len(delays), [net(d["clk_differ_fall"]) for d in delays])},
+            **{when: ([0.0] * len(delays), [net(d["clk_wake"][level]) for d in delays])
+               for level, when in WHEN_WAKE.items()}},
         d_power={when: (passive(f"d_power{c}{q}", 0), passive(f"d_power{c}{q}", 1))
                  for (c, q), when in D_WHENS.items()},
     )

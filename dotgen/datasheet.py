@@ -5,7 +5,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from dotgen import ROOT, libread
-from dotgen.liberty import (FILE_NAMES, QUOTE_LOAD, QUOTE_SLEW, WHEN_DIFFER, WHEN_EQUAL_HIGH,
+from dotgen.liberty import (FILE_NAMES, QUOTE_LOAD, QUOTE_SLEW, WHEN_EQUAL_HIGH, WHEN_WAKE,
                             WHEN_EQUAL_LOW)
 from dotgen.libread import (DELAY_AXES, PASSIVE_AXES, LibertyReadError, check_units, flop_timing,
                             internal_power, pin, quoted)
@@ -36,8 +36,8 @@ POWER_ROWS = (
     ("CLK falling edge, D and Q high", "clk_high_fall"),
     ("CLK rising edge, D and Q low", "clk_low_rise"),
     ("CLK falling edge, D and Q low", "clk_low_fall"),
-    ("CLK rising edge, D different from Q", "clk_differ_rise"),
-    ("CLK falling edge, D different from Q", "clk_differ_fall"),
+    ("CLK falling edge, D high and Q low", "clk_wake_high_fall"),
+    ("CLK falling edge, D low and Q high", "clk_wake_low_fall"),
     ("Q rising after CLK", "q_rise"),
     ("Q falling after CLK", "q_fall"),
 )
@@ -89,7 +89,8 @@ def power(cell_group):
     """Energies in fJ at the quoted point, and leakage in pW."""
     q, clk = pin(cell_group, "Q"), pin(cell_group, "CLK")
     figures = {}
-    for name, when in (("high", WHEN_EQUAL_HIGH), ("low", WHEN_EQUAL_LOW), ("differ", WHEN_DIFFER)):
+    for name, when in (("high", WHEN_EQUAL_HIGH), ("low", WHEN_EQUAL_LOW),
+                       ("wake_high", WHEN_WAKE[1]), ("wake_low", WHEN_WAKE[0])):
         group = internal_power(clk, when)
         for edge in ("rise", "fall"):
             figures[f"clk_{name}_{edge}"] = 1000 * quoted(group, f"{edge}_power", PASSIVE_AXES, QUOTE_SLEW)

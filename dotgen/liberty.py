@@ -26,10 +26,11 @@ SLEW_UPPER = 80
 QUOTE_SLEW = DELAY_SLEWS[0]
 QUOTE_LOAD = DELAY_LOADS[1]
 
-# CLK power states of a gated cell: asleep with Q high, asleep with Q low, awake
+# CLK power states of a gated cell: asleep with Q high, asleep with Q low, and
+# awake, by the level of D
 WHEN_EQUAL_HIGH = "D&Q"
 WHEN_EQUAL_LOW = "!D&!Q"
-WHEN_DIFFER = "(D&!Q)|(!D&Q)"
+WHEN_WAKE = {1: "D&!Q", 0: "!D&Q"}
 
 # D power states, by the level of CLK and of Q
 D_WHENS = {(1, 0): "CLK&!Q", (1, 1): "CLK&Q", (0, 0): "!CLK&!Q", (0, 1): "!CLK&Q"}

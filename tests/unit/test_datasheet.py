@@ -98,7 +98,7 @@ def test_page_of_the_made_up_case(drawn, tmp_path):
     power = section(text, "Power")
     assert "| CLK rising edge, D and Q high (fJ) | 0.61 | 0.50 |" in power
     assert "| CLK rising edge, D and Q low (fJ) | 0.52 | 0.43 |" in power
-    assert "| CLK rising edge, D different from Q (fJ) | 6.95 | 5.70 |" in power
+    assert "| CLK falling edge, D high and Q low (fJ) | 6.95 | 5.70 |" in power
     assert "| Q falling after CLK (fJ) | 4.71 | 3.86 |" in power
     assert "| leakage, average (pW) | 429.5 | 4724.6 |" in power
     assert "| leakage, range over the states (pW) | 398.6 to 467.9 | 4384.6 to 5146.9 |" in power
@@ -162,10 +162,10 @@ def test_corners_swapped(drawn, tmp_path):
 
 
 def test_missing_power_group(drawn, tmp_path):
-    text = TYPICAL.read_text().replace('when : "(D&!Q)|(!D&Q)";', 'when : "D";')
+    text = TYPICAL.read_text().replace('when : "D&!Q";', 'when : "D";')
     typ = tmp_path / "typ.lib"
     typ.write_text(text)
-    refused(drawn, tmp_path, "has no internal_power groups when (D&!Q)|(!D&Q)", typ=typ)
+    refused(drawn, tmp_path, "has no internal_power groups when D&!Q", typ=typ)
 
 
 def test_area_off_the_sites(made_up, drawn, tmp_path):

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
-                            WHEN_DIFFER, WHEN_EQUAL_HIGH, WHEN_EQUAL_LOW, D_WHENS, FlopFigures,
+                            WHEN_WAKE, WHEN_EQUAL_HIGH, WHEN_EQUAL_LOW, D_WHENS, FlopFigures,
                             library)
 
 CELL = "dotgen_ncdff_1"
@@ -60,7 +60,8 @@ def figures(corner, cell=CELL):
         leakage={state: round(value * leak, 3) for state, value in zip(states, leakage)},
         clk_power={WHEN_EQUAL_HIGH: (line(0.00061, 0.00012, energy), line(0.00057, 0.00011, energy)),
                    WHEN_EQUAL_LOW: (line(0.00052, 0.00010, energy), line(0.00049, 0.00009, energy)),
-                   WHEN_DIFFER: (line(0.00694, 0.00052, energy), line(0.00633, 0.00049, energy))},
+                   WHEN_WAKE[1]: (line(0.0, 0.0, energy), line(0.00694, 0.00052, energy)),
+                   WHEN_WAKE[0]: (line(0.0, 0.0, energy), line(0.00633, 0.00049, energy))},
         d_power={D_WHENS[(1, 0)]: (line(0.00083, 0.00015, energy), line(0.00079, 0.00014, energy)),
                  D_WHENS[(1, 1)]: (line(0.00081, 0.00015, energy), line(0.00085, 0.00014, energy)),
                  D_WHENS[(0, 0)]: (line(0.00121, 0.00019, energy), line(0.00115, 0.00018, energy)),

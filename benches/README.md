@@ -1,6 +1,6 @@
 # Benches
 
-Five ngspice decks. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist. `dotgen/targets.py` runs targets.sp and targets_charge.sp, which set dotgen_ncdff_1 beside sg13g2_dfrbp_1, and judges the cell's targets.
+Six ngspice decks. characterise.sp is the template of the Liberty characteriser, which the user guide describes in its section Timing views. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist. `dotgen/targets.py` runs targets.sp and targets_charge.sp, which set dotgen_ncdff_1 beside sg13g2_dfrbp_1, and judges the cell's targets.
 
     python3 -m dotgen.bench capture_hold build/extracted/dotgen_ncdff_1.spice
     python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice
@@ -120,3 +120,34 @@ On the CDL of the circuit description, `python3 -m dotgen.targets build/cdl/dotg
 | toggle_vdd_charge (fC) | 46.41 | 52.24 | 0.89 | 41.04 | 46.87 | 0.88 |
 
 Note that the setup of sg13g2_dfrbp_1 by this criterion (164 ps and 147 ps at typ) is longer than the kit's Liberty gives at its least slews (112 ps and 115 ps), so the Liberty is not a reference for these figures.
+
+## Liberty checks
+
+tests/build/test_liberty_checks.py compares the figures of the built Liberty that signoff does not simulate again with a second simulation or a hand calculation of its own. It reads build/lib/ and build/extracted/dotgen_ncdff_1.spice, fills its decks from tests/cases/characterise/checks.sp and writes each run under build/checks/CORNER/. Every flop in a deck has its own VDD and D sources, the ramps are straight, and each figure is taken at the first index point (0.0186 ns slews, and 0.0234 pF on Q where a load applies). Set DOTGEN_LIB to read the Liberty from another folder.
+
+    PDK_ROOT=/opt/pdk python3 -m pytest -q -s -rxX tests/build/test_liberty_checks.py
+
+The setup and hold checks sweep D around the Liberty value in 5 ps steps, with a flop of its own for each offset on one clock, and find the least offset from which every longer one passes. A trial passes by the characteriser's criterion, so Q must settle with a clock-to-Q at most 10% above that of an 800 ps offset. The Liberty value may lie 10 ps below and 20 ps above the sweep's, which leaves room for the characteriser's bracket of up to 3% and for the steps of both runs. The setups of the two D edges differ by 29 ps and the holds by 84 ps, so a swapped edge falls outside.
+
+The energy run clocks seven flops at a 10 ns period, longer than the characteriser's 4.06 ns, and measures eight cycles after two cycles of settling. Two flops are idle (D = Q = 0 and D = Q = 1). In the toggling flop, D changes 2.5 ns after every rising edge, so Q toggles at every edge and the gating wakes at every falling edge. In each of four pulse flops, D leaves Q 1.5 ns after a CLK edge and comes back 1.75 ns later, in every high phase or in every low phase, with Q = 0 or Q = 1. Each window starts half a ramp before its edge, as in the characteriser, and is predicted by the table value plus the Liberty's leakage of its state over the window. An energy must agree within 10% of its table value (of the larger of rise and fall in the equal states). That catches a factor of 2 and a swapped edge, because the equal state's rise and fall have opposite signs and the two D edges of one state differ by 30% to 130%. Each test prints how far the other edge and the other states would lie. The simulator integrates each supply current in a 1 fF capacitor, because integrating the written current afterwards read the idle cycle 30% low at a 5 ps step.
+
+On the Liberty that `python3 -m dotgen.characterise` wrote for the drawn cell, the command above gave the results below (56 passed, 5 listed misses). The file simulates 896 flop-ns, and its ngspice runs took 218 CPU seconds, 178 of them in the energy run. The energy runs and sweeps are made at typ only.
+
+| check | compared with | tolerance | result at typ | result at slow |
+|---|---|---|---|---|
+| setup, D rise and D fall | least passing offset of the sweep | Liberty 10 ps below to 20 ps above | 496.7 and 468.0 ps against 485 and 455 ps | not run |
+| hold, D rise and D fall | least passing offset of the sweep | Liberty 10 ps below to 20 ps above | -46.8 and 37.8 ps against -50 and 40 ps | not run |
+| CLK rise and fall when `!D&!Q` | idle flop with D = Q = 0, each half period | 10% | -0.001478 and 0.0015091 pJ against -0.0014875 and 0.0015024 pJ | not run |
+| CLK rise and fall when `D&Q` | idle flop with D = Q = 1, each half period | 10% | -0.0010048 and 0.0010353 pJ against -0.0010206 and 0.0010339 pJ | not run |
+| idle cycle, rise and fall with 10 ns of leakage | both idle flops | 30% of the measured energy | 3.111e-05 and 3.055e-05 pJ against 1.496e-05 and 1.336e-05 pJ (listed miss) | not run |
+| Q rise and fall arc, with the load's energy C VDD squared on a rise | toggling flop, from the CLK edge to the D change | 10% | 0.072672 and 0.046297 pJ against 0.072639 and 0.04626 pJ | not run |
+| CLK fall when `!D&Q` and when `D&!Q` | toggling flop, wake-up of D = 0 and of D = 1 | 10% | 0.029186 pJ (D = 0) and 0.033212 pJ (D = 1), each within 1% of its own table | not run |
+| whole cycle of the toggling flop | sum of its windows | 5% | 0.10646 pJ against 0.1042 pJ | not run |
+| D rise and fall when `CLK&!Q`, `CLK&Q`, `!CLK&!Q` and `!CLK&Q` | pulse flops, 1.75 ns after each D edge | 10% | all eight from -0.9% to +3.7% | not run |
+| CLK fall after a D pulse in the high phase, against the equal state | pulse flops with CLK high | 10% | +7.2% (D = Q = 0) and +12.5% (D = Q = 1, listed miss) | not run |
+| CLK rise after a D pulse in the low phase, against the equal state | pulse flops with CLK low | 10% | 0.021051 and 0.020014 pJ against -0.0014875 and -0.0010206 pJ (listed misses) | not run |
+| CLK rise and fall capacitance | charge into the CLK pin of the idle flops over each half period | 10% | 1.5824 fF against 1.5829 and 1.5812 fF | not run |
+| CLK capacitance by hand | gate area times the gate charge per area of a reference device, plus the wiring | 40% | 1.604 fF against 1.5829 and 1.5812 fF | 1.562 fF against 1.5369 and 1.5379 fF |
+| leakage of the eight states | operating point with a `.nodeset` of each state | 10% | -1.4% to -2.9% | -0.1% to -0.7% |
+
+The listed misses are pytest xfails, and each names its measured values. The rise and fall of the idle states each agree within 1.5%, but an idle cycle is a small difference of the two, so it misses by about 1.6e-05 pJ, about 1% of either edge. The wake-up of D = 1 takes 14% more than that of D = 0, so each has a state of its own. A D pulse in the low phase wakes the gating, and the keeper holds `ckgb` high until the next CLK rise puts the gating to sleep. No table holds the energy of that rise, so the Liberty gives such a pulse about 0.022 pJ too little. A D pulse in the high phase discharges the floating node `pu`, and the following CLK fall charges it again for about 0.0001 pJ.
