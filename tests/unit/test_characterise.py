@@ -126,13 +126,13 @@ def test_narrow(passed, width, expected):
 
 # ngspice output
 def test_printed_rows():
-    assert printed_rows(CASES / "run_good.log") == 3
+    assert printed_rows(CASES / "run_good.txt") == 3
 
 
 @pytest.mark.parametrize("case, message", [
-    ("run_no_rows.log", "no single line 'rows = N'"),
-    ("run_garbled_rows.log", "garbled line 'rows = x'"),
-    ("run_error.log", "ngspice reported: doAnalyses: TRAN:  Timestep too small"),
+    ("run_no_rows.txt", "no single line 'rows = N'"),
+    ("run_garbled_rows.txt", "garbled line 'rows = x'"),
+    ("run_error.txt", "ngspice reported: doAnalyses: TRAN:  Timestep too small"),
 ])
 def test_printed_rows_fails(case, message):
     with pytest.raises(CharacteriseError, match=message):
@@ -141,7 +141,7 @@ def test_printed_rows_fails(case, message):
 
 def test_printed_rows_twice_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text((CASES / "run_good.log").read_text() + "rows = 3.000000e+00\n")
+    log.write_text((CASES / "run_good.txt").read_text() + "rows = 3.000000e+00\n")
     with pytest.raises(CharacteriseError, match="no single line"):
         printed_rows(log)
 
