@@ -60,8 +60,8 @@ Energies are given per edge at the same slew and load as the timing.
 | CLK falling edge, D and Q high (fJ) | 1.03 | 0.82 |
 | CLK rising edge, D and Q low (fJ) | -1.49 | -1.17 |
 | CLK falling edge, D and Q low (fJ) | 1.50 | 1.20 |
-| CLK rising edge, D different from Q (fJ) | 0.00 | 0.00 |
-| CLK falling edge, D different from Q (fJ) | 29.09 | 22.87 |
+| CLK falling edge, D high and Q low (fJ) | 33.13 | 26.25 |
+| CLK falling edge, D low and Q high (fJ) | 29.09 | 22.87 |
 | Q rising after CLK (fJ) | 38.94 | 32.07 |
 | Q falling after CLK (fJ) | 46.26 | 37.73 |
 | leakage, average (pW) | 932.3 | 1951.2 |
@@ -71,4 +71,4 @@ Energies are given per edge at the same slew and load as the timing.
 
 Every capacitance, area, timing and power figure on this page comes from the Liberty written by the characteriser, lib/dotgen_typ_1p20V_25C.lib for typ and lib/dotgen_slow_1p08V_125C.lib for slow. The list of pins is that of the circuit description.
 
-The signoff run of dotgen read from build/signoff/dotgen was made with signoff 1.6c, wrote its report at 2026-12-20 12:02 UTC and ended with the verdict OPEN. Only the verdict PASS means that the library is signed off.
+The signoff run of dotgen read from build/signoff/dotgen was made with signoff 1.6c, wrote its report at 2026-12-20 12:28 UTC and ended with the verdict OPEN. Only the verdict PASS means that the library is signed off.
