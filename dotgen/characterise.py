@@ -21,6 +21,7 @@ from dotgen.bench import (CORNERS, DUT_PORTS, ERROR_LINE, MODEL_FILE, SPICEINIT_
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
                             SLEW_LOWER, SLEW_UPPER, WHEN_WAKE, WHEN_EQUAL_HIGH,
                             WHEN_EQUAL_LOW, D_WHENS, FlopFigures, library)
+from dotgen.waves import crossing, read_waves, value_at
 
 DECK = "benches/characterise.sp"
 CORNER_NAMES = ("typ", "slow")
@@ -162,55 +163,27 @@ def columns(instance):
 
 # waveforms
 class Waves:
+    """Columns of a wrdata file, with time in ns."""
+
     def __init__(self, path, names, rows):
-        path = Path(path)
-        if not path.is_file():
-            raise CharacteriseError(f"waveform file missing: {path}")
-        lines = path.read_text(errors="replace").splitlines()
-        expected = ["time"] + list(names)
-        if not lines or lines[0].split() != expected:
-            raise CharacteriseError(f"{path}: header is not time and the saved vectors")
-        data = {name: [] for name in expected}
-        for number, line in enumerate(lines[1:], 2):
-            try:
-                values = [float(word) for word in line.split()]
-            except ValueError:
-                values = []
-            if len(values) != len(expected) or not all(math.isfinite(v) for v in values):
-                raise CharacteriseError(f"{path}:{number}: garbled row: {line.strip()[:80]}")
-            for name, value in zip(expected, values):
-                data[name].append(value)
-        if len(data["time"]) != rows:
-            raise CharacteriseError(f"{path}: {len(data['time'])} rows, ngspice wrote {rows}")
-        self.time = [t * 1e9 for t in data["time"]]
-        if any(b <= a for a, b in zip(self.time, self.time[1:])):
-            raise CharacteriseError(f"{path}: time does not rise row by row")
-        self.data = data
+        try:
+            self.data = read_waves(path, names, rows)
+        except BenchError as error:
+            raise CharacteriseError(str(error)) from None
+        self.time = [t * 1e9 for t in self.data["time"]]
 
     def column(self, name):
         return self.data[name]
 
     def at(self, name, t):
-        times, values = self.time, self.data[name]
-        if not times[0] <= t <= times[-1]:
-            raise CharacteriseError(f"time {t:.3f} ns outside the run")
-        k = min(max(bisect_left(times, t), 1), len(times) - 1)
-        a, b = times[k - 1], times[k]
-        return values[k - 1] + (values[k] - values[k - 1]) * (t - a) / (b - a)
+        try:
+            return value_at(self.time, self.data[name], t)
+        except BenchError:
+            raise CharacteriseError(f"time {t:.3f} ns outside the run") from None
 
     def crossing(self, name, level, direction, start, stop):
         """First time in [start, stop] at which the column crosses level."""
-        times, values = self.time, self.data[name]
-        sign = 1 if direction == "rise" else -1
-        for k in range(max(1, bisect_left(times, start)), len(times)):
-            if times[k - 1] > stop:
-                break
-            a, b = sign * (values[k - 1] - level), sign * (values[k] - level)
-            if a < 0 <= b:
-                t = times[k - 1] + (times[k] - times[k - 1]) * (-a) / (b - a)
-                if start <= t <= stop:
-                    return t
-        return None
+        return crossing(self.time, self.data[name], level, direction, start, stop)
 
     def extremes(self, name, start, stop):
         times, values = self.time, self.data[name]

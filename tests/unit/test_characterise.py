@@ -171,7 +171,7 @@ def test_waves_outside_run_fails():
     ("missing.txt", 3, "waveform file missing"),
     ("wave_garbled.txt", 3, r"wave_garbled.txt:3: garbled row"),
     ("wave_short_row.txt", 3, r"wave_short_row.txt:3: garbled row"),
-    ("wave_header.txt", 3, "header is not time and the saved vectors"),
+    ("wave_header.txt", 3, r"header is not time v\(q_s0\) i\(vdd_s0\)"),
     ("wave_good.txt", 4, "3 rows, ngspice wrote 4"),
 ])
 def test_waves_fail(case, rows, message):
