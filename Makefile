@@ -20,7 +20,7 @@ CHARACTERISE := $(PYTHON) -m dotgen.characterise && $(PYTHON) -m dotgen verilog
 # Test folder stage, skipped only when the folder has no test files
 define pytest_stage
 if find $(2) -name 'test_*.py' 2>/dev/null | grep -q .; then \
-  $(STAGE) $(1) -- $(PYTHON) -m pytest -q $(2); \
+  $(STAGE) $(1) -- $(PYTHON) -m pytest -q --durations=5 $(2); \
 else \
   echo "stage $(1): no test files in $(2), skipped"; \
 fi

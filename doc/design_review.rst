@@ -128,7 +128,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - L1
      - The search of the architecture puts the nine slew pairs of a table in one deck and tries 16 offsets in successive cycles of one transient. Every pair then waits on the period of the slowest ramp, and a first version that did so, with constraint slews up to 1.263 ns, took 1394 CPU seconds for dotgen_ncdff_1 at both corners (build/characterise, 8 jobs), against the 180 CPU seconds a cell that the budget of Build and CI allows.
      - high
-     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to six times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 936 CPU seconds on 8 cores and 852 on 2, still about five times the share planned, so ten cells need about 140 to 160 CPU minutes rather than 30.
+     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to six times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 1167 CPU seconds on 8 cores and 876 on 2, still five to six times the share planned, so ten cells need about 150 to 200 CPU minutes rather than 30, and CI characterises twice (once more in the copy that tests/build/test_committed_untouched.py builds).
      - The characteriser's last line and the stage times that CI prints. The cost table in the user guide, section Timing views, gives the runs on 8 and on 2 cores.
    * - L2
      - The leakage read 10 ns after the last edge was 2.4 times the value at rest. signoff's arcs check, which takes leakage from an operating point, failed three states at each corner (2133 pW against 909 pW, typ, !CLK&D&Q).

@@ -283,7 +283,7 @@ The hold search at typ lands 4 ps away at 2 ps, more than its 2 ps bracket, so a
 
 The characteriser's budget is kept in simulated flop-ns, one instance of a cell for one ns. A cell at one corner may take at most 20,000 flop-ns, and a run that would pass it stops. The leakage deck, whose step is 5 ns, is outside the budget.
 
-The table gives the cost of dotgen_ncdff_1 at both corners, 10,769 simulated flop-ns in 136 runs. The 8-core run shared the machine with other ngspice runs, and the 2-core run was pinned to two cores with ``taskset -c 0,1 python3 -m dotgen.characterise --jobs 2``. Both wrote the same Liberty.
+The table gives the cost of dotgen_ncdff_1 at both corners, 12,011 simulated flop-ns in 148 runs, on a machine with no other load. The 2-core run was pinned to two cores with ``taskset -c 0,1 python3 -m dotgen.characterise --jobs 2``. Both wrote the committed Liberty. Eight runs at once take a third more CPU time than two, because they share the processor's caches and clock.
 
 .. list-table::
    :header-rows: 1
@@ -294,15 +294,15 @@ The table gives the cost of dotgen_ncdff_1 at both corners, 10,769 simulated flo
      - CPU
      - CPU per flop-ns
    * - 8 cores, ``--jobs 8``
-     - 207 s
-     - 936 s
-     - 0.087 s
+     - 167 s
+     - 1167 s
+     - 0.097 s
    * - 2 cores, ``--jobs 2``
-     - 459 s
-     - 852 s
-     - 0.079 s
+     - 446 s
+     - 876 s
+     - 0.073 s
 
-At these rates ten cells at both corners take about 140 to 160 CPU minutes, or at least 18 to 20 minutes on 8 cores, against the 30 CPU minutes that the architecture planned (design review, finding L1).
+At these rates ten cells at both corners take about 150 to 200 CPU minutes, at least 20 to 25 minutes on 8 cores, against the 30 CPU minutes that the architecture planned (design review, finding L1). tests/build/test_committed_untouched.py runs ``make`` once more in a copy of the project, so CI characterises every cell twice.
 
 Building
 --------
