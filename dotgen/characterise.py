@@ -16,6 +16,7 @@ from typing import NamedTuple
 from pathlib import Path
 
 from dotgen import ROOT
+from dotgen.access import AccessError, read_layout
 from dotgen.bench import (CORNERS, DUT_PORTS, ERROR_LINE, MODEL_FILE, SPICEINIT_FILE, BenchError, fill,
                           kit_root, prepare_netlist, say)
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
@@ -916,20 +917,16 @@ def differences(own, reference, path=""):
 
 
 # command line
-def cell_area(gds):
-    import klayout.db as kdb
-    if not Path(gds).is_file():
-        raise CharacteriseError(f"layout missing: {gds}")
-    layout = kdb.Layout()
+def cell_area(gds, name):
+    """Area in um2 of the cell's boundary (189/4)."""
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise CharacteriseError(f"{gds}: cannot be read ({error})") from None
-    top = layout.top_cell()
+        layout, cell = read_layout(gds, name)
+    except AccessError as error:
+        raise CharacteriseError(str(error)) from None
     boundary = layout.find_layer(189, 4)
     if boundary is None:
         raise CharacteriseError(f"{gds}: no boundary on 189/4")
-    box = top.bbox_per_layer(boundary)
+    box = cell.bbox_per_layer(boundary)
     return round(box.width() * box.height() * layout.dbu ** 2, 4)
 
 
@@ -963,7 +960,7 @@ def main(argv=None):
         kit = kit_root()
         contexts, areas = [], {}
         for cell in args.cells:
-            areas[cell] = cell_area(Path(args.gds) / f"{cell}.gds")
+            areas[cell] = cell_area(Path(args.gds) / f"{cell}.gds", cell)
             for corner in corners:
                 folder = Path(args.runs).resolve() / cell / corner
                 folder.mkdir(parents=True, exist_ok=True)
