@@ -181,6 +181,26 @@ def header(corner):
     return lines
 
 
+def input_pin(name, capacitance, before, after=()):
+    """Opening lines of an input pin group, with its capacitances."""
+    rise, fall = capacitance
+    return [f"    pin ({name}) {{", *before, '      direction : "input";', *after,
+            f"      max_transition : {number(DELAY_SLEWS[-1])};",
+            f"      capacitance : {number((rise + fall) / 2)};",
+            f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+
+
+def passive_power(powers):
+    """internal_power groups {when: (rise list, fall list)} of an input pin."""
+    lines = []
+    for when, (rise_power, fall_power) in powers.items():
+        lines += ["      internal_power () {", f'        when : "{when}";']
+        lines += table("rise_power", "passive_power_4", rise_power, 8)
+        lines += table("fall_power", "passive_power_4", fall_power, 8)
+        lines += ["      }"]
+    return lines
+
+
 def flop_cell(figures):
     """Liberty cell group of a positive-edge D flip-flop with D, CLK and Q."""
     check(figures)
@@ -206,39 +226,23 @@ def flop_cell(figures):
     lines += ["      }", "    }"]
 
     # clock
-    rise, fall = figures.capacitance["CLK"]
-    lines += ["    pin (CLK) {", "      clock : true;", '      direction : "input";',
-              f"      max_transition : {number(DELAY_SLEWS[-1])};",
-              f"      capacitance : {number((rise + fall) / 2)};",
-              f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
-              "      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
+    lines += input_pin("CLK", figures.capacitance["CLK"], ["      clock : true;"])
+    lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
     lines += table("rise_constraint", "pulse_3", figures.pulse_high, 8)
     lines += table("fall_constraint", "pulse_3", figures.pulse_low, 8)
     lines += ["      }"]
-    for when, (rise_power, fall_power) in figures.clk_power.items():
-        lines += ["      internal_power () {", f'        when : "{when}";']
-        lines += table("rise_power", "passive_power_4", rise_power, 8)
-        lines += table("fall_power", "passive_power_4", fall_power, 8)
-        lines += ["      }"]
+    lines += passive_power(figures.clk_power)
     lines += ["    }"]
 
     # data
-    rise, fall = figures.capacitance["D"]
-    lines += ["    pin (D) {", '      direction : "input";', '      nextstate_type : "data";',
-              f"      max_transition : {number(DELAY_SLEWS[-1])};",
-              f"      capacitance : {number((rise + fall) / 2)};",
-              f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};"]
+    lines += input_pin("D", figures.capacitance["D"], [], ['      nextstate_type : "data";'])
     for kind in ("setup", "hold"):
         lines += ["      timing () {", '        related_pin : "CLK";',
                   f"        timing_type : {kind}_rising;"]
         lines += table("rise_constraint", "constraint_3x3", getattr(figures, f"{kind}_rise"), 8)
         lines += table("fall_constraint", "constraint_3x3", getattr(figures, f"{kind}_fall"), 8)
         lines += ["      }"]
-    for when, (rise_power, fall_power) in figures.d_power.items():
-        lines += ["      internal_power () {", f'        when : "{when}";']
-        lines += table("rise_power", "passive_power_4", rise_power, 8)
-        lines += table("fall_power", "passive_power_4", fall_power, 8)
-        lines += ["      }"]
+    lines += passive_power(figures.d_power)
     lines += ["    }", "  }"]
     return lines
 
