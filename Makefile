@@ -17,6 +17,10 @@ BUILD := $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG) && $(SIGNOFF)
 # then the Verilog models whose specify blocks read the typical Liberty
 CHARACTERISE := $(PYTHON) -m dotgen.characterise && $(PYTHON) -m dotgen verilog
 
+# Decks of the study benches for every drawn cell, which signoff runs; the
+# capture deck takes the CLK low pulse width from the Liberty
+STUDY := $(PYTHON) -m dotgen.study decks
+
 # Test folder stage, skipped only when the folder has no test files
 define pytest_stage
 if find $(2) -name 'test_*.py' 2>/dev/null | grep -q .; then \
@@ -31,6 +35,7 @@ endef
 all:
 	$(BUILD)
 	$(CHARACTERISE)
+	$(STUDY)
 
 cell:
 	@test -n "$(CELL)" || { echo "make cell: give the cell as CELL=NAME" >&2; exit 2; }
@@ -59,9 +64,10 @@ test:
 	@failed=""; \
 	$(call pytest_stage,unit,tests/unit) || failed="$$failed unit"; \
 	$(STAGE) build -- sh -c '$(BUILD)' || failed="$$failed build"; \
-	$(STAGE) characterise -- sh -c '$(CHARACTERISE)' || failed="$$failed characterise"; \
+	$(STAGE) characterise -- sh -c '$(CHARACTERISE) && $(STUDY)' || failed="$$failed characterise"; \
 	$(call pytest_stage,build-tests,tests/build) || failed="$$failed build-tests"; \
 	$(STAGE) signoff -- $(SIGNOFF) run $(CONFIG) || failed="$$failed signoff"; \
+	$(call pytest_stage,study-checks,tests/study) || failed="$$failed study-checks"; \
 	echo; \
 	echo "Open items (signoff/pending)"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \

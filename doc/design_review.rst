@@ -9,6 +9,8 @@ Findings C1 to C6 record the changes that compacting and sizing dotgen_ncdff_1 m
 
 Findings L1 to L7 record what building the characteriser found and changed, against the architecture, sections Characterisation and Build and CI. Each was found by a run of the characteriser or of ``signoff run --only liberty,arcs``, which the row names.
 
+Findings T1 to T8 record what building the study benches found and changed, against the architecture, sections Study and Planted faults. Each was found by a run of a bench under ``signoff sim`` or ``signoff run``, which the row names.
+
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
 
 .. list-table::
@@ -215,4 +217,38 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - medium
      - Each signal pin is a Metal1 bar 1.13 um long on a channel track, and the router keeps other nets off the tracks above and below it along the bar. The LEF gives each pin all the Metal1 of its net, and OBS only the metal of other nets.
      - tests/build/test_pin_access.py, which counts the landings of each pin from the drawn shapes, tests/unit/test_access.py, and the lef check
-
+   * - T1
+     - A bench deck of fixed text covers only the cells written into it. A cell drawn later would have no capture, glitch, power or two-flop run, and no row would notice.
+     - high
+     - ``python3 -m dotgen.study decks`` writes every study deck from cells.toml for every drawn cell, and ``make`` runs it. A style that a bench does not model (the gated latches) stops the deck with its name.
+     - tests/unit/test_study_capture.py, test_study_glitch.py and test_study_power.py, which build the decks for one and for two cells
+   * - T2
+     - A deck sees only ``.param vdd`` of its corner, while the capture deck needs the Liberty's low pulse width of that corner, and signoff refuses corner parameters in a file that includes the locked limits.
+     - medium
+     - The deck chooses each such value by VDD, which differs between the two locked corners. Any other VDD gives -1, which no time may be, so the run fails instead of using the other corner's value.
+     - tests/unit/test_study_common.py (test_corner_param_picks_by_vdd, which runs ngspice at both VDDs and at a third)
+   * - T3
+     - At slow, the operating point leaves Q of dotgen_ncdff_1 at 0.475 V, between the rails, and the first edge stores a 1 while D is 0.
+     - low
+     - The first edge of the capture and glitch benches only sets the state, and every later edge is checked. The cell is not changed, because a flop's state at power-up is undefined.
+     - the capture bench at slow
+   * - T4
+     - A 50 ps pulse at the input of sg13g2_buf_2 reaches the D pin as a runt of 12% of VDD at typ and 3% at slow, so that width of the glitch bench does not test the cell's filtering.
+     - low
+     - Kept as the architecture gives it, and the bench prints the swing at the pin for each width. The 150 ps and 400 ps pulses reach full swing.
+     - the glitch bench's ``least_swing_*`` figures
+   * - T5
+     - With comp_pmos_short planted, ``ckgb`` follows CLK and the cell is an ungated flop that captures correctly, so the glitch bench finds no false capture at either corner, as the architecture's analysis predicted.
+     - medium
+     - The glitch entry is kept as specified, and its miss is on the pending list with the result. The idle VDD charge entry catches the fault. The design is not changed so that the glitch entry catches it.
+     - the faults check, entries comp_pmos_short_glitch and comp_pmos_short_idle_charge
+   * - T6
+     - The keeper margin with mismatch could fall below 2 where the nominal sweep gives 2.48 (fs, -40 C, 1.08 V).
+     - high
+     - The keeper bench runs 100 mismatch samples at each of the 20 points with fixed seeds. The least ratio is 2.26, at the same point.
+     - the keeper_ratio row
+   * - T7
+     - The power bench's idle VDD charge of a gated cell reads 28% to 46% high at a 100 ps largest step, against a run at 2 ps.
+     - low
+     - Kept, because it is within a factor of 2 and a hundred times below the row's 2 fC, and a 2 ps run takes five times as long. The kit flop's figures are compared with a run at 10 ps in every CI run.
+     - tests/study/test_power_checks.py, and the step comparison in the Benches guide

@@ -316,7 +316,7 @@ Run every command from the root of the repository.
    * - command
      - does
    * - ``make``
-     - generates every drawn cell, writes its layout (GDS), CDL and LEF into build/, extracts it with ``signoff extract``, characterises it at typ and slow into build/lib/, and writes its Verilog model from the typical Liberty. It leaves the committed views alone.
+     - generates every drawn cell, writes its layout (GDS), CDL and LEF into build/, extracts it with ``signoff extract``, characterises it at typ and slow into build/lib/, writes its Verilog model from the typical Liberty, and writes the decks of the study benches into build/study/. It leaves the committed views alone.
    * - ``make cell CELL=NAME``
      - generates the layout and CDL of one cell, as the build of a planted fault does
    * - ``make views``

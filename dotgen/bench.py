@@ -100,7 +100,7 @@ def kit_root():
 
 
 # netlist
-def _statements(text):
+def spice_statements(text):
     """Lines of a SPICE text with continuations joined and comments dropped."""
     statements = []
     for line in text.splitlines():
@@ -114,7 +114,7 @@ def _statements(text):
 def _subcircuit(text, cell):
     """Ports and body statements of one .subckt, or None."""
     body = None
-    for statement in _statements(text):
+    for statement in spice_statements(text):
         words = statement.split()
         if body is None:
             if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:

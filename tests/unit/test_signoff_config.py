@@ -58,7 +58,32 @@ def test_configuration_pairs_committed_views():
                      ("lef/dotgen.lef", "build/lef/dotgen.lef"),
                      ("verilog/*.v", "build/verilog/*.v")}
     assert "routed" not in config
-    assert "fault" not in config
+
+
+def test_configuration_runs_every_study_bench_of_the_rows():
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads(LIMITS.read_text())
+    benches = {entry["name"]: entry for entry in config["bench"]}
+    named = {row["figure"].split(".")[0] for row in limits["spec"] + limits["goal"]}
+    print(f"benches {sorted(benches)}, named by rows and goals {sorted(named)}")
+    # the counter bench waits for the counter block
+    assert named - set(benches) == {"counter"}
+    for name in signoff_config.DECK_BENCHES:
+        assert benches[name]["deck"] == f"build/study/{name}.sp"
+        assert benches[name]["post"] == f"python3 -m dotgen.study post {name}"
+    assert "no_corners" in benches["keeper"] and "deck" not in benches["keeper"]
+
+
+def test_each_fault_patch_says_it_is_a_test_bug():
+    config = tomllib.loads(CONFIG.read_text())
+    faults = {entry["name"]: entry for entry in config["fault"]}
+    print(f"faults {sorted(faults)}")
+    assert {entry["fails"] for entry in faults.values()} == \
+        {"spec:glitch_false_captures", "spec:idle_vdd_charge"}
+    for entry in faults.values():
+        first = (ROOT / entry["patch"]).read_text().splitlines()[0].lower()
+        assert "deliberate test bug" in first
+        assert entry["build"] == "make cell CELL=dotgen_ncdff_1"
 
 
 def test_configuration_gives_each_locked_corner_its_liberty():

@@ -1,0 +1,487 @@
+# Capture bench
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from dotgen import ROOT, libread
+from dotgen.bench import BenchError
+from dotgen.study import (CORNER_VDD, OWN_LIBS, StudyError, corner_param, drawn_cells, instance,
+                          run_corner, run_folder)
+from dotgen.waves import crossing, read_waves, value_at
+
+WAVE_FILE = "capture.txt"
+
+# clock and sources, ns
+PERIOD = 5.0
+FIRST_EDGE = 2.5
+RAMP = 0.05
+LOW_CHANGE = 1.25  # before the edge, in the low phase
+HIGH_CHANGE = 1.5  # after the edge, in the high phase
+SETTLE = 1.25  # after the edge at the pin, from which Q must hold its value
+EDGE_WINDOW = 0.5  # around a nominal edge, where its crossing at the pin is sought
+STOP_BEFORE_NEXT = 0.5  # the run ends this long before the edge after the last
+MAX_STEP = 20  # ps
+LOAD = 5  # fF on Q, beside the input of an sg13g2_inv_1
+RAIL = 0.10  # of VDD, the band around a rail
+SHORT_TOLERANCE = 5.0  # ps, between the short phase at the pin and the Liberty's
+
+# The CLK buffer's rising delay less its falling delay, ns, at the pin of the
+# drawn cell; the ideal ramp's short phase is corrected by it, so that the
+# phase at the pin is the Liberty's. The post script measures what it got.
+BUFFER_SKEW = {"typ": -0.0043, "slow": -0.0051}
+
+
+@dataclass(frozen=True)
+class Clocking:
+    pin: str
+    edge: str  # active edge of the pin, rise or fall
+    pulse: str  # Liberty constraint of the phase before the active edge
+
+
+# styles that the bench models, with the clock pin and its active edge
+STYLES = {
+    "nc2mos": Clocking("CLK", "rise", "fall_constraint"),
+    "plain": Clocking("CLK", "rise", "fall_constraint"),
+    "double": Clocking("CLK_N", "fall", "rise_constraint"),
+}
+DATA_PORTS = {"Q", "D", "VDD", "VSS", "RESET_B"}
+
+
+@dataclass(frozen=True)
+class Step:
+    """D at one active edge, and how it got there: first (an edge that only
+    sets the state, because the operating point can leave a latch between
+    the rails), hold (D equal to Q across the edge, so the gating sleeps),
+    low (changed in the low phase before the edge), high (changed in the
+    high phase after the edge before) or short (as high, with the Liberty's
+    least phase before the edge). A glitch is a D pulse (offset, width in
+    ns) in the phase after the edge. Low and high name the phases of a
+    rising-edge clock; for CLK_N they are its high and low phases."""
+    value: int
+    change: str
+    glitch: tuple = None
+
+
+CHANGES = ("first", "hold", "low", "high", "short")
+
+SEQUENCE = [
+    Step(0, "first"), Step(0, "hold"), Step(1, "low"), Step(1, "hold"),
+    Step(1, "hold"), Step(0, "low"), Step(0, "hold"), Step(0, "hold"),
+    Step(1, "high"), Step(1, "hold"), Step(0, "high"), Step(0, "hold"),
+    Step(1, "short"), Step(1, "hold"), Step(1, "hold"), Step(0, "short"),
+    Step(0, "hold"), Step(0, "hold"), Step(1, "low"), Step(0, "low"),
+    Step(1, "low"), Step(0, "low"), Step(0, "hold"), Step(0, "hold"),
+]
+
+
+# schedule
+def edge_time(k):
+    return FIRST_EDGE + PERIOD * k
+
+
+def stop_time(steps):
+    return edge_time(len(steps)) - STOP_BEFORE_NEXT
+
+
+def check_steps(steps):
+    if not steps or steps[0].change != "first":
+        raise StudyError("a sequence starts with its first step")
+    for k, (before, step) in enumerate(zip(steps, steps[1:]), 1):
+        if step.change not in CHANGES[1:]:
+            raise StudyError(f"step {k}: unknown change {step.change!r}")
+        if (step.change == "hold") != (step.value == before.value):
+            raise StudyError(f"step {k}: {step.change} with D {before.value} then {step.value}")
+        if before.glitch and step.change != "hold":
+            raise StudyError(f"step {k}: a change of D after a glitch")
+
+
+def clocking(cell):
+    if cell.style not in STYLES:
+        raise StudyError(f"{cell.name}: the capture and glitch benches do not model style "
+                         f"{cell.style}")
+    clock = STYLES[cell.style]
+    others = set(cell.ports) - DATA_PORTS - {clock.pin}
+    if others or not {"Q", "D", clock.pin} <= set(cell.ports):
+        raise StudyError(f"{cell.name}: the capture and glitch benches do not model ports "
+                         f"{' '.join(cell.ports)}")
+    return clock
+
+
+# Liberty
+def liberty_pulse(path, cell, clock):
+    """Least pulse width (ns) of the phase before the active edge, at the
+    table's first slew index; (value, slew)."""
+    try:
+        library = libread.read(path)
+        libread.check_units(library)
+        arc = libread.timing(libread.pin(libread.cell(library, cell.name), clock.pin),
+                             clock.pin, "min_pulse_width")
+        group = next((g for g in arc.children(clock.pulse)), None)
+        if group is None:
+            arc.fail(f"min_pulse_width of {clock.pin} has no {clock.pulse}")
+        if libread.axes(group) not in [None] + libread.PULSE_AXES:
+            group.fail(f"{clock.pulse} has the axes {libread.axes(group)}")
+        table = libread.table(group)
+    except libread.LibertyReadError as error:
+        raise StudyError(f"Liberty of {cell.name}: {error}") from None
+    if table.index_1 is None:
+        raise StudyError(f"{path}: {cell.name} {clock.pulse} of min_pulse_width is scalar")
+    value = table.values[0][0]
+    if not value > 0:
+        raise StudyError(f"{path}: {cell.name} {clock.pulse} of min_pulse_width is {value}")
+    return value, table.index_1[0]
+
+
+def liberty_paths(libraries=None):
+    return {corner: Path(path) for corner, path in (libraries or
+            {c: ROOT / p for c, p in OWN_LIBS.items()}).items()}
+
+
+# sources
+def level_text(level):
+    return "{vdd}" if level else "0"
+
+
+class Drive:
+    """Points of a PWL source of 50 ps ramps; a time is ns, or ns plus a
+    parameter expression in seconds."""
+
+    def __init__(self, level):
+        self.level = level
+        self.points = [(0.0, None, level)]
+
+    def to(self, center, level, shift=None):
+        if level == self.level:
+            return
+        start, end = center - RAMP / 2, center + RAMP / 2
+        last, last_shift, _ = self.points[-1]
+        if shift is None and last_shift is None and start < last - 1e-9:
+            raise StudyError(f"ramps overlap at {center:.4f} ns")
+        if not (shift is None and last_shift is None and abs(start - last) < 1e-9):
+            self.points.append((start, shift, self.level))
+        self.points.append((end, shift, level))
+        self.level = level
+
+    def pwl(self):
+        words = []
+        for time, shift, level in self.points:
+            text = f"{time:.4f}n" if shift is None else f"{{{time:.4f}e-9{shift}}}"
+            words.append(f"{text} {level_text(level)}")
+        lines, line = [], []
+        for word in words:
+            line.append(word)
+            if len(line) == 6:
+                lines.append(" ".join(line))
+                line = []
+        if line:
+            lines.append(" ".join(line))
+        return "PWL(" + "\n+ ".join(lines) + ")"
+
+
+def pulse_param(cell):
+    return f"pulse_{cell.short}"
+
+
+def clock_drive(steps, clock, cell):
+    """Ideal CLK (or CLK_N) of the steps, active edges at edge_time(k)."""
+    active = 1 if clock.edge == "rise" else 0
+    drive = Drive(1 - active)
+    for k in range(len(steps)):
+        drive.to(edge_time(k), active)
+        if k + 1 < len(steps) and steps[k + 1].change == "short":
+            # the phase at the pin is the ideal one plus the buffer's skew
+            sign = "+" if active else "-"
+            drive.to(edge_time(k + 1), 1 - active,
+                     f"-{pulse_param(cell)}{sign}clk_buffer_skew")
+        else:
+            drive.to(edge_time(k) + PERIOD / 2, 1 - active)
+    return drive
+
+
+def data_drive(steps):
+    drive = Drive(steps[0].value)
+    for k, step in enumerate(steps):
+        if step.change == "low":
+            drive.to(edge_time(k) - LOW_CHANGE, step.value)
+        elif step.change in ("high", "short"):
+            drive.to(edge_time(k - 1) + HIGH_CHANGE, step.value)
+        if step.glitch:
+            offset, width = step.glitch
+            drive.to(edge_time(k) + offset, 1 - step.value)
+            drive.to(edge_time(k) + offset + width, step.value)
+    return drive
+
+
+# deck
+def nets(cell):
+    s = cell.short
+    return {"clk": f"clk_{s}", "d": f"d_{s}", "q": f"q_{s}", "vdd": f"vdd_{s}",
+            "clk_ramp": f"clk_ramp_{s}", "d_ramp": f"d_ramp_{s}"}
+
+
+def wave_names(cells):
+    names = []
+    for cell in cells:
+        net = nets(cell)
+        names += [f"v({net['clk']})", f"v({net['d']})", f"v({net['q']})"]
+    return names
+
+
+def bench_deck(title, steps, cells, wave, libraries=None, max_step=MAX_STEP):
+    """Deck text of one block per cell, all driven by the steps."""
+    check_steps(steps)
+    clocks = {cell.name: clocking(cell) for cell in cells}
+    paths = liberty_paths(libraries)
+    shorts = any(step.change == "short" for step in steps)
+    lines = [title, ""]
+
+    # least clock phases of the Liberty
+    if shorts:
+        lines.append("* least CLK phase before the active edge, Liberty at each corner, first slew")
+        for cell in cells:
+            pulses = {corner: liberty_pulse(path, cell, clocks[cell.name])[0] * 1e-9
+                      for corner, path in paths.items()}
+            lines.append(corner_param(pulse_param(cell), pulses))
+        lines.append(corner_param("clk_buffer_skew",
+                                  {c: s * 1e-9 for c, s in BUFFER_SKEW.items()}))
+        lines.append("")
+
+    # supplies
+    lines += ["* supplies", "Vbuffer vbuffer 0 {vdd}"]
+    lines += [f"Vvdd_{cell.short} {nets(cell)['vdd']} 0 {{vdd}}" for cell in cells]
+    lines.append("")
+
+    # ideal ramps
+    lines.append("* ideal ramps of 50 ps")
+    for cell in cells:
+        net = nets(cell)
+        lines.append(f"Vclk_{cell.short} {net['clk_ramp']} 0 "
+                     + clock_drive(steps, clocks[cell.name], cell).pwl())
+        lines.append(f"Vd_{cell.short} {net['d_ramp']} 0 " + data_drive(steps).pwl())
+    lines.append("")
+
+    # pin buffers
+    lines.append("* pin buffers")
+    for cell in cells:
+        net = nets(cell)
+        for pin in ("clk", "d"):
+            lines.append(instance(f"{pin}_{cell.short}", "sg13g2_buf_2",
+                                  {"X": net[pin], "A": net[f"{pin}_ramp"],
+                                   "VDD": "vbuffer", "VSS": "0"}))
+    lines.append("")
+
+    # cells with their loads
+    lines.append("* cells, Q loaded with an sg13g2_inv_1 and 5 fF")
+    for cell in cells:
+        net = nets(cell)
+        pins = {"Q": net["q"], "D": net["d"], clocks[cell.name].pin: net["clk"],
+                "VDD": net["vdd"], "VSS": "0"}
+        lines.append(instance(f"cell_{cell.short}", cell, pins))
+        lines.append(instance(f"load_{cell.short}", "sg13g2_inv_1",
+                              {"Y": f"qb_{cell.short}", "A": net["q"],
+                               "VDD": "vbuffer", "VSS": "0"}))
+        lines.append(f"Cq_{cell.short} {net['q']} 0 {LOAD}f")
+    lines.append("")
+
+    # analysis
+    names = wave_names(cells)
+    lines += [
+        "* analysis",
+        f".tran 10p {stop_time(steps):.4f}n 0 {max_step:g}p",
+        ".save " + " ".join(names),
+        "",
+        "* pin waveforms, one time column",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {wave} " + " ".join(names),
+        "let rows = length(time)",
+        'echo "wave rows $&rows"',
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(cells, libraries=None, max_step=MAX_STEP):
+    return bench_deck("Capture of every drawn sequential cell at 200 MHz", SEQUENCE, cells,
+                      WAVE_FILE, libraries, max_step)
+
+
+# waveforms
+def wave_rows(log):
+    """Rows that the deck says it wrote, from its run log."""
+    log = Path(log)
+    if not log.is_file():
+        raise StudyError(f"run log missing: {log}")
+    found = [line.split()[2] for line in log.read_text(errors="replace").splitlines()
+             if line.startswith("wave rows ")]
+    if len(found) != 1:
+        raise StudyError(f"{log}: {len(found)} 'wave rows' lines, not one")
+    try:
+        rows = float(found[0])
+    except ValueError:
+        raise StudyError(f"{log}: garbled 'wave rows {found[0]}'") from None
+    if not rows >= 2 or rows != int(rows):
+        raise StudyError(f"{log}: 'wave rows {found[0]}' is not a count of rows")
+    return int(rows)
+
+
+def cell_waves(path, cells, rows):
+    """{cell name: {time, clk, d, q}} of a wrdata file, in seconds and volts."""
+    try:
+        columns = read_waves(path, wave_names(cells), rows)
+    except BenchError as error:
+        raise StudyError(str(error)) from None
+    waves = {}
+    for cell in cells:
+        net = nets(cell)
+        waves[cell.name] = {"time": columns["time"], "clk": columns[f"v({net['clk']})"],
+                            "d": columns[f"v({net['d']})"], "q": columns[f"v({net['q']})"]}
+    return waves
+
+
+# analysis
+def rail(value, vdd):
+    """0 or 1 for a value within RAIL of VDD of that rail, else None."""
+    for level in (0, 1):
+        if abs(value - level * vdd) <= RAIL * vdd:
+            return level
+    return None
+
+
+def interpolate(times, values, t):
+    try:
+        return value_at(times, values, t)
+    except BenchError as error:
+        raise StudyError(str(error)) from None
+
+
+def holds(times, values, level, vdd, start, stop):
+    """Whether values stay within RAIL of VDD of the rail of level from start
+    to stop, at every sample between and at both ends."""
+    target = level * vdd
+    inside = [interpolate(times, values, start), interpolate(times, values, stop)]
+    inside += [v for t, v in zip(times, values) if start < t < stop]
+    return all(abs(v - target) <= RAIL * vdd for v in inside)
+
+
+def active_edges(wave, steps, clock, vdd, label):
+    """Crossing at the pin of each active edge, seconds."""
+    times, clk = wave["time"], wave["clk"]
+    edges = []
+    for k in range(len(steps)):
+        nominal = edge_time(k) * 1e-9
+        found = crossing(times, clk, vdd / 2, clock.edge, nominal - EDGE_WINDOW * 1e-9,
+                         nominal + EDGE_WINDOW * 1e-9)
+        if found is None:
+            raise StudyError(f"{label}: {clock.pin} at the pin has no {clock.edge} "
+                             f"near edge {k} at {edge_time(k):.2f} ns")
+        edges.append(found)
+    return edges
+
+
+def data_at_edges(wave, steps, edges, vdd, label):
+    """D at each active edge, as 0 or 1; StudyError unless it is at the
+    rail that the steps drive."""
+    values = []
+    for k, (step, edge) in enumerate(zip(steps, edges)):
+        level = rail(interpolate(wave["time"], wave["d"], edge), vdd)
+        if level is None:
+            raise StudyError(f"{label}: D at the pin is not within {RAIL:.0%} of a rail at "
+                             f"edge {k} ({edge * 1e9:.3f} ns), so the bench is broken")
+        if level != step.value:
+            raise StudyError(f"{label}: D at the pin is {level} at edge {k}, where the bench "
+                             f"drives {step.value}, so the bench is broken")
+        values.append(level)
+    return values
+
+
+def windows(wave, edges):
+    """(start, stop) of each edge's window, seconds: from the settle point
+    to the next edge, or to the end of the run after the last."""
+    ends = edges[1:] + [wave["time"][-1]]
+    spans = []
+    for k, (edge, end) in enumerate(zip(edges, ends)):
+        start = edge + SETTLE * 1e-9
+        if not start < end:
+            raise StudyError(f"edge {k}: the run ends before the settle point")
+        spans.append((start, end))
+    return spans
+
+
+def capture_errors(wave, steps, clock, vdd, label):
+    """Edges at which Q is not the value of D, from the settle point to the
+    next edge; a list of edge indexes."""
+    edges = active_edges(wave, steps, clock, vdd, label)
+    expected = data_at_edges(wave, steps, edges, vdd, label)
+    spans = windows(wave, edges)
+    return [k for k, step in enumerate(steps) if step.change != "first"
+            and not holds(wave["time"], wave["q"], expected[k], vdd, *spans[k])]
+
+
+def short_phase(wave, k, clock, vdd, label):
+    """(phase at the pin before active edge k, slew of its opening edge from
+    20% to 80%), seconds."""
+    times, clk = wave["time"], wave["clk"]
+    nominal = edge_time(k) * 1e-9
+    edge = crossing(times, clk, vdd / 2, clock.edge, nominal - EDGE_WINDOW * 1e-9,
+                    nominal + EDGE_WINDOW * 1e-9)
+    opening = "fall" if clock.edge == "rise" else "rise"
+    begin = nominal - PERIOD / 2 * 1e-9
+    middle = crossing(times, clk, vdd / 2, opening, begin, nominal) if edge else None
+    if middle is None:
+        raise StudyError(f"{label}: no short {clock.pin} phase before edge {k}")
+    while True:
+        later = crossing(times, clk, vdd / 2, opening, middle + 1e-15, edge)
+        if later is None:
+            break
+        middle = later
+    first, second = (0.8, 0.2) if opening == "fall" else (0.2, 0.8)
+    top = crossing(times, clk, first * vdd, opening, middle - EDGE_WINDOW * 1e-9, middle)
+    bottom = crossing(times, clk, second * vdd, opening, middle, edge)
+    if top is None or bottom is None:
+        raise StudyError(f"{label}: the {clock.pin} edge before edge {k} misses 20% or 80%")
+    return edge - middle, bottom - top
+
+
+def capture_figures(waves, cells, steps, vdd, pulses):
+    """Figures of a capture run: errors over all cells, then for each cell
+    its errors and, for each short step, the phase at the pin beside the
+    Liberty's pulses[cell name] (ns)."""
+    figures = {"errors": 0}
+    for cell in cells:
+        clock = clocking(cell)
+        wave = waves[cell.name]
+        errors = capture_errors(wave, steps, clock, vdd, cell.name)
+        figures["errors"] += len(errors)
+        figures[f"errors_{cell.short}"] = len(errors)
+        shorts = [k for k, step in enumerate(steps) if step.change == "short"]
+        if shorts:
+            figures[f"liberty_pulse_ps_{cell.short}"] = pulses[cell.name] * 1e3
+        for k in shorts:
+            width, slew = short_phase(wave, k, clock, vdd, cell.name)
+            direction = "rise" if steps[k].value else "fall"
+            width_ps = width * 1e12
+            if abs(width_ps - pulses[cell.name] * 1e3) > SHORT_TOLERANCE:
+                raise StudyError(f"{cell.name}: the short phase before edge {k} is "
+                                 f"{width_ps:.1f} ps at the pin, against "
+                                 f"{pulses[cell.name] * 1e3:.1f} ps in the Liberty, so the "
+                                 f"bench does not test the Liberty's pulse")
+            figures[f"short_phase_ps_d_{direction}_{cell.short}"] = width_ps
+            figures[f"short_slew_ps_d_{direction}_{cell.short}"] = slew * 1e12
+    return figures
+
+
+def post(folder=None, corner=None, cells=None, libraries=None):
+    folder = Path(folder) if folder else run_folder()
+    corner = corner or run_corner()
+    cells = cells or drawn_cells()
+    paths = liberty_paths(libraries)
+    pulses = {cell.name: liberty_pulse(paths[corner], cell, clocking(cell))[0] for cell in cells}
+    rows = wave_rows(folder / "run.log")
+    waves = cell_waves(folder / WAVE_FILE, cells, rows)
+    return capture_figures(waves, cells, SEQUENCE, CORNER_VDD[corner], pulses)

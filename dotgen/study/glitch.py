@@ -1,0 +1,131 @@
+# Glitch bench
+
+import math
+from pathlib import Path
+
+from dotgen.study import CORNER_VDD, StudyError, drawn_cells, run_corner, run_folder
+from dotgen.study.capture import (MAX_STEP, RAIL, SETTLE, Step, active_edges, bench_deck,
+                                  cell_waves, check_steps, clocking, data_at_edges, edge_time,
+                                  holds, interpolate, wave_rows)
+
+WAVE_FILE = "glitch.txt"
+
+# D pulses at the buffer's input, ns after the active edge
+WIDTHS = (0.05, 0.15, 0.40)
+OFFSETS = (0.25, 1.1, 1.9)
+
+
+def glitches():
+    return [(offset, width) for offset in OFFSETS for width in WIDTHS]
+
+
+def sequence():
+    """First and capture edges, then a glitch in the phase after each of nine
+    edges with Q = 0, a quiet edge and a real change to 1, the same with
+    Q = 1 and a real change back to 0."""
+    steps = [Step(0, "first"), Step(0, "hold")]
+    for value in (0, 1):
+        steps += [Step(value, "hold", glitch) for glitch in glitches()]
+        steps += [Step(value, "hold"), Step(1 - value, "low")]
+    return steps
+
+
+SEQUENCE = sequence()
+
+
+def deck(cells, libraries=None, max_step=MAX_STEP):
+    return bench_deck("Glitches on D of every drawn sequential cell at 200 MHz", SEQUENCE,
+                      cells, WAVE_FILE, libraries, max_step)
+
+
+# analysis
+def leaves(times, values, level, vdd, start, stop):
+    """Whether values go from within RAIL of VDD of the rail of level to
+    outside it between start and stop."""
+    target = level * vdd
+    samples = [interpolate(times, values, start)]
+    samples += [v for t, v in zip(times, values) if start < t < stop]
+    samples.append(interpolate(times, values, stop))
+    inside = [abs(v - target) <= RAIL * vdd for v in samples]
+    return any(a and not b for a, b in zip(inside, inside[1:]))
+
+
+def false_captures(wave, steps, clock, vdd, label):
+    """Edges with a glitch in the phase after them, or a quiet edge after
+    such an edge, in whose window Q leaves its value; StudyError when Q
+    misses the first capture or a real change, since the bench then cannot
+    show anything. A glitch's window runs to the settle point after the
+    following edge, so that a value captured there is counted with it."""
+    check_steps(steps)
+    edges = active_edges(wave, steps, clock, vdd, label)
+    expected = data_at_edges(wave, steps, edges, vdd, label)
+    times, q = wave["time"], wave["q"]
+    ends = edges[1:] + [times[-1]]
+    found = []
+    previous_end = None
+    for k, step in enumerate(steps):
+        if step.change == "first":
+            continue
+        settle = edges[k] + SETTLE * 1e-9
+        after_glitch = k > 0 and steps[k - 1].glitch is not None
+        if step.glitch is None and not after_glitch:
+            if not settle < ends[k] or not holds(times, q, expected[k], vdd, settle, ends[k]):
+                what = "first capture" if k == 1 else "real change"
+                raise StudyError(f"{label}: Q missed the {what} to {expected[k]} at edge {k} "
+                                 f"({edges[k] * 1e9:.3f} ns), so the bench cannot show a "
+                                 f"false capture")
+            previous_end = ends[k]
+            continue
+        if step.glitch is not None:
+            if k + 1 >= len(steps):
+                raise StudyError(f"{label}: the glitch after edge {k} has no edge after it")
+            end = edges[k + 1] + SETTLE * 1e-9
+        else:
+            end = ends[k]
+        start = previous_end if previous_end is not None else settle
+        if leaves(times, q, expected[k], vdd, start, end):
+            found.append(k)
+        previous_end = end
+    return found
+
+
+def swings(wave, steps, vdd):
+    """{width: least excursion of D at the pin towards the glitch's rail, as a
+    fraction of VDD}, over the glitches of each width."""
+    times, d = wave["time"], wave["d"]
+    least = {}
+    for k, step in enumerate(steps):
+        if step.glitch is None:
+            continue
+        offset, width = step.glitch
+        start = (edge_time(k) + offset) * 1e-9
+        stop = (edge_time(k + 1)) * 1e-9
+        inside = [v for t, v in zip(times, d) if start <= t <= stop]
+        inside.append(interpolate(times, d, start))
+        peak = max(inside) if step.value == 0 else vdd - min(inside)
+        least[width] = min(least.get(width, math.inf), peak / vdd)
+    return least
+
+
+def glitch_figures(waves, cells, steps, vdd):
+    figures = {"false_captures": 0}
+    for cell in cells:
+        clock = clocking(cell)
+        wave = waves[cell.name]
+        found = false_captures(wave, steps, clock, vdd, cell.name)
+        figures["false_captures"] += len(found)
+        figures[f"false_captures_{cell.short}"] = len(found)
+        for width, swing in sorted(swings(wave, steps, vdd).items()):
+            figures[f"least_swing_{width * 1e3:.0f}ps_{cell.short}"] = swing
+    return figures
+
+
+def post(folder=None, corner=None, cells=None):
+    folder = Path(folder) if folder else run_folder()
+    corner = corner or run_corner()
+    cells = cells or drawn_cells()
+    for cell in cells:
+        clocking(cell)
+    rows = wave_rows(folder / "run.log")
+    waves = cell_waves(folder / WAVE_FILE, cells, rows)
+    return glitch_figures(waves, cells, SEQUENCE, CORNER_VDD[corner])

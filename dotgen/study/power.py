@@ -1,0 +1,422 @@
+# Power study bench
+
+from dataclasses import dataclass
+from fractions import Fraction
+
+from dotgen import bench
+from dotgen.study import (StudyError, drawn_cells, instance, kit_cell, need, read_figures,
+                          run_folder)
+
+KIT_FLOP = "sg13g2_dfrbp_1"
+KIT_TWIN = "sg13g2_dfrbpq_1"
+KIT_FLOPS = (KIT_FLOP, KIT_TWIN)
+BUFFER = "sg13g2_buf_2"
+LOAD = "sg13g2_inv_1"
+LOAD_CAP = "5f"
+
+# clock and windows, in ns
+PERIOD = 5.0
+FIRST_EDGE = 2.5
+RAMP = 0.05
+SETTLE = 4
+MEASURED = 16
+SAMPLE_LEAD = 0.2
+
+MAX_STEP = "100p"
+CHECK_STEP = "10p"
+CAPTURE_TOLERANCE = 0.10  # of VDD, from the rail of the captured D
+
+# reference devices of the gate charge per area, driven like CLK
+REFERENCE_WIDTH = 10.0  # um
+REFERENCE_LENGTH = bench.REFERENCE_LENGTH
+PIN_HAND_TOLERANCE = 0.40
+
+# ports the deck drives, with RESET_B tied to VDD and Q_N left open
+DRIVEN_PORTS = {"Q", "CLK", "D", "VDD", "VSS"}
+OPTIONAL_PORTS = {"RESET_B", "Q_N"}
+
+# figures of the ISLPED 2000 paper, printed as context only
+PAPER = {"paper_idle_saving_nc2mos": 0.74,
+         "paper_alpha_lim_nc2mos": 0.36,
+         "paper_alpha_lim_double_gating": 0.17}
+
+
+@dataclass(frozen=True)
+class Activity:
+    tag: str
+    activity: Fraction
+    level: int = 0  # D of an idle flop
+
+    @property
+    def half_period(self):
+        """Cycles between changes of D."""
+        return int(1 / self.activity)
+
+
+ACTIVITIES = (
+    Activity("idle0", Fraction(0), 0),
+    Activity("idle1", Fraction(0), 1),
+    Activity("eighth", Fraction(1, 8)),
+    Activity("quarter", Fraction(1, 4)),
+    Activity("half", Fraction(1, 2)),
+    Activity("full", Fraction(1)),
+)
+IDLE = ("idle0", "idle1")
+TOGGLING = ("eighth", "quarter", "half", "full")
+PEAK_TAGS = ("idle0", "idle1", "full")
+
+
+@dataclass(frozen=True)
+class Line:
+    slope: float
+    intercept: float
+
+
+def flop_label(cell, activity):
+    return f"{cell.short}_{activity.tag}"
+
+
+def measured_edges():
+    """Index of every rising edge whose capture the window holds."""
+    return range(SETTLE, SETTLE + MEASURED)
+
+
+def edge_time(k):
+    return FIRST_EDGE + k * PERIOD
+
+
+def window():
+    """Start and end of the measured cycles, each in the middle of a low phase."""
+    start = edge_time(SETTLE) - PERIOD / 4
+    return start, start + MEASURED * PERIOD
+
+
+def stop_time():
+    return edge_time(SETTLE + MEASURED)
+
+
+def d_at_edge(activity, k):
+    """D that edge k captures. A toggling D first changes in the high phase
+    after edge 0 and then every half period, so its edges up to 0 see 0."""
+    if activity.activity == 0:
+        return activity.level
+    if k <= 0:
+        return 0
+    return 1 - ((k - 1) // activity.half_period) % 2
+
+
+def d_changes(activity):
+    """Times at which D changes, up to the end of the run."""
+    if activity.activity == 0:
+        return []
+    times, k = [], 0
+    while edge_time(k) + PERIOD / 4 < stop_time():
+        times.append(edge_time(k) + PERIOD / 4)
+        k += activity.half_period
+    return times
+
+
+def window_activity(activity):
+    """Transitions of D per cycle within the measured window."""
+    start, end = window()
+    return Fraction(sum(start < t < end for t in d_changes(activity)), MEASURED)
+
+
+def _ns(value):
+    return f"{value:.6g}n"
+
+
+def data_source(activity):
+    name = f"Vdata_{activity.tag} data_{activity.tag} 0"
+    if activity.activity == 0:
+        return f"{name} {'{vdd}' if activity.level else '0'}"
+    half = activity.half_period * PERIOD
+    start = edge_time(0) + PERIOD / 4 - RAMP / 2
+    return (f"{name} PULSE(0 {{vdd}} {_ns(start)} {_ns(RAMP)} {_ns(RAMP)} "
+            f"{_ns(half - RAMP)} {_ns(2 * half)})")
+
+
+def check_ports(cell):
+    ports = set(cell.ports)
+    if not DRIVEN_PORTS <= ports or ports - DRIVEN_PORTS - OPTIONAL_PORTS:
+        raise StudyError(f"power bench drives Q, CLK and D of a rising-edge flop; "
+                         f"{cell.name} has {' '.join(cell.ports)}")
+
+
+def bench_cells(cells, kits=KIT_FLOPS):
+    """The drawn cells, then the kit flops, each checked for ports the deck drives."""
+    chosen = list(cells) + [kit_cell(name) for name in kits]
+    if not chosen:
+        raise StudyError("power bench has no cell")
+    for cell in chosen:
+        check_ports(cell)
+    return chosen
+
+
+def deck(cells, kits=KIT_FLOPS, max_step=MAX_STEP):
+    """The power deck of the drawn cells and the kit flops, one flop an activity."""
+    chosen = bench_cells(cells, kits)
+    start, end = window()
+    stop = stop_time()
+    lines = [
+        "Power of flip-flops at 200 MHz over activity, each with its own VDD",
+        "",
+        "* supplies",
+        "Vbuffer_clock buffer_clock 0 {vdd}",
+        "Vbuffer_data buffer_data 0 {vdd}",
+        "Vload load 0 {vdd}",
+        "Vreference reference 0 {vdd}",
+        "",
+        f"* clock, rising at {FIRST_EDGE:g} ns + {PERIOD:g} ns k",
+        f"Vclk clk 0 PULSE(0 {{vdd}} {_ns(FIRST_EDGE - RAMP / 2)} {_ns(RAMP)} {_ns(RAMP)} "
+        f"{_ns(PERIOD / 2 - RAMP)} {_ns(PERIOD)})",
+        "",
+        "* data, changing in the middle of the high phase",
+    ]
+    lines += [data_source(activity) for activity in ACTIVITIES]
+
+    for cell in chosen:
+        lines += ["", f"* {cell.name}"]
+        for activity in ACTIVITIES:
+            label = flop_label(cell, activity)
+            nets = {"Q": f"q_{label}", "CLK": f"pin_{label}", "D": f"d_{label}",
+                    "VDD": f"vdd_{label}", "VSS": "0"}
+            lines += [
+                f"Vdd_{label} vdd_{label} 0 {{vdd}}",
+                f"Xclock_{label} ck_{label} clk buffer_clock 0 {BUFFER}",
+                f"Vpin_{label} ck_{label} pin_{label} 0",
+                f"Bpin_{label} into_{label} 0 V=max(i(Vpin_{label}), 0)",
+                f"Xdata_{label} d_{label} data_{activity.tag} buffer_data 0 {BUFFER}",
+                instance(label, cell, nets),
+                f"Xload_{label} y_{label} q_{label} load 0 {LOAD}",
+                f"Cload_{label} q_{label} 0 {LOAD_CAP}",
+            ]
+
+    width = f"{REFERENCE_WIDTH:g}u"
+    length = f"{REFERENCE_LENGTH:g}u"
+    lines += [
+        "",
+        "* gate charge per area of devices driven like CLK, with the extracted",
+        "* devices' pre_layout=0, so that overlap and fringe come from the wiring",
+        "Vgate_nmos clk gate_nmos 0",
+        "Vgate_pmos clk gate_pmos 0",
+        f"Xgate_nmos 0 gate_nmos 0 0 sg13_lv_nmos w={width} l={length} pre_layout=0",
+        f"Xgate_pmos reference gate_pmos reference reference sg13_lv_pmos w={width} "
+        f"l={length} pre_layout=0",
+        "Bgate_nmos into_nmos 0 V=max(i(Vgate_nmos), 0)",
+        "Bgate_pmos into_pmos 0 V=max(i(Vgate_pmos), 0)",
+        "",
+        "* analysis",
+        "* Gear, because trapezoidal ringing inflates the positive part of a pin",
+        "* current. The idle VDD charge of a gated cell is a small difference of",
+        "* large edge charges, so reltol and trtol are tight.",
+        ".options method=gear reltol=1e-4 trtol=1",
+        f".tran 20p {_ns(stop)} 0 {max_step}",
+        "",
+        "* charges over the measured cycles, in C, and least VDD current, in A",
+    ]
+    span = f"from={_ns(start)} to={_ns(end)}"
+    for cell in chosen:
+        for activity in ACTIVITIES:
+            label = flop_label(cell, activity)
+            lines += [
+                f".meas tran sum_vdd_{label} integ i(Vdd_{label}) {span}",
+                f".meas tran sum_pin_{label} integ v(into_{label}) {span}",
+                f".meas tran least_vdd_{label} min i(Vdd_{label}) {span}",
+            ]
+    lines += [f".meas tran sum_gate_{kind} integ v(into_{kind}) {span}"
+              for kind in ("nmos", "pmos")]
+
+    area = REFERENCE_WIDTH * REFERENCE_LENGTH
+    lines += ["", "* per cycle in fC, peak in uA, and the supply in V",
+              ".meas tran supply_voltage param='vdd'"]
+    for cell in chosen:
+        for activity in ACTIVITIES:
+            label = flop_label(cell, activity)
+            lines += [
+                f".meas tran vdd_charge_{label} param='-sum_vdd_{label}/{MEASURED}*1e15'",
+                f".meas tran clk_pin_charge_{label} param='sum_pin_{label}/{MEASURED}*1e15'",
+                f".meas tran peak_current_{label} param='-least_vdd_{label}*1e6'",
+            ]
+    lines += [f".meas tran gate_charge_area_{kind} param='sum_gate_{kind}/{MEASURED}*1e15/{area:g}'"
+              for kind in ("nmos", "pmos")]
+
+    lines += ["", f"* Q {SAMPLE_LEAD:g} ns before each next edge, which holds the D of its edge"]
+    for cell in chosen:
+        for activity in ACTIVITIES:
+            label = flop_label(cell, activity)
+            for k in measured_edges():
+                at = edge_time(k + 1) - SAMPLE_LEAD
+                lines.append(f".meas tran q_{label}_edge{k} find v(q_{label}) at={_ns(at)}")
+
+    # ngspice -b runs the analysis itself, and a run command here would run it twice
+    lines += ["", ".control", "set num_threads=1", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_deck():
+    """The kit flop alone at a finer step, for the second run of its figures."""
+    return deck([], kits=(KIT_FLOP,), max_step=CHECK_STEP)
+
+
+# reading the run
+def flop_figures(figures, cell, activity, where="power"):
+    """VDD charge, CLK pin charge, peak VDD current and Q samples of one flop."""
+    label = flop_label(cell, activity)
+    samples = [need(figures, f"q_{label}_edge{k}", where) for k in measured_edges()]
+    return {"vdd": need(figures, f"vdd_charge_{label}", where),
+            "pin": need(figures, f"clk_pin_charge_{label}", where),
+            "peak": need(figures, f"peak_current_{label}", where),
+            "samples": samples}
+
+
+def measured(figures, cells, where="power"):
+    """{cell name: {activity tag: flop figures}} for every cell of the deck."""
+    return {cell.name: {activity.tag: flop_figures(figures, cell, activity, where)
+                        for activity in ACTIVITIES}
+            for cell in cells}
+
+
+def missed(samples, activity, vdd, tolerance=CAPTURE_TOLERANCE):
+    """Samples of Q further than tolerance x VDD from the D of their edge."""
+    count = 0
+    for k, value in zip(measured_edges(), samples, strict=True):
+        if not abs(value - d_at_edge(activity, k) * vdd) <= tolerance * vdd:
+            count += 1
+    return count
+
+
+def charge(flop):
+    """VDD plus CLK pin charge per cycle."""
+    return flop["vdd"] + flop["pin"]
+
+
+def fit_points(flops):
+    """(activity, charge per cycle) at the five activities, activity 0 as
+    the mean of its two D values."""
+    points = [(0.0, (charge(flops["idle0"]) + charge(flops["idle1"])) / 2)]
+    points += [(float(a.activity), charge(flops[a.tag])) for a in ACTIVITIES if a.tag in TOGGLING]
+    return points
+
+
+def fit_line(points):
+    """Least-squares line through (x, y) points."""
+    if len({x for x, _ in points}) < 2:
+        raise StudyError("a line needs two activities")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return Line(slope, mean_y - slope * mean_x)
+
+
+def break_even(cell, kit, where="power"):
+    """Least activity at which the cell's line reaches the kit flop's, 0 if
+    it is not below at activity 0, and StudyError if it never reaches it."""
+    saving = kit.intercept - cell.intercept
+    if saving <= 0:
+        return 0.0
+    rise = cell.slope - kit.slope
+    if rise <= 0:
+        raise StudyError(f"{where}: the lines never meet, the cell saves {saving:.4g} fC "
+                         f"at activity 0 and its slope {cell.slope:.4g} fC is not above "
+                         f"{kit.slope:.4g} fC")
+    return saving / rise
+
+
+def ratio(value, reference, what):
+    if not reference > 0:
+        raise StudyError(f"{what}: reference {reference:.4g} is not positive")
+    return value / reference
+
+
+def summarise(figures, cells, kits=KIT_FLOPS):
+    """The locked figures first, then the per-cell ones, as an ordered dict."""
+    chosen = bench_cells(cells, kits)
+    gated = [cell for cell in chosen if cell.gated]
+    if not gated:
+        raise StudyError("power bench: no gated cell is drawn")
+    if KIT_FLOP not in kits:
+        raise StudyError(f"power bench: {KIT_FLOP} is the reference and must be in the deck")
+    references = [cell for cell in chosen if cell.name in kits]
+    vdd = need(figures, "supply_voltage", "power")
+    if not vdd > 0:
+        raise StudyError(f"power bench: supply_voltage {vdd} is not positive")
+    data = measured(figures, chosen)
+    lines = {cell.name: fit_line(fit_points(data[cell.name])) for cell in chosen}
+
+    # each gated cell against each kit flop
+    versus = {}
+    for cell in gated:
+        for reference in references:
+            flops, other = data[cell.name], data[reference.name]
+            where = f"{cell.name} against {reference.name}"
+            idle = {tag: ratio(charge(flops[tag]), charge(other[tag]), f"{where}, {tag}")
+                    for tag in IDLE}
+            peak = {tag: ratio(flops[tag]["peak"], other[tag]["peak"], f"{where}, {tag} peak")
+                    for tag in PEAK_TAGS}
+            saving = 1 - ratio(sum(charge(flops[tag]) for tag in IDLE),
+                               sum(charge(other[tag]) for tag in IDLE), where)
+            alpha = break_even(lines[cell.name], lines[reference.name], where)
+            versus[cell.short, reference.short] = (idle, peak, saving, alpha)
+    misses = {cell.name: sum(missed(data[cell.name][a.tag]["samples"], a, vdd)
+                             for a in ACTIVITIES)
+              for cell in chosen}
+
+    # locked rows
+    kit = kit_cell(KIT_FLOP).short
+    out = {
+        "idle_vdd_charge_fc": max(data[cell.name][tag]["vdd"] for cell in gated for tag in IDLE),
+        "idle_charge_ratio": max(max(versus[cell.short, kit][0].values()) for cell in gated),
+        "peak_current_ratio": max(max(versus[cell.short, kit][1].values()) for cell in gated),
+        "missed_captures": sum(misses.values()),
+        "alpha_lim": min(versus[cell.short, kit][3] for cell in gated),
+    }
+
+    # every cell on its own
+    for cell in chosen:
+        flops, short = data[cell.name], cell.short
+        for activity in ACTIVITIES:
+            out[f"charge_fc_{short}_{activity.tag}"] = charge(flops[activity.tag])
+        out[f"charge_fc_{short}_idle"] = fit_points(flops)[0][1]
+        out[f"slope_fc_{short}"] = lines[cell.name].slope
+        out[f"intercept_fc_{short}"] = lines[cell.name].intercept
+        out[f"missed_captures_{short}"] = misses[cell.name]
+    for (short, reference), (idle, peak, saving, alpha) in versus.items():
+        for tag, value in idle.items():
+            out[f"idle_charge_ratio_{short}_{reference}_{tag}"] = value
+        for tag, value in peak.items():
+            out[f"peak_current_ratio_{short}_{reference}_{tag}"] = value
+        out[f"idle_saving_{short}_{reference}"] = saving
+        out[f"alpha_lim_{short}_{reference}"] = alpha
+    out.update(PAPER)
+    return out
+
+
+def post():
+    folder = run_folder()
+    return summarise(read_figures(folder / "run.log"), drawn_cells())
+
+
+# hand check of the idle CLK pin charge
+def clk_pin_hand(netlist, cell, figures, vdd):
+    """C.V of the CLK gates and wiring of cell in netlist, in fC, from the
+    deck's gate charge per area of reference devices at the same length."""
+    try:
+        area, lengths, wiring = bench.clock_load(netlist, cell)
+    except bench.BenchError as error:
+        raise StudyError(str(error)) from error
+    if lengths != {REFERENCE_LENGTH}:
+        raise StudyError(f"{cell}: CLK gates of length {sorted(lengths)} um, the reference "
+                         f"devices have {REFERENCE_LENGTH} um")
+    per_area = {kind: need(figures, f"gate_charge_area_{kind}", "power") for kind in area}
+    return bench.clk_pin_hand(area, per_area, wiring, vdd)
+
+
+def agreement(measured, predicted, tolerance):
+    """Relative difference of measured from predicted; StudyError past tolerance."""
+    try:
+        return bench.agreement(measured, predicted, tolerance)
+    except bench.BenchError as error:
+        raise StudyError(str(error)) from error

@@ -1,0 +1,9 @@
+# no cell drawn
+[[cell]]
+name = "dotgen_ncdff_1"
+style = "nc2mos"
+drive = 1
+reset = false
+bits = 1
+release = 1
+drawn = false

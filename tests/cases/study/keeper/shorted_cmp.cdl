@@ -1,0 +1,13 @@
+* source and drain of MP_cmp joined
+.SUBCKT shorted_cmp CLK compb ckg VDD VSS
+MN_ck ckgb CLK VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MP_ck ckgb CLK VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
+MP_cmp ckgb compb ckgb VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
+MP_ckg ckg ckgb VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MN_ckg ckg ckgb VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MP_kl kp VSS VDD VDD sg13_lv_pmos m=1 w=300.00n l=200.00n ng=1
+MP_k ckgb ckg kp VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MN_k ckgb ckg kn VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN_kl kn VDD VSS VSS sg13_lv_nmos m=1 w=300.00n l=2500.00n ng=1
+MN_tgm m1 ckgb db VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+.ENDS

@@ -33,7 +33,7 @@ The second command installs Make and Git with apt-get and the Python package wit
 
 | command | what it does |
 |---|---|
-| `make` | builds the layout, schematic and LEF of every drawn cell of cells.toml into build/, extracts each cell, and the kit cells that the benches set beside it, with `signoff extract`, characterises the cells into the typical and slow Liberty in build/lib/, and writes their Verilog models from the typical Liberty |
+| `make` | builds the layout, schematic and LEF of every drawn cell of cells.toml into build/, extracts each cell, and the kit cells that the benches set beside it, with `signoff extract`, characterises the cells into the typical and slow Liberty in build/lib/, writes their Verilog models from the typical Liberty, and writes the decks of the study benches into build/study/ |
 | `make cell CELL=NAME` | builds the layout and schematic of one cell |
 | `make views` | copies the built views over the committed ones in cdl/, lef/, lib/ and verilog/ and regenerates the signoff configuration |
 | `make datasheets` | writes doc/datasheets/CELL.md for every drawn cell from the committed Liberty and the last signoff run's report |
@@ -45,15 +45,16 @@ The second command installs Make and Git with apt-get and the Python package wit
 
 ## Tests
 
-`make test` runs five stages in this order, and each prints its wall and CPU time.
+`make test` runs six stages in this order, and each prints its wall and CPU time.
 
 | stage | what it runs |
 |---|---|
 | unit | the fast tests in tests/unit, which need no build |
 | build | generates and extracts the cells, as the first half of `make` |
-| characterise | the Liberty at typ and slow and the Verilog models, as the second half of `make` |
+| characterise | the Liberty at typ and slow, the Verilog models and the study decks, as the second half of `make` |
 | build-tests | the tests in tests/build, which read the built and extracted cells |
-| signoff | `signoff run signoff/dotgen.toml` |
+| signoff | `signoff run signoff/dotgen.toml`, which also runs the study benches at both corners and the planted faults |
+| study-checks | the tests in tests/study, which compare the figures of the study benches that signoff does not simulate again with a hand calculation or a second run, from the folders of the signoff stage |
 
 Every stage runs even when an earlier one has failed, and `make test` fails when any of them does. A test folder without test files is skipped with a message, while a pytest run that finds test files but collects no test fails. The signoff stage passes on SIGNOFF PASS, and also on SIGNOFF OPEN, where everything that failed is on the pending list. Only SIGNOFF PASS means the library is signed off.
 

@@ -1,6 +1,6 @@
 # Benches
 
-Six ngspice decks. characterise.sp is the template of the Liberty characteriser, which the user guide describes in its section Timing views. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist. `dotgen/targets.py` runs targets.sp and targets_charge.sp, which set dotgen_ncdff_1 beside sg13g2_dfrbp_1, and judges the cell's targets.
+This folder holds six ngspice decks, and the study benches that signoff runs are written by the dotgen.study package (section Study benches). characterise.sp is the template of the Liberty characteriser, which the user guide describes in its section Timing views. `dotgen/bench.py` runs capture_hold and idle_charge on a netlist of dotgen_ncdff_1 at one corner and prints their figures. keeper_dc reads the circuit description of dotgen_ncdff_1 instead and needs no netlist. `dotgen/targets.py` runs targets.sp and targets_charge.sp, which set dotgen_ncdff_1 beside sg13g2_dfrbp_1, and judges the cell's targets.
 
     python3 -m dotgen.bench capture_hold build/extracted/dotgen_ncdff_1.spice
     python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice
@@ -151,3 +151,60 @@ On the Liberty that `python3 -m dotgen.characterise` wrote for the drawn cell, t
 | leakage of the eight states | operating point with a `.nodeset` of each state | 10% | -1.4% to -2.9% | -0.1% to -0.7% |
 
 The listed misses are pytest xfails, and each names its measured values. The rise and fall of the idle states each agree within 1.5%, but an idle cycle is a small difference of the two, so it misses by about 1.6e-05 pJ, about 1% of either edge. The wake-up of D = 1 takes 14% more than that of D = 0, so each has a state of its own. A D pulse in the low phase wakes the gating, and the keeper holds `ckgb` high until the next CLK rise puts the gating to sleep. No table holds the energy of that rise, so the Liberty gives such a pulse about 0.022 pJ too little. A D pulse in the high phase discharges the floating node `pu`, and the following CLK fall charges it again for about 0.0001 pJ.
+
+## Study benches
+
+The study benches are decks that signoff runs as [[bench]] entries of signoff/dotgen.toml, on the netlists that it extracts, at both corners of the locked limits. `python3 -m dotgen.study decks` writes them into build/study/ for every drawn cell of cells.toml, so a cell drawn later is covered without a new row. `make` runs it after the characteriser, because the capture deck reads the Liberty. After each deck, signoff runs its post script, `python3 -m dotgen.study post BENCH`, which reads what the deck wrote into the run folder and prints the figures that the locked rows name. The keeper bench is a command of its own. To run one bench while you work on it, use
+
+    signoff sim signoff/dotgen.toml capture --corner typ
+
+which prints the figures and leaves the run under build/signoff/dotgen.sim.capture/.
+
+Each cell in a deck has its own VDD. CLK and D come from ideal 50 ps ramps through an sg13g2_buf_2 on a supply of their own, so the edge at the cell is a real buffer's and the charge taken by the pins is apart from the cell's VDD. Q drives the input of an sg13g2_inv_1 and 5 fF. The deck sees only `.param vdd` of its corner, so a value that differs between corners is chosen by VDD (`corner_param` in dotgen/study/__init__.py). Any other VDD gives -1, which no time may be, and the run fails.
+
+### capture
+
+24 cycles at 200 MHz with a 50% duty clock. D is held across edges (the gating asleep), changed in the low phase before an edge (the gating awake), changed in the high phase (the gating wakes when CLK falls), and twice changed in the high phase before a low phase as short as the Liberty's low min_pulse_width at its first slew index (354.9 ps at typ and 570.5 ps at slow). The first edge only sets the state, because at slow the operating point leaves Q at 0.475 V. The post script reads the pin waveforms, takes the expected value from D at each rising CLK edge (D must be within 10% of a rail there), and counts an error wherever Q is not within 10% of VDD of that rail from 1.25 ns after the edge to the next edge. It prints `errors`, the count for each cell, and the short low phase measured at the CLK pin beside the Liberty's. The run fails if that phase is more than 5 ps away. The CLK buffer's rising delay is 4.3 ps (typ) and 5.1 ps (slow) shorter than its falling delay, and the ideal ramp is corrected by that much.
+
+### glitch
+
+D pulses away from Q and back, in the high phase after a rising edge, with widths of 50 ps, 150 ps and 400 ps at the buffer's input, starting 0.25 ns, 1.1 ns and 1.9 ns after the edge. The nine pulses come first with Q = 0 and then with Q = 1, each in its own cycle, and each set ends with a real change, which must be captured. The post script prints `false_captures`, the edges after a glitch at which Q leaves its value, and the least swing of each width at the D pin. A missed real change fails the run, because the bench then cannot show a false capture. Note that sg13g2_buf_2 lets only part of a 50 ps pulse through (12% of VDD at typ and 3% at slow), so that width tests a runt pulse.
+
+### keeper
+
+`python3 -m dotgen.study.keeper` measures the keeper ratio of every drawn cell with a keeper, over the processes tt, ss, ff, sf and fs, at -40 C and 125 C, and at 1.08 V and 1.32 V. Each of the 20 points is one ngspice run with the kit's mismatch sections (mos_tt_mismatch and so on) and a fixed seed, the point's number. Each run holds `ckgb` at VDD/2 in four small circuits, as keeper_dc.sp does, in one copy without mismatch and 100 copies with it. The paths are found from the circuit description's nets, so the reset cell's three-device stack is measured too, and a topology that the bench does not know fails. Before it runs, the bench checks that the extracted netlist that signoff gives it holds the same devices on `ckgb`, `pu`, `kn` and `kp`. It prints `least_ratio`, the least of the pull-up over the keeper NMOS and of the CLK NMOS over the keeper PMOS, with the point of each, and the least ratio without mismatch.
+
+### power
+
+One flop for each activity, for every drawn cell and for sg13g2_dfrbp_1 and sg13g2_dfrbpq_1: activity 0 with D = 0 and with D = 1, then 1/8, 1/4, 1/2 and 1. Activity is the average number of transitions of D in a clock cycle, with D periodic (New Clock-Gating Techniques for Low-Power Flip-flops, section 4), and D changes in the middle of the high phase. The clock runs at 200 MHz with a 50% duty, and the figures are averaged over the 16 cycles from 21.25 ns to 101.25 ns, after 4 cycles of settling, which hold a whole period of D at 1/8. Each flop has its own VDD and its own CLK and D buffers, and a 0 V source between the CLK buffer and the pin, whose current is integrated only while it flows into the pin. The deck measures per flop the charge from VDD and into the CLK pin per cycle, the peak VDD current in the window, and Q 0.2 ns before every edge, which must hold the D of the edge before within 10% of VDD. It uses Gear integration with reltol 1e-4 and trtol 1, for the reasons given under idle_charge.sp, at a 100 ps largest step.
+
+| figure | what |
+|---|---|
+| idle_vdd_charge_fc | worst gated cell and D, charge per idle cycle from VDD, fC |
+| idle_charge_ratio | worst gated cell and D, VDD plus CLK pin charge per idle cycle over sg13g2_dfrbp_1's with the same D |
+| peak_current_ratio | worst gated cell, peak VDD current over sg13g2_dfrbp_1's at activity 0 (each D) and at activity 1 |
+| missed_captures | wrong or missed captures, every flop and edge |
+| alpha_lim | least over gated cells of the activity at which the cell's line of VDD plus CLK pin charge meets sg13g2_dfrbp_1's, fitted by least squares over the five activities, activity 0 taken as the mean of its two D values |
+
+alpha_lim is 0 when the gated cell takes no less charge than the kit flop at activity 0, and the run fails when its line is below the kit flop's and never meets it. The paper's idle saving of 74% and break-even activities of 0.36 and 0.17 are printed beside the figures as context and are never pass marks. The deck also prints the gate charge per area of two 10 um reference devices driven by the same clock, for the hand check below.
+
+The time step was chosen against a run at 2 ps. At 100 ps every charge and every peak current of the kit flops, and the gated cell's CLK pin charge and idle peak current, lie within 0.3% (2.7% for the idle peak) of the 2 ps run, and the run takes about 250 CPU seconds a corner against 1240 at 2 ps. The idle VDD charge of dotgen_ncdff_1 reads high at 100 ps (0.0196 and 0.0186 fC at typ, against 0.0153 and 0.0128 fC at 2 ps, for D = 0 and D = 1), within a factor of 2 and a hundred times below the row's 2 fC. With trtol 7 the run took half the time, but that figure came out negative and the pin charge 16% high.
+
+tests/study/test_power_checks.py compares the power bench's figures that signoff does not simulate again with a hand calculation or a second run, from the folders of the last `signoff run`:
+
+| check | compared with | tolerance |
+|---|---|---|
+| idle CLK pin charge of each gated cell | C V of its CLK gates (gate area times the reference devices' charge per area) and of its CLK wiring, from the extracted netlist | 40% |
+| alpha_lim | the two-point formula from the idle and full-activity charges | 10% |
+| sg13g2_dfrbp_1's charges and peak currents at typ | a deck of the kit flop alone at a 10 ps largest step | 2% for charges, 3% for peaks |
+
+### Planted fault comp_pmos_short
+
+tests/faults/comp_pmos_short.patch joins the net `pu` to `ckgb` in the circuit description of dotgen_ncdff_1, which shorts the source and drain of MP_cmp, the PMOS that `compb` drives in the pull-up of `ckgb`. The CLK PMOS is then alone in the pull-up, so the cell is an ungated flop. signoff applies the patch to a copy of the project, runs `make cell CELL=dotgen_ncdff_1`, which regenerates the layout and the CDL from the description, and runs one row in each of two entries of signoff/dotgen.toml.
+
+| entry | row | result of `signoff run signoff/dotgen.toml --only faults` |
+|---|---|---|
+| comp_pmos_short_idle_charge | idle_vdd_charge | caught, 41.7 fC at typ and 38.0 fC at slow against at most 2 |
+| comp_pmos_short_glitch | glitch_false_captures | missed, 0 false captures at both corners |
+
+The glitch entry is kept as the specification gives it, and its miss is on the pending list. The faulty cell still captures every value right, so a glitch in the high phase cannot reach its latches, as the architecture's section Planted faults predicts.
