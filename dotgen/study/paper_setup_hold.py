@@ -1,0 +1,558 @@
+# Two-flop setup and hold bench
+
+import math
+from dataclasses import dataclass
+
+from dotgen import ROOT, libread
+from dotgen.study import (KIT_LIBS, OWN_LIBS, StudyError, corner_param, drawn_cells, expand_pdk,
+                          instance, kit_cell, need, read_figures, run_corner, run_folder)
+
+NAME = "paper_setup_hold"
+KIT_FLOP = "sg13g2_dfrbp_1"
+BUFFER = "sg13g2_buf_2"
+LOGIC = "sg13g2_inv_1"
+
+# searches, each on its own pair of flops
+KINDS = ("setup", "duty50", "hold")
+EDGES = ("rise", "fall")  # of D2
+CLOCKED_STYLES = ("nc2mos", "plain")  # CLK rising
+DRIVEN_PORTS = {"Q", "CLK", "D", "VDD", "VSS"}
+OPTIONAL_PORTS = {"RESET_B", "Q_N"}
+
+# clock and sources, ps
+POWER_UP = 100
+RAMP = 50
+LONG_PERIOD = {"typ": 1400, "slow": 2200}
+DATA_CHANGE = 0.25  # of the period, after each edge
+MAX_STEP = "10p"
+
+# The supplies ramp up from 0 V, because the operating point can leave a latch
+# between the rails. Edge 0 waits until the flops have settled and woken.
+FIRST_EDGE = {"typ": 600, "slow": 1000}
+
+# brackets, from the long-period run
+HIGH_FRACTION = 0.65  # of the path delay, the high phase while T is swept
+SETUP_SPAN = 1.6  # clock-to-Q above the path delay, the first passing guess of T
+DUTY_SPAN = 1.6
+HOLD_SPAN = 0.15  # clock-to-Q, and HOLD_MARGIN ps, on either side of the path delay
+HOLD_MARGIN = 25
+PERIOD_MARGIN = 1.1  # over the longest passing T, the cycles that set the state
+WINDOW = 1.25  # clock-to-Q after the trial edge at the pin, where Q must have settled
+
+# pass criterion and bisection; a trial edge that lands further than
+# EDGE_SLIP ps from its place shows a parameter that did not take
+EDGE_SLIP = 5
+PUSH_OUT = 1.10
+WIDTH_PS = 2.0
+WIDTH_RELATIVE = 0.03
+STEPS = 10
+
+# agreement with the Liberty
+TOLERANCE_RELATIVE = 0.10
+TOLERANCE_PS = 10.0
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8  # checked against each library's header
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+
+# state vectors of the control block, one entry a search
+STATE = ("trial", "passx", "failx", "passok", "failok", "tpath", "tref", "result", "dslew",
+         "cslew", "broken", "longfail", "high", "window", "delay")
+
+
+@dataclass(frozen=True)
+class Search:
+    index: int
+    cell: object
+    kind: str
+    edge: str
+
+    @property
+    def label(self):
+        return f"s{self.index}"
+
+    @property
+    def tag(self):
+        return f"d_{self.edge}_{self.cell.short}"
+
+    # Flop 2 holds its value at the launch edge of a setup search, so that its
+    # gating is asleep when D2 changes and must wake. If Q2 toggled there, a high
+    # phase shorter than its clock-to-Q would let the gating wake at the clock fall,
+    # and the bench would measure the setup of the awake gating.
+    @property
+    def levels(self):
+        """Q1 after edges 0, 1 and 2, so D2 takes the edge between the last two.
+        A hold search toggles Q2, so that the gating is awake when the late D2
+        change comes."""
+        if self.kind == "hold":
+            return (1, 0, 1) if self.edge == "rise" else (0, 1, 0)
+        return (0, 0, 1) if self.edge == "rise" else (1, 1, 0)
+
+    @property
+    def q2_levels(self):
+        """Q2 at the launch, just before the trial edge and after it. Q2 at the
+        trial edge takes the new D2 in a setup trial and the old one in a hold
+        trial."""
+        initial, old, new = self.levels
+        if self.kind == "hold":
+            return initial, initial, old
+        return initial, old, new
+
+    @property
+    def q2_rises(self):
+        return self.q2_levels[2] == 1
+
+
+def check_cell(cell):
+    ports = set(cell.ports)
+    if cell.style not in CLOCKED_STYLES and cell.style != "kit":
+        raise StudyError(f"{NAME} bench models flops on a rising CLK; {cell.name} is {cell.style}")
+    if not DRIVEN_PORTS <= ports or ports - DRIVEN_PORTS - OPTIONAL_PORTS:
+        raise StudyError(f"{NAME} bench drives Q, CLK and D of a flop; "
+                         f"{cell.name} has {' '.join(cell.ports)}")
+
+
+def bench_cells(cells):
+    chosen = list(cells) + [kit_cell(KIT_FLOP)]
+    for cell in chosen:
+        check_cell(cell)
+    return chosen
+
+
+def searches(cells):
+    found = []
+    for cell in cells:
+        for kind in KINDS:
+            for edge in EDGES:
+                found.append(Search(len(found), cell, kind, edge))
+    return found
+
+
+# netlist of a search
+def _seconds(expression):
+    return f"{{({expression})*1e-12}}"
+
+
+def _pulses(pulses):
+    """PWL of a clock from (start, high) expressions, each pulse high for its
+    high time between the 50% points."""
+    points = ["0 0"]
+    for start, high in pulses:
+        points += [f"{_seconds(start)} 0", f"{_seconds(f'{start}+ramp')} {{vdd}}",
+                   f"{_seconds(f'{start}+{high}')} {{vdd}}",
+                   f"{_seconds(f'{start}+{high}+ramp')} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def _level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def search_lines(search):
+    """Edges 0 and 1 set Q1 and Q2, edge 2 launches the D2 edge, and the trial
+    edge of CK2 is edge 3 of a setup search and a late edge 2 of a hold search."""
+    s = search.label
+    initial, old, new = search.levels
+    edges = ["first", "first+period", "first+2*period"]
+    trial = f"first+2*period+x_{s}"
+    lines = [f"* {search.kind} search, D2 {search.edge}, {search.cell.name}"]
+
+    # clocks
+    state = [(edges[0], f"h_{s}"), (edges[1], f"h_{s}")]
+    if search.kind == "hold":
+        lines.append(f"Vck1_{s} cks1_{s} 0 {_pulses(state + [(edges[2], f'h_{s}')])}")
+        lines.append(f"Vck2_{s} cks2_{s} 0 {_pulses(state + [(trial, 'period0/2')])}")
+        clock2 = f"cks2_{s}"
+    else:
+        high = f"h_{s}" if search.kind == "setup" else f"x_{s}/2"
+        lines.append(f"Vck1_{s} cks1_{s} 0 {_pulses(state + [(edges[2], high), (trial, high)])}")
+        clock2 = f"cks1_{s}"
+    lines.append(f"Xbc1_{s} ck1_{s} cks1_{s} vbuf 0 {BUFFER}")
+    lines.append(f"Xbc2_{s} ck2_{s} {clock2} vbuf 0 {BUFFER}")
+
+    # D1 sets Q1 at edges 0, 1 and 2
+    points = [f"0 {_level(initial)}"]
+    for k, (before, after) in enumerate(((initial, old), (old, new))):
+        change = f"first+period*{k + DATA_CHANGE}"
+        points += [f"{_seconds(change)} {_level(before)}",
+                   f"{_seconds(change + '+ramp')} {_level(after)}"]
+    lines.append(f"Vd1_{s} ds1_{s} 0 pwl({' '.join(points)})")
+    lines.append(f"Xbd_{s} d1_{s} ds1_{s} vbuf 0 {BUFFER}")
+
+    # flops and logic
+    lines.append(instance(f"f1_{s}", search.cell, {"Q": f"q1_{s}", "CLK": f"ck1_{s}",
+                                                  "D": f"d1_{s}", "VDD": "vdd", "VSS": "0"}))
+    lines.append(f"Xg1_{s} n1_{s} q1_{s} vdd 0 {LOGIC}")
+    lines.append(f"Xg2_{s} d2_{s} n1_{s} vdd 0 {LOGIC}")
+    lines.append(instance(f"f2_{s}", search.cell, {"Q": f"q2_{s}", "CLK": f"ck2_{s}",
+                                                  "D": f"d2_{s}", "VDD": "vdd", "VSS": "0"}))
+    lines.append(f"Xload_{s} load_{s} q2_{s} vdd 0 {LOGIC}")
+
+    # The threshold of Q2 gives way at the end of the window, so that its crossing
+    # is always found and a Q2 that never moves reads as a late clock-to-Q.
+    late = f"{trial}+w_{s}"
+    away = "{-vdd}" if search.q2_rises else "{2*vdd}"
+    lines.append(f"Vthr_{s} thr_{s} 0 pwl(0 {{vdd/2}} {_seconds(late)} {{vdd/2}} "
+                 f"{_seconds(late + '+10')} {away})")
+    lines.append(f".save v(ck1_{s}) v(ck2_{s}) v(d2_{s}) v(q2_{s}) v(thr_{s})")
+    return lines
+
+
+def search_params(search):
+    s = search.label
+    trial = "0" if search.kind == "hold" else "{period0}"
+    return [f".param x_{s} = {trial} h_{s} = {{period0/2}} w_{s} = {{period0/2}}"]
+
+
+# control block
+def indent(text, spaces):
+    return "\n".join(" " * spaces + line if line else line for line in text.splitlines())
+
+
+def first_bracket(search):
+    """Bracket of a search from the long-period run, in which tcq is its clock-to-Q."""
+    k = search.index
+    if search.kind == "hold":
+        return f"""\
+let passx[{k}] = tpath[{k}] - {HOLD_SPAN}*tcq - {HOLD_MARGIN}
+let failx[{k}] = tpath[{k}] + {HOLD_SPAN}*tcq + {HOLD_MARGIN}"""
+    span = SETUP_SPAN if search.kind == "setup" else DUTY_SPAN
+    return f"""\
+let failx[{k}] = tpath[{k}]
+let passx[{k}] = tpath[{k}] + {span}*tcq
+if passx[{k}] gt period0
+  let passx[{k}] = period0
+end"""
+
+
+def slew(net, start, end, edge, after):
+    """Trigger and target of a 20% to 80% slew of the first edge after a time."""
+    return (f"trig v({net}) val=$&{start} {edge}=1 from=$&{after} "
+            f"targ v({net}) val=$&{end} {edge}=1 from=$&{after}")
+
+
+def judge_lines(search):
+    """Measure one open search in the last run and move its bracket. A trial
+    counts only when Q2 held its level from edge 1 at the launch and its level
+    from the edge before the trial edge just before the trial edge, so that Q2
+    took the level of each earlier edge as in a running circuit; else the run
+    fails."""
+    s, k = search.label, search.index
+    initial, old, new = ("gt" if level else "lt" for level in search.q2_levels)
+    d2_from, d2_to = ("low20", "high80") if search.edge == "rise" else ("high80", "low20")
+    constraint = (f"(mc2_{s} - md2_{s})*1e12" if search.kind != "hold"
+                  else f"(md2_{s} - mc2_{s})*1e12")
+    quiet = "> /dev/null"
+
+    # The high phase is rounded to a whole ps, because clock falls of two
+    # searches a few fs apart make the simulator take a burst of tiny steps.
+    high = f"floor({HIGH_FRACTION}*tpath[{k}] + 0.5)"
+    return f"""\
+if isopen[{k}] gt 0
+  let edge = (first + 2*period + trial[{k}])*1e-12
+  meas tran mc1_{s} when v(ck1_{s})=$&half rise=1 from=$&launch {quiet}
+  meas tran mc2_{s} when v(ck2_{s})=$&half rise=1 from=$&edge {quiet}
+  meas tran md2_{s} when v(d2_{s})=$&half cross=1 from=$&launch {quiet}
+  meas tran mq2_{s} when v(q2_{s})=v(thr_{s}) cross=1 from=$&mc2_{s} {quiet}
+  meas tran mqa_{s} find v(q2_{s}) at=$&launch {quiet}
+  let before = mc2_{s} - 30e-12
+  meas tran mqb_{s} find v(q2_{s}) at=$&before {quiet}
+  let after = edge + (window[{k}] - 5)*1e-12
+  meas tran mqe_{s} find v(q2_{s}) at=$&after {quiet}
+  meas tran mds_{s} {slew(f"d2_{s}", d2_from, d2_to, search.edge, "launch")} {quiet}
+  meas tran mcs_{s} {slew(f"ck2_{s}", "low20", "high80", "rise", "edge")} {quiet}
+  let tcq = (mq2_{s} - mc2_{s})*1e12
+  let shift = mc2_{s}*1e12 - (first + 2*period + trial[{k}])
+  let started = (mqa_{s} {initial} half) and (mqb_{s} {old} half)
+  let good = (mqe_{s} {new} half) and ((runs eq 0) or (tcq le {PUSH_OUT}*tref[{k}]))
+  let value = trial[{k}]
+  echo "  {search.kind} {search.tag}: trial $&value ps, clock-to-Q $&tcq ps, \
+started $&started, passed $&good"
+  if runs eq 0
+    let delay[{k}] = shift
+  end
+  if (started eq 0) or (abs(shift - delay[{k}]) gt {EDGE_SLIP})
+    let broken[{k}] = 1
+    let isopen[{k}] = 0
+  end
+  if (runs eq 0) and (started gt 0)
+    if good
+      let tref[{k}] = tcq
+      let tpath[{k}] = (md2_{s} - mc1_{s})*1e12
+      let window[{k}] = shift + {WINDOW}*tcq
+      let high[{k}] = {high}
+{indent(first_bracket(search), 6)}
+    else
+      let longfail[{k}] = 1
+      let isopen[{k}] = 0
+    end
+  end
+  if (runs gt 0) and (started gt 0)
+    if good
+      let passx[{k}] = trial[{k}]
+      let passok[{k}] = 1
+      let result[{k}] = {constraint}
+      let dslew[{k}] = mds_{s}*1e12
+      let cslew[{k}] = mcs_{s}*1e12
+    else
+      let failx[{k}] = trial[{k}]
+      let failok[{k}] = 1
+    end
+    let tolerance = {WIDTH_RELATIVE}*abs(result[{k}])
+    if tolerance lt {WIDTH_PS}
+      let tolerance = {WIDTH_PS}
+    end
+    if abs(passx[{k}] - failx[{k}]) lt tolerance
+      let isopen[{k}] = 0
+    end
+  end
+  let trial[{k}] = (passx[{k}] + failx[{k}])/2
+end"""
+
+
+def figure_names(search):
+    """Figure of the deck for each state entry of a search, in ps."""
+    tag = search.tag
+    if search.kind == "setup":
+        return {"result": f"setup_{tag}", "passx": f"t_min_{tag}",
+                "dslew": f"d2_slew_setup_{tag}", "cslew": f"ck2_slew_setup_{tag}",
+                "tpath": f"path_delay_{tag}", "tref": f"clock_to_q_setup_{tag}",
+                "high": f"high_phase_{tag}"}
+    if search.kind == "duty50":
+        return {"result": f"duty50_setup_{tag}", "passx": f"duty50_t_min_{tag}",
+                "tref": f"clock_to_q_duty50_{tag}"}
+    return {"result": f"hold_{tag}", "passx": f"skew_max_{tag}",
+            "dslew": f"d2_slew_hold_{tag}", "cslew": f"ck2_slew_hold_{tag}",
+            "tref": f"clock_to_q_hold_{tag}"}
+
+
+def figure_lines(search):
+    k = search.index
+    lines = [f"let value = passok[{k}]*failok[{k}]", "if value gt 0"]
+    for entry, name in figure_names(search).items():
+        lines += [f"  let value = {entry}[{k}]", f'  echo "{name} = $&value"']
+    lines += [f"  let value = abs(passx[{k}] - failx[{k}])",
+              f'  echo "bracket_{search.kind}_{search.tag} = $&value"',
+              "else",
+              f'  echo "unbracketed_{search.kind}_{search.tag} = 1"',
+              "end"]
+    return lines
+
+
+def _count(name):
+    return f"mean({name})*length({name})"
+
+
+def control_lines(all_searches):
+    n = len(all_searches)
+    setups = [search for search in all_searches if search.kind == "setup"]
+    lines = [".control", "set num_threads=1", "",
+             "* levels and times of the corner, ps",
+             "let vsupply = @vlevel[dc]", "let half = vsupply/2",
+             f"let low20 = {SLEW_LOW}*vsupply", f"let high80 = {SLEW_HIGH}*vsupply",
+             "let period0 = @vperiod0[dc]", "let first = @vfirst[dc]", "let period = period0", "",
+             "* state of every search"]
+    lines += [f"let {name} = vector({n})*0" for name in STATE]
+    lines.append(f"let isopen = vector({n})*0 + 1")
+    for search in all_searches:
+        k = search.index
+        lines.append(f"let trial[{k}] = {'0' if search.kind == 'hold' else 'period0'}")
+        lines += [f"let window[{k}] = period0/2", f"let high[{k}] = period0/2"]
+
+    # trials
+    lines += ["", "* the long-period run, then one bisection step a run", "let runs = 0",
+              f"let open = {n}", f"while (runs le {STEPS}) and (open gt 0)",
+              "  if runs gt 0", "    let value = period", "    alterparam period = $&value"]
+    for search in all_searches:
+        s, k = search.label, search.index
+        for param, entry in (("x", "trial"), ("h", "high"), ("w", "window")):
+            lines += [f"    let value = {entry}[{k}]", f"    alterparam {param}_{s} = $&value"]
+    lines += ["    reset", "  end", "", "  * run to the end of the last open window",
+              "  let stoptime = 0"]
+    for search in all_searches:
+        k = search.index
+        lines += [f"  let finish = (first + 2*period + trial[{k}] + window[{k}])*isopen[{k}]",
+                  "  if finish gt stoptime", "    let stoptime = finish", "  end"]
+    lines += ["  let stoptime = (stoptime + 50)*1e-12",
+              "  let launch = (first + 2*period)*1e-12",
+              '  echo "paper_setup_hold: run $&runs, $&open searches open"',
+              f"  tran 1p $&stoptime 0 {MAX_STEP}", ""]
+    for search in all_searches:
+        lines.append(indent(judge_lines(search), 2))
+
+    # The cycles that set the state follow the longest passing period of the
+    # setup searches, since each of their edges must capture.
+    lines += ["", "  * cycles that set the state", "  let longest = 0"]
+    for search in setups:
+        k = search.index
+        lines += [f"  if passx[{k}] gt longest", f"    let longest = passx[{k}]", "  end"]
+    lines += [f"  let period[0] = {PERIOD_MARGIN}*longest",
+              "  if period gt period0", "    let period[0] = period0", "  end",
+              f"  let open[0] = {_count('isopen')}", "  destroy all", "  let runs[0] = runs + 1",
+              "end", "", "* figures, ps", "let value = runs - 1",
+              'echo "runs_after_long_run = $&value"']
+    for name, figure in (("isopen", "open_searches"), ("broken", "broken_trials"),
+                         ("longfail", "long_period_failures")):
+        lines += [f"let value = {_count(name)}", f'echo "{figure} = $&value"']
+    for search in all_searches:
+        lines += figure_lines(search)
+    lines += ["rusage time", ".endc"]
+    return lines
+
+
+def deck(cells):
+    chosen = bench_cells(cells)
+    all_searches = searches(chosen)
+    lines = [f"* {NAME}: two-flop setup and hold of Figure 11", "",
+             "* timing, ps", corner_param("period0", LONG_PERIOD),
+             corner_param("first", FIRST_EDGE), f".param ramp = {RAMP} period = {{period0}}"]
+    for search in all_searches:
+        lines += search_params(search)
+    lines += ["", "* supplies, with the buffers apart from the flops",
+              f"Vdd vdd 0 pwl(0 0 {POWER_UP}p {{vdd}})",
+              f"Vbuf vbuf 0 pwl(0 0 {POWER_UP}p {{vdd}})",
+              "", "* corner figures that the control block reads",
+              "Vlevel level_node 0 {vdd}", "Vperiod0 period_node 0 {period0}",
+              "Vfirst first_node 0 {first}", ""]
+    for search in all_searches:
+        lines += search_lines(search) + [""]
+    lines += control_lines(all_searches)
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# Liberty
+def check_header(library):
+    """Fail unless the library's slews are the 20% to 80% times that the deck
+    measures, and its times are in ns."""
+    libread.check_units(library)
+    for edge in ("rise", "fall"):
+        for key, value in ((f"slew_lower_threshold_pct_{edge}", SLEW_LOW),
+                           (f"slew_upper_threshold_pct_{edge}", SLEW_HIGH)):
+            if not math.isclose(library.number(key), 100 * value):
+                library.fail(f"{key} is {library.number(key):g}, not {100 * value:g}",
+                             library.line_of(key))
+    if "slew_derate_from_library" in library.attributes:
+        derate = library.number("slew_derate_from_library")
+        if not math.isclose(derate, 1.0):
+            library.fail(f"slew_derate_from_library is {derate:g}, not 1")
+
+
+def constraint_table(library, cell_name, check, edge):
+    """(table, swapped) of the setup or hold of a D edge against the rising CLK;
+    swapped when the template puts the CLK slew first."""
+    arc = libread.timing(libread.pin(libread.cell(library, cell_name), "D"), "CLK",
+                         f"{check}_rising")
+    groups = arc.children(f"{edge}_constraint")
+    if len(groups) != 1:
+        arc.fail(f"{cell_name} {check}_rising has {len(groups)} {edge}_constraint tables, not one")
+    group = groups[0]
+    table = libread.table(group)
+    found = libread.axes(group)
+    if table.index_2 is None or found not in (CONSTRAINT_VARIABLES, CONSTRAINT_VARIABLES[::-1]):
+        group.fail(f"{cell_name} {check} {edge}: the axes are {found}, not "
+                   f"{' and '.join(CONSTRAINT_VARIABLES)}")
+    return table, found != CONSTRAINT_VARIABLES
+
+
+def _segment(index, point):
+    """Lower end of the index segment that interpolates point, the end segment
+    outside the index, so that a point past the ends extrapolates linearly."""
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise StudyError(f"index {index} is not rising with two points or more")
+    for k in range(len(index) - 2, -1, -1):
+        if point >= index[k]:
+            return k
+    return 0
+
+
+def bilinear(table, first, second):
+    """The table at (first on index_1, second on index_2), bilinear within a cell
+    of the index and linear past its ends."""
+    i, j = _segment(table.index_1, first), _segment(table.index_2, second)
+    x0, x1 = table.index_1[i], table.index_1[i + 1]
+    y0, y1 = table.index_2[j], table.index_2[j + 1]
+    u, v = (first - x0) / (x1 - x0), (second - y0) / (y1 - y0)
+    rows = table.values
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+def liberty_constraint(library, cell_name, check, edge, d_slew, clk_slew):
+    """Setup or hold (ps) of a D edge at the D and CLK slews (ps)."""
+    table, swapped = constraint_table(library, cell_name, check, edge)
+    first, second = (clk_slew, d_slew) if swapped else (d_slew, clk_slew)
+    return 1000 * bilinear(table, first / 1000, second / 1000)
+
+
+def read_library(path):
+    try:
+        library = libread.read(path)
+        check_header(library)
+    except libread.LibertyReadError as error:
+        raise StudyError(str(error)) from error
+    return library
+
+
+# figures of a run
+def check_searches(figures, where):
+    """Fail on any search that did not close on a bracket."""
+    for name in ("open_searches", "broken_trials", "long_period_failures"):
+        if need(figures, name, where) != 0:
+            raise StudyError(f"{where}: {name} is {figures[name]:g}")
+    unbracketed = sorted(name for name in figures if name.startswith("unbracketed_"))
+    if unbracketed:
+        raise StudyError(f"{where}: {', '.join(unbracketed)}")
+
+
+def deviation(two_flop, liberty):
+    """|two-flop - Liberty| over the larger of 10% of the Liberty and 10 ps."""
+    return abs(two_flop - liberty) / max(TOLERANCE_RELATIVE * abs(liberty), TOLERANCE_PS)
+
+
+def compare(figures, cells, libraries, where="run log"):
+    """Figures of the post from the deck's figures; libraries maps each cell's
+    name to its Liberty."""
+    check_searches(figures, where)
+    kit = kit_cell(KIT_FLOP)
+    result = {}
+    disagreement = ratio = None
+    for cell in list(cells) + [kit]:
+        library = libraries[cell.name]
+        for edge in EDGES:
+            tag = f"d_{edge}_{cell.short}"
+            for check in ("setup", "hold"):
+                two_flop = need(figures, f"{check}_{tag}", where)
+                d_slew = need(figures, f"d2_slew_{check}_{tag}", where)
+                clk_slew = need(figures, f"ck2_slew_{check}_{tag}", where)
+                if d_slew <= 0 or clk_slew <= 0:
+                    raise StudyError(f"{where}: a slew of {check}_{tag} is not positive")
+                try:
+                    liberty = liberty_constraint(library, cell.name, check, edge, d_slew, clk_slew)
+                except libread.LibertyReadError as error:
+                    raise StudyError(str(error)) from error
+                result[f"liberty_{check}_{tag}"] = liberty
+                result[f"disagreement_{check}_{tag}"] = deviation(two_flop, liberty)
+                if cell is not kit:
+                    disagreement = max(disagreement or 0.0, result[f"disagreement_{check}_{tag}"])
+    for cell in cells:
+        for edge in EDGES:
+            reference = need(figures, f"setup_d_{edge}_{kit.short}", where)
+            if reference <= 0:
+                raise StudyError(f"{where}: setup_d_{edge}_{kit.short} is not positive")
+            value = need(figures, f"setup_d_{edge}_{cell.short}", where) / reference
+            result[f"setup_ratio_d_{edge}_{cell.short}"] = value
+            ratio = value if ratio is None else max(ratio, value)
+    if disagreement is None or ratio is None:
+        raise StudyError(f"{where}: no drawn cell")
+    return {"disagreement": disagreement, "setup_ratio": ratio, **result}
+
+
+def post():
+    folder, corner = run_folder(), run_corner()
+    cells = drawn_cells()
+    log = folder / "run.log"
+    figures = read_figures(log)
+    own = read_library(ROOT / OWN_LIBS[corner])
+    kit = read_library(expand_pdk(KIT_LIBS[corner]))
+    libraries = {cell.name: own for cell in cells}
+    libraries[KIT_FLOP] = kit
+    return compare(figures, cells, libraries, str(log))
