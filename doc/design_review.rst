@@ -252,3 +252,8 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - low
      - Kept, because it is within a factor of 2 and a hundred times below the row's 2 fC, and a 2 ps run takes five times as long. The kit flop's figures are compared with a run at 10 ps in every CI run.
      - tests/study/test_power_checks.py, and the step comparison in the Benches guide
+   * - T8
+     - In the two-flop bench with flop 2 toggling every cycle, the short high phase (0.65 times the path delay, 286 to 308 ps at typ) ends before flop 2's clock-to-Q (383 to 418 ps). Its Q then still differs from D2 when CLK falls, so the gating wakes at the clock fall and the bench measures the setup of the gating already awake, 347 and 398 ps at typ and 539 and 616 ps at slow, against the Liberty's 497 and 467 ps and 805 and 729 ps. The disagreement came to 3.02 and 3.31.
+     - high
+     - In the setup searches flop 2 holds its value at the launch edge, so its gating is asleep when D2 changes, the state that the Liberty's setup keeps. The hold searches still toggle, because the awake gating gives the larger hold. The disagreement is now 0.36 at typ and 0.60 at slow.
+     - the setup_hold_agreement row, and tests/unit/test_study_paper_setup_hold.py, which checks the levels of each search

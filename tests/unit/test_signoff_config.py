@@ -182,7 +182,8 @@ def test_pending_holds_exactly_the_undrawn_cells():
 
 def rows_naming_nothing(pending_path):
     limits = tomllib.loads(LIMITS.read_text())
-    names = {"spec": [row["name"] for row in limits.get("spec", [])],
+    names = {"spec": [row["name"] for row in limits.get("spec", [])]
+             + [name for name, _, _ in signoff_config.goal_rows()],
              "goals": [goal["figure"] for goal in limits.get("goal", [])]}
 
     # match each spec or goal row against the locked entries
@@ -225,3 +226,37 @@ def test_missing_pending_fails(tmp_path):
         read_pending(tmp_path / "pending")
     print(f"  refused: {caught.value}")
     assert "cannot be read" in str(caught.value)
+
+
+# stand-in rows for goals on bench figures
+
+def test_goal_rows_copy_each_bound(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[goal]]\nfigure = "paper.setup_ratio"\nmax = 2.0\n\n'
+                      '[[goal]]\nfigure = "power.alpha_lim"\n\n'
+                      '[[goal]]\nfigure = "core_area_um2"\nmax = 10\n\n'
+                      '[[goal]]\nfigure = "keeper.least"\nmin = 2.0\nmax = 9.0\n')
+    rows = signoff_config.goal_rows(limits)
+    print(f"  {rows}")
+    assert rows == [("goal_paper_setup_ratio", "paper.setup_ratio", {"max": 2.0}),
+                    ("goal_power_alpha_lim", "power.alpha_lim", {}),
+                    ("goal_keeper_least", "keeper.least", {"min": 2.0, "max": 9.0})]
+
+
+def test_goal_row_of_no_bound_is_stretch():
+    text = render(CELLS)
+    block = text.split('name = "goal_power_alpha_lim"')[1].split("[[")[0]
+    print(f"  {block.strip()}")
+    assert "stretch = true" in block and "max" not in block and "min" not in block
+    block = text.split('name = "goal_paper_setup_hold_setup_ratio"')[1].split("[[")[0]
+    assert "max = 2.0" in block and "stretch" not in block
+
+
+def test_garbled_limits_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[goal]\nfigure = \n")
+    with pytest.raises(ValueError, match="cannot be read"):
+        signoff_config.goal_rows(limits)
+    with pytest.raises(ValueError, match="cannot be read"):
+        signoff_config.goal_rows(tmp_path / "absent.toml")
+

@@ -198,6 +198,20 @@ tests/study/test_power_checks.py compares the power bench's figures that signoff
 | alpha_lim | the two-point formula from the idle and full-activity charges | 10% |
 | sg13g2_dfrbp_1's charges and peak currents at typ | a deck of the kit flop alone at a 10 ps largest step | 2% for charges, 3% for peaks |
 
+### paper_setup_hold
+
+The two-flop circuit of New Clock-Gating Techniques for Low-Power Flip-flops, section 4 (Figure 11), for every drawn flop and for sg13g2_dfrbp_1. Flop 1's D comes from an ideal source through an sg13g2_buf_2 and changes a quarter period after an edge. Its Q drives two sg13g2_inv_1 in series, the logic, whose output is D2 of flop 2. CK1 and CK2 come through buffers of their own, and CK2's ideal source is delayed by the skew. Each search has its own pair of flops, so that all of them advance together in one transient an iteration. The deck first runs at a long period (1.4 ns at typ, 2.2 ns at slow) to measure the path delay from CK1 to D2 and the clock-to-Q of flop 2, and sets each bracket from them. Its .control block then bisects every bracket at once with alterparam, reset and tran, until every bracket is narrower than 2 ps or 3% of its value, for at most ten runs. A trial passes when flop 2 stores the right value with a clock-to-Q at most 10% above its long-period value, the characteriser's criterion (design review R13). The run fails when a long-period trial fails, a search never brackets or is still open after the last step, flop 2 does not hold the expected value at an earlier edge, or a trial edge lands more than 5 ps from where its parameter puts it.
+
+| search | how | figure |
+|---|---|---|
+| setup | skew 0, the high phase 0.65 times the path delay, so D2 changes in flop 2's low phase (design review S2), and the period bisected down to its least | the time from the D2 edge to the CK2 edge at the least period |
+| 50% duty setup | as setup, with a 50% duty clock | printed beside it, not judged |
+| hold | a long period, and the skew bisected up to its largest passing value | the time from the CK2 edge to the D2 edge at that skew |
+
+In the setup searches, flop 2 holds its value at the launch edge, so its gating is asleep when D2 changes and must wake, the state of the characteriser's main setup search. If flop 2 toggled at the launch edge, its Q would still differ from D2 when the short high phase ends, the gating would wake at the clock fall, and the bench would measure the setup of the gating already awake, 347 and 398 ps at typ against the Liberty's 497 and 467 ps (design review T8). In the hold searches flop 2 toggles every cycle, so each late D2 change meets the gating awake, the state that gives the positive hold (design review R9).
+
+The post script compares each setup and hold of a drawn cell with its Liberty at that corner, interpolated bilinearly at the slews measured at D2 and CK2 in the run. It prints `disagreement`, the worst over cells, D edges and both constraints of the difference over the larger of 10% of the table value and 10 ps, and `setup_ratio`, the worst cell and edge of its setup over sg13g2_dfrbp_1's in the same run. The kit flop's own results lie 3.7 to 4.6 tolerances from the kit's Liberty (160.8 and 155.7 ps at typ, against 111.7 and 113.7 ps), because the kit's Liberty uses another pass criterion, so they are printed and not judged. The deck runs at a 10 ps largest step. Against a whole run at 2 ps, every setup and hold moved by 2.5 ps or less and every slew by 1.3 ps. A run takes about 300 CPU seconds at typ and 370 at slow.
+
 ### Planted fault comp_pmos_short
 
 tests/faults/comp_pmos_short.patch joins the net `pu` to `ckgb` in the circuit description of dotgen_ncdff_1, which shorts the source and drain of MP_cmp, the PMOS that `compb` drives in the pull-up of `ckgb`. The CLK PMOS is then alone in the pull-up, so the cell is an ungated flop. signoff applies the patch to a copy of the project, runs `make cell CELL=dotgen_ncdff_1`, which regenerates the layout and the CDL from the description, and runs one row in each of two entries of signoff/dotgen.toml.
