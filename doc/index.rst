@@ -304,6 +304,253 @@ The table gives the cost of dotgen_ncdff_1 at both corners, 12,011 simulated flo
 
 At these rates ten cells at both corners take about 150 to 200 CPU minutes, at least 20 to 25 minutes on 8 cores, against the 30 CPU minutes that the architecture planned (design review, finding L1). tests/build/test_committed_untouched.py runs ``make`` once more in a copy of the project, so CI characterises every cell twice.
 
+Study
+-----
+
+The study shows how each drawn cell behaves after extraction, beside sg13g2_dfrbp_1 in the same testbench. Its benches are decks that ``python3 -m dotgen.study decks`` writes into build/study/ for every drawn cell, and signoff runs them at both corners on the netlists that it extracts. The locked rows of signoff/dotgen.limits.toml judge the figures that they print. The Benches guide, section Study benches, describes each deck and its post script. To run one bench while you work, use
+
+.. code-block:: sh
+
+   signoff sim signoff/dotgen.toml power --corner typ
+
+Each cell in a deck has its own VDD, and CLK and D reach it through an sg13g2_buf_2 on a supply of its own, so the clock edge is a real buffer's and the charge into the pins is measured apart from the cell's VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - bench
+     - what it runs
+     - rows
+   * - capture
+     - 24 cycles at 200 MHz with a 50% duty clock. D holds and changes each level with the gating awake and asleep, changes in the high phase, and twice changes in the high phase before a low phase as short as the Liberty's low min_pulse_width.
+     - capture_errors
+   * - glitch
+     - D pulses of 50 ps, 150 ps and 400 ps at three offsets in the high phase, with Q at 0 and at 1, each set followed by a real change
+     - glitch_false_captures
+   * - power
+     - one flop for each activity (0 with D at 0 and at 1, 1/8, 1/4, 1/2 and 1), over 16 cycles at 200 MHz, for every drawn cell, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, with every capture checked
+     - idle_vdd_charge, idle_charge_ratio, peak_current_ratio, power_missed_captures, and the goal alpha_lim
+   * - paper_setup_hold
+     - the two-flop circuit of New Clock-Gating Techniques for Low-Power Flip-flops, section 4 (Figure 11), with two sg13g2_inv_1 as the logic. The period is bisected to its least for setup, with a high phase shorter than the path, and the skew of the second clock to its largest for hold.
+     - setup_hold_agreement, and the goal setup_ratio
+   * - keeper
+     - the currents of the pull-up stack, the CLK NMOS and the keeper with ``ckgb`` at VDD/2, over tt, ss, ff, sf and fs, -40 C and 125 C, 1.08 V and 1.32 V, with 100 mismatch samples at each point
+     - keeper_ratio
+
+The table gives the figures that the rows and goals judge, from ``signoff run signoff/dotgen.toml`` on commit 872520b (build/signoff/dotgen/spec/). The goals on setup_ratio and alpha_lim are judged through rows of signoff/dotgen.toml that stand in for them, because signoff's goals check sees only the figures of rows (see the pending list).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 15 15 14
+
+   * - row or goal
+     - limit
+     - typ
+     - slow
+     - result
+   * - capture_errors
+     - at most 0
+     - 0
+     - 0
+     - met
+   * - glitch_false_captures
+     - at most 0
+     - 0
+     - 0
+     - met
+   * - idle_vdd_charge (fC)
+     - at most 2.0
+     - 0.0196
+     - 0.0274
+     - met
+   * - idle_charge_ratio
+     - at most 1.0
+     - 0.096
+     - 0.096
+     - met
+   * - peak_current_ratio
+     - at most 1.0
+     - 0.603
+     - 0.599
+     - met
+   * - power_missed_captures
+     - at most 0
+     - 0
+     - 0
+     - met
+   * - keeper_ratio
+     - at least 2.0
+     - 2.257
+     - 2.257
+     - met
+   * - setup_hold_agreement
+     - at most 1.0
+     - 0.356
+     - 0.596
+     - met
+   * - setup_ratio (goal)
+     - at most 2.0
+     - 3.05
+     - 2.90
+     - missed
+   * - alpha_lim (goal)
+     - recorded
+     - 0.444
+     - 0.438
+     - context
+
+The keeper sweep runs its own corners, so its figure is the same at both. Its least ratio is the pull-up over the keeper NMOS at fs, -40 C and 1.08 V, with mismatch. Without mismatch the least is 2.480 at the same point.
+
+Power
+~~~~~
+
+Charges are per cycle at 200 MHz, in fC, and the peak is the largest VDD current in the 16 measured cycles, in uA. The idle figures are those of D = 0. With D = 1 the charges differ by less than 7%, and the gated cell's idle peak is about 20% lower. The full-activity figures have D, and so Q, changing every cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - dotgen_ncdff_1, typ
+     - sg13g2_dfrbp_1, typ
+     - dotgen_ncdff_1, slow
+     - sg13g2_dfrbp_1, slow
+   * - idle VDD charge
+     - 0.0196
+     - 18.37
+     - 0.0274
+     - 16.42
+   * - idle CLK pin charge
+     - 2.172
+     - 4.371
+     - 1.924
+     - 3.824
+   * - full-activity VDD charge
+     - 78.25
+     - 51.06
+     - 70.36
+     - 45.72
+   * - full-activity VDD plus CLK pin charge
+     - 81.07
+     - 55.49
+     - 72.86
+     - 49.59
+   * - idle peak VDD current
+     - 46.1
+     - 147.2
+     - 25.6
+     - 83.0
+   * - full-activity peak VDD current
+     - 146.3
+     - 242.4
+     - 81.6
+     - 136.2
+
+The gated cell saves 90% of the kit flop's idle charge (VDD plus CLK pin), against the 74% of New Clock-Gating Techniques for Low-Power Flip-flops, section 4, in its own process. Its line of charge over activity is 2.26 + 78.9 a fC at typ, against 22.75 + 32.7 a fC for sg13g2_dfrbp_1, so the two meet at a = 0.444. Against sg13g2_dfrbpq_1 they meet at 0.419. The paper gives 0.36. A register of dotgen_ncdff_1 therefore takes less charge than one of sg13g2_dfrbp_1 while its D makes fewer than about 0.44 transitions a cycle.
+
+Setup and hold by the two-flop method
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Times in ps at the pins, each against the Liberty at the slews measured in the run (15 to 18 ps at typ and 25 to 28 ps at slow). The tolerance is the larger of 10% of the table value and 10 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - constraint of dotgen_ncdff_1
+     - two-flop, typ
+     - Liberty, typ
+     - two-flop, slow
+     - Liberty, slow
+   * - setup, D rise
+     - 490.6
+     - 496.3
+     - 797.0
+     - 804.9
+   * - setup, D fall
+     - 457.7
+     - 466.9
+     - 734.7
+     - 728.5
+   * - hold, D rise
+     - -51.1
+     - -47.5
+     - -83.9
+     - -78.0
+   * - hold, D fall
+     - 36.0
+     - 37.8
+     - 81.3
+     - 86.1
+   * - setup with a 50% duty clock, D rise and fall
+     - 488.7, 459.8
+     - 
+     - 793.7, 738.2
+     - 
+
+sg13g2_dfrbp_1 in the same bench has setups of 160.8 and 155.7 ps at typ and 276.5 and 253.1 ps at slow, so the setup of dotgen_ncdff_1 is 3.05 (typ) and 2.90 (slow) times the kit flop's, against the goal of 2. The wake-up path of the drawn cell sets it (design review C5), and the miss is on the pending list. The kit flop's setups lie 40 to 90 ps above the kit's Liberty, which uses another pass criterion, so they are not judged against it. With a 50% duty clock the least period came out the same as with the short high phase, within the search's bracket. Near that period the path delay (440 to 474 ps at typ) is close to half the period, so D2 changes near the clock's fall in both searches.
+
+Checks of the figures
+~~~~~~~~~~~~~~~~~~~~~
+
+signoff simulates the study decks and judges their figures, but it does not simulate any figure a second way. tests/study/test_power_checks.py, the last stage of ``make test``, compares the power bench's figures with a hand calculation or a second run, from the folders of the signoff stage. The paper_setup_hold bench is itself the second simulation of the Liberty's setup and hold. The results below are from the same signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 34 12 20
+
+   * - figure
+     - compared with
+     - tolerance
+     - result
+   * - idle CLK pin charge of dotgen_ncdff_1
+     - C V of its CLK gates and CLK wiring
+     - 40%
+     - 2.172 against 1.925 fC at typ, 1.924 against 1.687 fC at slow
+   * - alpha_lim
+     - the two-point formula from the idle and full-activity charges
+     - 10%
+     - 0.444 against 0.446 at typ, 0.438 against 0.440 at slow
+   * - sg13g2_dfrbp_1's charges and peaks at typ
+     - the kit flop alone at a 10 ps largest step
+     - 2%, peaks 3%
+     - every figure within 0.3%
+
+The idle VDD charge of the gated cell was compared once with a run of the power deck at a 2 ps largest step. It reads 28% to 46% high at the bench's 100 ps step (0.0196 against 0.0153 fC at typ, D = 0), within a factor of 2 and a hundred times below the row (design review T7).
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault comp_pmos_short shorts MP_cmp, the PMOS that ``compb`` drives in the pull-up of ``ckgb``. In the same signoff run, its idle charge entry was caught at 41.7 fC (typ) and 38.0 fC (slow) of idle VDD charge, against at most 2. Its glitch entry was missed, with 0 false captures at both corners, because the faulty cell is an ungated flop that still captures right. The miss is on the pending list (design review T5).
+
+Cost
+~~~~
+
+CPU seconds of one corner's run of each bench, on a machine with other runs beside it. signoff runs the two corners of a bench at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - bench
+     - largest step
+     - CPU seconds a corner
+   * - capture, glitch
+     - 20 ps
+     - about 13 each
+   * - power
+     - 100 ps
+     - 250 to 300
+   * - paper_setup_hold
+     - 10 ps
+     - 300 (typ), 370 (slow)
+   * - keeper (20 points)
+     - operating points
+     - 65
+
+In that run the spec check took 368 s and the faults check 347 s of wall time. signoff ran the keeper command once for each corner, although it has ``no_corners``, so its cost counts twice.
+
 Building
 --------
 
@@ -334,4 +581,4 @@ The sign-off is ``signoff run signoff/dotgen.toml``. A whole run takes minutes, 
 Open items
 ----------
 
-Open items are listed in signoff/pending, a row each, and CI prints the list after its run. Each cell that is not drawn has a ``plan:cell:NAME`` row, which stands for its views, benches and spec rows. The Liberty, the characteriser, the benches, the counter block and the planted fault have rows of their own until they are built. The Design review page lists the findings of the design review with the test or run that covers each.
+Open items are listed in signoff/pending, a row each, and CI prints the list after its run. Each cell that is not drawn has a ``plan:cell:NAME`` row, which stands for its views, benches and spec rows. The counter block and its bench have rows of their own until they are built. A row whose figure is measured and missed gives the figure, and a row whose reason starts with ``tool:`` names an item that signoff cannot judge as it stands, with the check that stands in for it. The Design review page lists the findings of the design review with the test or run that covers each.
