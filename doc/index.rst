@@ -494,7 +494,7 @@ sg13g2_dfrbp_1 in the same bench has setups of 160.8 and 155.7 ps at typ and 276
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-signoff simulates the study decks and judges their figures, but it does not simulate any figure a second way. tests/study/test_power_checks.py, the last stage of ``make test``, compares the power bench's figures with a hand calculation or a second run, from the folders of the signoff stage. The paper_setup_hold bench is itself the second simulation of the Liberty's setup and hold. The results below are from the same signoff run.
+signoff simulates the study decks and judges their figures, but it does not simulate any figure a second way. The tests in tests/study, the last stage of ``make test``, compare the figures of the power and keeper benches with a hand calculation or a second run, from the folders of the signoff stage. The paper_setup_hold bench is itself the second simulation of the Liberty's setup and hold. The results below are from the same signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -516,6 +516,10 @@ signoff simulates the study decks and judges their figures, but it does not simu
      - the kit flop alone at a 10 ps largest step
      - 2%, peaks 3%
      - every figure within 0.3%
+   * - keeper ratios without mismatch
+     - keeper_dc.sp over the same 20 points
+     - 1%
+     - 2.4802 and 3.3714 in both
 
 The idle VDD charge of the gated cell was compared once with a run of the power deck at a 2 ps largest step. It reads 28% to 46% high at the bench's 100 ps step (0.0196 against 0.0153 fC at typ, D = 0), within a factor of 2 and a hundred times below the row (design review T7).
 

@@ -190,13 +190,14 @@ alpha_lim is 0 when the gated cell takes no less charge than the kit flop at act
 
 The time step was chosen against a run at 2 ps. At 100 ps every charge and every peak current of the kit flops, and the gated cell's CLK pin charge and idle peak current, lie within 0.3% (2.7% for the idle peak) of the 2 ps run, and the run takes about 250 CPU seconds a corner against 1240 at 2 ps. The idle VDD charge of dotgen_ncdff_1 reads high at 100 ps (0.0196 and 0.0186 fC at typ, against 0.0153 and 0.0128 fC at 2 ps, for D = 0 and D = 1), within a factor of 2 and a hundred times below the row's 2 fC. With trtol 7 the run took half the time, but that figure came out negative and the pin charge 16% high.
 
-tests/study/test_power_checks.py compares the power bench's figures that signoff does not simulate again with a hand calculation or a second run, from the folders of the last `signoff run`:
+The tests in tests/study compare the figures of the power and keeper benches, which signoff does not simulate a second way, with a hand calculation or a second run, from the folders of the last `signoff run` (test_power_checks.py and test_keeper_check.py):
 
 | check | compared with | tolerance |
 |---|---|---|
 | idle CLK pin charge of each gated cell | C V of its CLK gates (gate area times the reference devices' charge per area) and of its CLK wiring, from the extracted netlist | 40% |
 | alpha_lim | the two-point formula from the idle and full-activity charges | 10% |
 | sg13g2_dfrbp_1's charges and peak currents at typ | a deck of the kit flop alone at a 10 ps largest step | 2% for charges, 3% for peaks |
+| keeper bench, least ratios without mismatch | keeper_dc.sp over the same 20 points, as `python3 -m dotgen.bench keeper_dc --sweep` runs it | 1% |
 
 ### paper_setup_hold
 
