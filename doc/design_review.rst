@@ -9,7 +9,7 @@ Findings C1 to C6 record the changes that compacting and sizing dotgen_ncdff_1 m
 
 Findings L1 to L7 record what building the characteriser found and changed, against the architecture, sections Characterisation and Build and CI. Each was found by a run of the characteriser or of ``signoff run --only liberty,arcs``, which the row names.
 
-Findings T1 to T8 record what building the study benches found and changed, against the architecture, sections Study and Planted faults. Each was found by a run of a bench under ``signoff sim`` or ``signoff run``, which the row names.
+Findings T1 to T9 record what building the study benches found and changed, against the architecture, sections Study and Planted faults. Each was found by a run of a bench under ``signoff sim`` or ``signoff run``, which the row names.
 
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
 
@@ -257,3 +257,8 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - high
      - In the setup searches flop 2 holds its value at the launch edge, so its gating is asleep when D2 changes, the state that the Liberty's setup keeps. The hold searches still toggle, because the awake gating gives the larger hold. The disagreement is now 0.36 at typ and 0.60 at slow.
      - the setup_hold_agreement row, and tests/unit/test_study_paper_setup_hold.py, which checks the levels of each search
+   * - T9
+     - The locked goals name the bench figures paper_setup_hold.setup_ratio and power.alpha_lim, but signoff's goals check sees only the figures of rows and cells, so both goals end in an error whatever the benches print (``signoff run signoff/dotgen.toml``, goals check).
+     - medium
+     - signoff is not changed. ``python3 -m dotgen config`` writes a row into signoff/dotgen.toml for each locked goal on a bench figure, with the goal's bound (setup_ratio at most 2) or as a stretch row where the goal has none (alpha_lim). Both goals stay on the pending list with reasons that start with ``tool:``, and the stand-in row for setup_ratio is there as a miss.
+     - tests/unit/test_signoff_config.py (test_goal_rows_copy_each_bound, test_goal_row_of_no_bound_is_stretch), and the spec check
