@@ -1,32 +1,20 @@
-"""ngspice bench runner."""
+# Benches of dotgen_ncdff_1 on one netlist
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from dotgen import ROOT
-
-KIT = "ihp-sg13g2"
-MODEL_FILE = "libs.tech/ngspice/models/cornerMOSlv.lib"
-STDCELL_FILE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT_FILE = "libs.tech/ngspice/.spiceinit"
+from dotgen import ROOT, ngspice
+from dotgen.ngspice import MODEL_FILE, STDCELL_FILE, BenchError, kit_root, say
 
 # The kit's transistors are subcircuits, so an M line that names one must become an X line.
 SUBCIRCUIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 DUT_CELL = "dotgen_ncdff_1"
 DUT_PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -58,45 +46,9 @@ CAPTURE_EXPECTED = {
 }
 CAPTURE_TOLERANCE = 0.10  # of VDD, from the expected rail
 
-IDLE_CELLS = ["ncdff_d0", "ncdff_d1", "dfrbp_d0", "dfrbp_d1"]
-
-
-def _idle_figures():
-    figures = {}
-    for cell in IDLE_CELLS:
-        figures[f"vdd_charge_{cell}"] = "fC"
-        figures[f"clk_pin_charge_{cell}"] = "fC"
-        figures[f"clk_buffer_charge_{cell}"] = "fC"
-        figures[f"vdd_current_low_{cell}"] = "nA"
-        figures[f"vdd_current_high_{cell}"] = "nA"
-        figures[f"q_{cell}"] = "V"
-    for kind in ("nmos", "pmos"):
-        figures[f"gate_charge_area_{kind}"] = "fC/um2"
-    for kind in ("nmos", "pmos"):
-        figures[f"gate_charge_area_long_{kind}"] = "fC/um2"
-    return figures
-
-
 BENCHES = {
     "capture_hold": Bench("benches/capture_hold.sp", {n: "V" for n in CAPTURE_EXPECTED}),
-    "idle_charge": Bench("benches/idle_charge.sp", _idle_figures()),
 }
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-# kit files
-def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    root = Path(pdk_root) / KIT
-    for part in (MODEL_FILE, STDCELL_FILE, SPICEINIT_FILE):
-        if not (root / part).is_file():
-            raise BenchError(f"kit file missing: {root / part}")
-    return root
 
 
 # netlist
@@ -223,22 +175,16 @@ def fill(template, values, optional=("stdcells",)):
 
 
 # output
-ERROR_LINE = re.compile(
-    r"^\s*error\b|\berror:|\bfailed!|timestep too small|could not find|"
-    r"no simulations run|simulation interrupted|unknown subckt|"
-    r"unknown (model|parameter)|singular matrix",
-    re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*)$")
 
 
 def parse(text, names):
     """Return {name: value} for each wanted name, or raise BenchError."""
-    lines = text.splitlines()
-    errors = [line.strip() for line in lines if ERROR_LINE.search(line)]
+    errors = ngspice.errors(text)
     if errors:
         raise BenchError("ngspice reported: " + " | ".join(errors[:5]))
     values = {}
-    for line in lines:
+    for line in text.splitlines():
         match = VALUE_LINE.match(line)
         if not match or match.group(1) not in names:
             continue
@@ -267,37 +213,16 @@ def parse_file(path, names):
 
 
 # run
-RUN_FILES = ("dut.spice", ".spiceinit", "deck.sp", "run.log")
-
-
 def _run_folder(folder, name):
-    """A clean run folder, by default build/benches/NAME."""
+    """The run folder, by default build/benches/NAME, made if missing."""
     folder = Path(folder).resolve() if folder else ROOT / "build" / "benches" / name
     folder.mkdir(parents=True, exist_ok=True)
-    for old in RUN_FILES:
-        (folder / old).unlink(missing_ok=True)
     return folder
 
 
-def _ngspice(kit, folder, deck, name, what, names):
-    """Write deck.sp and .spiceinit in folder, run ngspice there, return the figures."""
-    # ngspice's own OpenMP threads are set here, not by OMP_NUM_THREADS
-    spiceinit = (kit / SPICEINIT_FILE).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
-    (folder / "deck.sp").write_text(deck)
-
-    # ngspice
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT, PDK_ROOT=str(kit.parent))
-    say(f"{name}: ngspice {what}, in {folder}")
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT,
-                                stdin=subprocess.DEVNULL)
-    say(f"{name}: ngspice done in {time.monotonic() - start:.1f} s")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    return parse_file(folder / "run.log", names)
+def measure(kit, folder, deck, label, names):
+    """Run deck in folder; return the figures it prints."""
+    return parse(ngspice.run(folder, deck, label, kit).log, names)
 
 
 def run(name, netlist, corner="typ", folder=None, max_step=None):
@@ -308,8 +233,6 @@ def run(name, netlist, corner="typ", folder=None, max_step=None):
         raise BenchError(f"no corner {corner}")
     bench = BENCHES[name]
     kit = kit_root()
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not installed")
     folder = _run_folder(folder, name)
 
     # run folder
@@ -317,7 +240,7 @@ def run(name, netlist, corner="typ", folder=None, max_step=None):
     c = CORNERS[corner]
     template = (ROOT / bench.deck).read_text()
     deck = fill(template, {
-        "models": kit / "libs.tech/ngspice/models/cornerMOSlv.lib",
+        "models": kit / MODEL_FILE,
         "section": c.section,
         "stdcells": kit / STDCELL_FILE,
         "netlist": folder / "dut.spice",
@@ -325,7 +248,7 @@ def run(name, netlist, corner="typ", folder=None, max_step=None):
         "temp": f"{c.temp:g}",
         **({"maxstep": max_step} if max_step else {}),
     })
-    return _ngspice(kit, folder, deck, name, f"at {corner} on {netlist}", list(bench.figures))
+    return measure(kit, folder, deck, f"{name} at {corner} on {netlist}", list(bench.figures))
 
 
 # capture check
@@ -343,25 +266,14 @@ def capture_failures(values, vdd, expected=CAPTURE_EXPECTED, tolerance=CAPTURE_T
     return failures
 
 
-# idle hand checks
-IDLE_EXPECTED = {"q_ncdff_d0": 0, "q_ncdff_d1": 1, "q_dfrbp_d0": 0, "q_dfrbp_d1": 1}
-PERIOD_NS = 5.0
-CLK_PIN_TOLERANCE = 0.40  # catches a factor of 2 either way and a wrong sign
-REFERENCE_LENGTH = 0.13  # um, of the devices whose gate charge per area the deck measures
+# hand checks of the power study
+REFERENCE_LENGTH = 0.13  # um, of the devices whose gate charge per area the power deck measures
 
 
 def clk_pin_hand(area, charge_per_area, wiring=0.0, vdd=0.0):
     """C.V of the CLK gate area in fC, from the gate charge per um2 of each kind,
     plus C.V of the wiring in fF."""
     return sum(area[kind] * charge_per_area[kind] for kind in area) + wiring * vdd
-
-
-def leakage_hand(current_low, current_high, period=PERIOD_NS):
-    """Leakage times the period in fC, from the supply current in nA of each half."""
-    charge = (current_low + current_high) / 2 * period * 1e-3
-    if not charge > 0:
-        raise BenchError(f"supply currents {current_low} and {current_high} nA give no leakage")
-    return charge
 
 
 def agreement(measured, predicted, tolerance):
@@ -373,34 +285,6 @@ def agreement(measured, predicted, tolerance):
         raise BenchError(f"measured {measured:.4g} against hand {predicted:.4g}: "
                          f"{difference:+.0%}, more than {tolerance:.0%}")
     return difference
-
-
-def idle_report(values, vdd, netlist):
-    """Lines of the idle hand checks; BenchError if a flop left its state or a check fails."""
-    failures = capture_failures(values, vdd, IDLE_EXPECTED)
-    if failures:
-        raise BenchError("not idle: " + "; ".join(failures))
-    area, lengths, wiring = clock_load(netlist)
-    if lengths != {REFERENCE_LENGTH}:
-        raise BenchError(f"CLK gates of length {sorted(lengths)} um; the deck measures "
-                         f"gate charge per area at {REFERENCE_LENGTH} um only")
-    per_area = {kind: values[f"gate_charge_area_{kind}"] for kind in area}
-    long_area = {kind: values[f"gate_charge_area_long_{kind}"] for kind in area}
-    pin_hand = clk_pin_hand(area, per_area, wiring, vdd)
-    lines = [f"clk_gate_area_ncdff = {sum(area.values()):.4g} um2",
-             f"clk_wiring_ncdff = {wiring:.4g} fF",
-             f"clk_pin_hand_ncdff = {pin_hand:.4g} fC",
-             f"clk_pin_hand_long_ncdff = {clk_pin_hand(area, long_area, wiring, vdd):.4g} fC"]
-    for state in ("d0", "d1"):
-        cell = f"ncdff_{state}"
-        difference = agreement(values[f"clk_pin_charge_{cell}"], pin_hand, CLK_PIN_TOLERANCE)
-        lines.append(f"clk_pin_vs_hand_{cell} = {difference * 100:+.1f} %")
-    for state in ("d0", "d1"):
-        cell = f"ncdff_{state}"
-        leak = leakage_hand(values[f"vdd_current_low_{cell}"], values[f"vdd_current_high_{cell}"])
-        lines.append(f"vdd_leakage_hand_{cell} = {leak:.4g} fC")
-        lines.append(f"vdd_vs_leakage_hand_{cell} = {values[f'vdd_charge_{cell}'] / leak:.3g} x")
-    return lines
 
 
 # keeper ratio
@@ -498,8 +382,6 @@ def keeper_ratios(currents):
 def run_keeper(circuit, point, folder):
     """Run the keeper deck on one circuit at one point; return currents and ratios."""
     kit = kit_root()
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not installed")
     sizes = keeper_sizes(circuit)
     folder = _run_folder(folder, KEEPER)
     template = (ROOT / KEEPER_DECK).read_text()
@@ -510,8 +392,8 @@ def run_keeper(circuit, point, folder):
         "temp": f"{point.temp:g}",
         **sizes,
     })
-    currents = _ngspice(kit, folder, deck, KEEPER, f"at {point} on {circuit.name}",
-                        KEEPER_CURRENTS)
+    currents = measure(kit, folder, deck, f"{KEEPER} at {point} on {circuit.name}",
+                       KEEPER_CURRENTS)
     return {**currents, **keeper_ratios(currents)}
 
 
@@ -656,15 +538,11 @@ def main(argv=None):
         values = run(args.bench, args.netlist, corner, args.folder, args.max_step)
         for name, unit in BENCHES[args.bench].figures.items():
             print(f"{name} = {values[name]:.4g} {unit}")
-        if args.bench == "capture_hold":
-            failures = capture_failures(values, vdd)
-            for line in failures:
-                print(f"wrong: {line}")
-            if failures:
-                raise BenchError(f"{len(failures)} sampled Q wrong")
-        else:
-            for line in idle_report(values, vdd, args.netlist):
-                print(line)
+        failures = capture_failures(values, vdd)
+        for line in failures:
+            print(f"wrong: {line}")
+        if failures:
+            raise BenchError(f"{len(failures)} sampled Q wrong")
     except BenchError as error:
         print(f"{args.bench}: FAIL: {error}")
         return 1

@@ -5,7 +5,6 @@ import math
 import os
 import resource
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -15,16 +14,17 @@ from dataclasses import dataclass, field
 from typing import NamedTuple
 from pathlib import Path
 
-from dotgen import ROOT
+from dotgen import ROOT, ngspice
 from dotgen.access import AccessError, read_layout
-from dotgen.bench import (CORNERS, DUT_PORTS, ERROR_LINE, MODEL_FILE, SPICEINIT_FILE, BenchError, fill,
-                          kit_root, prepare_netlist, say)
+from dotgen.bench import CORNERS, DUT_PORTS, fill, prepare_netlist
+from dotgen.ngspice import MODEL_FILE, BenchError, kit_root, say
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
                             SLEW_LOWER, SLEW_UPPER, WHEN_WAKE, WHEN_EQUAL_HIGH,
                             WHEN_EQUAL_LOW, D_WHENS, FlopFigures, library)
 from dotgen.waves import crossing, read_waves, value_at
 
 DECK = "benches/characterise.sp"
+WAVE_FILE = "wave.txt"
 CORNER_NAMES = ("typ", "slow")
 SLEW_SPAN = (SLEW_UPPER - SLEW_LOWER) / 100
 
@@ -207,10 +207,6 @@ class Waves:
 def simulate(context, label, instances, stop, step, counted=True):
     """Run one deck of instances in its own folder and return its waveforms.
     A deck at a step far above the search step is not counted in the budget."""
-    folder = context.folder / label
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in ("deck.sp", "run.log", "wave.txt"):
-        (folder / old).unlink(missing_ok=True)
     # A stop on the 10 ps print grid ended one run with a timestep too small at
     # its last point, so the stop lies just off the grid.
     stop = math.ceil(stop * 10 + 0.5) / 10 + 0.0037
@@ -226,36 +222,16 @@ def simulate(context, label, instances, stop, step, counted=True):
         "models": context.kit / MODEL_FILE, "section": corner.section,
         "netlist": context.netlist, "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:.2f}",
         "maxstep": f"{step * 1000:g}p", "stop": f"{stop:.4f}n",
-        "instances": "\n".join(lines), "save": " ".join(names), "wave": "wave.txt"})
-    spiceinit = (context.kit / SPICEINIT_FILE).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
-               PDK_ROOT=str(context.kit.parent))
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    say(f"{context.cell} {context.corner} {label}: {len(instances)} instances, "
-        f"{len(instances) * stop:.0f} flop-ns, {time.monotonic() - start:.1f} s")
-    if result.returncode != 0:
-        raise CharacteriseError(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
-    return Waves(folder / "wave.txt", names, printed_rows(folder / "run.log"))
-
-
-def printed_rows(log):
-    """The row count that the deck prints, or CharacteriseError."""
-    text = Path(log).read_text(errors="replace")
-    for line in text.splitlines():
-        if ERROR_LINE.search(line):
-            raise CharacteriseError(f"ngspice reported: {line.strip()} ({log})")
-    rows = [line.split("=", 1)[1] for line in text.splitlines() if line.strip().startswith("rows =")]
-    if len(rows) != 1:
-        raise CharacteriseError(f"{log}: no single line 'rows = N'")
+        "instances": "\n".join(lines), "save": " ".join(names), "wave": WAVE_FILE})
     try:
-        return int(float(rows[0]))
-    except ValueError:
-        raise CharacteriseError(f"{log}: garbled line 'rows = {rows[0].strip()}'") from None
+        found = ngspice.run(context.folder / label, deck,
+                            f"{context.cell} {context.corner} {label}: {len(instances)} "
+                            f"instances, {len(instances) * stop:.0f} flop-ns",
+                            context.kit, files=(WAVE_FILE,))
+        rows = found.rows()
+    except BenchError as error:
+        raise CharacteriseError(str(error)) from None
+    return Waves(found.folder / WAVE_FILE, names, rows)
 
 
 # trials

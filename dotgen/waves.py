@@ -4,7 +4,7 @@ import math
 from bisect import bisect_left, bisect_right
 from pathlib import Path
 
-from dotgen.bench import BenchError
+from dotgen.ngspice import BenchError
 
 
 def read_waves(path, names, rows):

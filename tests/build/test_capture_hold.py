@@ -2,7 +2,7 @@
 
 import pytest
 
-from dotgen import ROOT, bench
+from dotgen import ROOT, bench, ngspice
 from dotgen.bench import BenchError
 from dotgen.circuit import cdl
 from dotgen.circuits import ncdff
@@ -22,6 +22,9 @@ def capture(netlist, folder, corner="typ"):
 def test_extracted(tmp_path):
     assert EXTRACTED.is_file(), f"{EXTRACTED} missing: run make first"
     assert capture(EXTRACTED, tmp_path) == []
+
+    # the runner's one thread and fixed seed
+    assert (tmp_path / ".spiceinit").read_text() == ngspice.spiceinit(ngspice.kit_root())
 
 
 def test_extracted_fs_cold(tmp_path):
@@ -63,7 +66,7 @@ def test_ngspice_error_fails(tmp_path):
     netlist = tmp_path / "broken.spice"
     netlist.write_text(BUFFER.replace("MN_c CLK CLK VSS VSS sg13_lv_nmos",
                                       "MN_c CLK CLK VSS VSS no_such_model"))
-    with pytest.raises(BenchError, match="ngspice"):
+    with pytest.raises(BenchError, match="ngspice (exited|reported)"):
         capture(netlist, tmp_path / "run")
 
 

@@ -4,7 +4,7 @@ import dataclasses
 
 import pytest
 
-from dotgen import ROOT, bench
+from dotgen import ROOT, bench, ngspice
 from dotgen.bench import BenchError
 from dotgen.circuits import ncdff
 
@@ -48,6 +48,8 @@ def test_one_point_matches_sweep(tmp_path, capsys):
                   .split()[2])
     values = bench.run_keeper(circuit(), COLD, tmp_path / "again")
     assert ratio == pytest.approx(values["pullup_keeper_ratio"], rel=1e-3)
+    spiceinit = (tmp_path / "again" / ".spiceinit").read_text()
+    assert spiceinit == ngspice.spiceinit(ngspice.kit_root())
 
 
 def test_short_keeper_fails(tmp_path):
@@ -64,7 +66,7 @@ def test_short_keeper_fails(tmp_path):
 def test_ngspice_error_fails(tmp_path, monkeypatch):
     planted_deck(tmp_path, monkeypatch, "XMN_ck ckgb_clk_nmos vdd 0 0 sg13_lv_nmos",
                  "XMN_ck ckgb_clk_nmos vdd 0 0 nokit_nmos")
-    with pytest.raises(BenchError, match="ngspice"):
+    with pytest.raises(BenchError, match="ngspice (exited|reported)"):
         bench.run_keeper(circuit(), COLD, tmp_path / "run")
 
 

@@ -1,10 +1,11 @@
 # Bench runner tests
 
 import dataclasses
+import os
 
 import pytest
 
-from dotgen import bench
+from dotgen import bench, ngspice
 from dotgen.bench import BenchError
 
 # ngspice -b output, as printed by ngspice-45
@@ -244,21 +245,12 @@ def test_capture_nan_sample():
     assert bench.capture_failures(samples(q_cycle3=float("nan")), 1.2)
 
 
-# idle hand checks
+# hand checks of the power study
 def test_clk_pin_hand():
     area = {"nmos": 0.039, "pmos": 0.039}
     assert bench.clk_pin_hand(area, {"nmos": 15.0, "pmos": 13.0}) == pytest.approx(1.092)
     assert bench.clk_pin_hand(area, {"nmos": 13.0, "pmos": 15.0}) == pytest.approx(1.092)
     assert bench.clk_pin_hand(area, {"nmos": 15.0, "pmos": 13.0}, 0.5, 1.2) == pytest.approx(1.692)
-
-
-def test_leakage_hand():
-    assert bench.leakage_hand(1.0, 5.0) == pytest.approx(0.015)
-    assert bench.leakage_hand(5.0, 1.0) == pytest.approx(0.015)
-    with pytest.raises(BenchError):
-        bench.leakage_hand(0.0, 0.0)
-    with pytest.raises(BenchError):
-        bench.leakage_hand(-1.0, -5.0)
 
 
 @pytest.mark.parametrize("measured, ok", [
@@ -279,48 +271,6 @@ def test_agreement_needs_prediction(predicted):
         bench.agreement(1.0, predicted, 0.4)
 
 
-IDLE_CELL = CELL.replace("MN_x Q CLK", "MN_x Q D").replace("C1 CLK VSS 1f", "C1 VSS CLK 0.5f")
-
-
-def idle_values(**changed):
-    values = {name: 1.0 for name in bench.BENCHES["idle_charge"].figures}
-    values.update({"q_ncdff_d0": 0.0, "q_ncdff_d1": 1.2, "q_dfrbp_d0": 0.0, "q_dfrbp_d1": 1.2,
-                   "gate_charge_area_nmos": 15.0, "gate_charge_area_pmos": 13.0,
-                   "clk_pin_charge_ncdff_d0": 1.7, "clk_pin_charge_ncdff_d1": 1.7})
-    values.update(changed)
-    return values
-
-
-def test_idle_report(tmp_path):
-    source = tmp_path / "cell.cdl"
-    source.write_text(IDLE_CELL)
-    lines = bench.idle_report(idle_values(), 1.2, source)
-    assert "clk_wiring_ncdff = 0.5 fF" in lines
-    assert "clk_pin_hand_ncdff = 1.692 fC" in lines
-    assert "clk_pin_vs_hand_ncdff_d0 = +0.5 %" in lines
-    assert "vdd_leakage_hand_ncdff_d0 = 0.005 fC" in lines
-    assert "vdd_vs_leakage_hand_ncdff_d0 = 200 x" in lines
-
-
-@pytest.mark.parametrize("changed", [
-    {"clk_pin_charge_ncdff_d1": 3.4}, {"clk_pin_charge_ncdff_d0": 0.85},
-    {"clk_pin_charge_ncdff_d0": -1.7}, {"clk_pin_charge_ncdff_d0": 1.015},
-    {"q_ncdff_d0": 1.2}, {"q_dfrbp_d1": 0.0},
-])
-def test_idle_report_fails(tmp_path, changed):
-    source = tmp_path / "cell.cdl"
-    source.write_text(IDLE_CELL)
-    with pytest.raises(BenchError):
-        bench.idle_report(idle_values(**changed), 1.2, source)
-
-
-def test_idle_report_other_length(tmp_path):
-    source = tmp_path / "cell.cdl"
-    source.write_text(CELL)
-    with pytest.raises(BenchError, match="length"):
-        bench.idle_report(idle_values(), 1.2, source)
-
-
 # run folder
 def test_no_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
@@ -334,11 +284,58 @@ def test_kit_without_models(monkeypatch, tmp_path):
         bench.kit_root()
 
 
+def fake_ngspice(tmp_path, monkeypatch, text, code=0):
+    """An ngspice on PATH that prints text and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "log.txt").write_text(text)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat '{folder / 'log.txt'}'\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def capture_log(**changed):
+    values = {name: rail * 1.2 for name, rail in bench.CAPTURE_EXPECTED.items()}
+    values.update(changed)
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def netlist(tmp_path):
+    source = tmp_path / "cell.cdl"
+    source.write_text(CELL)
+    return source
+
+
 def test_no_ngspice(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench.shutil, "which", lambda name: None)
-    monkeypatch.setattr(bench, "kit_root", lambda: tmp_path)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(BenchError, match="ngspice is not installed"):
-        bench.run("capture_hold", tmp_path / "cell.cdl", folder=tmp_path / "run")
+        bench.run("capture_hold", netlist(tmp_path), folder=tmp_path / "run")
+
+
+def test_run_reads_its_log(monkeypatch, tmp_path):
+    fake_ngspice(tmp_path, monkeypatch, capture_log(q_cycle3=1.19))
+    values = bench.run("capture_hold", netlist(tmp_path), "fs_cold", folder=tmp_path / "run")
+    print(f"  {len(values)} figures, q_cycle3 = {values['q_cycle3']}")
+    assert values["q_cycle3"] == 1.19 and len(values) == len(bench.CAPTURE_EXPECTED)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert f"{ngspice.kit_root() / ngspice.MODEL_FILE} mos_fs" in deck
+    assert (tmp_path / "run" / "dut.spice").is_file()
+    spiceinit = (tmp_path / "run" / ".spiceinit").read_text()
+    assert spiceinit == ngspice.spiceinit(ngspice.kit_root())
+
+
+@pytest.mark.parametrize("text, code, message", [
+    (capture_log(), 1, "ngspice exited with 1"),
+    (capture_log() + "Error: no such vector q_cycle9\n", 0, "ngspice reported"),
+    (capture_log().replace("q_cycle3 = 1.2\n", ""), 0, "missing figures: q_cycle3"),
+    (capture_log().replace("q_cycle3 = 1.2", "q_cycle3 = 1.2x"), 0, "garbled"),
+    (capture_log() + "q_cycle3 = 1.2\n", 0, "q_cycle3 printed twice"),
+])
+def test_run_fails(monkeypatch, tmp_path, text, code, message):
+    fake_ngspice(tmp_path, monkeypatch, text, code)
+    with pytest.raises(BenchError, match=message):
+        bench.run("capture_hold", netlist(tmp_path), folder=tmp_path / "run")
 
 
 @pytest.mark.parametrize("name, corner", [("nothing", "typ"), ("capture_hold", "fast")])
@@ -560,10 +557,35 @@ def test_keeper_deck_fills():
 
 
 def test_keeper_no_ngspice(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench.shutil, "which", lambda name: None)
-    monkeypatch.setattr(bench, "kit_root", lambda: tmp_path)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(BenchError, match="ngspice is not installed"):
         bench.run_keeper(keeper_circuit(), bench.Point("tt", 25, 1.2), tmp_path / "run")
+
+
+def test_keeper_run_reads_its_log(monkeypatch, tmp_path):
+    fake_ngspice(tmp_path, monkeypatch, KEEPER_OUTPUT)
+    values = bench.run_keeper(keeper_circuit(), bench.Point("fs", -40, 1.08), tmp_path / "run")
+    print(f"  pullup_keeper_ratio = {values['pullup_keeper_ratio']:.4g}")
+    assert values["pullup_keeper_ratio"] == pytest.approx(1.745178e-05 / 7.568977e-06)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert ".temp -40" in deck and "mos_fs" in deck
+    assert "set rndseed=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("old, new, code, message", [
+    ("", "", 1, "ngspice exited with 1"),
+    ("clk_nmos_current = 8.239000e-05", "Error: no such vector clk_nmos_current", 0,
+     "ngspice reported"),
+    ("keeper_pmos_current = 6.134000e-06\n", "", 0, "missing figures: keeper_pmos_current"),
+    ("keeper_nmos_current = 7.568977e-06", "keeper_nmos_current = 7.5x", 0, "garbled"),
+    ("keeper_nmos_current = 7.568977e-06",
+     "keeper_nmos_current = 7.568977e-06\nkeeper_nmos_current = 7.6e-06", 0, "printed twice"),
+])
+def test_keeper_run_fails(monkeypatch, tmp_path, old, new, code, message):
+    fake_ngspice(tmp_path, monkeypatch, KEEPER_OUTPUT.replace(old, new) if old else KEEPER_OUTPUT,
+                 code)
+    with pytest.raises(BenchError, match=message):
+        bench.run_keeper(keeper_circuit(), bench.Point("fs", -40, 1.08), tmp_path / "run")
 
 
 # command line
@@ -576,7 +598,7 @@ def test_keeper_no_ngspice(monkeypatch, tmp_path):
     ["keeper_dc", "--temp", "cold"],
     ["capture_hold"],
     ["capture_hold", "cell.spice", "--sweep"],
-    ["idle_charge", "cell.spice", "--vdd", "1.32"],
+    ["idle_charge", "cell.spice"],
 ])
 def test_command_line_refused(argv):
     with pytest.raises(SystemExit) as stop:

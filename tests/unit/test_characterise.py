@@ -1,14 +1,16 @@
 # Characteriser tests without ngspice
 
 import math
+import os
 
 import klayout.db as kdb
 import pytest
 
-from dotgen import ROOT, characterise
-from dotgen.characterise import (CharacteriseError, Outcome, Signal, Trial, Waves,
-                                 bracket, geometry, judge, narrow, place_trial, prep_level,
-                                 printed_rows, sweep_offsets, worst)
+from dotgen import ROOT, characterise, ngspice
+from dotgen.bench import DUT_PORTS
+from dotgen.characterise import (CharacteriseError, Context, Instance, Outcome, Signal, Trial,
+                                 Waves, bracket, geometry, judge, narrow, place_trial, prep_level,
+                                 simulate, sweep_offsets, worst)
 from dotgen.liberty import CONSTRAINT_SLEWS
 
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -124,26 +126,69 @@ def test_narrow(passed, width, expected):
     assert narrow(passed, passed + width) is expected
 
 
-# ngspice output
-def test_printed_rows():
-    assert printed_rows(CASES / "run_good.txt") == 3
+# ngspice runs
+def fake_ngspice(tmp_path, monkeypatch, log, code=0, wave="wave_instance.txt"):
+    """An ngspice on PATH that prints a case log, writes a case wave file
+    unless wave is None, and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    copy = f"cp '{CASES / wave}' wave.txt\n" if wave else ""
+    script.write_text(f"#!/bin/sh\ncat '{CASES / log}'\n{copy}exit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
 
-@pytest.mark.parametrize("case, message", [
-    ("run_no_rows.txt", "no single line 'rows = N'"),
-    ("run_garbled_rows.txt", "garbled line 'rows = x'"),
-    ("run_error.txt", "ngspice reported: doAnalyses: TRAN:  Timestep too small"),
+def run_context(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f".subckt {CELL} Q CLK D VDD VSS\n.ends\n")
+    return Context(CELL, "typ", ngspice.kit_root(), tmp_path / "runs", netlist, DUT_PORTS)
+
+
+def simulate_one(tmp_path):
+    return simulate(run_context(tmp_path), "trial", [Instance("s0", Signal(0), Signal(0))],
+                    1.0, 0.01, counted=False)
+
+
+def test_simulate_reads_its_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "run_good.txt")
+    waves = simulate_one(tmp_path)
+    folder = tmp_path / "runs" / "trial"
+    print(f"  {len(waves.time)} rows in {folder}")
+    assert waves.time == pytest.approx([0.0, 1.0, 2.0])
+    assert waves.at("v(q_s0)", 0.5) == pytest.approx(0.3)
+    deck = (folder / "deck.sp").read_text()
+    assert f"Xs0 q_s0 ck_s0 d_s0 vdd_s0 0 {CELL}" in deck.splitlines()
+    assert (folder / ".spiceinit").read_text() == ngspice.spiceinit(ngspice.kit_root())
+
+
+@pytest.mark.parametrize("log, code, message", [
+    ("run_good.txt", 1, "ngspice exited with 1"),
+    ("run_no_rows.txt", 0, "no single line 'rows = N'"),
+    ("run_garbled_rows.txt", 0, "garbled line 'rows = x'"),
+    ("run_rows_twice.txt", 0, "no single line 'rows = N'"),
+    ("run_error.txt", 0, "ngspice reported: doAnalyses: TRAN:  Timestep too small"),
 ])
-def test_printed_rows_fails(case, message):
+def test_simulate_fails(tmp_path, monkeypatch, log, code, message):
+    fake_ngspice(tmp_path, monkeypatch, log, code)
     with pytest.raises(CharacteriseError, match=message):
-        printed_rows(CASES / case)
+        simulate_one(tmp_path)
 
 
-def test_printed_rows_twice_fails(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text((CASES / "run_good.txt").read_text() + "rows = 3.000000e+00\n")
-    with pytest.raises(CharacteriseError, match="no single line"):
-        printed_rows(log)
+def test_simulate_without_waves_fails(tmp_path, monkeypatch):
+    # a wave file of an earlier run is removed before the run
+    fake_ngspice(tmp_path, monkeypatch, "run_good.txt", wave=None)
+    folder = tmp_path / "runs" / "trial"
+    folder.mkdir(parents=True)
+    (folder / "wave.txt").write_text((CASES / "wave_instance.txt").read_text())
+    with pytest.raises(CharacteriseError, match="waveform file missing"):
+        simulate_one(tmp_path)
+
+
+def test_simulate_with_other_columns_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "run_good.txt", wave="wave_good.txt")
+    with pytest.raises(CharacteriseError, match="header is not time v"):
+        simulate_one(tmp_path)
 
 
 NAMES = ["v(q_s0)", "i(vdd_s0)"]
