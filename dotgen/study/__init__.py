@@ -10,7 +10,7 @@ from pathlib import Path
 from dotgen import ROOT
 from dotgen.liberty import FILE_NAMES
 
-STUDY_BENCHES = ["capture", "glitch", "power", "paper_setup_hold"]
+STUDY_BENCHES = ["capture", "glitch", "power", "paper_setup_hold", "keeper"]
 
 # VDD of each locked corner, which a deck sees as its only corner parameter
 CORNER_VDD = {"typ": 1.20, "slow": 1.08}

@@ -1,30 +1,24 @@
-# Study decks and their post scripts
+# Study benches: the cell list, and each bench as a signoff command
 
 import argparse
 import importlib
 import sys
-from pathlib import Path
 
-from dotgen import ROOT
-from dotgen.study import STUDY_BENCHES, StudyError, drawn_cells
+from dotgen import ngspice
+from dotgen.study import STUDY_BENCHES, StudyError
+from dotgen.study.runs import listed_cells, signoff_setting, write_cell_list
 
 
 def bench_module(name):
     return importlib.import_module(f"dotgen.study.{name}")
 
 
-def write_decks(out, benches):
-    cells = drawn_cells()
-    out.mkdir(parents=True, exist_ok=True)
-    for name in benches:
-        path = out / f"{name}.sp"
-        path.write_text(bench_module(name).deck(cells))
-        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
-              f"for {' '.join(c.name for c in cells)}")
-
-
-def post(name):
-    figures = bench_module(name).post()
+def run(name):
+    """Run one bench at signoff's corner on the listed cells and print its figures."""
+    setting = signoff_setting()
+    cells = listed_cells()
+    ngspice.say(f"{name}: {' '.join(cell.name for cell in cells)} at {setting.corner}")
+    figures = bench_module(name).run(setting, cells)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
 
@@ -32,18 +26,19 @@ def post(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dotgen.study")
     commands = parser.add_subparsers(dest="command", required=True)
-    decks = commands.add_parser("decks", help="write every study deck")
-    decks.add_argument("--out", type=Path, default=ROOT / "build" / "study")
-    decks.add_argument("--bench", action="append", choices=STUDY_BENCHES,
-                       help="only this bench's deck (repeatable)")
-    after = commands.add_parser("post", help="figures of one bench's run, from SIGNOFF_DIR")
-    after.add_argument("bench", choices=STUDY_BENCHES)
+    listing = commands.add_parser("cells", help="write build/study/cells, the cells that the "
+                                                "benches run (default every drawn cell)")
+    listing.add_argument("names", nargs="*", metavar="CELL")
+    bench = commands.add_parser("run", help="one bench, as signoff runs it, from SIGNOFF_DIR, "
+                                            "SIGNOFF_CORNER, SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    bench.add_argument("bench", choices=STUDY_BENCHES)
     args = parser.parse_args(argv)
     try:
-        if args.command == "decks":
-            write_decks(args.out, args.bench or STUDY_BENCHES)
+        if args.command == "cells":
+            path = write_cell_list(args.names)
+            print(f"wrote {path} for {' '.join(path.read_text().split())}")
         else:
-            post(args.bench)
+            run(args.bench)
     except StudyError as error:
         print(f"dotgen study: {error}", file=sys.stderr)
         return 1

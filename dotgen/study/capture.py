@@ -4,11 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dotgen import ROOT, libread
-from dotgen.bench import BenchError
-from dotgen.study import (CORNER_VDD, OWN_LIBS, StudyError, corner_param, drawn_cells, instance,
-                          run_corner, run_folder)
+from dotgen.ngspice import BenchError
+from dotgen.study import CORNER_VDD, OWN_LIBS, StudyError, corner_param, instance
+from dotgen.study.runs import Job, run_jobs
 from dotgen.waves import crossing, read_waves, value_at
 
+NAME = "capture"
 WAVE_FILE = "capture.txt"
 
 # clock and sources, ns
@@ -23,11 +24,12 @@ STOP_BEFORE_NEXT = 0.5  # the run ends this long before the edge after the last
 MAX_STEP = 20  # ps
 LOAD = 5  # fF on Q, beside the input of an sg13g2_inv_1
 RAIL = 0.10  # of VDD, the band around a rail
-SHORT_TOLERANCE = 5.0  # ps, between the short phase at the pin and the Liberty's
+SHORT_TOLERANCE = 1.0  # ps, between the short phase at the pin and the Liberty's
 
 # The CLK buffer's rising delay less its falling delay, ns, at the pin of the
-# drawn cell; the ideal ramp's short phase is corrected by it, so that the
-# phase at the pin is the Liberty's. The post script measures what it got.
+# drawn cell, without mismatch. The first pass starts the short phases from
+# it; its measured phases at the pin then trim each one, since the buffer's
+# mismatch moves the skew by several ps. The figures measure what it got.
 BUFFER_SKEW = {"typ": -0.0043, "slow": -0.0051}
 
 
@@ -182,17 +184,26 @@ def pulse_param(cell):
     return f"pulse_{cell.short}"
 
 
+def shift_param(cell, k):
+    """Shift (s) of the opening edge of the short phase before edge k."""
+    return f"shift_{cell.short}_{k}"
+
+
+def short_edges(steps):
+    return [k for k, step in enumerate(steps) if step.change == "short"]
+
+
 def clock_drive(steps, clock, cell):
-    """Ideal CLK (or CLK_N) of the steps, active edges at edge_time(k)."""
+    """Ideal CLK (or CLK_N) of the steps, active edges at edge_time(k); the
+    opening edge of each short phase is the Liberty's pulse before the
+    active edge, shifted by its own parameter."""
     active = 1 if clock.edge == "rise" else 0
     drive = Drive(1 - active)
     for k in range(len(steps)):
         drive.to(edge_time(k), active)
         if k + 1 < len(steps) and steps[k + 1].change == "short":
-            # the phase at the pin is the ideal one plus the buffer's skew
-            sign = "+" if active else "-"
             drive.to(edge_time(k + 1), 1 - active,
-                     f"-{pulse_param(cell)}{sign}clk_buffer_skew")
+                     f"-{pulse_param(cell)}+{shift_param(cell, k + 1)}")
         else:
             drive.to(edge_time(k) + PERIOD / 2, 1 - active)
     return drive
@@ -246,6 +257,19 @@ def bench_deck(title, steps, cells, wave, libraries=None, max_step=MAX_STEP):
                                   {c: s * 1e-9 for c, s in BUFFER_SKEW.items()}))
         lines.append("")
 
+        # shift each short phase by the nominal skew until trimmed
+        lines.append("* shifts of the short phases' opening edges, trimmed by the first pass")
+        for cell in cells:
+            sign = "" if clocks[cell.name].edge == "rise" else "-"
+            for k in short_edges(steps):
+                lines.append(f".param {shift_param(cell, k)} = '{sign}clk_buffer_skew'")
+        lines.append(".csparam half_vdd = 'vdd/2'")
+        for cell in cells:
+            lines.append(f".csparam liberty_{pulse_param(cell)} = '{pulse_param(cell)}'")
+            for k in short_edges(steps):
+                lines.append(f".csparam first_{shift_param(cell, k)} = '{shift_param(cell, k)}'")
+        lines.append("")
+
     # supplies
     lines += ["* supplies", "Vbuffer vbuffer 0 {vdd}"]
     lines += [f"Vvdd_{cell.short} {nets(cell)['vdd']} 0 {{vdd}}" for cell in cells]
@@ -290,20 +314,56 @@ def bench_deck(title, steps, cells, wave, libraries=None, max_step=MAX_STEP):
         f".tran 10p {stop_time(steps):.4f}n 0 {max_step:g}p",
         ".save " + " ".join(names),
         "",
-        "* pin waveforms, one time column",
         ".control",
-        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+    ]
+    if shorts:
+        lines += trim_lines(steps, cells, clocks, max_step)
+    lines += [
+        "",
+        "* pin waveforms, one time column",
         "run",
         f"wrdata {wave} " + " ".join(names),
         "let rows = length(time)",
-        'echo "wave rows $&rows"',
+        "print rows",
         ".endc",
         "",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def trim_stop(steps):
+    """End of the first pass, ns: just after the last short phase."""
+    return edge_time(short_edges(steps)[-1]) + EDGE_WINDOW
+
+
+def trim_lines(steps, cells, clocks, max_step=MAX_STEP):
+    """Control lines of the first pass: run to just after the last short
+    phase, measure each short phase at the pin, move its opening edge by
+    the phase's error, and reset. A run keeps its mismatch sample across
+    alterparam and reset, so the second pass drives the same buffer."""
+    lines = ["", "* first pass: each short phase at the pin",
+             f"tran 10p {trim_stop(steps):.4f}n 0 {max_step:g}p"]
+    for cell in cells:
+        clock = clocks[cell.name]
+        opening = "fall" if clock.edge == "rise" else "rise"
+        pin = f"v({nets(cell)['clk']})"
+        for k in short_edges(steps):
+            name = f"{cell.short}_{k}"
+            edge = edge_time(k)
+            lines += [
+                f"meas tran open_{name} when {pin}=$&half_vdd {opening}=last "
+                f"from={edge - PERIOD / 2:.4f}n to={edge:.4f}n",
+                f"meas tran close_{name} when {pin}=$&half_vdd {clock.edge}=1 "
+                f"from={edge - EDGE_WINDOW:.4f}n to={edge + EDGE_WINDOW:.4f}n",
+                f"let trim_{name} = first_{shift_param(cell, k)} + close_{name} - open_{name} "
+                f"- liberty_{pulse_param(cell)}",
+                f"alterparam {shift_param(cell, k)} = $&trim_{name}",
+            ]
+    lines += ["reset"]
+    return lines
 
 
 def deck(cells, libraries=None, max_step=MAX_STEP):
@@ -312,22 +372,17 @@ def deck(cells, libraries=None, max_step=MAX_STEP):
 
 
 # waveforms
-def wave_rows(log):
-    """Rows that the deck says it wrote, from its run log."""
-    log = Path(log)
-    if not log.is_file():
-        raise StudyError(f"run log missing: {log}")
-    found = [line.split()[2] for line in log.read_text(errors="replace").splitlines()
-             if line.startswith("wave rows ")]
-    if len(found) != 1:
-        raise StudyError(f"{log}: {len(found)} 'wave rows' lines, not one")
-    try:
-        rows = float(found[0])
-    except ValueError:
-        raise StudyError(f"{log}: garbled 'wave rows {found[0]}'") from None
-    if not rows >= 2 or rows != int(rows):
-        raise StudyError(f"{log}: 'wave rows {found[0]}' is not a count of rows")
-    return int(rows)
+def run_waves(runs, cells, wave):
+    """{cell name: waves} of the runs {cell name: ngspice.Run}, one cell a run."""
+    waves = {}
+    for cell in cells:
+        found = runs[cell.name]
+        try:
+            rows = found.rows()
+        except BenchError as error:
+            raise StudyError(str(error)) from None
+        waves.update(cell_waves(found.folder / wave, [cell], rows))
+    return waves
 
 
 def cell_waves(path, cells, rows):
@@ -476,12 +531,12 @@ def capture_figures(waves, cells, steps, vdd, pulses):
     return figures
 
 
-def post(folder=None, corner=None, cells=None, libraries=None):
-    folder = Path(folder) if folder else run_folder()
-    corner = corner or run_corner()
-    cells = cells or drawn_cells()
+def run(setting, cells, libraries=None):
+    """One run a cell at signoff's corner; the figures of every cell."""
     paths = liberty_paths(libraries)
-    pulses = {cell.name: liberty_pulse(paths[corner], cell, clocking(cell))[0] for cell in cells}
-    rows = wave_rows(folder / "run.log")
-    waves = cell_waves(folder / WAVE_FILE, cells, rows)
-    return capture_figures(waves, cells, SEQUENCE, CORNER_VDD[corner], pulses)
+    pulses = {cell.name: liberty_pulse(paths[setting.corner], cell, clocking(cell))[0]
+              for cell in cells}
+    runs = run_jobs(NAME, setting, [Job(cell.name, deck([cell], libraries))
+                                    for cell in cells])
+    waves = run_waves(runs, cells, WAVE_FILE)
+    return capture_figures(waves, cells, SEQUENCE, CORNER_VDD[setting.corner], pulses)

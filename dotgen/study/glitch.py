@@ -1,13 +1,14 @@
 # Glitch bench
 
 import math
-from pathlib import Path
 
-from dotgen.study import CORNER_VDD, StudyError, drawn_cells, run_corner, run_folder
+from dotgen.study import CORNER_VDD, StudyError
 from dotgen.study.capture import (MAX_STEP, RAIL, SETTLE, Step, active_edges, bench_deck,
-                                  cell_waves, check_steps, clocking, data_at_edges, edge_time,
-                                  holds, interpolate, wave_rows)
+                                  check_steps, clocking, data_at_edges, edge_time, holds,
+                                  interpolate, run_waves)
+from dotgen.study.runs import Job, run_jobs
 
+NAME = "glitch"
 WAVE_FILE = "glitch.txt"
 
 # D pulses at the buffer's input, ns after the active edge
@@ -120,12 +121,10 @@ def glitch_figures(waves, cells, steps, vdd):
     return figures
 
 
-def post(folder=None, corner=None, cells=None):
-    folder = Path(folder) if folder else run_folder()
-    corner = corner or run_corner()
-    cells = cells or drawn_cells()
+def run(setting, cells):
+    """One run a cell at signoff's corner; the figures of every cell."""
     for cell in cells:
         clocking(cell)
-    rows = wave_rows(folder / "run.log")
-    waves = cell_waves(folder / WAVE_FILE, cells, rows)
-    return glitch_figures(waves, cells, SEQUENCE, CORNER_VDD[corner])
+    runs = run_jobs(NAME, setting, [Job(cell.name, deck([cell])) for cell in cells])
+    waves = run_waves(runs, cells, WAVE_FILE)
+    return glitch_figures(waves, cells, SEQUENCE, CORNER_VDD[setting.corner])

@@ -1,24 +1,18 @@
 # Keeper ratio bench
 
 import math
-import os
 import re
-import resource
-import subprocess
-import sys
-import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from dotgen import ROOT
+from dotgen import ROOT, ngspice
 from dotgen.bench import spice_statements
 from dotgen.circuit import CircuitError
-from dotgen.study import StudyError, drawn_cells, expand_pdk, run_folder
+from dotgen.study import StudyError
+from dotgen.study.runs import Job, Setting, run_jobs
 
-KIT = "ihp-sg13g2"
-MODELS = f"$PDK_ROOT/{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = f"$PDK_ROOT/{KIT}/libs.tech/ngspice/.spiceinit"
+NAME = "keeper"
 DEVICE_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LIMITS = ROOT / "signoff" / "dotgen.limits.toml"
 ROW = "keeper_ratio"
@@ -53,16 +47,11 @@ IDLE_ON_CKGB = {("nmos", "RESET")}
 NODE = "ckgb"
 LONGEST_PATH = 4
 
-ERROR_LINE = re.compile(
-    r"^\s*error\b|\berror:|\bfailed!|timestep too small|could not find|"
-    r"no simulations run|simulation interrupted|unknown subckt|"
-    r"unknown (model|parameter)|singular matrix|no such vector",
-    re.IGNORECASE)
 BRANCH_LINE = re.compile(r"^\s*v(\w+)#branch\s*=\s*(.*)$", re.IGNORECASE)
 
 
 def say(text):
-    print(f"keeper: {text}", file=sys.stderr, flush=True)
+    ngspice.say(f"{NAME}: {text}")
 
 
 @dataclass(frozen=True)
@@ -162,24 +151,30 @@ def keeper_paths(circuit):
     return paths
 
 
-def keeper_circuits(cells_toml=None):
-    """(circuit, paths) of every drawn cell with a keeper, in library order."""
+def keeper_circuits(cells, cells_toml=None):
+    """(circuit, paths) of each of the cells with a keeper, in their order;
+    StudyError when none has one."""
     from dotgen import circuits
 
     path = Path(cells_toml or ROOT / "cells.toml")
-    drawn = drawn_cells(path)
-    entries = {e["name"]: e for e in tomllib.loads(path.read_text())["cell"]}
+    try:
+        entries = {e["name"]: e for e in tomllib.loads(path.read_text())["cell"]}
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: no cell list ({error})") from error
     chosen = []
-    for cell in drawn:
+    for cell in cells:
         if cell.style not in KEEPER_STYLES:
             continue
+        if cell.name not in entries:
+            raise StudyError(f"{path}: no cell {cell.name}")
         try:
             circuit = circuits.build(entries[cell.name])
         except CircuitError as error:
             raise StudyError(str(error)) from error
         chosen.append((circuit, keeper_paths(circuit)))
     if not chosen:
-        raise StudyError(f"{path}: no drawn cell has a keeper")
+        raise StudyError(f"none of {' '.join(cell.name for cell in cells)} has a keeper "
+                         f"(style {' or '.join(KEEPER_STYLES)})")
     return chosen
 
 
@@ -270,15 +265,16 @@ def check_netlist(circuit, paths, text, where="netlist"):
 
 
 def check_signoff_netlist(chosen, path):
-    """Check each keeper cell found in signoff's netlist; at least one must be there."""
+    """Check each keeper cell in signoff's netlist, which holds every cell the
+    bench lists; StudyError for a cell that is not in it."""
     if not path or not Path(path).is_file():
         raise StudyError(f"SIGNOFF_NETLIST is not a file: {path!r}")
     text = Path(path).read_text(errors="replace")
-    checked = [circuit.name for circuit, paths in chosen
-               if check_netlist(circuit, paths, text, path)]
-    if not checked:
-        raise StudyError(f"{path}: none of {' '.join(c.name for c, _ in chosen)} is in it")
-    return checked
+    missing = [circuit.name for circuit, paths in chosen
+               if not check_netlist(circuit, paths, text, path)]
+    if missing:
+        raise StudyError(f"{path}: {' '.join(missing)} not in it")
+    return [circuit.name for circuit, _ in chosen]
 
 
 # deck
@@ -308,7 +304,7 @@ def deck(chosen, point, samples=SAMPLES, models=None):
     """The deck of one point, with every cell's four circuits once without
     mismatch (sample 0) and samples times with it, and {label: sign} of the
     currents it prints."""
-    models = models or expand_pdk(MODELS)
+    models = models or ngspice.kit_root() / ngspice.MODEL_FILE
     lines = [f"Keeper ratio at {point} with mismatch, seed {point.seed}",
              "",
              "* models",
@@ -336,8 +332,8 @@ def deck(chosen, point, samples=SAMPLES, models=None):
     # operating point and currents
     # One 'print all' is used because a let or print of each current looks its
     # vector up by name, which grows with the square of the sample count.
-    lines += ["", "* operating point and currents", ".control", "set num_threads=1", "op",
-              "print all", ".endc", "", ".end"]
+    lines += ["", "* operating point and currents", ".control", "op", "print all", ".endc",
+              "", ".end"]
     return "\n".join(lines) + "\n", dict(names)
 
 
@@ -345,11 +341,7 @@ def deck(chosen, point, samples=SAMPLES, models=None):
 def read_currents(text, signs, where="run log"):
     """{label: current in A} of each measurement, from the branch currents of
     their sources, positive in the direction its path drives ckgb; StudyError
-    for an ngspice error, a missing, repeated or garbled current, or one of
-    the wrong sign."""
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise StudyError(f"{where}: ngspice reported: " + " | ".join(errors[:5]))
+    for a missing, repeated or garbled current, or one of the wrong sign."""
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         match = BRANCH_LINE.match(line)
@@ -404,46 +396,33 @@ def check_spread(chosen, currents, samples, where):
 
 
 # run
-def run_point(chosen, point, folder, samples=SAMPLES):
-    """Run one point's deck in its own folder; return its ratios."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in ("deck.sp", "run.log"):
-        (folder / old).unlink(missing_ok=True)
-    text, signs = deck(chosen, point, samples)
-    (folder / "deck.sp").write_text(text)
-    spiceinit = expand_pdk(SPICEINIT)
-    if not spiceinit.is_file():
-        raise StudyError(f"kit file missing: {spiceinit}")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-
-    # ngspice
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
-    with open(folder / "run.log", "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                    stdout=log, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL)
-        except FileNotFoundError as error:
-            raise StudyError("ngspice is not installed") from error
-    log_path = folder / "run.log"
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with {result.returncode} at {point}, see {log_path}")
-    currents = read_currents(log_path.read_text(errors="replace"), signs, str(log_path))
-    check_spread(chosen, currents, samples, str(log_path))
+def point_ratios(chosen, found, signs, samples):
+    """The ratios of one point from its Run."""
+    where = str(found.folder / "run.log")
+    currents = read_currents(found.log, signs, where)
+    check_spread(chosen, currents, samples, where)
     return ratios(chosen, currents, samples)
 
 
-def sweep(chosen, folder, samples=SAMPLES, points=None):
-    """{(point, cell, ratio, sample): value} over every point."""
+def sweep(chosen, folder, samples=SAMPLES, points=None, workers=None):
+    """Run each point's deck in a folder of its own, in parallel; return
+    {(point, cell, ratio, sample): value} and {point: ngspice.Run}. Each deck
+    sets its own process section, temperature, VDD and seed, so it runs
+    without signoff's header of one corner."""
     points = sweep_points() if points is None else points
-    results = {}
-    for k, point in enumerate(points, 1):
-        start = time.monotonic()
-        say(f"point {k} of {len(points)}, {point}, seed {point.seed}")
-        for key, value in run_point(chosen, point, folder / point.name, samples).items():
+    kit = ngspice.kit_root()
+    decks = {point: deck(chosen, point, samples, kit / ngspice.MODEL_FILE) for point in points}
+    say(f"{len(points)} points, {samples} mismatch samples a point and cell")
+    setting = Setting(Path(folder), "every point", None, None)
+    jobs = [Job(point.name, decks[point][0]) for point in points]
+    found = run_jobs(NAME, setting, jobs, workers, include=False)
+    results, runs = {}, {}
+    for point in points:
+        runs[point] = found[point.name]
+        _, signs = decks[point]
+        for key, value in point_ratios(chosen, runs[point], signs, samples).items():
             results[(point, *key)] = value
-        say(f"point {k} done in {time.monotonic() - start:.1f} s")
-    return results
+    return results, runs
 
 
 # report
@@ -496,32 +475,33 @@ def down(value, digits=6):
 
 
 def report(results, samples, limit):
-    """Figure lines, each 'name = number', and word lines without '='."""
+    """{figure: number}, least_ratio first, and word lines without '='. Each
+    ratio is cut to six digits as down() prints it."""
     cells = list(dict.fromkeys(key[1] for key in results))
     points = sorted({key[0] for key in results}, key=lambda p: p.seed)
     _, value = least(results)
-    figures = [f"least_ratio = {down(value)}"]
+    figures = {"least_ratio": float(down(value))}
     words = []
     for ratio in RATIOS:
         (point, cell, _, sample), value = least(results, (ratio,))
-        figures += [f"least_{ratio} = {down(value)}",
-                    f"least_{ratio}_temp_c = {point.temp:g}",
-                    f"least_{ratio}_vdd_v = {point.vdd:g}",
-                    f"least_{ratio}_seed = {point.seed}",
-                    f"least_{ratio}_sample = {sample}"]
+        figures.update({f"least_{ratio}": float(down(value)),
+                        f"least_{ratio}_temp_c": point.temp,
+                        f"least_{ratio}_vdd_v": point.vdd,
+                        f"least_{ratio}_seed": point.seed,
+                        f"least_{ratio}_sample": sample})
         words.append(f"least {ratio} {down(value)} at {point}, seed {point.seed}, "
                      f"sample {sample} of {cell}")
     (point, cell, _, _), value = least(results, nominal=True)
-    figures += [f"nominal_least_ratio = {down(value)}",
-                f"nominal_least_ratio_temp_c = {point.temp:g}",
-                f"nominal_least_ratio_vdd_v = {point.vdd:g}"]
+    figures.update({"nominal_least_ratio": float(down(value)),
+                    "nominal_least_ratio_temp_c": point.temp,
+                    "nominal_least_ratio_vdd_v": point.vdd})
     for ratio in RATIOS:
         (point, cell, _, _), value = least(results, (ratio,), nominal=True)
-        figures.append(f"nominal_least_{ratio} = {down(value)}")
+        figures[f"nominal_least_{ratio}"] = float(down(value))
         words.append(f"least {ratio} without mismatch {down(value)} at {point} of {cell}")
     low = below(results, limit)
-    figures += [f"samples = {samples}", f"points = {len(points)}", f"cells = {len(cells)}",
-                f"samples_below_limit = {len(low)}"]
+    figures.update({"samples": samples, "points": len(points), "cells": len(cells),
+                    "samples_below_limit": len(low)})
     words.append(f"{len(low)} of {samples * len(points) * len(cells)} samples below "
                  f"{limit:g}, with {samples} mismatch samples a point and cell "
                  "and one seed a point")
@@ -540,33 +520,18 @@ def report(results, samples, limit):
     return figures, words + table
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-def main():
-    try:
-        folder = run_folder()
-        chosen = keeper_circuits()
-        for circuit, paths in chosen:
-            say(f"{circuit.name}: " + ", ".join(
-                f"{role} {' '.join(d.name for d in path)}" for role, path in paths.items()))
-        checked = check_signoff_netlist(chosen, os.environ.get("SIGNOFF_NETLIST"))
-        say(f"devices and sizes on ckgb of {' '.join(checked)} match the extracted netlist")
-        limit = keeper_limit()
-        results = sweep(chosen, folder)
-        figures, words = report(results, SAMPLES, limit)
-    except (StudyError, CircuitError) as error:
-        print(f"keeper: FAIL: {error}", file=sys.stderr)
-        return 1
+def run(setting, cells):
+    """The sweep on the listed cells with a keeper, after their devices on ckgb
+    are checked against signoff's netlist; the figures, least_ratio first."""
+    chosen = keeper_circuits(cells)
+    for circuit, paths in chosen:
+        say(f"{circuit.name}: " + ", ".join(
+            f"{role} {' '.join(d.name for d in path)}" for role, path in paths.items()))
+    checked = check_signoff_netlist(chosen, setting.netlist)
+    say(f"devices and sizes on ckgb of {' '.join(checked)} match the extracted netlist")
+    limit = keeper_limit()
+    results, _ = sweep(chosen, setting.folder, SAMPLES)
+    figures, words = report(results, SAMPLES, limit)
     for line in words:
         print(line)
-    print(f"ngspice used {cpu_seconds():.1f} CPU seconds")
-    for line in figures:
-        print(line)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return figures

@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass
 
 from dotgen import ROOT, libread
-from dotgen.study import (KIT_LIBS, OWN_LIBS, StudyError, corner_param, drawn_cells, expand_pdk,
-                          instance, kit_cell, need, read_figures, run_corner, run_folder)
+from dotgen.study import (KIT_LIBS, OWN_LIBS, StudyError, corner_param, expand_pdk, instance,
+                          kit_cell, need, read_figures)
+from dotgen.study.runs import Job, run_jobs
 
 NAME = "paper_setup_hold"
 KIT_FLOP = "sg13g2_dfrbp_1"
@@ -56,6 +57,11 @@ CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 # state vectors of the control block, one entry a search
 STATE = ("trial", "passx", "failx", "passok", "failok", "tpath", "tref", "result", "dslew",
          "cslew", "broken", "longfail", "high", "window", "delay")
+
+# figures that every run prints; the counts are added over the runs, and the
+# most bisection runs that any run took is kept
+COUNTS = ("open_searches", "broken_trials", "long_period_failures")
+GREATEST = ("runs_after_long_run",)
 
 
 @dataclass(frozen=True)
@@ -117,13 +123,19 @@ def bench_cells(cells):
     return chosen
 
 
-def searches(cells):
-    found = []
-    for cell in cells:
-        for kind in KINDS:
-            for edge in EDGES:
-                found.append(Search(len(found), cell, kind, edge))
-    return found
+def searches(cell, edge):
+    """The setup, duty50 and hold searches of one cell and D2 edge, which one run holds."""
+    return [Search(k, cell, kind, edge) for k, kind in enumerate(KINDS)]
+
+
+def job_name(cell, edge):
+    return f"{cell.name}_d_{edge}"
+
+
+def bench_jobs(cells):
+    """One run a cell and D2 edge, with the kit flop's two runs after the drawn cells'."""
+    return [Job(job_name(cell, edge), deck(searches(cell, edge)))
+            for cell in bench_cells(cells) for edge in EDGES]
 
 
 # netlist of a search
@@ -344,7 +356,7 @@ def _count(name):
 def control_lines(all_searches):
     n = len(all_searches)
     setups = [search for search in all_searches if search.kind == "setup"]
-    lines = [".control", "set num_threads=1", "",
+    lines = [".control", "",
              "* levels and times of the corner, ps",
              "let vsupply = @vlevel[dc]", "let half = vsupply/2",
              f"let low20 = {SLEW_LOW}*vsupply", f"let high80 = {SLEW_HIGH}*vsupply",
@@ -379,7 +391,10 @@ def control_lines(all_searches):
         lines.append(indent(judge_lines(search), 2))
 
     # The cycles that set the state follow the longest passing period of the
-    # setup searches, since each of their edges must capture.
+    # setup searches in the deck, since each of their edges must capture. In a
+    # deck of one cell and D2 edge they carry the other D2 edge too: after
+    # power-up, where a miss fails the started check, and before the late
+    # edge of the hold search, which adds a path delay to the period.
     lines += ["", "  * cycles that set the state", "  let longest = 0"]
     for search in setups:
         k = search.index
@@ -398,10 +413,17 @@ def control_lines(all_searches):
     return lines
 
 
-def deck(cells):
-    chosen = bench_cells(cells)
-    all_searches = searches(chosen)
-    lines = [f"* {NAME}: two-flop setup and hold of Figure 11", "",
+def deck(all_searches):
+    """Deck of the searches, which hold the indices 0, 1, 2 and on in their order."""
+    if not all_searches or [search.index for search in all_searches] != list(
+            range(len(all_searches))):
+        raise StudyError(f"{NAME} deck needs searches numbered from 0 in order")
+    for search in all_searches:
+        check_cell(search.cell)
+    names = dict.fromkeys(search.cell.name for search in all_searches)
+    edges = dict.fromkeys(search.edge for search in all_searches)
+    lines = [f"* {NAME}: two-flop setup and hold of Figure 11, {' '.join(names)}, "
+             f"D2 {' '.join(edges)}", "",
              "* timing, ps", corner_param("period0", LONG_PERIOD),
              corner_param("first", FIRST_EDGE), f".param ramp = {RAMP} period = {{period0}}"]
     for search in all_searches:
@@ -492,10 +514,39 @@ def read_library(path):
     return library
 
 
-# figures of a run
+# figures of the runs
+def merge(logs, names):
+    """The figures of the runs named, from logs {run name: figures}; StudyError
+    for a run missing or not asked for, a run without its counts, or another
+    figure that two runs print."""
+    missing = [name for name in names if name not in logs]
+    if missing:
+        raise StudyError(f"{NAME}: no figures of run {' '.join(missing)}")
+    unknown = [name for name in logs if name not in names]
+    if unknown:
+        raise StudyError(f"{NAME}: figures of a run not asked for: {' '.join(unknown)}")
+    merged, printed_by = {}, {}
+    for name in names:
+        figures = logs[name]
+        for figure in COUNTS + GREATEST:
+            need(figures, figure, f"run {name}")
+        for figure, value in figures.items():
+            if figure in COUNTS:
+                merged[figure] = merged.get(figure, 0) + value
+            elif figure in GREATEST:
+                merged[figure] = max(merged.get(figure, value), value)
+            elif figure in printed_by:
+                raise StudyError(f"{NAME}: {figure} is printed by runs {printed_by[figure]} "
+                                 f"and {name}")
+            else:
+                merged[figure] = value
+                printed_by[figure] = name
+    return merged
+
+
 def check_searches(figures, where):
     """Fail on any search that did not close on a bracket."""
-    for name in ("open_searches", "broken_trials", "long_period_failures"):
+    for name in COUNTS:
         if need(figures, name, where) != 0:
             raise StudyError(f"{where}: {name} is {figures[name]:g}")
     unbracketed = sorted(name for name in figures if name.startswith("unbracketed_"))
@@ -546,13 +597,26 @@ def compare(figures, cells, libraries, where="run log"):
     return {"disagreement": disagreement, "setup_ratio": ratio, **result}
 
 
-def post():
-    folder, corner = run_folder(), run_corner()
-    cells = drawn_cells()
-    log = folder / "run.log"
-    figures = read_figures(log)
+def libraries_of(corner, cells):
+    """{cell name: Liberty} at the corner: build/lib/ for the drawn cells, the
+    kit's for the kit flop."""
     own = read_library(ROOT / OWN_LIBS[corner])
     kit = read_library(expand_pdk(KIT_LIBS[corner]))
     libraries = {cell.name: own for cell in cells}
     libraries[KIT_FLOP] = kit
-    return compare(figures, cells, libraries, str(log))
+    return libraries
+
+
+def run(setting, cells):
+    """One run a cell and D2 edge at signoff's corner, and the kit flop's two;
+    the figures of the comparison, then those that the runs print."""
+    libraries = libraries_of(setting.corner, cells)
+    jobs = bench_jobs(cells)
+    runs = run_jobs(NAME, setting, jobs)
+    logs = {name: read_figures(found.folder / "run.log") for name, found in runs.items()}
+    figures = merge(logs, [job.name for job in jobs])
+    result = compare(figures, cells, libraries, f"{NAME} runs in {setting.folder}")
+    both = [name for name in figures if name in result]
+    if both:
+        raise StudyError(f"{NAME}: a run prints {', '.join(both)}, which the comparison sets")
+    return {**result, **figures}

@@ -2,11 +2,13 @@
 
 from dataclasses import dataclass
 from fractions import Fraction
+from pathlib import Path
 
 from dotgen import bench
-from dotgen.study import (StudyError, drawn_cells, instance, kit_cell, need, read_figures,
-                          run_folder)
+from dotgen.study import StudyError, instance, kit_cell, need, read_figures
+from dotgen.study.runs import Job, run_jobs
 
+NAME = "power"
 KIT_FLOP = "sg13g2_dfrbp_1"
 KIT_TWIN = "sg13g2_dfrbpq_1"
 KIT_FLOPS = (KIT_FLOP, KIT_TWIN)
@@ -153,19 +155,25 @@ def bench_cells(cells, kits=KIT_FLOPS):
     return chosen
 
 
-def deck(cells, kits=KIT_FLOPS, max_step=MAX_STEP):
-    """The power deck of the drawn cells and the kit flops, one flop an activity."""
-    chosen = bench_cells(cells, kits)
+def deck(cell, activities=ACTIVITIES, reference=False, max_step=MAX_STEP):
+    """The power deck of one cell, one flop an activity, with the reference
+    devices of the gate charge per area and the supply figure when asked."""
+    check_ports(cell)
+    if not activities:
+        raise StudyError(f"power deck of {cell.name} has no activity")
     start, end = window()
     stop = stop_time()
     lines = [
-        "Power of flip-flops at 200 MHz over activity, each with its own VDD",
+        f"Power of {cell.name} at 200 MHz over activity, each flop with its own VDD",
         "",
-        "* supplies",
+        "* supplies, at the header's vdd",
         "Vbuffer_clock buffer_clock 0 {vdd}",
         "Vbuffer_data buffer_data 0 {vdd}",
         "Vload load 0 {vdd}",
-        "Vreference reference 0 {vdd}",
+    ]
+    if reference:
+        lines.append("Vreference reference 0 {vdd}")
+    lines += [
         "",
         f"* clock, rising at {FIRST_EDGE:g} ns + {PERIOD:g} ns k",
         f"Vclk clk 0 PULSE(0 {{vdd}} {_ns(FIRST_EDGE - RAMP / 2)} {_ns(RAMP)} {_ns(RAMP)} "
@@ -173,38 +181,40 @@ def deck(cells, kits=KIT_FLOPS, max_step=MAX_STEP):
         "",
         "* data, changing in the middle of the high phase",
     ]
-    lines += [data_source(activity) for activity in ACTIVITIES]
+    lines += [data_source(activity) for activity in activities]
 
-    for cell in chosen:
-        lines += ["", f"* {cell.name}"]
-        for activity in ACTIVITIES:
-            label = flop_label(cell, activity)
-            nets = {"Q": f"q_{label}", "CLK": f"pin_{label}", "D": f"d_{label}",
-                    "VDD": f"vdd_{label}", "VSS": "0"}
-            lines += [
-                f"Vdd_{label} vdd_{label} 0 {{vdd}}",
-                f"Xclock_{label} ck_{label} clk buffer_clock 0 {BUFFER}",
-                f"Vpin_{label} ck_{label} pin_{label} 0",
-                f"Bpin_{label} into_{label} 0 V=max(i(Vpin_{label}), 0)",
-                f"Xdata_{label} d_{label} data_{activity.tag} buffer_data 0 {BUFFER}",
-                instance(label, cell, nets),
-                f"Xload_{label} y_{label} q_{label} load 0 {LOAD}",
-                f"Cload_{label} q_{label} 0 {LOAD_CAP}",
-            ]
+    lines += ["", f"* {cell.name}"]
+    for activity in activities:
+        label = flop_label(cell, activity)
+        nets = {"Q": f"q_{label}", "CLK": f"pin_{label}", "D": f"d_{label}",
+                "VDD": f"vdd_{label}", "VSS": "0"}
+        lines += [
+            f"Vdd_{label} vdd_{label} 0 {{vdd}}",
+            f"Xclock_{label} ck_{label} clk buffer_clock 0 {BUFFER}",
+            f"Vpin_{label} ck_{label} pin_{label} 0",
+            f"Bpin_{label} into_{label} 0 V=max(i(Vpin_{label}), 0)",
+            f"Xdata_{label} d_{label} data_{activity.tag} buffer_data 0 {BUFFER}",
+            instance(label, cell, nets),
+            f"Xload_{label} y_{label} q_{label} load 0 {LOAD}",
+            f"Cload_{label} q_{label} 0 {LOAD_CAP}",
+        ]
 
-    width = f"{REFERENCE_WIDTH:g}u"
-    length = f"{REFERENCE_LENGTH:g}u"
+    if reference:
+        width = f"{REFERENCE_WIDTH:g}u"
+        length = f"{REFERENCE_LENGTH:g}u"
+        lines += [
+            "",
+            "* gate charge per area of devices driven like CLK, with the extracted",
+            "* devices' pre_layout=0, so that overlap and fringe come from the wiring",
+            "Vgate_nmos clk gate_nmos 0",
+            "Vgate_pmos clk gate_pmos 0",
+            f"Xgate_nmos 0 gate_nmos 0 0 sg13_lv_nmos w={width} l={length} pre_layout=0",
+            f"Xgate_pmos reference gate_pmos reference reference sg13_lv_pmos w={width} "
+            f"l={length} pre_layout=0",
+            "Bgate_nmos into_nmos 0 V=max(i(Vgate_nmos), 0)",
+            "Bgate_pmos into_pmos 0 V=max(i(Vgate_pmos), 0)",
+        ]
     lines += [
-        "",
-        "* gate charge per area of devices driven like CLK, with the extracted",
-        "* devices' pre_layout=0, so that overlap and fringe come from the wiring",
-        "Vgate_nmos clk gate_nmos 0",
-        "Vgate_pmos clk gate_pmos 0",
-        f"Xgate_nmos 0 gate_nmos 0 0 sg13_lv_nmos w={width} l={length} pre_layout=0",
-        f"Xgate_pmos reference gate_pmos reference reference sg13_lv_pmos w={width} "
-        f"l={length} pre_layout=0",
-        "Bgate_nmos into_nmos 0 V=max(i(Vgate_nmos), 0)",
-        "Bgate_pmos into_pmos 0 V=max(i(Vgate_pmos), 0)",
         "",
         "* analysis",
         "* Gear, because trapezoidal ringing inflates the positive part of a pin",
@@ -216,50 +226,90 @@ def deck(cells, kits=KIT_FLOPS, max_step=MAX_STEP):
         "* charges over the measured cycles, in C, and least VDD current, in A",
     ]
     span = f"from={_ns(start)} to={_ns(end)}"
-    for cell in chosen:
-        for activity in ACTIVITIES:
-            label = flop_label(cell, activity)
-            lines += [
-                f".meas tran sum_vdd_{label} integ i(Vdd_{label}) {span}",
-                f".meas tran sum_pin_{label} integ v(into_{label}) {span}",
-                f".meas tran least_vdd_{label} min i(Vdd_{label}) {span}",
-            ]
-    lines += [f".meas tran sum_gate_{kind} integ v(into_{kind}) {span}"
-              for kind in ("nmos", "pmos")]
+    for activity in activities:
+        label = flop_label(cell, activity)
+        lines += [
+            f".meas tran sum_vdd_{label} integ i(Vdd_{label}) {span}",
+            f".meas tran sum_pin_{label} integ v(into_{label}) {span}",
+            f".meas tran least_vdd_{label} min i(Vdd_{label}) {span}",
+        ]
+    if reference:
+        lines += [f".meas tran sum_gate_{kind} integ v(into_{kind}) {span}"
+                  for kind in ("nmos", "pmos")]
 
-    area = REFERENCE_WIDTH * REFERENCE_LENGTH
-    lines += ["", "* per cycle in fC, peak in uA, and the supply in V",
-              ".meas tran supply_voltage param='vdd'"]
-    for cell in chosen:
-        for activity in ACTIVITIES:
-            label = flop_label(cell, activity)
-            lines += [
-                f".meas tran vdd_charge_{label} param='-sum_vdd_{label}/{MEASURED}*1e15'",
-                f".meas tran clk_pin_charge_{label} param='sum_pin_{label}/{MEASURED}*1e15'",
-                f".meas tran peak_current_{label} param='-least_vdd_{label}*1e6'",
-            ]
-    lines += [f".meas tran gate_charge_area_{kind} param='sum_gate_{kind}/{MEASURED}*1e15/{area:g}'"
-              for kind in ("nmos", "pmos")]
+    lines += ["", "* per cycle in fC, peak in uA" + (", and the supply in V" if reference else "")]
+    if reference:
+        lines.append(".meas tran supply_voltage param='vdd'")
+    for activity in activities:
+        label = flop_label(cell, activity)
+        lines += [
+            f".meas tran vdd_charge_{label} param='-sum_vdd_{label}/{MEASURED}*1e15'",
+            f".meas tran clk_pin_charge_{label} param='sum_pin_{label}/{MEASURED}*1e15'",
+            f".meas tran peak_current_{label} param='-least_vdd_{label}*1e6'",
+        ]
+    if reference:
+        area = REFERENCE_WIDTH * REFERENCE_LENGTH
+        lines += [f".meas tran gate_charge_area_{kind} "
+                  f"param='sum_gate_{kind}/{MEASURED}*1e15/{area:g}'"
+                  for kind in ("nmos", "pmos")]
 
     lines += ["", f"* Q {SAMPLE_LEAD:g} ns before each next edge, which holds the D of its edge"]
-    for cell in chosen:
-        for activity in ACTIVITIES:
-            label = flop_label(cell, activity)
-            for k in measured_edges():
-                at = edge_time(k + 1) - SAMPLE_LEAD
-                lines.append(f".meas tran q_{label}_edge{k} find v(q_{label}) at={_ns(at)}")
+    for activity in activities:
+        label = flop_label(cell, activity)
+        for k in measured_edges():
+            at = edge_time(k + 1) - SAMPLE_LEAD
+            lines.append(f".meas tran q_{label}_edge{k} find v(q_{label}) at={_ns(at)}")
 
-    # ngspice -b runs the analysis itself, and a run command here would run it twice
-    lines += ["", ".control", "set num_threads=1", ".endc", "", ".end"]
+    # ngspice -b runs the analysis itself, so the deck has no run command
+    lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def check_deck():
-    """The kit flop alone at a finer step, for the second run of its figures."""
-    return deck([], kits=(KIT_FLOP,), max_step=CHECK_STEP)
+def bench_jobs(cells, kits=KIT_FLOPS):
+    """One run a cell, drawn cells first, then the kit flops; the reference
+    devices go in the run of sg13g2_dfrbp_1 only."""
+    return [Job(cell.name, deck(cell, reference=cell.name == KIT_FLOP))
+            for cell in bench_cells(cells, kits)]
 
 
-# reading the run
+def check_deck(activity):
+    """The kit flop at one activity and a finer step, for the second run of its figures."""
+    return deck(kit_cell(KIT_FLOP), activities=(activity,), max_step=CHECK_STEP)
+
+
+def merge(runs):
+    """The figures of every run, {run name: {name: value}}, as one dict;
+    StudyError for a run without figures or a name printed by two runs."""
+    merged, printed_by = {}, {}
+    for run_name, figures in runs.items():
+        if not figures:
+            raise StudyError(f"power: run {run_name} printed no figure")
+        for name, value in figures.items():
+            if name in printed_by:
+                raise StudyError(f"power: {name} printed by both run {printed_by[name]} "
+                                 f"and run {run_name}")
+            printed_by[name] = run_name
+            merged[name] = value
+    return merged
+
+
+def read_runs(folder, cells, kits=KIT_FLOPS):
+    """Merged figures of the run.log of every run of the bench under folder."""
+    folder = Path(folder)
+    return merge({cell.name: read_figures(folder / cell.name / "run.log")
+                  for cell in bench_cells(cells, kits)})
+
+
+def run(setting, cells):
+    """One run a listed cell and a kit flop at signoff's corner; the locked
+    figures first, then those of every cell."""
+    jobs = bench_jobs(cells)
+    runs = run_jobs(NAME, setting, jobs)
+    figures = merge({job.name: read_figures(runs[job.name].folder / "run.log") for job in jobs})
+    return summarise(figures, cells)
+
+
+# reading the runs
 def flop_figures(figures, cell, activity, where="power"):
     """VDD charge, CLK pin charge, peak VDD current and Q samples of one flop."""
     label = flop_label(cell, activity)
@@ -378,7 +428,10 @@ def summarise(figures, cells, kits=KIT_FLOPS):
     for cell in chosen:
         flops, short = data[cell.name], cell.short
         for activity in ACTIVITIES:
-            out[f"charge_fc_{short}_{activity.tag}"] = charge(flops[activity.tag])
+            flop = flops[activity.tag]
+            out[f"charge_fc_{short}_{activity.tag}"] = charge(flop)
+            out[f"vdd_charge_{short}_{activity.tag}"] = flop["vdd"]
+            out[f"clk_pin_charge_{short}_{activity.tag}"] = flop["pin"]
         out[f"charge_fc_{short}_idle"] = fit_points(flops)[0][1]
         out[f"slope_fc_{short}"] = lines[cell.name].slope
         out[f"intercept_fc_{short}"] = lines[cell.name].intercept
@@ -392,11 +445,6 @@ def summarise(figures, cells, kits=KIT_FLOPS):
         out[f"alpha_lim_{short}_{reference}"] = alpha
     out.update(PAPER)
     return out
-
-
-def post():
-    folder = run_folder()
-    return summarise(read_figures(folder / "run.log"), drawn_cells())
 
 
 # hand check of the idle CLK pin charge

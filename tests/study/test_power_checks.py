@@ -1,47 +1,25 @@
 # Hand checks of the power bench
 
 import os
-import subprocess
+from pathlib import Path
 
 import pytest
 
-from dotgen import ROOT
+from dotgen import ROOT, ngspice
 from dotgen.study import drawn_cells, kit_cell, need, read_figures
 from dotgen.study import power
+from dotgen.study.runs import Setting, with_includes
 
 CORNERS = ["typ", "slow"]
-# the power bench's folders of the last `signoff run`
-RUNS = ROOT / "build" / "signoff" / "dotgen" / "spec" / "power"
+COMMAND = "signoff run signoff/dotgen.toml"
+# The power bench's corner folders of the last `signoff run`. Set
+# DOTGEN_POWER_RUNS to a folder of the same layout, such as a copy of the
+# corner folders of `signoff sim`, to check those runs instead.
+RUNS = Path(os.environ.get("DOTGEN_POWER_RUNS")
+            or ROOT / "build" / "signoff" / "dotgen" / "spec" / "power")
 
-# the kit flop alone at a finer step, on a configuration of its own
+# the kit flop at a finer step, one run an activity
 CHECKS = ROOT / "build" / "power_checks"
-CONFIG = CHECKS / "power_check.toml"
-CHECK_BENCH = "kit_flop"
-CHECK_RUN = ROOT / "build" / "signoff" / "power_check.sim.kit_flop" / "spec" / "kit_flop" / "typ"
-CONFIG_TEXT = f"""# Written by tests/build/test_power_checks.py
-kind = "cells"
-kit = "ihp-sg13g2"
-
-# signoff reads a typical and a slow corner, and the check runs at typ only
-[[corner]]
-name = "typ"
-process = "tt"
-vdd = 1.20
-temp = 25
-
-[[corner]]
-name = "slow"
-process = "ss"
-vdd = 1.08
-temp = 125
-
-[spice]
-init = ["set num_threads=1"]
-
-[[bench]]
-name = "{CHECK_BENCH}"
-deck = "build/power_checks/kit_flop.sp"
-"""
 
 # The two-point line and the least-squares line differ only by the bend of
 # charge over activity, a few percent; a factor of 2 falls far outside.
@@ -49,19 +27,32 @@ ALPHA_TOLERANCE = 0.10
 # A finer step moves the kit flop's charges by well under 1% and its peak
 # current by about 1%.
 STEP_TOLERANCE = {"vdd": 0.02, "pin": 0.02, "peak": 0.03}
+# the bench prints 6 significant digits
+PRINTED_TOLERANCE = 1e-5
+
+
+def significant(deck):
+    """Lines of a deck without comments, blank lines and signoff's includes."""
+    lines = [line.rstrip() for line in deck.splitlines()]
+    return [line for line in lines if line and not line.startswith(("*", ".include"))]
 
 
 def finished_run(corner):
-    """Run folder of the power bench at corner, which must hold the current deck."""
+    """Corner folder of the power bench, whose runs must hold the current decks."""
     folder = RUNS / corner
-    command = "signoff run signoff/dotgen.toml"
-    for name in ("run.sp", "run.log", "cells.spice"):
-        assert (folder / name).is_file(), f"{folder / name} missing: run `{command}` first"
-    ran = set((folder / "run.sp").read_text().splitlines())
-    deck = power.deck(drawn_cells()).splitlines()[1:]
-    stale = [line for line in deck if line.strip() and not line.startswith("*")
-             and line not in (".end", ".control", ".endc") and line not in ran]
-    assert not stale, f"{folder} ran another deck ({stale[0]}): run `{command}` again"
+    for name in ("command.log", "header.spice", "cells.spice"):
+        assert (folder / name).is_file(), f"{folder / name} missing: run `{COMMAND}` first"
+    for job in power.bench_jobs(drawn_cells()):
+        for name in ("deck.sp", "run.log"):
+            path = folder / job.name / name
+            assert path.is_file(), f"{path} missing: run `{COMMAND}` first"
+        ran = significant((folder / job.name / "deck.sp").read_text())
+        current = significant(job.deck)
+        if ran != current:
+            other = ([line for line in current if line not in ran]
+                     + [line for line in ran if line not in current] + ["lines in another order"])
+            pytest.fail(f"{folder / job.name} ran another deck ({other[0]}): "
+                        f"run `{COMMAND}` again")
     return folder
 
 
@@ -79,9 +70,20 @@ def cpu_seconds(log):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_printed_figures_come_from_the_runs(corner):
+    folder = finished_run(corner)
+    printed = read_figures(folder / "command.log")
+    out = power.summarise(power.read_runs(folder, drawn_cells()), drawn_cells())
+    print(f"\n  {corner}: {len(out)} figures printed in {folder / 'command.log'}")
+    for name, value in out.items():
+        assert need(printed, name, folder / "command.log") == pytest.approx(
+            value, rel=PRINTED_TOLERANCE), name
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_idle_clk_pin_charge_against_gates(corner):
     folder = finished_run(corner)
-    figures = read_figures(folder / "run.log")
+    figures = power.read_runs(folder, drawn_cells())
     vdd = need(figures, "supply_voltage", folder)
     for cell in gated_cells():
         hand = power.clk_pin_hand(folder / "cells.spice", cell.name, figures, vdd)
@@ -96,8 +98,8 @@ def test_idle_clk_pin_charge_against_gates(corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_alpha_lim_against_two_points(corner):
     folder = finished_run(corner)
-    figures = read_figures(folder / "run.log")
-    out = power.summarise(figures, drawn_cells())
+    figures = power.read_runs(folder, drawn_cells())
+    printed = read_figures(folder / "command.log")
 
     def charge(short, tag):
         return (need(figures, f"vdd_charge_{short}_{tag}", folder)
@@ -107,39 +109,38 @@ def test_alpha_lim_against_two_points(corner):
         return (charge(short, "idle0") + charge(short, "idle1")) / 2, charge(short, "full")
 
     kit_idle, kit_full = points(kit_cell(power.KIT_FLOP).short)
+    fitted = {}
     for cell in gated_cells():
         idle, full = points(cell.short)
         two_point = (kit_idle - idle) / ((full - idle) - (kit_full - kit_idle))
-        fitted = out[f"alpha_lim_{cell.short}_dfrbp_1"]
-        print(f"\n  {cell.name} at {corner}: alpha_lim {fitted:.4g} from the fitted lines, "
-              f"{two_point:.4g} from the idle and full-activity charges")
-        assert fitted == pytest.approx(two_point, rel=ALPHA_TOLERANCE)
-    assert out["alpha_lim"] == min(out[f"alpha_lim_{c.short}_dfrbp_1"] for c in gated_cells())
+        fitted[cell.name] = need(printed, f"alpha_lim_{cell.short}_dfrbp_1", folder)
+        print(f"\n  {cell.name} at {corner}: alpha_lim {fitted[cell.name]:.4g} from the fitted "
+              f"lines, {two_point:.4g} from the idle and full-activity charges")
+        assert fitted[cell.name] == pytest.approx(two_point, rel=ALPHA_TOLERANCE)
+    assert need(printed, "alpha_lim", folder) == min(fitted.values())
 
 
-def test_kit_flop_against_a_finer_step():
+@pytest.mark.parametrize("activity", power.ACTIVITIES, ids=lambda activity: activity.tag)
+def test_kit_flop_against_a_finer_step(activity):
     folder = finished_run("typ")
-    base = read_figures(folder / "run.log")
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    CHECKS.mkdir(parents=True, exist_ok=True)
-    (CHECKS / "kit_flop.sp").write_text(power.check_deck())
-    CONFIG.write_text(CONFIG_TEXT)
-    print(f"\n  signoff sim {CONFIG.relative_to(ROOT)} {CHECK_BENCH} at {power.CHECK_STEP}")
-    done = subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), CHECK_BENCH,
-                           "--corner", "typ"], cwd=ROOT, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    fine = read_figures(CHECK_RUN / "run.log")
-    print(f"  {cpu_seconds(CHECK_RUN / 'run.log'):.0f} s of analysis at {power.CHECK_STEP}, "
-          f"{cpu_seconds(folder / 'run.log'):.0f} s for the whole deck at {power.MAX_STEP}")
+    base = power.read_runs(folder, drawn_cells())
+    setting = Setting(CHECKS / activity.tag, "typ", folder / "header.spice",
+                      folder / "cells.spice")
+    print(f"\n  {power.KIT_FLOP} at {activity.tag}, {power.CHECK_STEP} step, "
+          f"in {setting.folder}")
+    run = ngspice.run(setting.folder, with_includes(power.check_deck(activity), setting),
+                      f"power check {activity.tag}")
+    fine = read_figures(run.folder / "run.log")
+    print(f"  CPU {run.cpu:.0f} s at {power.CHECK_STEP} for this activity, "
+          f"{cpu_seconds(folder / power.KIT_FLOP / 'run.log'):.0f} s of analysis for the "
+          f"kit flop's six activities at {power.MAX_STEP}")
 
     kit = kit_cell(power.KIT_FLOP)
-    vdd = need(fine, "supply_voltage", CHECK_RUN)
-    for activity in power.ACTIVITIES:
-        default = power.flop_figures(base, kit, activity, folder)
-        finer = power.flop_figures(fine, kit, activity, CHECK_RUN)
-        assert power.missed(finer["samples"], activity, vdd) == 0, activity.tag
-        for key, tolerance in STEP_TOLERANCE.items():
-            print(f"  {activity.tag} {key}: {default[key]:.5g} at {power.MAX_STEP}, "
-                  f"{finer[key]:.5g} at {power.CHECK_STEP}")
-            assert default[key] == pytest.approx(finer[key], rel=tolerance), (activity.tag, key)
+    vdd = need(base, "supply_voltage", folder)
+    default = power.flop_figures(base, kit, activity, folder)
+    finer = power.flop_figures(fine, kit, activity, run.folder)
+    assert power.missed(finer["samples"], activity, vdd) == 0, activity.tag
+    for key, tolerance in STEP_TOLERANCE.items():
+        print(f"  {key}: {default[key]:.5g} at {power.MAX_STEP}, "
+              f"{finer[key]:.5g} at {power.CHECK_STEP}")
+        assert default[key] == pytest.approx(finer[key], rel=tolerance), (activity.tag, key)

@@ -64,14 +64,25 @@ def test_configuration_runs_every_study_bench_of_the_rows():
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads(LIMITS.read_text())
     benches = {entry["name"]: entry for entry in config["bench"]}
-    named = {row["figure"].split(".")[0] for row in limits["spec"] + limits["goal"]}
-    print(f"benches {sorted(benches)}, named by rows and goals {sorted(named)}")
+    named = {row["figure"].split(".")[0] for row in limits["spec"]}
+    drawn = [cell["name"] for cell in all_cells() if cell["drawn"]]
+    print(f"benches {sorted(benches)}, named by rows {sorted(named)}")
     # the counter bench waits for the counter block
     assert named - set(benches) == {"counter"}
-    for name in signoff_config.DECK_BENCHES:
-        assert benches[name]["deck"] == f"build/study/{name}.sp"
-        assert benches[name]["post"] == f"python3 -m dotgen.study post {name}"
-    assert "no_corners" in benches["keeper"] and "deck" not in benches["keeper"]
+    for name, kit_cells, minutes, _ in signoff_config.COMMAND_BENCHES:
+        entry = benches[name]
+        assert entry["command"] == f"python3 -m dotgen.study run {name}"
+        assert entry["cell"] == drawn + kit_cells
+        assert entry["minutes"] == minutes >= 20
+        assert "deck" not in entry and "post" not in entry
+    assert "no_corners" in benches["keeper"]
+    assert not any("no_corners" in entry for name, entry in benches.items() if name != "keeper")
+
+
+def test_configuration_holds_no_spec_row_of_its_own():
+    # every row is the locked specification's
+    config = tomllib.loads(CONFIG.read_text())
+    assert "spec" not in config and "goal" not in config
 
 
 def test_each_fault_patch_says_it_is_a_test_bug():
@@ -182,8 +193,7 @@ def test_pending_holds_exactly_the_undrawn_cells():
 
 def rows_naming_nothing(pending_path):
     limits = tomllib.loads(LIMITS.read_text())
-    names = {"spec": [row["name"] for row in limits.get("spec", [])]
-             + [name for name, _, _ in signoff_config.goal_rows()],
+    names = {"spec": [row["name"] for row in limits.get("spec", [])],
              "goals": [goal["figure"] for goal in limits.get("goal", [])]}
 
     # match each spec or goal row against the locked entries
@@ -212,7 +222,9 @@ def test_pending_row_of_no_locked_entry_is_found(tmp_path):
                        "dotgen:goals:power.*             waits for the power bench\n")
     stray = rows_naming_nothing(pending)
     print(f"  found: {stray}")
-    assert stray == ["dotgen:spec:keeper_ratios", "dotgen:goals:power.alpha_limit"]
+    # the locked limits hold no goal, so every goals row names nothing
+    assert stray == ["dotgen:spec:keeper_ratios", "dotgen:goals:power.alpha_limit",
+                     "dotgen:goals:power.*"]
 
 def test_garbled_pending_fails():
     with pytest.raises(ValueError) as caught:
@@ -226,37 +238,3 @@ def test_missing_pending_fails(tmp_path):
         read_pending(tmp_path / "pending")
     print(f"  refused: {caught.value}")
     assert "cannot be read" in str(caught.value)
-
-
-# stand-in rows for goals on bench figures
-
-def test_goal_rows_copy_each_bound(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[goal]]\nfigure = "paper.setup_ratio"\nmax = 2.0\n\n'
-                      '[[goal]]\nfigure = "power.alpha_lim"\n\n'
-                      '[[goal]]\nfigure = "core_area_um2"\nmax = 10\n\n'
-                      '[[goal]]\nfigure = "keeper.least"\nmin = 2.0\nmax = 9.0\n')
-    rows = signoff_config.goal_rows(limits)
-    print(f"  {rows}")
-    assert rows == [("goal_paper_setup_ratio", "paper.setup_ratio", {"max": 2.0}),
-                    ("goal_power_alpha_lim", "power.alpha_lim", {}),
-                    ("goal_keeper_least", "keeper.least", {"min": 2.0, "max": 9.0})]
-
-
-def test_goal_row_of_no_bound_is_stretch():
-    text = render(CELLS)
-    block = text.split('name = "goal_power_alpha_lim"')[1].split("[[")[0]
-    print(f"  {block.strip()}")
-    assert "stretch = true" in block and "max" not in block and "min" not in block
-    block = text.split('name = "goal_paper_setup_hold_setup_ratio"')[1].split("[[")[0]
-    assert "max = 2.0" in block and "stretch" not in block
-
-
-def test_garbled_limits_fail(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text("[[goal]\nfigure = \n")
-    with pytest.raises(ValueError, match="cannot be read"):
-        signoff_config.goal_rows(limits)
-    with pytest.raises(ValueError, match="cannot be read"):
-        signoff_config.goal_rows(tmp_path / "absent.toml")
-

@@ -1,13 +1,18 @@
-# Capture bench tests, without ngspice
+# Capture bench tests
 
+import os
 import re
 import shutil
+import subprocess
 
 import pytest
 
 from dotgen import ROOT
+from dotgen import ngspice
+from dotgen.ngspice import Run
 from dotgen.study import StudyCell, StudyError, capture
 from dotgen.study.__main__ import main
+from dotgen.study.runs import Setting
 
 CASES = ROOT / "tests" / "cases" / "study" / "capture"
 LIBS = {"typ": CASES / "typ.lib", "slow": CASES / "slow.lib"}
@@ -20,23 +25,42 @@ WITH_RESET = StudyCell("dotgen_ncdffr_1", "nc2mos", True, True,
 HIGH_EDGES = [k for k, step in enumerate(capture.SEQUENCE) if step.value == 1]
 
 
-def folder(tmp_path, case, rows=None, log=None):
-    """A run folder holding the case as the deck's wave file."""
-    shutil.copy(CASES / case, tmp_path / capture.WAVE_FILE)
-    count = len((CASES / case).read_text().splitlines()) - 1
-    if log is None:
-        log = f"No. of Data Rows : {count}\nwave rows {count if rows is None else rows}\n"
-    (tmp_path / "run.log").write_text(log)
-    return tmp_path
+def setting(tmp_path, corner="typ"):
+    return Setting(tmp_path, corner, tmp_path / "header.spice", tmp_path / "cells.spice")
 
 
-def post(tmp_path, case, cells=(ONE,), **options):
-    return capture.post(folder(tmp_path, case, **options), "typ", list(cells), LIBS)
+def fake_runs(monkeypatch, cases, logs=None, seen=None):
+    """Stand in for run_jobs: each job's run folder gets its cell's case as
+    the wave file, and a log that gives the case's row count."""
+    def run_jobs(bench, setting, jobs):
+        runs = {}
+        for job in jobs:
+            folder = setting.folder / job.name
+            folder.mkdir()
+            case = CASES / cases[job.name]
+            if case.is_file():
+                shutil.copy(case, folder / capture.WAVE_FILE)
+            count = len(case.read_text().splitlines()) - 1 if case.is_file() else 140
+            log = (logs or {}).get(job.name, f"No. of Data Rows : {count}\nrows = {count:e}\n")
+            runs[job.name] = Run(folder, log, 1.0, 1.0)
+            if seen is not None:
+                seen.append((bench, job))
+        print(f"  fake runs of {bench}: {' '.join(runs)}")
+        return runs
+    monkeypatch.setattr(capture, "run_jobs", run_jobs)
+
+
+def bench(tmp_path, monkeypatch, case, cells=(ONE,), logs=None):
+    """Figures of the bench on the case, one case a cell: a file name, or
+    {cell name: file name}."""
+    cases = case if isinstance(case, dict) else {cell.name: case for cell in cells}
+    fake_runs(monkeypatch, cases, logs)
+    return capture.run(setting(tmp_path), list(cells), LIBS)
 
 
 # a run that captures every value
-def test_good(tmp_path):
-    figures = post(tmp_path, "good.txt")
+def test_good(tmp_path, monkeypatch):
+    figures = bench(tmp_path, monkeypatch, "good.txt")
     assert list(figures)[:2] == ["errors", "errors_ncdff_1"]
     assert figures["errors"] == 0 and figures["errors_ncdff_1"] == 0
     assert figures["liberty_pulse_ps_ncdff_1"] == pytest.approx(350.0)
@@ -45,11 +69,31 @@ def test_good(tmp_path):
         assert figures[f"short_slew_ps_d_{direction}_ncdff_1"] == pytest.approx(30.0, abs=0.01)
 
 
-def test_stuck_counts_every_high_edge(tmp_path):
-    figures = post(tmp_path, "stuck.txt")
+def test_one_job_a_cell(tmp_path, monkeypatch):
+    seen = []
+    fake_runs(monkeypatch, {ONE.name: "two_cells_ncdff_1.txt",
+                            TWO.name: "two_cells_ncdff_2.txt"}, seen=seen)
+    capture.run(setting(tmp_path), [ONE, TWO], LIBS)
+    assert [(name, job.name) for name, job in seen] == [("capture", ONE.name),
+                                                        ("capture", TWO.name)]
+    for cell, other in ((ONE, TWO), (TWO, ONE)):
+        deck = next(job.deck for _, job in seen if job.name == cell.name)
+        assert deck.splitlines()[0] == "Capture of every drawn sequential cell at 200 MHz"
+        assert f"Xcell_{cell.short} " in deck and f"Xcell_{other.short} " not in deck
+
+
+def test_corner_reads_its_own_liberty(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, {ONE.name: "good.txt"})
+    swapped = {"typ": LIBS["slow"], "slow": LIBS["typ"]}
+    with pytest.raises(StudyError, match=re.escape("350.0 ps at the pin, against 570.0 ps")):
+        capture.run(setting(tmp_path), [ONE], swapped)
+
+
+def test_stuck_counts_every_high_edge(tmp_path, monkeypatch):
+    figures = bench(tmp_path, monkeypatch, "stuck.txt")
     assert figures["errors"] == len(HIGH_EDGES) == 10
-    waves = capture.cell_waves(tmp_path / capture.WAVE_FILE, [ONE],
-                               capture.wave_rows(tmp_path / "run.log"))
+    case = CASES / "stuck.txt"
+    waves = capture.cell_waves(case, [ONE], len(case.read_text().splitlines()) - 1)
     edges = capture.capture_errors(waves[ONE.name], capture.SEQUENCE, capture.STYLES["nc2mos"],
                                    1.2, ONE.name)
     assert edges == HIGH_EDGES
@@ -59,15 +103,18 @@ def test_stuck_counts_every_high_edge(tmp_path):
 # 9% or 11% of VDD for 0.1 ns in the middle of a window
 @pytest.mark.parametrize("case, errors", [
     ("late_in.txt", 0), ("late_out.txt", 1), ("dip_in.txt", 0), ("dip_out.txt", 1),
-    ("short_missed.txt", 1), ("d_in.txt", 0), ("short_in.txt", 0)])
-def test_error_limits(tmp_path, case, errors):
-    figures = post(tmp_path, case)
+    ("short_missed.txt", 1), ("d_in.txt", 0), ("short_in.txt", 0), ("shorter_in.txt", 0)])
+def test_error_limits(tmp_path, monkeypatch, case, errors):
+    figures = bench(tmp_path, monkeypatch, case)
     assert (figures["errors"], figures["errors_ncdff_1"]) == (errors, errors)
 
 
-def test_short_phase_read_at_the_pin(tmp_path):
-    figures = post(tmp_path, "short_in.txt")
-    assert figures["short_phase_ps_d_rise_ncdff_1"] == pytest.approx(354.0, abs=0.01)
+# the short phase 0.9 ps longer and shorter than the Liberty's
+@pytest.mark.parametrize("case, width", [("short_in.txt", 350.9), ("shorter_in.txt", 349.1)])
+def test_short_phase_read_at_the_pin(tmp_path, monkeypatch, case, width):
+    figures = bench(tmp_path, monkeypatch, case)
+    assert figures["short_phase_ps_d_rise_ncdff_1"] == pytest.approx(width, abs=0.01)
+    assert figures["short_phase_ps_d_fall_ncdff_1"] == pytest.approx(width, abs=0.01)
 
 
 # a bench that is broken fails
@@ -75,26 +122,29 @@ def test_short_phase_read_at_the_pin(tmp_path):
     ("d_out.txt", "D at the pin is not within 10% of a rail at edge 6"),
     ("d_wrong.txt", "D at the pin is 1 at edge 6, where the bench drives 0"),
     ("clk_missing.txt", "CLK at the pin has no rise near edge 7"),
-    ("short_out.txt", "short phase before edge 12 is 356.0 ps at the pin, against 350.0 ps"),
+    ("short_out.txt", "short phase before edge 12 is 351.1 ps at the pin, against 350.0 ps"),
+    ("shorter_out.txt", "short phase before edge 12 is 348.9 ps at the pin, against 350.0 ps"),
 ])
-def test_broken_bench(tmp_path, case, match):
+def test_broken_bench(tmp_path, monkeypatch, case, match):
     with pytest.raises(StudyError, match=re.escape(match)):
-        post(tmp_path, case)
+        bench(tmp_path, monkeypatch, case)
 
 
 # cells in both orders
 @pytest.mark.parametrize("case, first, second", [
-    ("two_cells.txt", 1, 2), ("two_cells_swapped.txt", 2, 1)])
-def test_two_cells(tmp_path, case, first, second):
-    figures = post(tmp_path, case, cells=(ONE, TWO))
+    ("two_cells", 1, 2), ("two_cells_swapped", 2, 1)])
+def test_two_cells(tmp_path, monkeypatch, case, first, second):
+    figures = bench(tmp_path, monkeypatch, {ONE.name: f"{case}_ncdff_1.txt",
+                                            TWO.name: f"{case}_ncdff_2.txt"}, cells=(ONE, TWO))
+    assert list(figures)[:2] == ["errors", "errors_ncdff_1"]
     assert figures["errors"] == 3
     assert (figures["errors_ncdff_1"], figures["errors_ncdff_2"]) == (first, second)
     assert figures["liberty_pulse_ps_ncdff_2"] == pytest.approx(300.0)
     assert figures["short_phase_ps_d_fall_ncdff_2"] == pytest.approx(300.0, abs=0.01)
 
 
-def test_falling_edge_cell(tmp_path):
-    figures = post(tmp_path, "falling.txt", cells=(FALLING,))
+def test_falling_edge_cell(tmp_path, monkeypatch):
+    figures = bench(tmp_path, monkeypatch, "falling.txt", cells=(FALLING,))
     assert figures["errors_dgdffn_1"] == 1
     assert figures["liberty_pulse_ps_dgdffn_1"] == pytest.approx(250.0)
     assert figures["short_phase_ps_d_rise_dgdffn_1"] == pytest.approx(250.0, abs=0.01)
@@ -103,59 +153,51 @@ def test_falling_edge_cell(tmp_path):
 def test_falling_edge_cell_read_as_rising_fails(tmp_path):
     text = (CASES / "falling.txt").read_text().replace("dgdffn_1", "ncdff_1")
     (tmp_path / capture.WAVE_FILE).write_text(text)
-    (tmp_path / "run.log").write_text(f"wave rows {len(text.splitlines()) - 1}\n")
+    waves = capture.cell_waves(tmp_path / capture.WAVE_FILE, [ONE], len(text.splitlines()) - 1)
     with pytest.raises(StudyError, match="CLK at the pin has no rise near edge 0"):
-        capture.post(tmp_path, "typ", [ONE], LIBS)
+        capture.capture_figures(waves, [ONE], capture.SEQUENCE, 1.2, {ONE.name: 0.35})
 
 
 # missing and garbled input
 @pytest.mark.parametrize("case, match", [
     ("garbled.txt", "garbled row"), ("short_row.txt", "garbled row"),
-    ("header.txt", "header is not")])
-def test_garbled_waves(tmp_path, case, match):
+    ("header.txt", "header is not"), ("absent.txt", "waveform file missing")])
+def test_garbled_waves(tmp_path, monkeypatch, case, match):
     with pytest.raises(StudyError, match=match):
-        post(tmp_path, case)
-
-
-def test_missing_waves(tmp_path):
-    folder(tmp_path, "good.txt")
-    (tmp_path / capture.WAVE_FILE).unlink()
-    with pytest.raises(StudyError, match="waveform file missing"):
-        capture.post(tmp_path, "typ", [ONE], LIBS)
+        bench(tmp_path, monkeypatch, case)
 
 
 @pytest.mark.parametrize("log, match", [
-    ("No. of Data Rows : 140\n", "0 'wave rows' lines"),
-    ("wave rows 140\nwave rows 140\n", "2 'wave rows' lines"),
-    ("wave rows 14x\n", "garbled 'wave rows 14x'"),
-    ("wave rows 139.5\n", "not a count"),
-    ("wave rows 141\n", "140 rows, ngspice wrote 141")])
-def test_garbled_log(tmp_path, log, match):
+    ("No. of Data Rows : 140\n", "no single line 'rows = N'"),
+    ("rows = 1.400000e+02\nrows = 1.400000e+02\n", "no single line 'rows = N'"),
+    ("rows = 14x\n", "garbled line 'rows = 14x'"),
+    ("rows = 139.5\n", "not a count"),
+    ("rows = 1.410000e+02\n", "140 rows, ngspice wrote 141")])
+def test_garbled_log(tmp_path, monkeypatch, log, match):
     with pytest.raises(StudyError, match=match):
-        post(tmp_path, "good.txt", log=log)
+        bench(tmp_path, monkeypatch, "good.txt", logs={ONE.name: log})
 
 
-def test_missing_log(tmp_path):
-    folder(tmp_path, "good.txt")
-    (tmp_path / "run.log").unlink()
-    with pytest.raises(StudyError, match="run log missing"):
-        capture.post(tmp_path, "typ", [ONE], LIBS)
+def test_garbled_log_of_the_second_cell(tmp_path, monkeypatch):
+    with pytest.raises(StudyError, match=f"{TWO.name}.*no single line 'rows = N'"):
+        bench(tmp_path, monkeypatch, {ONE.name: "two_cells_ncdff_1.txt",
+                                      TWO.name: "two_cells_ncdff_2.txt"},
+              cells=(ONE, TWO), logs={TWO.name: "No. of Data Rows : 136\n"})
 
 
-def test_post_from_environment(tmp_path, monkeypatch):
-    folder(tmp_path, "good.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    assert capture.post(cells=[ONE], libraries=LIBS)["errors"] == 0
-    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    with pytest.raises(StudyError, match="SIGNOFF_CORNER"):
-        capture.post(cells=[ONE], libraries=LIBS)
+def test_failed_run_fails(tmp_path, monkeypatch):
+    def run_jobs(bench, setting, jobs):
+        raise StudyError("capture dotgen_ncdff_1: ngspice exited with 1")
+    monkeypatch.setattr(capture, "run_jobs", run_jobs)
+    with pytest.raises(StudyError, match="ngspice exited with 1"):
+        capture.run(setting(tmp_path), [ONE], LIBS)
 
 
-def test_post_without_run_folder_exits_non_zero(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert main(["post", "capture"]) == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
+def test_run_without_signoff_exits_non_zero(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["run", "capture"]) == 1
+    assert "SIGNOFF_" in capsys.readouterr().err
 
 
 # Liberty
@@ -166,11 +208,12 @@ def test_liberty_pulse():
 
 @pytest.mark.parametrize("path, match", [
     (CASES / "no_pulse.lib", "min_pulse_width"), (CASES / "missing.lib", "no such Liberty file")])
-def test_liberty_fails(tmp_path, path, match):
+def test_liberty_fails(tmp_path, monkeypatch, path, match):
     with pytest.raises(StudyError, match=match):
         capture.deck([ONE], {"typ": LIBS["typ"], "slow": path})
+    fake_runs(monkeypatch, {ONE.name: "good.txt"})
     with pytest.raises(StudyError, match=match):
-        capture.post(folder(tmp_path, "good.txt"), "typ", [ONE], {"typ": path})
+        capture.run(setting(tmp_path), [ONE], {"typ": path, "slow": LIBS["slow"]})
 
 
 # deck
@@ -208,9 +251,13 @@ def crossings(points, direction):
     return found
 
 
+# the shifts as the first pass might trim them, unequal so that each short
+# phase shows its own
 CORNER_VALUES = {
-    "typ": {"pulse_ncdff_1": 0.35e-9, "clk_buffer_skew": -0.0043e-9},
-    "slow": {"pulse_ncdff_1": 0.57e-9, "clk_buffer_skew": -0.0051e-9},
+    "typ": {"pulse_ncdff_1": 0.35e-9, "shift_ncdff_1_12": -0.0043e-9,
+            "shift_ncdff_1_15": 0.0021e-9},
+    "slow": {"pulse_ncdff_1": 0.57e-9, "shift_ncdff_1_12": 0.0062e-9,
+             "shift_ncdff_1_15": -0.0051e-9},
 }
 
 
@@ -222,7 +269,11 @@ def test_deck_text():
            "(abs(vdd-1.08) < 0.005 ? 5.7e-10 : (-1))'" in lines
     assert ".param clk_buffer_skew = 'abs(vdd-1.20) < 0.005 ? -4.3e-12 : " \
            "(abs(vdd-1.08) < 0.005 ? -5.1e-12 : (-1))'" in lines
-    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+    for k in (12, 15):
+        assert f".param shift_ncdff_1_{k} = 'clk_buffer_skew'" in lines
+        assert f".csparam first_shift_ncdff_1_{k} = 'shift_ncdff_1_{k}'" in lines
+    assert ".csparam half_vdd = 'vdd/2'" in lines
+    assert ".csparam liberty_pulse_ncdff_1 = 'pulse_ncdff_1'" in lines
     assert "Vvdd_ncdff_1 vdd_ncdff_1 0 {vdd}" in lines
     assert "Xclk_ncdff_1 clk_ncdff_1 clk_ramp_ncdff_1 vbuffer 0 sg13g2_buf_2" in lines
     assert "Xd_ncdff_1 d_ncdff_1 d_ramp_ncdff_1 vbuffer 0 sg13g2_buf_2" in lines
@@ -230,11 +281,39 @@ def test_deck_text():
     assert "Xload_ncdff_1 qb_ncdff_1 q_ncdff_1 vbuffer 0 sg13g2_inv_1" in lines
     assert "Cq_ncdff_1 q_ncdff_1 0 5f" in lines
     assert ".tran 10p 122.0000n 0 20p" in lines
-    assert "wrdata capture.txt v(clk_ncdff_1) v(d_ncdff_1) v(q_ncdff_1)" in lines
-    assert 'echo "wave rows $&rows"' in lines
-    # nothing else is printed that reads as a figure
-    assert not [line for line in lines if re.match(r"\s*(print|meas|\.meas|echo)\b", line)
-                and "wave rows" not in line]
+    # the row count is the one line printed
+    assert [line for line in lines if re.match(r"\s*(print|echo|\.meas|\.print)\b", line)] \
+        == ["print rows"]
+
+
+def control(deck):
+    lines = deck.splitlines()
+    return lines[lines.index(".control") + 1:lines.index(".endc")]
+
+
+def test_deck_trims_each_short_phase():
+    """The first pass runs to just after edge 15, measures the phases before
+    edges 12 and 15 at the pin, moves each opening edge by its phase's
+    error, and the full run follows the reset."""
+    lines = control(capture.deck([ONE], LIBS))
+    print("\n".join(lines))
+    trims = []
+    for k, edge in ((12, 62.5), (15, 77.5)):
+        name = f"ncdff_1_{k}"
+        trims += [
+            f"meas tran open_{name} when v(clk_ncdff_1)=$&half_vdd fall=last "
+            f"from={edge - 2.5:.4f}n to={edge:.4f}n",
+            f"meas tran close_{name} when v(clk_ncdff_1)=$&half_vdd rise=1 "
+            f"from={edge - 0.5:.4f}n to={edge + 0.5:.4f}n",
+            f"let trim_{name} = first_shift_{name} + close_{name} - open_{name} "
+            f"- liberty_pulse_ncdff_1",
+            f"alterparam shift_{name} = $&trim_{name}"]
+    assert lines == [
+        "set wr_singlescale", "set wr_vecnames", "",
+        "* first pass: each short phase at the pin", "tran 10p 78.0000n 0 20p",
+        *trims, "reset", "", "* pin waveforms, one time column", "run",
+        "wrdata capture.txt v(clk_ncdff_1) v(d_ncdff_1) v(q_ncdff_1)",
+        "let rows = length(time)", "print rows"]
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -258,13 +337,13 @@ def test_deck_schedule(corner):
         assert len(changes) == 1
         assert level(clk, changes[0]) == (1 if step.change in ("high", "short") else 0)
 
-    # the short low phases of the ideal ramp, the Liberty's less the skew
+    # the short low phases of the ideal ramp, the Liberty's less each one's shift
     for k, step in enumerate(capture.SEQUENCE):
         fall = max(t for t in falls if t < rises[k]) if k else None
         width = rises[k] - fall if fall else None
         if step.change == "short":
-            assert width == pytest.approx(values["pulse_ncdff_1"] - values["clk_buffer_skew"],
-                                          abs=1e-15)
+            assert width == pytest.approx(values["pulse_ncdff_1"]
+                                          - values[f"shift_ncdff_1_{k}"], abs=1e-15)
         elif k:
             assert width == pytest.approx(2.5e-9, abs=1e-15)
 
@@ -275,6 +354,9 @@ def test_deck_two_cells():
         assert f"Vvdd_{short} vdd_{short} 0 {{vdd}}" in deck
         assert f"Xcell_{short} q_{short} clk_{short} d_{short} vdd_{short} 0 dotgen_{short}" in deck
         assert f"\nVclk_{short} clk_ramp_{short} 0 PWL(" in deck
+        for k in (12, 15):
+            assert f"\nalterparam shift_{short}_{k} = $&trim_{short}_{k}\n" in deck
+        assert f"- liberty_pulse_{short}\n" in deck
     assert "(abs(vdd-1.08) < 0.005 ? 5e-10 : (-1))" in deck
     assert ("wrdata capture.txt v(clk_ncdff_1) v(d_ncdff_1) v(q_ncdff_1) v(clk_ncdff_2) "
             "v(d_ncdff_2) v(q_ncdff_2)") in deck
@@ -295,14 +377,24 @@ def test_deck_cell_missing_from_liberty():
 def test_deck_falling_edge_cell():
     deck = capture.deck([FALLING], LIBS)
     clk = pwl(deck, "Vclk_dgdffn_1", {"pulse_dgdffn_1": 0.25e-9,
-                                      "clk_buffer_skew": -0.0043e-9})
+                                      "shift_dgdffn_1_12": 0.0043e-9,
+                                      "shift_dgdffn_1_15": -0.0021e-9})
     assert clk[0] == (0.0, 1)
     falls = crossings(clk, "fall")
     assert falls == pytest.approx([(2.5 + 5 * k) * 1e-9 for k in range(24)], abs=1e-15)
-    rise = max(t for t in crossings(clk, "rise") if t < falls[12])
-    assert falls[12] - rise == pytest.approx(0.25e-9 + -0.0043e-9, abs=1e-15)
+    for k, shift in ((12, 0.0043e-9), (15, -0.0021e-9)):
+        rise = max(t for t in crossings(clk, "rise") if t < falls[k])
+        assert falls[k] - rise == pytest.approx(0.25e-9 - shift, abs=1e-15)
     assert "Xcell_dgdffn_1 q_dgdffn_1 clk_dgdffn_1 d_dgdffn_1 vdd_dgdffn_1 0 dotgen_dgdffn_1" \
         in deck
+
+    # the skew's sign turns with the active edge, and so do the measures
+    lines = deck.splitlines()
+    assert ".param shift_dgdffn_1_12 = '-clk_buffer_skew'" in lines
+    assert "meas tran open_dgdffn_1_12 when v(clk_dgdffn_1)=$&half_vdd rise=last " \
+           "from=60.0000n to=62.5000n" in lines
+    assert "meas tran close_dgdffn_1_12 when v(clk_dgdffn_1)=$&half_vdd fall=1 " \
+           "from=62.0000n to=63.0000n" in lines
 
 
 @pytest.mark.parametrize("cell, match", [
@@ -325,3 +417,47 @@ def test_deck_unmodelled_cell(cell, match):
 def test_bad_schedule(steps, match):
     with pytest.raises(StudyError, match=match):
         capture.check_steps(steps)
+
+
+# trim through a skewed buffer, in ngspice without the kit
+STAND_INS = """
+* stand-ins: a buffer whose rise is slower than its fall, and wires
+.param vdd = 1.2
+.subckt sg13g2_buf_2 X A VDD VSS
+B1 X VSS I = '(v(X) - v(A)) * (v(A) > v(X) ? 0.5m : 1m)'
+C1 X VSS 20f
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+R1 Y A 1k
+.ends
+.subckt dotgen_ncdff_1 Q CLK D VDD VSS
+R1 Q D 1k
+.ends
+"""
+
+
+def stand_in_phases(folder, deck):
+    """The short phases (ps) at the pin of the deck run on the stand-ins."""
+    folder.mkdir()
+    title, _, body = deck.partition("\n")
+    (folder / "deck.sp").write_text(f"{title}\n{STAND_INS}\n{body}")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not ngspice.errors(log), log[-2000:]
+    wave = capture.cell_waves(folder / capture.WAVE_FILE, [ONE], ngspice.rows(log))[ONE.name]
+    phases = [capture.short_phase(wave, k, capture.STYLES["nc2mos"], 1.2, ONE.name)[0] * 1e12
+              for k in (12, 15)]
+    print(f"  {folder.name}: short phases {phases[0]:.3f} and {phases[1]:.3f} ps")
+    return phases
+
+
+def test_trim_meets_the_liberty_pulse_through_a_skewed_buffer(tmp_path):
+    deck = capture.deck([ONE], LIBS)
+    first, _, rest = deck.partition("* first pass: each short phase at the pin\n")
+    untrimmed = first + rest.partition("reset\n")[2]
+    assert "alterparam" not in untrimmed and untrimmed != deck
+    assert all(abs(phase - 350.0) > 10 for phase in stand_in_phases(tmp_path / "untrimmed",
+                                                                     untrimmed))
+    assert stand_in_phases(tmp_path / "trimmed", deck) == pytest.approx([350.0, 350.0], abs=0.1)

@@ -6,34 +6,74 @@ import shutil
 import pytest
 
 from dotgen import ROOT
+from dotgen.ngspice import Run
 from dotgen.study import StudyCell, StudyError, glitch
 from dotgen.study.__main__ import main
+from dotgen.study.capture import cell_waves
+from dotgen.study.runs import Setting
 
 CASES = ROOT / "tests" / "cases" / "study" / "glitch"
+CAPTURE_CASES = ROOT / "tests" / "cases" / "study" / "capture"
 PORTS = ("Q", "CLK", "D", "VDD", "VSS")
 ONE = StudyCell("dotgen_ncdff_1", "nc2mos", False, True, PORTS)
 TWO = StudyCell("dotgen_ncdff_2", "nc2mos", False, True, PORTS)
 MISSING_LIBS = {"typ": CASES / "missing.lib", "slow": CASES / "missing.lib"}
 
 
-def folder(tmp_path, case, rows=None):
-    shutil.copy(CASES / case, tmp_path / glitch.WAVE_FILE)
-    count = len((CASES / case).read_text().splitlines()) - 1
-    (tmp_path / "run.log").write_text(f"wave rows {count if rows is None else rows}\n")
-    return tmp_path
+def setting(tmp_path):
+    return Setting(tmp_path, "typ", tmp_path / "header.spice", tmp_path / "cells.spice")
 
 
-def post(tmp_path, case, cells=(ONE,), **options):
-    return glitch.post(folder(tmp_path, case, **options), "typ", list(cells))
+def fake_runs(monkeypatch, cases, rows=None, seen=None, folder=CASES):
+    """Stand in for run_jobs: each job's run folder gets its cell's case as
+    the wave file, and a log that gives the case's row count (or rows)."""
+    def run_jobs(bench, setting, jobs):
+        runs = {}
+        for job in jobs:
+            run_folder = setting.folder / job.name
+            run_folder.mkdir()
+            case = folder / cases[job.name]
+            if case.is_file():
+                shutil.copy(case, run_folder / glitch.WAVE_FILE)
+            count = len(case.read_text().splitlines()) - 1 if case.is_file() else 180
+            count = count if rows is None else rows
+            runs[job.name] = Run(run_folder, f"No. of Data Rows : {count}\nrows = {count:e}\n",
+                                 1.0, 1.0)
+            if seen is not None:
+                seen.append((bench, job))
+        print(f"  fake runs of {bench}: {' '.join(runs)}")
+        return runs
+    monkeypatch.setattr(glitch, "run_jobs", run_jobs)
 
 
-def test_good(tmp_path):
-    figures = post(tmp_path, "good.txt")
+def bench(tmp_path, monkeypatch, case, cells=(ONE,), **options):
+    """Figures of the bench on the case, one case a cell: a file name, or
+    {cell name: file name}."""
+    cases = case if isinstance(case, dict) else {cell.name: case for cell in cells}
+    fake_runs(monkeypatch, cases, **options)
+    return glitch.run(setting(tmp_path), list(cells))
+
+
+def test_good(tmp_path, monkeypatch):
+    figures = bench(tmp_path, monkeypatch, "good.txt")
     assert list(figures)[:2] == ["false_captures", "false_captures_ncdff_1"]
     assert figures["false_captures"] == 0
     assert figures["least_swing_50ps_ncdff_1"] == pytest.approx(0.2)
     assert figures["least_swing_150ps_ncdff_1"] == pytest.approx(1.0)
     assert figures["least_swing_400ps_ncdff_1"] == pytest.approx(1.0)
+
+
+def test_one_job_a_cell(tmp_path, monkeypatch):
+    seen = []
+    fake_runs(monkeypatch, {ONE.name: "two_cells_ncdff_1.txt",
+                            TWO.name: "two_cells_ncdff_2.txt"}, seen=seen)
+    glitch.run(setting(tmp_path), [ONE, TWO])
+    assert [(name, job.name) for name, job in seen] == [("glitch", ONE.name),
+                                                        ("glitch", TWO.name)]
+    for cell, other in ((ONE, TWO), (TWO, ONE)):
+        deck = next(job.deck for _, job in seen if job.name == cell.name)
+        assert deck.splitlines()[0] == "Glitches on D of every drawn sequential cell at 200 MHz"
+        assert f"Xcell_{cell.short} " in deck and f"Xcell_{other.short} " not in deck
 
 
 # a value that is captured and restored at the next edge counts once; a
@@ -42,15 +82,14 @@ def test_good(tmp_path):
 @pytest.mark.parametrize("case, count", [
     ("one_false.txt", 1), ("two_false.txt", 2), ("quiet_false.txt", 1),
     ("bump_in.txt", 0), ("bump_out.txt", 1)])
-def test_false_captures(tmp_path, case, count):
-    figures = post(tmp_path, case)
+def test_false_captures(tmp_path, monkeypatch, case, count):
+    figures = bench(tmp_path, monkeypatch, case)
     assert (figures["false_captures"], figures["false_captures_ncdff_1"]) == (count, count)
 
 
-def test_false_capture_edges(tmp_path):
-    folder(tmp_path, "two_false.txt")
-    waves = glitch.cell_waves(tmp_path / glitch.WAVE_FILE, [ONE],
-                              glitch.wave_rows(tmp_path / "run.log"))
+def test_false_capture_edges():
+    case = CASES / "two_false.txt"
+    waves = cell_waves(case, [ONE], len(case.read_text().splitlines()) - 1)
     found = glitch.false_captures(waves[ONE.name], glitch.SEQUENCE, glitch.clocking(ONE), 1.2,
                                   ONE.name)
     # the glitches after edges 4 and 16 were captured at edges 5 and 17
@@ -62,15 +101,18 @@ def test_false_capture_edges(tmp_path):
     ("first_missed.txt", "Q missed the first capture to 0 at edge 1"),
     ("change_missed.txt", "Q missed the real change to 1 at edge 12"),
     ("back_missed.txt", "Q missed the real change to 0 at edge 23")])
-def test_missed_change_fails(tmp_path, case, match):
+def test_missed_change_fails(tmp_path, monkeypatch, case, match):
     with pytest.raises(StudyError, match=re.escape(match)):
-        post(tmp_path, case)
+        bench(tmp_path, monkeypatch, case)
 
 
+# cells in both orders
 @pytest.mark.parametrize("case, first, second, swing_first, swing_second", [
-    ("two_cells.txt", 1, 2, 0.2, 0.25), ("two_cells_swapped.txt", 2, 1, 0.25, 0.2)])
-def test_two_cells(tmp_path, case, first, second, swing_first, swing_second):
-    figures = post(tmp_path, case, cells=(ONE, TWO))
+    ("two_cells", 1, 2, 0.2, 0.25), ("two_cells_swapped", 2, 1, 0.25, 0.2)])
+def test_two_cells(tmp_path, monkeypatch, case, first, second, swing_first, swing_second):
+    figures = bench(tmp_path, monkeypatch, {ONE.name: f"{case}_ncdff_1.txt",
+                                            TWO.name: f"{case}_ncdff_2.txt"}, cells=(ONE, TWO))
+    assert list(figures)[:2] == ["false_captures", "false_captures_ncdff_1"]
     assert figures["false_captures"] == 3
     assert (figures["false_captures_ncdff_1"], figures["false_captures_ncdff_2"]) \
         == (first, second)
@@ -79,51 +121,48 @@ def test_two_cells(tmp_path, case, first, second, swing_first, swing_second):
 
 
 # missing and garbled input
-def test_garbled_waves(tmp_path):
-    with pytest.raises(StudyError, match="garbled row"):
-        post(tmp_path, "garbled.txt")
+@pytest.mark.parametrize("case, match", [
+    ("garbled.txt", "garbled row"), ("absent.txt", "waveform file missing")])
+def test_garbled_waves(tmp_path, monkeypatch, case, match):
+    with pytest.raises(StudyError, match=match):
+        bench(tmp_path, monkeypatch, case)
 
 
-def test_rows_mismatch(tmp_path):
+def test_rows_mismatch(tmp_path, monkeypatch):
     count = len((CASES / "good.txt").read_text().splitlines()) - 1
     with pytest.raises(StudyError, match=f"{count} rows, ngspice wrote {count - 1}"):
-        post(tmp_path, "good.txt", rows=count - 1)
+        bench(tmp_path, monkeypatch, "good.txt", rows=count - 1)
 
 
-def test_missing_waves(tmp_path):
-    folder(tmp_path, "good.txt")
-    (tmp_path / glitch.WAVE_FILE).unlink()
-    with pytest.raises(StudyError, match="waveform file missing"):
-        glitch.post(tmp_path, "typ", [ONE])
+def test_log_without_rows_fails(tmp_path, monkeypatch):
+    def run_jobs(bench, setting, jobs):
+        folder = setting.folder / ONE.name
+        folder.mkdir()
+        shutil.copy(CASES / "good.txt", folder / glitch.WAVE_FILE)
+        return {ONE.name: Run(folder, "No. of Data Rows : 180\n", 1.0, 1.0)}
+    monkeypatch.setattr(glitch, "run_jobs", run_jobs)
+    with pytest.raises(StudyError, match="no single line 'rows = N'"):
+        glitch.run(setting(tmp_path), [ONE])
 
 
-def test_missing_log(tmp_path):
-    folder(tmp_path, "good.txt")
-    (tmp_path / "run.log").unlink()
-    with pytest.raises(StudyError, match="run log missing"):
-        glitch.post(tmp_path, "typ", [ONE])
+def test_failed_run_fails(tmp_path, monkeypatch):
+    def run_jobs(bench, setting, jobs):
+        raise StudyError("glitch dotgen_ncdff_1: ngspice exited with 1")
+    monkeypatch.setattr(glitch, "run_jobs", run_jobs)
+    with pytest.raises(StudyError, match="ngspice exited with 1"):
+        glitch.run(setting(tmp_path), [ONE])
 
 
-def test_other_schedule_fails(tmp_path):
-    capture_case = ROOT / "tests" / "cases" / "study" / "capture" / "good.txt"
-    shutil.copy(capture_case, tmp_path / glitch.WAVE_FILE)
-    count = len(capture_case.read_text().splitlines()) - 1
-    (tmp_path / "run.log").write_text(f"wave rows {count}\n")
+def test_other_schedule_fails(tmp_path, monkeypatch):
     with pytest.raises(StudyError, match="where the bench drives"):
-        glitch.post(tmp_path, "typ", [ONE])
+        bench(tmp_path, monkeypatch, "good.txt", folder=CAPTURE_CASES)
 
 
-def test_post_without_run_folder_exits_non_zero(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert main(["post", "glitch"]) == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
-
-
-def test_post_from_environment(tmp_path, monkeypatch):
-    folder(tmp_path, "good.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    assert glitch.post(cells=[ONE])["false_captures"] == 0
+def test_run_without_signoff_exits_non_zero(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["run", "glitch"]) == 1
+    assert "SIGNOFF_" in capsys.readouterr().err
 
 
 # deck
@@ -140,8 +179,14 @@ def test_deck_needs_no_liberty():
     lines = deck.splitlines()
     assert lines[0] == "Glitches on D of every drawn sequential cell at 200 MHz"
     assert not [line for line in lines if line.startswith(".param")]
-    assert lines[lines.index(".control") + 1] == "set num_threads=1"
-    assert "wrdata glitch.txt v(clk_ncdff_1) v(d_ncdff_1) v(q_ncdff_1)" in lines
+    assert ".tran 10p 122.0000n 0 20p" in lines
+    # one run, without a first pass, and the row count the one line printed
+    assert lines[lines.index(".control") + 1:lines.index(".endc")] == [
+        "set wr_singlescale", "set wr_vecnames", "",
+        "* pin waveforms, one time column", "run",
+        "wrdata glitch.txt v(clk_ncdff_1) v(d_ncdff_1) v(q_ncdff_1)",
+        "let rows = length(time)", "print rows"]
+    assert not [line for line in lines if re.match(r"\s*(\.csparam|alterparam|meas)\b", line)]
     assert "Xload_ncdff_1 qb_ncdff_1 q_ncdff_1 vbuffer 0 sg13g2_inv_1" in lines
     assert "Cq_ncdff_1 q_ncdff_1 0 5f" in lines
 
@@ -181,5 +226,13 @@ def test_deck_unmodelled_cell():
                       ("Q", "GATE_N", "D", "VDD", "VSS"))
     with pytest.raises(StudyError, match="dotgen_gdllq_1: .* style latch_low"):
         glitch.deck([ONE, latch], MISSING_LIBS)
-    with pytest.raises(StudyError, match="dotgen_gdllq_1"):
-        glitch.post(CASES, "typ", [ONE, latch])
+
+
+def test_run_unmodelled_cell(tmp_path, monkeypatch):
+    latch = StudyCell("dotgen_gdllq_1", "latch_low", False, True,
+                      ("Q", "GATE_N", "D", "VDD", "VSS"))
+    seen = []
+    fake_runs(monkeypatch, {ONE.name: "good.txt", latch.name: "good.txt"}, seen=seen)
+    with pytest.raises(StudyError, match="dotgen_gdllq_1: .* style latch_low"):
+        glitch.run(setting(tmp_path), [ONE, latch])
+    assert not seen

@@ -7,7 +7,8 @@ import pytest
 from dotgen import ROOT
 from dotgen.circuit import Circuit
 from dotgen.circuits import ncdff
-from dotgen.study import StudyError, keeper
+from dotgen.study import StudyCell, StudyError, drawn_cells, keeper
+from dotgen.study.runs import Setting
 
 CASES = ROOT / "tests" / "cases" / "study" / "keeper"
 CELL = "dotgen_ncdff_1"
@@ -30,10 +31,6 @@ def point_ratios(case, point):
     currents = keeper.read_currents(text, signs(), case)
     return {(point, *key): value for key, value in
             keeper.ratios(plain(), currents, SAMPLES).items()}
-
-
-def figures(lines):
-    return dict(line.split(" = ") for line in lines)
 
 
 def circuit_from_cdl(case):
@@ -82,7 +79,10 @@ def test_deck_has_mismatch_section_seed_and_nominal_copy():
     nominal = [line for line in devices if line.endswith(" mm_ok=0")]
     assert len(devices) == 7 * (SAMPLES + 1) and len(nominal) == 7
     assert all("_s0 " in line for line in nominal)
-    assert lines.index("set num_threads=1") == lines.index(".control") + 1
+
+    # the runner's .spiceinit sets the threads, so the deck does not
+    assert lines[lines.index(".control") + 1] == "op"
+    assert not any("num_threads" in line for line in lines)
 
 
 def test_stack_copy_drawn_from_description():
@@ -116,7 +116,8 @@ def test_good_log_gives_positive_currents():
     ("run_missing.txt", "1 of 12 currents missing, first keeper_pmos_ncdff_1_s2"),
     ("run_wrong_sign.txt", "keeper_nmos_ncdff_1_s1 is -1.29268e-05 A, not a current"),
     ("run_garbled.txt", "garbled current"),
-    ("run_error.txt", "ngspice reported: Error: unknown subckt"),
+    ("run_twice.txt", "keeper_nmos_ncdff_1_s1 printed twice"),
+    ("run_error.txt", "12 of 12 currents missing"),
 ])
 def test_bad_log_fails(case, words):
     with pytest.raises(StudyError, match=words):
@@ -129,34 +130,56 @@ def test_samples_all_alike_fail():
         keeper.check_spread(plain(), currents, SAMPLES, "same_samples.txt")
 
 
-def fake_ngspice(tmp_path, monkeypatch, case, code):
-    """An ngspice on PATH that prints a case log and exits with code."""
+def fake_ngspice(tmp_path, monkeypatch, case, code, failing=None):
+    """An ngspice on PATH that prints a case log and exits with code, or
+    prints run_error.txt and exits with 1 in a folder named failing."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(f"#!/bin/sh\ncat '{CASES / case}'\nexit {code}\n")
+    script.write_text(f"#!/bin/sh\n"
+                      f"case \"$PWD\" in */{failing or 'none'}) cat '{CASES / 'run_error.txt'}'; "
+                      f"exit 1;; esac\n"
+                      f"cat '{CASES / case}'\nexit {code}\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
 
 @pytest.mark.parametrize("case, code, words", [
-    ("run_error.txt", 1, "ngspice exited with 1 at fs -40 C 1.08 V"),
-    ("run_error.txt", 0, "ngspice reported"),
+    ("run_error.txt", 1, "ngspice exited with 1"),
+    ("run_error.txt", 0, "ngspice reported: Error: unknown subckt"),
     ("run_missing.txt", 0, "currents missing"),
+    ("run_twice.txt", 0, "printed twice"),
+    ("same_samples.txt", 0, "mismatch was not applied"),
 ])
 def test_failed_run_fails(tmp_path, monkeypatch, case, code, words):
     fake_ngspice(tmp_path, monkeypatch, case, code)
     with pytest.raises(StudyError, match=words):
-        keeper.run_point(plain(), COLD, tmp_path / "run", SAMPLES)
+        keeper.sweep(plain(), tmp_path / "run", SAMPLES, [COLD])
 
 
-def test_run_reads_its_log(tmp_path, monkeypatch):
+def test_one_failed_point_fails_the_sweep(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "run_good.txt", 0, failing=HOT.name)
+    with pytest.raises(StudyError, match="ngspice exited with 1"):
+        keeper.sweep(plain(), tmp_path / "run", SAMPLES, [COLD, HOT])
+
+
+def test_sweep_reads_each_point(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "run_good.txt", 0)
-    ratios = keeper.run_point(plain(), COLD, tmp_path / "run", SAMPLES)
-    print(f"  {ratios}")
-    assert ratios[(CELL, "pullup_keeper_ratio", 0)] == pytest.approx(2.480, abs=0.001)
-    assert (tmp_path / "run" / "deck.sp").is_file()
-    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+    results, runs = keeper.sweep(plain(), tmp_path / "run", SAMPLES, [COLD, HOT], workers=2)
+    print(f"  {len(results)} ratios from {len(runs)} runs")
+    assert set(runs) == {COLD, HOT} and len(results) == 2 * 2 * (SAMPLES + 1)
+    assert results[(COLD, CELL, "pullup_keeper_ratio", 0)] == pytest.approx(2.480, abs=0.001)
+    for point in (COLD, HOT):
+        folder = tmp_path / "run" / point.name
+        assert runs[point].folder == folder
+        deck = (folder / "deck.sp").read_text().splitlines()
+        assert deck[0].startswith(f"Keeper ratio at {point} with mismatch, seed {point.seed}")
+        assert f".option seed={point.seed}" in deck
+        assert f".lib {keeper.ngspice.kit_root() / keeper.ngspice.MODEL_FILE} " \
+               f"mos_{point.process}_mismatch" in deck
+        assert not any(line.startswith(".include") for line in deck)
+        spiceinit = (folder / ".spiceinit").read_text().splitlines()
+        assert "set num_threads=1" in spiceinit and "set rndseed=1" in spiceinit
 
 
 # least ratios
@@ -183,20 +206,20 @@ def test_least_over_points_both_orders(order):
     results = {**point_ratios(cases[0], COLD), **point_ratios(cases[1], HOT)}
     where_b = COLD if cases[0] == "ratios_b.txt" else HOT
     where_a = HOT if where_b == COLD else COLD
-    lines, words = keeper.report(results, SAMPLES, 2.0)
-    found = figures(lines)
-    print("\n".join(f"  {line}" for line in lines[:12]))
-    assert found["least_ratio"] == "2.05"
-    assert found["least_clk_keeper_ratio"] == "2.05"
-    assert found["least_clk_keeper_ratio_temp_c"] == f"{where_b.temp:g}"
-    assert found["least_clk_keeper_ratio_seed"] == str(where_b.seed)
-    assert found["least_clk_keeper_ratio_sample"] == "1"
-    assert found["least_pullup_keeper_ratio"] == "2.1"
-    assert found["least_pullup_keeper_ratio_vdd_v"] == f"{where_a.vdd:g}"
-    assert found["least_pullup_keeper_ratio_sample"] == "1"
-    assert found["nominal_least_ratio"] == "2.4"
-    assert found["nominal_least_ratio_temp_c"] == f"{where_b.temp:g}"
-    assert found["samples"] == "2" and found["points"] == "2" and found["cells"] == "1"
+    found, words = keeper.report(results, SAMPLES, 2.0)
+    print("\n".join(f"  {name} = {value:.6g}" for name, value in list(found.items())[:12]))
+    assert list(found) == FIGURES
+    assert found["least_ratio"] == 2.05
+    assert found["least_clk_keeper_ratio"] == 2.05
+    assert found["least_clk_keeper_ratio_temp_c"] == where_b.temp
+    assert found["least_clk_keeper_ratio_seed"] == where_b.seed
+    assert found["least_clk_keeper_ratio_sample"] == 1
+    assert found["least_pullup_keeper_ratio"] == 2.1
+    assert found["least_pullup_keeper_ratio_vdd_v"] == where_a.vdd
+    assert found["least_pullup_keeper_ratio_sample"] == 1
+    assert found["nominal_least_ratio"] == 2.4
+    assert found["nominal_least_ratio_temp_c"] == where_b.temp
+    assert found["samples"] == 2 and found["points"] == 2 and found["cells"] == 1
     assert all("=" not in line for line in words)
 
 
@@ -204,11 +227,10 @@ def test_least_over_points_both_orders(order):
                                                 ("limit_at.txt", 0, "2")])
 def test_just_past_the_limit(case, below, shown):
     results = point_ratios(case, COLD)
-    lines, words = keeper.report(results, SAMPLES, keeper.keeper_limit())
-    found = figures(lines)
-    print(f"  least_ratio = {found['least_ratio']}, below = {found['samples_below_limit']}")
-    assert found["least_ratio"] == shown
-    assert found["samples_below_limit"] == str(below)
+    found, words = keeper.report(results, SAMPLES, keeper.keeper_limit())
+    print(f"  least_ratio = {found['least_ratio']:.6g}, below = {found['samples_below_limit']}")
+    assert f"{found['least_ratio']:.6g}" == shown
+    assert found["samples_below_limit"] == below
 
 
 def test_ratio_is_cut_not_rounded_up():
@@ -270,24 +292,73 @@ def test_extracted_devices_differ(case, words):
 
 
 def test_netlist_without_the_cell_fails():
-    with pytest.raises(StudyError, match="none of dotgen_ncdff_1 is in it"):
+    with pytest.raises(StudyError, match="dotgen_ncdff_1 not in it"):
         keeper.check_signoff_netlist(plain(), CASES / "extracted_other_cell.spice")
     with pytest.raises(StudyError, match="SIGNOFF_NETLIST is not a file"):
         keeper.check_signoff_netlist(plain(), None)
 
 
+# listed cells
+def test_listed_cells_with_a_keeper():
+    cells = drawn_cells()
+    chosen = keeper.keeper_circuits(cells)
+    print(f"  {[circuit.name for circuit, _ in chosen]} of {[cell.name for cell in cells]}")
+    assert [circuit.name for circuit, _ in chosen] == [
+        cell.name for cell in cells if cell.style in keeper.KEEPER_STYLES]
+    assert CELL in [circuit.name for circuit, _ in chosen]
+
+
+def test_no_listed_cell_with_a_keeper_fails():
+    plain_cell = StudyCell("nokit_plain", "plain", False, False, ("Q", "CLK", "D", "VDD", "VSS"))
+    with pytest.raises(StudyError, match="none of nokit_plain has a keeper"):
+        keeper.keeper_circuits([plain_cell])
+
+
 # command
-def test_command_fails_without_run_folder(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert keeper.main() == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
+FIGURES = [
+    "least_ratio",
+    "least_pullup_keeper_ratio", "least_pullup_keeper_ratio_temp_c",
+    "least_pullup_keeper_ratio_vdd_v", "least_pullup_keeper_ratio_seed",
+    "least_pullup_keeper_ratio_sample",
+    "least_clk_keeper_ratio", "least_clk_keeper_ratio_temp_c", "least_clk_keeper_ratio_vdd_v",
+    "least_clk_keeper_ratio_seed", "least_clk_keeper_ratio_sample",
+    "nominal_least_ratio", "nominal_least_ratio_temp_c", "nominal_least_ratio_vdd_v",
+    "nominal_least_pullup_keeper_ratio", "nominal_least_clk_keeper_ratio",
+    "samples", "points", "cells", "samples_below_limit",
+]
 
 
-def test_command_fails_on_netlist_before_any_run(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "extracted_narrow_clk_pmos.spice"))
-    assert keeper.main() == 1
-    captured = capsys.readouterr()
-    print(f"  {captured.err.strip().splitlines()[-1]}")
-    assert "differs from its description" in captured.err
-    assert "least_ratio" not in captured.out and not any(tmp_path.iterdir())
+def setting(tmp_path, netlist):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    return Setting(folder, "typ", tmp_path / "header.spice", CASES / netlist)
+
+
+def keeper_cells():
+    return [cell for cell in drawn_cells() if cell.name == CELL]
+
+
+def test_run_fails_on_netlist_before_any_run(tmp_path):
+    chosen = setting(tmp_path, "extracted_narrow_clk_pmos.spice")
+    with pytest.raises(StudyError, match="differs from its description"):
+        keeper.run(chosen, keeper_cells())
+    assert not any(chosen.folder.iterdir())
+
+
+def test_run_gives_the_figures_in_order(tmp_path, monkeypatch, capsys):
+    # every point prints the same log, so each least is at the first point
+    fake_ngspice(tmp_path, monkeypatch, "run_good.txt", 0)
+    monkeypatch.setattr(keeper, "SAMPLES", SAMPLES)
+    chosen = setting(tmp_path, "extracted_good.spice")
+    found = keeper.run(chosen, keeper_cells())
+    out = capsys.readouterr().out
+    with capsys.disabled():
+        print("\n".join(f"  {line}" for line in out.splitlines()[:6]))
+    first = keeper.sweep_points()[0]
+    assert list(found) == FIGURES
+    assert found["nominal_least_pullup_keeper_ratio"] == pytest.approx(2.480, abs=0.001)
+    assert found["least_pullup_keeper_ratio_seed"] == first.seed
+    assert found["points"] == 20 and found["samples"] == SAMPLES
+    assert sorted(path.name for path in chosen.folder.iterdir()) == sorted(
+        point.name for point in keeper.sweep_points())
+    assert "=" not in out

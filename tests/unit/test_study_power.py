@@ -1,35 +1,59 @@
 # Power study bench tests
 
-import os
-import subprocess
-import sys
+import shutil
 from fractions import Fraction
 
 import pytest
 
-from dotgen import ROOT
+from dotgen import ROOT, ngspice
 from dotgen.study import StudyCell, StudyError, drawn_cells, kit_cell, read_figures
 from dotgen.study import power
 from dotgen.study.power import ACTIVITIES, Line
+from dotgen.study.runs import Setting
 
 CASES = ROOT / "tests" / "cases" / "study" / "power"
+# runs/CASE/RUN.txt, the log of each run, written by split_runs.py from run_CASE.txt
+RUNS = CASES / "runs"
 ONE = drawn_cells(CASES / "cells_one.toml")
 TWO = drawn_cells(CASES / "cells_two.toml")
 VDD = 1.2
 BY_TAG = {activity.tag: activity for activity in ACTIVITIES}
+RUN_NAMES = ["dotgen_ncdff_1", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"]
+ORDERS = ["forward", "reverse"]
+
+
+def runs_of(case="good"):
+    """{run name: figures} of one case, each run read on its own."""
+    return {name: read_figures(RUNS / case / f"{name}.txt") for name in RUN_NAMES}
 
 
 def good():
-    return read_figures(CASES / "run_good.txt")
+    return power.merge(runs_of())
 
 
-def two_cells():
-    """The good run with dotgen_ncdff_2 given the figures of dotgen_ncdff_1."""
-    figures = good()
-    for name, value in list(figures.items()):
-        if "ncdff_1" in name:
-            figures[name.replace("ncdff_1", "ncdff_2")] = value
-    return figures
+def run_folders(folder, case):
+    """The case's logs laid out as the bench's run folders, FOLDER/RUN/run.log."""
+    for name in RUN_NAMES:
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        shutil.copy(RUNS / case / f"{name}.txt", folder / name / "run.log")
+    return folder
+
+
+def merged(runs, order):
+    names = list(runs) if order == "forward" else list(reversed(runs))
+    return power.merge({name: runs[name] for name in names})
+
+
+def two_runs():
+    """The good runs and a run of dotgen_ncdff_2 with the figures of dotgen_ncdff_1."""
+    runs = runs_of()
+    runs["dotgen_ncdff_2"] = {name.replace("ncdff_1", "ncdff_2"): value
+                              for name, value in runs["dotgen_ncdff_1"].items()}
+    return runs
+
+
+def measured_names(deck):
+    return [line.split()[2] for line in deck.splitlines() if line.startswith(".meas tran ")]
 
 
 def charge(figures, label):
@@ -48,58 +72,103 @@ def pulse_level(source, t):
     return 1 if rise <= phase <= rise + width else 0
 
 
-# deck
-def test_deck_has_each_flop_with_its_own_supply_sensor_and_load():
-    text = power.deck(ONE)
+# decks
+@pytest.mark.parametrize("cell", ONE + [kit_cell(power.KIT_FLOP), kit_cell(power.KIT_TWIN)],
+                         ids=lambda c: c.short)
+def test_deck_has_each_flop_with_its_own_supply_sensor_and_load(cell):
+    text = power.deck(cell)
     lines = text.splitlines()
     print(f"  {len(lines)} lines, title: {lines[0]}")
-    assert not lines[0].startswith("*") and "power" in lines[0].lower()
-    for cell in ONE + [kit_cell(power.KIT_FLOP), kit_cell(power.KIT_TWIN)]:
-        for activity in ACTIVITIES:
-            label = power.flop_label(cell, activity)
-            assert f"Vdd_{label} vdd_{label} 0 {{vdd}}" in lines
-            assert f"Xclock_{label} ck_{label} clk buffer_clock 0 sg13g2_buf_2" in lines
-            assert f"Vpin_{label} ck_{label} pin_{label} 0" in lines
-            assert f"Bpin_{label} into_{label} 0 V=max(i(Vpin_{label}), 0)" in lines
-            assert (f"Xdata_{label} d_{label} data_{activity.tag} buffer_data 0 sg13g2_buf_2"
-                    in lines)
-            flop = next(line for line in lines if line.startswith(f"X{label} "))
-            words = flop.split()
-            nets = dict(zip(cell.ports, words[1:-1]))
-            assert words[-1] == cell.name
-            assert nets["CLK"] == f"pin_{label}" and nets["D"] == f"d_{label}"
-            assert nets["Q"] == f"q_{label}" and nets["VDD"] == f"vdd_{label}"
-            assert nets.get("RESET_B", f"vdd_{label}") == f"vdd_{label}"
-            assert f"Xload_{label} y_{label} q_{label} load 0 sg13g2_inv_1" in lines
-            assert f"Cload_{label} q_{label} 0 5f" in lines
-            for k in power.measured_edges():
-                assert any(line.startswith(f".meas tran q_{label}_edge{k} find") for line in lines)
+    assert not lines[0].startswith("*") and "power" in lines[0].lower() and cell.name in lines[0]
+    for activity in ACTIVITIES:
+        label = power.flop_label(cell, activity)
+        assert f"Vdd_{label} vdd_{label} 0 {{vdd}}" in lines
+        assert f"Xclock_{label} ck_{label} clk buffer_clock 0 sg13g2_buf_2" in lines
+        assert f"Vpin_{label} ck_{label} pin_{label} 0" in lines
+        assert f"Bpin_{label} into_{label} 0 V=max(i(Vpin_{label}), 0)" in lines
+        assert (f"Xdata_{label} d_{label} data_{activity.tag} buffer_data 0 sg13g2_buf_2"
+                in lines)
+        flop = next(line for line in lines if line.startswith(f"X{label} "))
+        words = flop.split()
+        nets = dict(zip(cell.ports, words[1:-1]))
+        assert words[-1] == cell.name
+        assert nets["CLK"] == f"pin_{label}" and nets["D"] == f"d_{label}"
+        assert nets["Q"] == f"q_{label}" and nets["VDD"] == f"vdd_{label}"
+        assert nets.get("RESET_B", f"vdd_{label}") == f"vdd_{label}"
+        assert f"Xload_{label} y_{label} q_{label} load 0 sg13g2_inv_1" in lines
+        assert f"Cload_{label} q_{label} 0 5f" in lines
+        for k in power.measured_edges():
+            assert any(line.startswith(f".meas tran q_{label}_edge{k} find") for line in lines)
+    flops = [line.split()[-1] for line in lines if line.startswith("X")
+             and line.split()[-1] not in ("sg13g2_buf_2", "sg13g2_inv_1")]
+    assert set(flops) == {cell.name} and len(flops) == len(ACTIVITIES)
 
 
-def test_deck_runs_once_on_one_thread():
-    lines = power.deck(ONE).splitlines()
-    control = lines.index(".control")
-    print(f"  {lines[control:control + 3]}")
-    assert lines[control + 1] == "set num_threads=1"
-    assert "run" not in [line.strip() for line in lines]
-    assert sum(line.startswith(".tran") for line in lines) == 1
-    assert ".options method=gear reltol=1e-4 trtol=1" in lines
+def test_one_run_a_cell_with_the_reference_in_the_kit_flop_run():
+    jobs = power.bench_jobs(ONE)
+    print(f"  runs: {' '.join(job.name for job in jobs)}")
+    assert [job.name for job in jobs] == RUN_NAMES
+    for job in jobs:
+        reference = job.name == power.KIT_FLOP
+        lines = job.deck.splitlines()
+        names = measured_names(job.deck)
+        assert job.deck == power.deck(next(c for c in ONE + [kit_cell(n) for n in power.KIT_FLOPS]
+                                           if c.name == job.name), reference=reference)
+        assert ("supply_voltage" in names) == reference
+        assert ("gate_charge_area_nmos" in names and "gate_charge_area_pmos" in names) == reference
+        assert any(line.startswith("Xgate_nmos ") for line in lines) == reference
+        assert ("Vreference reference 0 {vdd}" in lines) == reference
+
+
+def test_no_figure_is_measured_by_two_runs():
+    seen = {}
+    for job in power.bench_jobs(TWO):
+        for name in measured_names(job.deck):
+            assert name not in seen, f"{name} in {seen.get(name)} and {job.name}"
+            seen[name] = job.name
+    print(f"  {len(seen)} measures over {len(set(seen.values()))} runs")
+    assert len(set(seen.values())) == 4
+
+
+def test_deck_runs_once():
+    # the runner's .spiceinit sets one thread
+    for job in power.bench_jobs(ONE):
+        lines = job.deck.splitlines()
+        assert ".control" not in lines and "set num_threads=1" not in lines
+        assert "run" not in [line.strip() for line in lines]
+        assert sum(line.startswith(".tran") for line in lines) == 1
+        assert ".options method=gear reltol=1e-4 trtol=1" in lines
+        assert not any(line.startswith((".include", ".lib", ".param vdd")) for line in lines)
 
 
 def test_deck_step_and_check_deck():
-    tran = next(line for line in power.deck(ONE).splitlines() if line.startswith(".tran"))
-    assert tran.endswith(f" {power.MAX_STEP}")
-    text = power.check_deck()
-    tran = next(line for line in text.splitlines() if line.startswith(".tran"))
-    print(f"  check deck: {tran}")
-    assert tran.endswith(f" {power.CHECK_STEP}") and power.CHECK_STEP != power.MAX_STEP
-    assert "ncdff" not in text and "dfrbpq" not in text and "Xdfrbp_1_full " in text
+    for job in power.bench_jobs(ONE):
+        tran = next(line for line in job.deck.splitlines() if line.startswith(".tran"))
+        assert tran.endswith(f" {power.MAX_STEP}")
+    assert power.CHECK_STEP != power.MAX_STEP
+    for activity in ACTIVITIES:
+        text = power.check_deck(activity)
+        tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+        print(f"  check deck {activity.tag}: {tran}")
+        assert tran.endswith(f" {power.CHECK_STEP}")
+        assert "ncdff" not in text and "dfrbpq" not in text and "Xgate_" not in text
+        flops = [line for line in text.splitlines() if line.startswith("Xdfrbp_1_")]
+        assert [line.split()[0] for line in flops] == [f"Xdfrbp_1_{activity.tag}"]
+        assert [line.split()[0] for line in text.splitlines()
+                if line.startswith("Vdata_")] == [f"Vdata_{activity.tag}"]
 
 
 def test_port_the_deck_cannot_drive_fails():
     latch = StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "GATE", "D", "VDD", "VSS"))
     with pytest.raises(StudyError, match="GATE"):
-        power.deck([latch])
+        power.deck(latch)
+    with pytest.raises(StudyError, match="GATE"):
+        power.bench_jobs([latch])
+
+
+def test_deck_without_activity_fails():
+    with pytest.raises(StudyError, match="no activity"):
+        power.deck(kit_cell(power.KIT_FLOP), activities=())
 
 
 # stimulus
@@ -192,31 +261,93 @@ def test_missing_figure_fails(name):
         power.summarise(figures, ONE)
 
 
-@pytest.mark.parametrize("case, words", [("run_garbled.txt", "vdd_charge_ncdff_1_idle0 is missing"),
-                                         ("run_nan.txt", "not finite")])
-def test_garbled_run_log_fails(case, words):
+@pytest.mark.parametrize("case, words", [("garbled", "vdd_charge_ncdff_1_idle0 is missing"),
+                                         ("nan", "not finite")])
+def test_garbled_run_log_fails(tmp_path, case, words):
     with pytest.raises(StudyError, match=words):
-        power.summarise(read_figures(CASES / case), ONE)
+        power.summarise(power.read_runs(run_folders(tmp_path, case), ONE), ONE)
 
 
-def test_post_reads_the_run_folder(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text((CASES / "run_good.txt").read_text())
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
-    monkeypatch.setattr(power, "drawn_cells", lambda: ONE)
-    assert power.post() == power.summarise(good(), ONE)
+# merging the runs
+def test_runs_merge_into_the_one_deck_figures(tmp_path):
+    whole = read_figures(CASES / "run_good.txt")
+    for order in ORDERS:
+        assert merged(runs_of(), order) == whole
+    assert power.read_runs(run_folders(tmp_path, "good"), ONE) == whole
+    print(f"  {len(whole)} figures from {len(RUN_NAMES)} runs")
 
 
-@pytest.mark.parametrize("case", ["absent", "run_garbled.txt", "run_nan.txt"])
-def test_post_command_fails_on_a_bad_run_log(tmp_path, case):
-    if case != "absent":
-        (tmp_path / "run.log").write_text((CASES / case).read_text())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="typ")
-    done = subprocess.run([sys.executable, "-m", "dotgen.study", "post", "power"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-    print(f"  {case}: exit {done.returncode}, {done.stderr.strip()}")
-    assert done.returncode != 0
-    assert "dotgen study:" in done.stderr
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("value", [VDD, 1.08], ids=["same", "other"])
+def test_a_name_printed_by_two_runs_fails(order, value):
+    runs = runs_of()
+    runs["dotgen_ncdff_1"]["supply_voltage"] = value
+    with pytest.raises(StudyError, match="supply_voltage printed by both run"):
+        merged(runs, order)
+
+
+@pytest.mark.parametrize("run, name", [("dotgen_ncdff_1", r"ncdff_1_idle0\S*"),
+                                       ("sg13g2_dfrbp_1", "supply_voltage"),
+                                       ("sg13g2_dfrbpq_1", r"dfrbpq_1_idle0\S*")])
+def test_a_missing_run_fails(run, name):
+    runs = runs_of()
+    del runs[run]
+    with pytest.raises(StudyError, match=f"{name} is missing"):
+        power.summarise(power.merge(runs), ONE)
+
+
+def test_a_run_without_figures_fails():
+    runs = runs_of()
+    runs["sg13g2_dfrbpq_1"] = {}
+    with pytest.raises(StudyError, match="run sg13g2_dfrbpq_1 printed no figure"):
+        power.merge(runs)
+
+
+def test_a_missing_run_log_fails(tmp_path):
+    run_folders(tmp_path, "good")
+    (tmp_path / "sg13g2_dfrbpq_1" / "run.log").unlink()
+    with pytest.raises(StudyError, match="run log missing"):
+        power.read_runs(tmp_path, ONE)
+
+
+def fake_runs(case, started):
+    """A run_jobs that copies the case's logs into each run folder."""
+    def run_jobs(bench, setting, jobs):
+        started.extend(jobs)
+        runs = {}
+        for job in jobs:
+            folder = setting.folder / job.name
+            folder.mkdir(parents=True)
+            (folder / "deck.sp").write_text(job.deck)
+            source = RUNS / case / f"{job.name}.txt"
+            if source.is_file():
+                shutil.copy(source, folder / "run.log")
+            runs[job.name] = ngspice.Run(folder, "", 1.0, 1.0)
+        return runs
+    return run_jobs
+
+
+def test_run_fans_out_and_merges(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(power, "run_jobs", fake_runs("good", started))
+    setting = Setting(tmp_path, "typ", tmp_path / "header.spice", tmp_path / "cells.spice")
+    out = power.run(setting, ONE)
+    print(f"  runs {' '.join(job.name for job in started)}: alpha_lim {out['alpha_lim']:.4g}")
+    assert [job.name for job in started] == RUN_NAMES
+    assert started == power.bench_jobs(ONE)
+    assert out == power.summarise(good(), ONE)
+    assert list(out)[:5] == ["idle_vdd_charge_fc", "idle_charge_ratio", "peak_current_ratio",
+                             "missed_captures", "alpha_lim"]
+
+
+@pytest.mark.parametrize("case, words", [("garbled", "vdd_charge_ncdff_1_idle0 is missing"),
+                                         ("nan", "not finite"),
+                                         ("absent", "run log missing")])
+def test_run_fails_on_a_bad_run_log(tmp_path, monkeypatch, case, words):
+    monkeypatch.setattr(power, "run_jobs", fake_runs(case, []))
+    setting = Setting(tmp_path, "typ", tmp_path / "header.spice", tmp_path / "cells.spice")
+    with pytest.raises(StudyError, match=words):
+        power.run(setting, ONE)
 
 
 # captures
@@ -250,37 +381,42 @@ def test_sample_count_must_match():
         power.missed([0.0] * (power.MEASURED - 1), BY_TAG["idle0"], VDD)
 
 
-# worst and least picks over two gated cells, each way round
+# worst and least picks over two gated cells, each way round and in each run order
+@pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("worse, better", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
 @pytest.mark.parametrize("tag", ["idle0", "idle1"])
-def test_idle_vdd_charge_takes_the_worst(worse, better, tag):
-    figures = two_cells()
-    figures[f"vdd_charge_{worse}_{tag}"] = 1.5
-    figures[f"vdd_charge_{better}_idle0"] = 1.2
-    figures[f"vdd_charge_{better}_idle1"] = 1.2
-    assert power.summarise(figures, TWO)["idle_vdd_charge_fc"] == 1.5
+def test_idle_vdd_charge_takes_the_worst(worse, better, tag, order):
+    runs = two_runs()
+    runs[f"dotgen_{worse}"][f"vdd_charge_{worse}_{tag}"] = 1.5
+    runs[f"dotgen_{better}"][f"vdd_charge_{better}_idle0"] = 1.2
+    runs[f"dotgen_{better}"][f"vdd_charge_{better}_idle1"] = 1.2
+    assert power.summarise(merged(runs, order), TWO)["idle_vdd_charge_fc"] == 1.5
 
 
+@pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("worse, better", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
 @pytest.mark.parametrize("tag", ["idle0", "idle1"])
-def test_idle_charge_ratio_takes_the_worst(worse, better, tag):
-    figures = two_cells()
-    figures[f"clk_pin_charge_{worse}_{tag}"] += 10.0
-    figures[f"clk_pin_charge_{better}_{tag}"] += 5.0
+def test_idle_charge_ratio_takes_the_worst(worse, better, tag, order):
+    runs = two_runs()
+    runs[f"dotgen_{worse}"][f"clk_pin_charge_{worse}_{tag}"] += 10.0
+    runs[f"dotgen_{better}"][f"clk_pin_charge_{better}_{tag}"] += 5.0
+    figures = merged(runs, order)
     out = power.summarise(figures, TWO)
     expected = charge(figures, f"{worse}_{tag}") / charge(figures, f"dfrbp_1_{tag}")
     print(f"  {worse} at {tag}: {out['idle_charge_ratio']:.4g}")
     assert out["idle_charge_ratio"] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("worse, better", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
 @pytest.mark.parametrize("tag", ["idle0", "idle1", "full"])
-def test_peak_current_ratio_takes_the_worst(worse, better, tag):
-    figures = two_cells()
-    reference = figures[f"peak_current_dfrbp_1_{tag}"]
-    figures[f"peak_current_{worse}_{tag}"] = 0.95 * reference
-    figures[f"peak_current_{better}_{tag}"] = 0.90 * reference
-    assert power.summarise(figures, TWO)["peak_current_ratio"] == pytest.approx(0.95)
+def test_peak_current_ratio_takes_the_worst(worse, better, tag, order):
+    runs = two_runs()
+    reference = runs["sg13g2_dfrbp_1"][f"peak_current_dfrbp_1_{tag}"]
+    runs[f"dotgen_{worse}"][f"peak_current_{worse}_{tag}"] = 0.95 * reference
+    runs[f"dotgen_{better}"][f"peak_current_{better}_{tag}"] = 0.90 * reference
+    out = power.summarise(merged(runs, order), TWO)
+    assert out["peak_current_ratio"] == pytest.approx(0.95)
 
 
 def test_peak_at_other_activities_is_not_judged():
@@ -289,13 +425,13 @@ def test_peak_at_other_activities_is_not_judged():
     assert power.summarise(figures, ONE)["peak_current_ratio"] < 1
 
 
+@pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("earlier, later", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
-def test_alpha_lim_takes_the_least(earlier, later):
-    figures = two_cells()
-    for activity in ACTIVITIES:
-        if activity.tag in power.TOGGLING:
-            figures[f"vdd_charge_{earlier}_{activity.tag}"] *= 1.5
-    out = power.summarise(figures, TWO)
+def test_alpha_lim_takes_the_least(earlier, later, order):
+    runs = two_runs()
+    for tag in power.TOGGLING:
+        runs[f"dotgen_{earlier}"][f"vdd_charge_{earlier}_{tag}"] *= 1.5
+    out = power.summarise(merged(runs, order), TWO)
     print(f"  {earlier}: {out[f'alpha_lim_{earlier}_dfrbp_1']:.4g}, "
           f"{later}: {out[f'alpha_lim_{later}_dfrbp_1']:.4g}")
     assert out[f"alpha_lim_{earlier}_dfrbp_1"] < out[f"alpha_lim_{later}_dfrbp_1"]

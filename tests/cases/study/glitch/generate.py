@@ -81,10 +81,10 @@ def main():
         "first_missed.txt": {one: cell(skip=(0, 1))},
         "change_missed.txt": {one: cell(skip=(12,))},
         "back_missed.txt": {one: cell(skip=(23,))},
-        "two_cells.txt": {one: cell(flips=(5,)),
-                          "ncdff_2": cell(glitch_peaks=LEAST_LAST, flips=(5, 17))},
-        "two_cells_swapped.txt": {one: cell(glitch_peaks=LEAST_LAST, flips=(5, 17)),
-                                  "ncdff_2": cell(flips=(5,))},
+        "two_cells_ncdff_1.txt": {one: cell(flips=(5,))},
+        "two_cells_ncdff_2.txt": {"ncdff_2": cell(glitch_peaks=LEAST_LAST, flips=(5, 17))},
+        "two_cells_swapped_ncdff_1.txt": {one: cell(glitch_peaks=LEAST_LAST, flips=(5, 17))},
+        "two_cells_swapped_ncdff_2.txt": {"ncdff_2": cell(flips=(5,))},
     }
     for name, columns in table.items():
         cases.write(name, columns, end, HERE)
