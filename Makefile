@@ -8,23 +8,26 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dotgen.toml
 STAGE := $(PYTHON) -m dotgen.stage
 
-# Every drawn cell into build/, then its extraction and that of the kit
-# cells that the benches set beside it
-KIT_CELLS := sg13g2_dfrbp_1 sg13g2_buf_2
-BUILD := $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG) && $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+# Cores of this machine, as CI gets them (nproc alone reads OMP_NUM_THREADS)
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# Hash of the committed views, then every drawn cell into build/ and its
+# extraction
+BUILD := $(PYTHON) -m dotgen.snapshot && $(PYTHON) -m dotgen build && $(SIGNOFF) extract $(CONFIG)
 
 # Liberty of every drawn cell at both corners from the extracted netlists,
 # then the Verilog models whose specify blocks read the typical Liberty
 CHARACTERISE := $(PYTHON) -m dotgen.characterise && $(PYTHON) -m dotgen verilog
 
-# Decks of the study benches for every drawn cell, which signoff runs; the
-# capture deck takes the CLK low pulse width from the Liberty
-STUDY := $(PYTHON) -m dotgen.study decks
+# The cells that the study benches run, which signoff's commands read: every
+# drawn cell here, the one patched cell after `make cell`
+STUDY := $(PYTHON) -m dotgen.study cells
 
-# Test folder stage, skipped only when the folder has no test files
+# Test folder stage, a worker a core, skipped only when the folder has no test
+# files; tests that share a module's runs keep to one worker by their group
 define pytest_stage
 if find $(2) -name 'test_*.py' 2>/dev/null | grep -q .; then \
-  $(STAGE) $(1) -- $(PYTHON) -m pytest -q --durations=5 $(2); \
+  $(STAGE) $(1) -- $(PYTHON) -m pytest -q -n $(CORES) --dist loadgroup --durations=10 $(2); \
 else \
   echo "stage $(1): no test files in $(2), skipped"; \
 fi
@@ -40,6 +43,7 @@ all:
 cell:
 	@test -n "$(CELL)" || { echo "make cell: give the cell as CELL=NAME" >&2; exit 2; }
 	$(PYTHON) -m dotgen build --cell $(CELL)
+	$(PYTHON) -m dotgen.study cells $(CELL)
 
 views:
 	$(PYTHON) -m dotgen views
@@ -48,13 +52,13 @@ views:
 datasheets:
 	$(PYTHON) -m dotgen datasheets
 
-# The targets of dotgen_ncdff_1 against sg13g2_dfrbp_1, at both corners. A
-# missed target is on the pending list; a run that fails stops the target.
+# The targets of dotgen_ncdff_1 against sg13g2_dfrbp_1 at both corners, from
+# the benches of the last signoff run. A missed target is on the pending
+# list; a figure that cannot be read stops the target.
 targets:
 	mkdir -p build/targets
 	for corner in typ slow; do \
-	  $(PYTHON) -m dotgen.targets build/extracted/dotgen_ncdff_1.spice --corner $$corner \
-	    --folder build/targets/$$corner > build/targets/$$corner.txt; code=$$?; \
+	  $(PYTHON) -m dotgen.targets --corner $$corner > build/targets/$$corner.txt; code=$$?; \
 	  cat build/targets/$$corner.txt; \
 	  if [ $$code -gt 1 ]; then exit $$code; fi; \
 	done
@@ -72,7 +76,7 @@ test:
 	echo "Open items (signoff/pending)"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	echo; \
-	echo "cores: $$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)"; \
+	echo "cores: $(CORES)"; \
 	if [ -n "$$failed" ]; then echo "make test: failed stages:$$failed"; exit 1; fi; \
 	echo "make test: every stage passed"
 

@@ -1,18 +1,15 @@
 # Liberty figures against second simulations
 
 import functools
-import math
 import os
-import resource
 import shutil
-import subprocess
-import time
 from pathlib import Path
 
 import pytest
 
-from dotgen import ROOT, bench, libread
-from dotgen.bench import CORNERS, BenchError
+from dotgen import ROOT, bench, libread, ngspice
+from dotgen.bench import CORNERS
+from dotgen.ngspice import BenchError
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, SLEW_LOWER,
                             SLEW_UPPER, WHEN_WAKE, WHEN_EQUAL_HIGH, WHEN_EQUAL_LOW, D_WHENS)
 
@@ -26,20 +23,22 @@ LOAD = DELAY_LOADS[1]  # pF
 RAMP = SLEW / ((SLEW_UPPER - SLEW_LOWER) / 100)  # ns, 0% to 100% of a straight ramp
 RAIL = 0.10  # of VDD, how far Q may stay from its rail
 
-# capture sweeps, at typ only because they take most of the time
-STEP = 0.005  # ns between offsets
+# capture checks at typ, one trial on each side of each Liberty value
 PUSH_OUT = 0.10  # of the long-offset clock-to-Q
-SWEEP_MAX_STEP = "5p"  # gave the same setups as 2p
+CAPTURE_MAX_STEP = "1p"  # the characteriser searches at 20p
 
-# The Liberty value is the passing end of a bracket up to 3% wide (15 ps at
-# 0.5 ns), and the sweep's least passing offset is up to 5 ps above the
-# boundary. So the Liberty value may lie 5 ps below and 15 ps above the
-# sweep's, and 5 ps more each way is left for the time steps (the
-# characteriser's 20 ps against 5 ps). The sweep covers this band and one step
-# beyond each end. On the drawn cell the setups of the two D edges differ by
-# 29 ps and the holds by 84 ps, so a swap falls outside.
-BELOW = 0.010  # ns
-ABOVE = 0.020  # ns
+# For each D edge, a wake trial just above the Liberty value must pass and one
+# a band below it must fail. The Liberty value is the passing end of a bracket
+# up to 3% or 2 ps wide, so the boundary may lie that far below it, and
+# STEP_ALLOWANCE further either way for the characteriser's 20 ps step against
+# 1 ps here (2 ps for the drawn cell's setups). The band is 20 ps for its
+# setups and 7 ps for its holds, less than the 29 ps and 84 ps by which its two
+# D edges differ, so a swapped edge puts a trial on the wrong side of the
+# boundary, and so does a factor of 2.
+STEP_ALLOWANCE = 0.005  # ns
+ABOVE = STEP_ALLOWANCE
+BAND_ABSOLUTE = 0.002  # ns
+BAND_RELATIVE = 0.03
 
 # energy runs at typ
 PERIOD = 10.0  # ns, longer than the characteriser's 4.06 ns, so that leakage counts
@@ -112,48 +111,37 @@ def leakage(cell):
 
 
 # runs
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def simulate(corner, name, sources, instances, analysis, names, flop_ns):
-    """Run one deck from the template in build/checks/CORNER/NAME; return the
-    printed figures and the folder."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    kit = bench.kit_root()
+    """Run one deck from the template in build/checks/CORNER/NAME with the
+    project's runner; return the printed figures of names and the Run."""
     folder = RUNS / corner / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    bench.prepare_netlist(EXTRACTED, folder / "dut.spice", CELL, bench.DUT_PORTS)
+    try:
+        kit = ngspice.kit_root()
+        bench.prepare_netlist(EXTRACTED, folder / "dut.spice", CELL, bench.DUT_PORTS)
+    except BenchError as error:
+        pytest.fail(f"{corner} {name}: {error}")
     values = CORNERS[corner]
     deck = bench.fill(TEMPLATE.read_text(), {
-        "models": kit / bench.MODEL_FILE, "section": values.section,
+        "models": kit / ngspice.MODEL_FILE, "section": values.section,
         "netlist": folder / "dut.spice", "temp": f"{values.temp:g}", "vdd": f"{values.vdd:.2f}",
         "sources": "\n".join(sources), "instances": "\n".join(instances),
         "analysis": "\n".join(analysis)})
-    (folder / "deck.sp").write_text(deck)
-    spiceinit = (kit / bench.SPICEINIT_FILE).read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\nset rndseed=1\n")
 
     # ngspice
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=bench.KIT, PDK_ROOT=str(kit.parent))
-    wall, cpu = time.monotonic(), cpu_seconds()
     print(f"{corner} {name}: ngspice, {flop_ns:.0f} simulated flop-ns, in {folder}", flush=True)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    spent = cpu_seconds() - cpu
-    SPENT["flop_ns"] += flop_ns
-    SPENT["cpu"] += spent
-    print(f"{corner} {name}: wall {time.monotonic() - wall:.1f} s, CPU {spent:.1f} s; "
-          f"this session {SPENT['flop_ns']:.0f} flop-ns, CPU {SPENT['cpu']:.1f} s", flush=True)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
     try:
-        return bench.parse_file(folder / "run.log", names), folder
+        run = ngspice.run(folder, deck, f"{corner} {name}", kit)
+    except BenchError as error:
+        pytest.fail(f"{corner} {name}: {error}")
+    SPENT["flop_ns"] += flop_ns
+    SPENT["cpu"] += run.cpu
+    print(f"{corner} {name}: wall {run.wall:.1f} s, CPU {run.cpu:.1f} s; "
+          f"this session {SPENT['flop_ns']:.0f} flop-ns, CPU {SPENT['cpu']:.1f} s", flush=True)
+    try:
+        return bench.parse(run.log, names), run
     except BenchError as error:
         pytest.fail(f"{corner} {name}: {error}")
 
@@ -225,12 +213,12 @@ def first_crossing(times, values, level, rising, start):
     return None
 
 
-# capture sweeps
-SWEEP_CORNER = "typ"
+# capture checks
+CAPTURE_CORNER = "typ"
 SLOT = 2.0  # ns from the first edge to the trial edge, CLK high for half of it
 FIRST_EDGE = 0.3  # ns
 TRIAL_EDGE = FIRST_EDGE + SLOT
-SWEEP_STOP = TRIAL_EDGE + 1.0  # ns
+CAPTURE_STOP = TRIAL_EDGE + 1.0  # ns
 LONG_OFFSET = SLOT / 2 - 0.2  # ns
 
 
@@ -250,131 +238,111 @@ def trial_data(kind, state, direction, offset):
     return value, [(TRIAL_EDGE + offset, 1 - value, RAMP)], value
 
 
-def sweep_offsets(liberty_value):
-    """Offsets on the STEP grid from the last one below liberty_value - ABOVE to the
-    last one at or below liberty_value + BELOW, so that the least passing offset
-    is inside the allowed band exactly when the sweep brackets."""
-    low = math.ceil((liberty_value - ABOVE) / STEP - 1e-6) - 1
-    high = math.floor((liberty_value + BELOW) / STEP + 1e-6)
-    return [k * STEP for k in range(low, high + 1)]
+def check_offsets(liberty_value):
+    """(offset that must pass, offset that must fail) around a Liberty value, ns."""
+    band = max(BAND_ABSOLUTE, BAND_RELATIVE * abs(liberty_value)) + STEP_ALLOWANCE
+    return liberty_value + ABOVE, liberty_value - band
 
 
-def capture_sweep(kind, values):
-    """Trials of kind in the wake state at each offset around the Liberty values
-    {direction: ns}, one at a long offset, and one in the sleep state at the
-    least offset, each a flop of its own on one clock. Returns {(state,
-    direction): [(offset, passed, clock-to-Q or None)]} and the long-offset
-    clock-to-Q of each direction."""
-    vdd = CORNERS[SWEEP_CORNER].vdd
+def capture_trials(kind, trials, max_step=CAPTURE_MAX_STEP, name=None):
+    """Run trials [(state, direction, offset)] of kind, each a flop of its own on
+    one clock, in one deck, with a trial at LONG_OFFSET in the wake state of
+    each direction first. Returns [(state, direction, offset, passed, clock-to-Q
+    or None)] in the order of trials, and the long-offset clock-to-Q of each
+    direction. A wake trial passes when Q crosses and settles with a clock-to-Q
+    at most PUSH_OUT above the long offset's, and a sleep trial when Q stays."""
+    vdd = CORNERS[CAPTURE_CORNER].vdd
     clock = pwl(0, [change for edge in (FIRST_EDGE, TRIAL_EDGE)
                     for change in ((edge, 1, RAMP), (edge + SLOT / 2, 0, RAMP))], vdd)
+    directions = list(dict.fromkeys(direction for _, direction, _ in trials))
     plan, instances = [], []
-    for direction, liberty_value in values.items():
-        offsets = sweep_offsets(liberty_value)
-        trials = [("wake", o) for o in offsets] + [("wake", LONG_OFFSET), ("sleep", offsets[0])]
-        for state, offset in trials:
-            name = f"{state[0]}{direction[0]}{len(plan)}"
-            initial, changes, value = trial_data(kind, state, direction, offset)
-            instances += flop(name, "ck", pwl(initial, changes, vdd), vdd)
-            plan.append((name, state, direction, offset, value))
-    names = [f"v(q_{name})" for name, *_ in plan]
-    analysis = [f".tran 10p {SWEEP_STOP}n 0 {SWEEP_MAX_STEP}", ".save " + " ".join(names),
+    for state, direction, offset in [("wake", d, LONG_OFFSET) for d in directions] + trials:
+        flop_name = f"{state[0]}{direction[0]}{len(plan)}"
+        initial, changes, value = trial_data(kind, state, direction, offset)
+        instances += flop(flop_name, "ck", pwl(initial, changes, vdd), vdd)
+        plan.append((flop_name, state, direction, offset, value))
+    names = [f"v(q_{flop_name})" for flop_name, *_ in plan]
+    analysis = [f".tran 1p {CAPTURE_STOP}n 0 {max_step}", ".save " + " ".join(names),
                 ".control", "set wr_singlescale", "set wr_vecnames", "run",
                 "wrdata wave.txt " + " ".join(names), "let rows = length(time)", "print rows",
                 ".endc"]
-    figures, folder = simulate(SWEEP_CORNER, f"{kind}_sweep", [f"Vck ck 0 {clock}"], instances,
-                               analysis, ["rows"], len(plan) * SWEEP_STOP)
-    times, columns = read_waves(folder / "wave.txt", names, int(figures["rows"]))
+    _, run = simulate(CAPTURE_CORNER, name or f"{kind}_check", [f"Vck ck 0 {clock}"],
+                      instances, analysis, [], len(plan) * CAPTURE_STOP)
+    try:
+        rows = run.rows()
+    except BenchError as error:
+        pytest.fail(f"{kind} check: {error}")
+    times, columns = read_waves(run.folder / "wave.txt", names, rows)
 
     # judge each trial edge
-    end = SWEEP_STOP - 0.05
-    results, long_delay = {}, {}
-    for name, state, direction, offset, value in plan:
-        q = columns[f"v(q_{name})"]
+    end = CAPTURE_STOP - 0.05
+    results, long_delay = [], {}
+    for flop_name, state, direction, offset, value in plan:
+        q = columns[f"v(q_{flop_name})"]
         before = value_at(times, q, TRIAL_EDGE - 0.02)
         expected = (1 - value if state == "wake" else value) * vdd
         assert abs(before - expected) <= RAIL * vdd, \
-            f"{name}: Q {before:.3f} V before the trial edge, {expected:.2f} V expected"
+            f"{flop_name}: Q {before:.3f} V before the trial edge, {expected:.2f} V expected"
         if state == "sleep":
             inside = [v for t, v in zip(times, q) if TRIAL_EDGE <= t <= end]
             passed = max(abs(v - value * vdd) for v in inside) <= RAIL * vdd
-            results.setdefault((state, direction), []).append((offset, passed, None))
+            results.append((state, direction, offset, passed, None))
             continue
         crossing = first_crossing(times, q, vdd / 2, value == 1, TRIAL_EDGE - 0.1)
         settled = abs(value_at(times, q, end) - value * vdd) <= RAIL * vdd
         delay = None if crossing is None or not settled else crossing - TRIAL_EDGE
-        if offset == LONG_OFFSET:
-            assert delay is not None, f"{name}: the long offset {offset} ns fails"
+        if direction not in long_delay:
+            assert delay is not None, f"{flop_name}: the long offset {offset} ns fails"
             long_delay[direction] = delay
             continue
-        results.setdefault((state, direction), []).append((offset, delay is not None, delay))
-
-    # apply the push-out to the wake trials
-    for direction, reference in long_delay.items():
-        limit = (1 + PUSH_OUT) * reference
-        results[("wake", direction)] = [(offset, passed and delay <= limit, delay)
-                                        for offset, passed, delay in results[("wake", direction)]]
+        passed = delay is not None and delay <= (1 + PUSH_OUT) * long_delay[direction]
+        results.append((state, direction, offset, passed, delay))
     return results, long_delay
 
 
-def least_passing(rows):
-    """(least offset from which every larger one passes, verdict of the sweep)."""
-    rows = sorted(rows, reverse=True)
-    if not rows[0][1]:
-        return None, "the largest offset fails"
-    least = rows[0][0]
-    for offset, passed, _ in rows[1:]:
-        if not passed:
-            return least, "brackets"
-        least = offset
-    return least, "the least offset passes"
-
-
-def compare_sweep(kind):
-    """Compare the Liberty value of both D edges with the sweep's least passing offset."""
-    cell = liberty_cell(SWEEP_CORNER)
+def compare_capture(kind):
+    """For both D edges, a wake trial just above the Liberty value must pass,
+    and one the band below it must fail; a sleep trial there must pass."""
+    cell = liberty_cell(CAPTURE_CORNER)
     values = {direction: constraint(cell, kind, direction) for direction in ("rise", "fall")}
-    results, long_delay = capture_sweep(kind, values)
-    for (state, direction), rows in sorted(results.items()):
-        marks = " ".join(f"{offset * 1000:.0f} {'pass' if passed else 'fail'}"
-                         for offset, passed, _ in sorted(rows))
-        print(f"{kind} {direction}, {state} state: {marks} (ps)")
+    offsets = {direction: check_offsets(value) for direction, value in values.items()}
+    checks = []
+    for direction, (above, below) in offsets.items():
+        checks += [("wake", direction, above, True), ("wake", direction, below, False),
+                   ("sleep", direction, below, True)]
+        print(f"{kind} {direction}: Liberty {values[direction] * 1000:.1f} ps, trials at "
+              f"{above * 1000:.1f} ps (must pass) and {below * 1000:.1f} ps (must fail awake, "
+              f"pass asleep)")
+    results, long_delay = capture_trials(kind, [check[:3] for check in checks])
     for direction, delay in long_delay.items():
         print(f"{kind} {direction}: clock-to-Q {delay * 1000:.1f} ps at a "
               f"{LONG_OFFSET * 1000:.0f} ps offset, so at most "
               f"{(1 + PUSH_OUT) * delay * 1000:.1f} ps")
 
-    boundary = {}
-    for direction in ("rise", "fall"):
-        boundary[direction], verdict = least_passing(results[("wake", direction)])
-        assert verdict == "brackets", f"{kind} {direction}: {verdict} in the wake state " \
-            f"around the Liberty's {values[direction] * 1000:.1f} ps"
-
-        # the sleep state passes below the wake state's boundary, so the wake state is the worse
-        [(offset, passed, _)] = results[("sleep", direction)]
-        assert passed, f"{kind} {direction}: the sleep state fails at {offset * 1000:.0f} ps, " \
-            f"below the wake state's {boundary[direction] * 1000:.0f} ps"
-
-    # both edges, and each against the other edge's boundary
-    for direction, other in (("rise", "fall"), ("fall", "rise")):
-        print(f"{kind} {direction}: Liberty {values[direction] * 1000:.1f} ps, sweep "
-              f"{boundary[direction] * 1000:.1f} ps, difference "
-              f"{(values[direction] - boundary[direction]) * 1000:+.1f} ps "
-              f"(allowed -{BELOW * 1000:.0f} to +{ABOVE * 1000:.0f} ps); the {other} value "
-              f"would differ by {(values[other] - boundary[direction]) * 1000:+.1f} ps")
-    for direction in ("rise", "fall"):
-        difference = values[direction] - boundary[direction]
-        assert -BELOW <= difference <= ABOVE, \
-            f"{kind} {direction}: Liberty {values[direction] * 1000:.1f} ps against the " \
-            f"sweep's {boundary[direction] * 1000:.1f} ps"
+    # each trial against its expected outcome
+    missed = []
+    for (state, direction, offset, passed, delay), check in zip(results, checks, strict=True):
+        expected = check[3]
+        if state == "sleep":
+            shown = "Q held" if passed else "Q left its level"
+        else:
+            shown = "no capture" if delay is None else f"clock-to-Q {delay * 1000:.1f} ps"
+        print(f"{kind} {direction}, {state} state, {offset * 1000:.1f} ps: "
+              f"{'pass' if passed else 'fail'} ({shown}), {'pass' if expected else 'fail'} "
+              f"expected")
+        if passed is not expected:
+            missed.append(f"{state} {direction} at {offset * 1000:.1f} ps "
+                          f"{'fails' if expected else 'passes'}")
+    assert not missed, f"{kind} against the Liberty's rise {values['rise'] * 1000:.1f} ps and " \
+        f"fall {values['fall'] * 1000:.1f} ps: " + ", ".join(missed)
 
 
 def test_setup():
-    compare_sweep("setup")
+    compare_capture("setup")
 
 
 def test_hold():
-    compare_sweep("hold")
+    compare_capture("hold")
 
 
 # energy runs
@@ -450,6 +418,8 @@ def energy_flops(vdd):
     return flops
 
 
+# The tests that read this run keep to one pytest-xdist worker by their group
+# "liberty_energy", so that the run is made once.
 @pytest.fixture(scope="module")
 def energy_run():
     """Charges in fC {(supply, window, flop)} of two idle flops (D = Q = 0 and 1),
@@ -561,6 +531,7 @@ CYCLE_MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
     "1% of either edge"))
 
 
+@pytest.mark.xdist_group("liberty_energy")
 @pytest.mark.parametrize("level, part", [
     (0, "rise"), (0, "fall"), pytest.param(0, "cycle", marks=CYCLE_MISS),
     (1, "rise"), (1, "fall"), pytest.param(1, "cycle", marks=CYCLE_MISS)])
@@ -616,6 +587,7 @@ def differ_windows(cell):
     return parts
 
 
+@pytest.mark.xdist_group("liberty_energy")
 @pytest.mark.parametrize("part", DIFFER_PARTS)
 def test_clk_energy_differ(energy_run, part):
     cell = liberty_cell(ENERGY_CORNER)
@@ -647,6 +619,7 @@ def data_prediction(cell, clk_level, q_level, direction):
     return table, table + leakage_energy(leakage(cell), state, PULSE_WIDTH), away
 
 
+@pytest.mark.xdist_group("liberty_energy")
 @pytest.mark.parametrize("clk_level, q_level, direction", [
     (c, q, d) for c in (1, 0) for q in (0, 1) for d in ("rise", "fall")])
 def test_data_energy(energy_run, clk_level, q_level, direction):
@@ -684,6 +657,7 @@ LOW_PULSE_MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
     "no table holds the energy of that return to sleep"))
 
 
+@pytest.mark.xdist_group("liberty_energy")
 @pytest.mark.parametrize("clk_level, q_level", [
     (1, 0), pytest.param(1, 1, marks=HIGH_PULSE_MISS), pytest.param(0, 0, marks=LOW_PULSE_MISS),
     pytest.param(0, 1, marks=LOW_PULSE_MISS)])
@@ -699,6 +673,7 @@ def test_clk_energy_after_data_pulse(energy_run, clk_level, q_level):
                               f"the {phase} phase (pJ)", measured, cell, q_level, edge)
 
 
+@pytest.mark.xdist_group("liberty_energy")
 @pytest.mark.parametrize("level", [0, 1])
 def test_clk_capacitance_pin_charge(energy_run, level):
     clk = libread.pin(liberty_cell(ENERGY_CORNER), "CLK")
@@ -785,16 +760,6 @@ def test_leakage(corner):
 CASES = ROOT / "tests" / "cases" / "characterise"
 
 
-def test_least_passing():
-    assert least_passing([(0.49, True, 0.3), (0.48, False, None), (0.5, True, 0.3),
-                          (0.485, True, 0.31)]) == (0.485, "brackets")
-    assert least_passing([(0.48, True, 0.3), (0.49, False, None), (0.5, True, 0.3)]) == \
-        (0.5, "brackets")
-    assert least_passing([(0.5, True, 0.3), (0.49, True, 0.3)]) == (0.49, "the least offset passes")
-    assert least_passing([(0.5, False, None), (0.49, True, 0.3)]) == \
-        (None, "the largest offset fails")
-
-
 @pytest.mark.parametrize("check, expected", [(1.0999, True), (1.1001, False), (0.9001, True),
                                              (0.8999, False)])
 def test_agree_limit(check, expected):
@@ -834,12 +799,40 @@ def test_state_nodes():
     assert state_nodes(1, 1, 0)["ckgb"] == 0 and state_nodes(1, 1, 0)["m2"] == 0
 
 
-@pytest.mark.parametrize("liberty_value", [0.468, 0.4967, 0.0378, -0.0448, 0.465, 0.47])
-def test_sweep_offsets_cover_the_band(liberty_value):
-    offsets = sweep_offsets(liberty_value)
-    assert all(b - a == pytest.approx(STEP) for a, b in zip(offsets, offsets[1:]))
-    assert liberty_value - ABOVE - STEP - 1e-9 <= offsets[0] < liberty_value - ABOVE
-    assert liberty_value + BELOW - STEP < offsets[-1] <= liberty_value + BELOW + 1e-9
+# Liberty values at typ of the drawn cell, ns, with the last failing and the
+# first passing offset of capture_trials at 1 ps, 2 ps apart, from a one-off
+# run of 21 offsets around each value
+DRAWN = {("setup", "rise"): (0.4967, 0.4827, 0.4847), ("setup", "fall"): (0.4680, 0.4540, 0.4560),
+         ("hold", "rise"): (-0.0468, -0.0508, -0.0488), ("hold", "fall"): (0.0378, 0.0358, 0.0378)}
+
+
+def caught(liberty_value, last_fail, first_pass):
+    """Would the two wake trials of a Liberty value miss on a cell with this boundary?"""
+    above, below = check_offsets(liberty_value)
+    return above <= last_fail or below >= first_pass
+
+
+@pytest.mark.parametrize("kind, direction", list(DRAWN))
+def test_check_offsets_pass_the_drawn_cell(kind, direction):
+    value, last_fail, first_pass = DRAWN[(kind, direction)]
+    above, below = check_offsets(value)
+    assert below < last_fail and above > first_pass
+    assert not caught(value, last_fail, first_pass)
+
+
+@pytest.mark.parametrize("kind, direction", list(DRAWN))
+@pytest.mark.parametrize("error", ["other edge", "double", "half"])
+def test_check_offsets_catch_errors(kind, direction, error):
+    value, last_fail, first_pass = DRAWN[(kind, direction)]
+    other = "fall" if direction == "rise" else "rise"
+    wrong = {"other edge": DRAWN[(kind, other)][0], "double": 2 * value, "half": value / 2}[error]
+    assert caught(wrong, last_fail, first_pass)
+
+
+@pytest.mark.parametrize("liberty_value, above, below", [
+    (0.5, 0.505, 0.48), (-0.5, -0.495, -0.52), (0.04, 0.045, 0.033), (0.0, 0.005, -0.007)])
+def test_check_offsets(liberty_value, above, below):
+    assert check_offsets(liberty_value) == pytest.approx((above, below))
 
 
 @pytest.mark.parametrize("clk_level", [1, 0])

@@ -16,6 +16,9 @@ PATCH = ROOT / "tests" / "cases" / "faults" / "join_cmp_source_drain.patch"
 TOOLS = ("git", "patch", "make", "signoff")
 LAYERS = ("Metal1", "Cont")
 
+# the tests share one patched copy, so they keep to one worker
+pytestmark = pytest.mark.xdist_group("patched_description")
+
 
 def run(args, cwd):
     print(f"  $ {' '.join(str(a) for a in args)}")
