@@ -11,6 +11,8 @@ Findings L1 to L7 record what building the characteriser found and changed, agai
 
 Findings T1 to T9 record what building the study benches found and changed, against the architecture, sections Study and Planted faults. Each was found by a run of a bench under ``signoff sim`` or ``signoff run``, which the row names.
 
+Findings U0, U1, U2 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 and U4 belong to the two-bit cell and the gated latch and come with them. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
+
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
 
 .. list-table::
@@ -31,7 +33,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - When ``make`` wrote into the committed folders before the sign-off ran, CI compared the rebuilt views with themselves and the rebuilt check could not fail. Datasheets were also written before the run whose figures they quote.
      - high
      - ``make`` writes into build/ only. ``make views`` copies the built views over the committed ones, and CI never runs it. A datasheet is written from a finished signoff run.
-     - tests/build/test_committed_untouched.py runs ``make`` and checks that cdl/, lef/, lib/, verilog/ and doc/ are left unchanged. ``make datasheets`` writes each page from the committed Liberty and the report.json of a finished signoff run, whose verdict the page quotes, and tests/unit/test_datasheet.py checks that a missing report or Liberty fails.
+     - ``make`` hashes cdl/, lef/, lib/, verilog/ and doc/ into build/committed_views.json before it builds, and tests/build/test_committed_untouched.py checks, in the same tree after the build, that they are unchanged (tests/unit/test_snapshot.py holds the hash to its cases). ``make datasheets`` writes each page from the committed Liberty and the report.json of a finished signoff run, whose verdict the page quotes, and tests/unit/test_datasheet.py checks that a missing report or Liberty fails.
    * - R3
      - A transistor-level run of the 16-bit counter over 256 cycles takes far too long for the CI budget, and the bench needs several such runs. Started from reset, bits 9 to 15 do not switch within 256 cycles anyway.
      - high
@@ -130,7 +132,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - L1
      - The search of the architecture puts the nine slew pairs of a table in one deck and tries 16 offsets in successive cycles of one transient. Every pair then waits on the period of the slowest ramp, and a first version that did so, with constraint slews up to 1.263 ns, took 1394 CPU seconds for dotgen_ncdff_1 at both corners (build/characterise, 8 jobs), against the 180 CPU seconds a cell that the budget of Build and CI allows.
      - high
-     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to six times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 1167 CPU seconds on 8 cores and 876 on 2, still five to six times the share planned, so ten cells need about 150 to 200 CPU minutes rather than 30, and CI characterises twice (once more in the copy that tests/build/test_committed_untouched.py builds).
+     - Slew pairs are grouped by their slower ramp and each group has a slot period of its own. A search tries six offsets and then halves its bracket up to six times. The second gating state is tried once at the first state's result and searched only where it fails. The constraint and pulse slews stop at 0.6408 ns, and the delay decks are split into heavy, light and power decks with their own periods and steps. The same cell then took 1167 CPU seconds on 8 cores and 876 on 2, still five to six times the share planned, so ten cells need about 150 to 200 CPU minutes rather than 30. CI characterised twice, once more in a copy that tests/build/test_committed_untouched.py built, until that test compared a hash of the committed views taken before the build in the same tree.
      - The characteriser's last line and the stage times that CI prints. The cost table in the user guide, section Timing views, gives the runs on 8 and on 2 cores.
    * - L2
      - The leakage read 10 ns after the last edge was 2.4 times the value at rest. signoff's arcs check, which takes leakage from an operating point, failed three states at each corner (2133 pW against 909 pW, typ, !CLK&D&Q).
@@ -162,6 +164,46 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - low
      - None within this issue. Such a pulse is a glitch on D, and its cost shows in the glitch and power benches. The energy could be added to the return of D with CLK low, at the cost of a deck with a CLK edge after each D pulse.
      - tests/build/test_liberty_checks.py, which keeps the case as a listed miss with its measured energy
+   * - U0
+     - The locked goals named paper_setup_hold.setup_ratio and power.alpha_lim, figures that a bench prints. signoff's goals check reads only the figures of the run (spec rows and cell figures), so both goals ended in an error on every run, whatever the cell measured.
+     - high
+     - Both are [[spec]] rows of the locked limits, setup_ratio at most 2 and alpha_lim a stretch row that gates nothing. The project's stand-in rows goal_* and their ``tool:`` rows on the pending list are gone, and ``dotgen:spec:setup_ratio`` stands there with its figure (3.06 at typ, 2.91 at slow).
+     - The rows setup_ratio and alpha_lim in every signoff run (the spec check of ``signoff run signoff/dotgen.toml`` on commit bac4ce4 judged setup_ratio at both corners and printed alpha_lim 0.444 and 0.439), and tests/unit/test_signoff_config.py (test_configuration_holds_no_spec_row_of_its_own).
+   * - U1
+     - The first budget table gave 111 and 228 CPU-minutes for four and ten cells but 15 and 30 minutes on 8 cores, which needs 100% use of the cores, and its per-cell rows lay below the measured costs. Fan-out saves wall time, not CPU time.
+     - high
+     - The user guide, section Cost, keeps the measured fixed part and part per cell of each stage from one named CI run, beside the architecture's budget, and projects four and ten cells on 8 and on 2 cores at 80% use. A projected ten-cell CI over 60 minutes on 8 cores, or a 2-core CI over 60 minutes, goes on the pending list with its figures.
+     - The stage times that CI prints, the guide's cost table, and the 2-core CI run that it names.
+   * - U2
+     - One deck per cell renames the bench (power_dotgen_ncdff_1), so every locked row that names ``power`` fails as missing, and a kit flop run apart from the cells leaves no run that prints both sides of a ratio. A fault that reruns the whole bench costs ten times more at ten cells.
+     - high
+     - Each locked bench is one command bench under its locked name, ``python3 -m dotgen.study run BENCH``, which runs one ngspice job a listed cell (a cell and D edge for paper_setup_hold, a point for keeper) and the kit flops once a corner, in parallel, and computes the worst and the ratios itself. The benches read the cells to run from build/study/cells, which ``make`` writes with every drawn cell and a fault's ``make cell CELL=NAME`` with the patched cell alone.
+     - The locked rows in every signoff run, the faults check's time (106 s of wall time for both entries in the 8-core CI run of commit bac4ce4, 158 s on 2 cores), and the unit tests of each bench's ``run`` and of the cell list (tests/unit/test_study_*.py).
+   * - U5
+     - On 2 cores, a bench that fans out to ten cells inside one run needs about 1,900 s, past signoff's default 30 minutes for a run, and its rows fail on the time-out.
+     - medium
+     - Each command bench sets ``minutes = 60`` in signoff/dotgen.toml. At ten cells the longest, paper_setup_hold, needs about 1,100 CPU seconds a corner (two runs of about 50 CPU seconds a cell and D edge), and signoff runs one command a core, so it ends in about 20 minutes on 2 cores.
+     - The spec check of the 2-core CI run of commit bac4ce4 (``taskset -c 0,1``), which ran every bench at both corners in 379 s of wall time, and the guide's cost table, which projects ten cells.
+   * - M1
+     - The capture bench, run with 24 mismatch samples at slow (``signoff sim signoff/dotgen.toml capture --corner slow --samples 24 --seed 60391``), could not judge 2 of the 24 samples, because the kit buffer's mismatch stretched the short CLK phase at the pin to 576.8 and 578.3 ps against the Liberty's 570.5 ps, past the bench's 5 ps tolerance.
+     - medium
+     - Each capture run makes a first pass up to the last short phase, measures each short phase at the pin and moves its opening edge by its error (``alterparam``, ``reset``) before the full run, and the tolerance is 1 ps. The same command then judged all 24 samples, every phase within 0.1 ps of the Liberty's.
+     - tests/build/test_capture_mismatch.py (test_every_sample_judged), which runs that command in every CI run.
+   * - M2
+     - In the same 24 samples at slow, 6 miss the capture after a low CLK phase as short as the Liberty's min_pulse_width (samples 2, 4, 8, 13, 14 and 24 of seed 60391, at edge 12, and sample 14 also at edge 15). The untrimmed bench missed in the same samples. With the phase 20 ps longer 2 still miss, and with 50 ps longer none.
+     - high
+     - None yet. The characteriser searches the width without mismatch, so the Liberty's low min_pulse_width has no margin for it, and STA would accept a phase that a quarter of these samples fail. The fix belongs to the characteriser, and the miss is on the pending list as ``plan:view:min_pulse_width``.
+     - tests/build/test_capture_mismatch.py (test_capture_errors_hold_at_every_sample), a strict xfail until the Liberty holds.
+   * - M3
+     - Once each run of paper_setup_hold holds one cell and D edge, the cycles that set the state follow that run's own setup search, and the other D edge passes through them. The kit flop's hold at D rise moved 2.3 ps at typ, and disagreement went from 0.356 to 0.467 at typ because a hold of dotgen_ncdff_1 moved 1.2 ps under its 10 ps tolerance.
+     - low
+     - Kept. The other edge's state cycles pass with at least 30 ps of margin in every run so far, and a miss fails the run as a trial that did not start (``broken_trials``). The 2 ps reference of the deck's step was made on the one-deck form and has not been made again.
+     - The broken_trials figure of every run, and tests/unit/test_study_paper_setup_hold.py, which checks that each run's state period follows its own setup search.
+   * - M4
+     - On the schematics at slow (``signoff sim signoff/dotgen.toml paper_setup_hold power --schematic`` on commit bac4ce4), the hold search of sg13g2_dfrbp_1 at D rise never brackets. Every trial up to the far end of its first bracket, 442 ps of skew (the path delay plus 0.15 times the clock-to-Q plus 25 ps), passed, and the bench stopped with unbracketed_hold_d_rise_dfrbp_1. On the extracted cells the same search brackets at both corners. The one-deck form of the bench, at commit 8499d58, fails the same way on the schematics, so the split into runs did not cause it.
+     - low
+     - None yet. The first hold bracket assumes that the hold lies within 0.15 times the clock-to-Q and 25 ps of the path delay, which the kit flop's schematic at slow does not meet. The bench fails loudly rather than print a figure, and signoff runs it on the extracted cells only. The pre-layout figures of the Benches guide give typ alone for the two-flop targets.
+     - The run above, named in the Benches guide, section Figures before layout. No test holds it yet.
    * - S1
      - The budget in CPU-minutes was set from the simulation rate of a quiet machine. One extracted flop with its two buffers runs about ten times slower under full load (the architecture, section Build and CI), and at that rate the constraint searches from both states of the gating, the power runs at five activities and the benches of release 1 come to about three times the 480 CPU-minutes that 8 cores give in 60 minutes. Even at the quiet rate, release 1 comes close to that limit.
      - high
@@ -248,9 +290,9 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The keeper bench runs 100 mismatch samples at each of the 20 points with fixed seeds. The least ratio is 2.26, at the same point.
      - the keeper_ratio row
    * - T7
-     - The power bench's idle VDD charge of a gated cell reads 28% to 46% high at a 100 ps largest step, against a run at 2 ps.
+     - The power bench's idle VDD charge of a gated cell reads 28% to 46% high at a 100 ps largest step, against a run at 2 ps, in the deck that held every cell. In the run of one cell, which takes its own time steps, it reads 4% low for D = 1, the row's figure, and 35% low for D = 0 (0.0124 and 0.0095 fC against 0.0129 and 0.0146 fC at typ).
      - low
-     - Kept, because it is within a factor of 2 and a hundred times below the row's 2 fC, and a 2 ps run takes five times as long. The kit flop's figures are compared with a run at 10 ps in every CI run.
+     - Kept, because it is within a factor of 2 and a hundred times below the row's 2 fC, and a 2 ps run takes seven times as long. The kit flop's figures are compared with a run at 10 ps in every CI run, one run an activity.
      - tests/study/test_power_checks.py, and the step comparison in the Benches guide
    * - T8
      - In the two-flop bench with flop 2 toggling every cycle, the short high phase (0.65 times the path delay, 286 to 308 ps at typ) ends before flop 2's clock-to-Q (383 to 418 ps). Its Q then still differs from D2 when CLK falls, so the gating wakes at the clock fall and the bench measures the setup of the gating already awake, 347 and 398 ps at typ and 539 and 616 ps at slow, against the Liberty's 497 and 467 ps and 805 and 729 ps. The disagreement came to 3.02 and 3.31.
@@ -260,5 +302,5 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - T9
      - The locked goals name the bench figures paper_setup_hold.setup_ratio and power.alpha_lim, but signoff's goals check sees only the figures of rows and cells, so both goals end in an error whatever the benches print (``signoff run signoff/dotgen.toml``, goals check).
      - medium
-     - signoff is not changed. ``python3 -m dotgen config`` writes a row into signoff/dotgen.toml for each locked goal on a bench figure, with the goal's bound (setup_ratio at most 2) or as a stretch row where the goal has none (alpha_lim). Both goals stay on the pending list with reasons that start with ``tool:``, and the stand-in row for setup_ratio is there as a miss.
-     - tests/unit/test_signoff_config.py (test_goal_rows_copy_each_bound, test_goal_row_of_no_bound_is_stretch), and the spec check
+     - signoff is not changed. The stand-in rows that ``python3 -m dotgen config`` wrote into signoff/dotgen.toml, and their ``tool:`` rows on the pending list, served until the locked limits turned both goals into [[spec]] rows (finding U0), and are gone.
+     - finding U0

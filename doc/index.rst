@@ -126,7 +126,7 @@ The generator places the devices of the circuit description in gate columns, PMO
 
 Each signal pin is a Metal1 bar 1.13 um long on a channel track, with the tracks above and below kept free of other nets along it. A Via1 therefore lands on it at two Metal2 tracks or more, wherever the platform's tracks fall, in both row orientations. The LEF gives each pin all the Metal1 of its net.
 
-The width comes from ``make``, and the other figures from ``make targets`` (``python3 -m dotgen.targets build/extracted/dotgen_ncdff_1.spice --corner typ``, and the same at slow), which runs the extracted cell beside sg13g2_dfrbp_1 in one testbench. The testbench and its limits are described in the Benches guide, section targets.sp and targets_charge.sp.
+The width comes from ``make``, and the other figures from ``make targets``, which reads them from the paper_setup_hold and power benches of the last ``signoff run``, where the extracted cell runs beside sg13g2_dfrbp_1 in the same testbench. The Benches guide, section Targets, describes it. The figures below are from the signoff run of commit bac4ce4. Clock-to-Q is that of flop 2 of the two-flop bench at its long period, through an sg13g2_buf_2 on CLK into an sg13g2_inv_1.
 
 .. list-table::
    :header-rows: 1
@@ -145,49 +145,49 @@ The width comes from ``make``, and the other figures from ``make targets`` (``py
      - 1.66
      - at most 1.25
    * - setup, D rise
-     - 487 ps
-     - 164 ps
-     - 2.96
-     - 2.85
+     - 490.6 ps
+     - 160.2 ps
+     - 3.06
+     - 2.89
      - at most 2
    * - setup, D fall
-     - 459 ps
-     - 147 ps
-     - 3.13
-     - 2.93
+     - 457.2 ps
+     - 155.4 ps
+     - 2.94
+     - 2.91
      - at most 2
-   * - clock-to-Q, Q rise, 10 fF
-     - 419 ps
-     - 192 ps
-     - 2.18
-     - 2.30
+   * - clock-to-Q, Q rise
+     - 382.6 ps
+     - 168.5 ps
+     - 2.27
+     - 2.40
      - at most 1.5
-   * - clock-to-Q, Q fall, 10 fF
-     - 448 ps
-     - 187 ps
-     - 2.39
-     - 2.46
+   * - clock-to-Q, Q fall
+     - 417.5 ps
+     - 167.4 ps
+     - 2.49
+     - 2.58
      - at most 1.5
    * - idle VDD charge per cycle
-     - 0.017 fC
+     - 0.0124 fC
      - 18.4 fC
-     - 0.001
-     - 0.002
+     - 0.0007
+     - 0.0014
      - at most 2 fC
    * - idle charge per cycle, VDD and CLK pin
-     - 2.19 fC
+     - 2.18 fC
      - 22.8 fC
      - 0.096
-     - 0.097
+     - 0.096
      - at most 0.1
    * - VDD charge per cycle, D toggling
-     - 79.7 fC
-     - 52.2 fC
+     - 78.1 fC
+     - 51.0 fC
      - 1.53
-     - 1.53
+     - 1.54
      - at most 1
 
-The cell meets its idle targets, which are its purpose, and misses the others. The circuit description alone meets every target (Benches guide, section Figures before layout), but the long wires of the wake-up path (db, ckgb and ckg take 6 to 8 fF each) double its delays. The router needs six spare columns, so the cell is 48 sites wide rather than 36. The design review, findings C2 and C5, gives the reasons, and the misses are on the pending list.
+The cell meets its idle targets, which are its purpose, and misses the others. On the schematics the circuit description meets every target but setup, which is 2.22 and 2.08 times the kit flop's at typ (Benches guide, section Figures before layout), and the long wires of the wake-up path (db, ckgb and ckg take 6 to 8 fF each) double its delays. The router needs six spare columns, so the cell is 48 sites wide rather than 36. The design review, findings C2 and C5, gives the reasons, and the misses are on the pending list.
 
 Timing views
 ------------
@@ -302,18 +302,18 @@ The table gives the cost of dotgen_ncdff_1 at both corners, 12,011 simulated flo
      - 876 s
      - 0.073 s
 
-At these rates ten cells at both corners take about 150 to 200 CPU minutes, at least 20 to 25 minutes on 8 cores, against the 30 CPU minutes that the architecture planned (design review, finding L1). tests/build/test_committed_untouched.py runs ``make`` once more in a copy of the project, so CI characterises every cell twice.
+At these rates ten cells at both corners take about 150 to 200 CPU minutes, at least 20 to 25 minutes on 8 cores, against the 10 CPU minutes a cell of the architecture's budget (design review, finding L1). CI characterises each cell once. The section Cost gives the share of the characteriser in CI.
 
 Study
 -----
 
-The study shows how each drawn cell behaves after extraction, beside sg13g2_dfrbp_1 in the same testbench. Its benches are decks that ``python3 -m dotgen.study decks`` writes into build/study/ for every drawn cell, and signoff runs them at both corners on the netlists that it extracts. The locked rows of signoff/dotgen.limits.toml judge the figures that they print. The Benches guide, section Study benches, describes each deck and its post script. To run one bench while you work, use
+The study shows how each drawn cell behaves after extraction, beside sg13g2_dfrbp_1 in the same testbench. Each bench is a command, ``python3 -m dotgen.study run BENCH``, that signoff runs at both corners on the netlists that it extracts. It runs one ngspice job for each cell listed in build/study/cells (every drawn cell after ``make``), and the kit flops once, all in parallel, and it computes the worst over the cells and the ratios to the kit flop itself. The locked rows of signoff/dotgen.limits.toml judge the figures that it prints. The Benches guide, section Study benches, describes each bench. To run one bench while you work, use
 
 .. code-block:: sh
 
    signoff sim signoff/dotgen.toml power --corner typ
 
-Each cell in a deck has its own VDD, and CLK and D reach it through an sg13g2_buf_2 on a supply of its own, so the clock edge is a real buffer's and the charge into the pins is measured apart from the cell's VDD.
+Each cell in a run has its own VDD, and CLK and D reach it through an sg13g2_buf_2 on a supply of its own, so the clock edge is a real buffer's and the charge into the pins is measured apart from the cell's VDD.
 
 .. list-table::
    :header-rows: 1
@@ -323,28 +323,28 @@ Each cell in a deck has its own VDD, and CLK and D reach it through an sg13g2_bu
      - what it runs
      - rows
    * - capture
-     - 24 cycles at 200 MHz with a 50% duty clock. D holds and changes each level with the gating awake and asleep, changes in the high phase, and twice changes in the high phase before a low phase as short as the Liberty's low min_pulse_width.
+     - 24 cycles at 200 MHz with a 50% duty clock. D holds and changes each level with the gating awake and asleep, changes in the high phase, and twice changes in the high phase before a low phase as short as the Liberty's low min_pulse_width, trimmed at the pin in a first pass.
      - capture_errors
    * - glitch
      - D pulses of 50 ps, 150 ps and 400 ps at three offsets in the high phase, with Q at 0 and at 1, each set followed by a real change
      - glitch_false_captures
    * - power
      - one flop for each activity (0 with D at 0 and at 1, 1/8, 1/4, 1/2 and 1), over 16 cycles at 200 MHz, for every drawn cell, sg13g2_dfrbp_1 and sg13g2_dfrbpq_1, with every capture checked
-     - idle_vdd_charge, idle_charge_ratio, peak_current_ratio, power_missed_captures, and the goal alpha_lim
+     - idle_vdd_charge, idle_charge_ratio, peak_current_ratio, power_missed_captures, and the stretch row alpha_lim
    * - paper_setup_hold
      - the two-flop circuit of New Clock-Gating Techniques for Low-Power Flip-flops, section 4 (Figure 11), with two sg13g2_inv_1 as the logic. The period is bisected to its least for setup, with a high phase shorter than the path, and the skew of the second clock to its largest for hold.
-     - setup_hold_agreement, and the goal setup_ratio
+     - setup_hold_agreement, setup_ratio
    * - keeper
      - the currents of the pull-up stack, the CLK NMOS and the keeper with ``ckgb`` at VDD/2, over tt, ss, ff, sf and fs, -40 C and 125 C, 1.08 V and 1.32 V, with 100 mismatch samples at each point
      - keeper_ratio
 
-The table gives the figures that the rows and goals judge, from ``signoff run signoff/dotgen.toml`` on commit 872520b (build/signoff/dotgen/spec/). The goals on setup_ratio and alpha_lim are judged through rows of signoff/dotgen.toml that stand in for them, because signoff's goals check sees only the figures of rows (see the pending list).
+The table gives the figures that the rows judge, from ``signoff run signoff/dotgen.toml`` on commit bac4ce4, in the CI run of that commit on 8 cores (build/signoff/dotgen/spec/).
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 15 15 14
 
-   * - row or goal
+   * - row
      - limit
      - typ
      - slow
@@ -361,8 +361,8 @@ The table gives the figures that the rows and goals judge, from ``signoff run si
      - met
    * - idle_vdd_charge (fC)
      - at most 2.0
-     - 0.0196
-     - 0.0274
+     - 0.0124
+     - 0.0233
      - met
    * - idle_charge_ratio
      - at most 1.0
@@ -371,8 +371,8 @@ The table gives the figures that the rows and goals judge, from ``signoff run si
      - met
    * - peak_current_ratio
      - at most 1.0
-     - 0.603
-     - 0.599
+     - 0.604
+     - 0.598
      - met
    * - power_missed_captures
      - at most 0
@@ -386,18 +386,18 @@ The table gives the figures that the rows and goals judge, from ``signoff run si
      - met
    * - setup_hold_agreement
      - at most 1.0
-     - 0.356
-     - 0.596
+     - 0.467
+     - 0.513
      - met
-   * - setup_ratio (goal)
+   * - setup_ratio
      - at most 2.0
-     - 3.05
-     - 2.90
+     - 3.06
+     - 2.91
      - missed
-   * - alpha_lim (goal)
+   * - alpha_lim (stretch)
      - recorded
      - 0.444
-     - 0.438
+     - 0.439
      - context
 
 The keeper sweep runs its own corners, so its figure is the same at both. Its least ratio is the pull-up over the keeper NMOS at fs, -40 C and 1.08 V, with mismatch. Without mismatch the least is 2.480 at the same point.
@@ -405,7 +405,7 @@ The keeper sweep runs its own corners, so its figure is the same at both. Its le
 Power
 ~~~~~
 
-Charges are per cycle at 200 MHz, in fC, and the peak is the largest VDD current in the 16 measured cycles, in uA. The idle figures are those of D = 0. With D = 1 the charges differ by less than 7%, and the gated cell's idle peak is about 20% lower. The full-activity figures have D, and so Q, changing every cycle.
+Charges are per cycle at 200 MHz, in fC, and the peak is the largest VDD current in the 16 measured cycles, in uA. The idle figures are those of D = 0. The full-activity figures have D, and so Q, changing every cycle.
 
 .. list-table::
    :header-rows: 1
@@ -417,42 +417,42 @@ Charges are per cycle at 200 MHz, in fC, and the peak is the largest VDD current
      - dotgen_ncdff_1, slow
      - sg13g2_dfrbp_1, slow
    * - idle VDD charge
-     - 0.0196
-     - 18.37
-     - 0.0274
-     - 16.42
+     - 0.0095
+     - 18.36
+     - 0.0233
+     - 16.41
    * - idle CLK pin charge
-     - 2.172
-     - 4.371
-     - 1.924
+     - 2.165
+     - 4.369
+     - 1.922
      - 3.824
    * - full-activity VDD charge
-     - 78.25
-     - 51.06
-     - 70.36
-     - 45.72
+     - 78.13
+     - 50.95
+     - 70.24
+     - 45.64
    * - full-activity VDD plus CLK pin charge
-     - 81.07
-     - 55.49
-     - 72.86
-     - 49.59
+     - 80.94
+     - 55.38
+     - 72.73
+     - 49.52
    * - idle peak VDD current
-     - 46.1
+     - 45.8
      - 147.2
-     - 25.6
+     - 25.5
      - 83.0
    * - full-activity peak VDD current
      - 146.3
-     - 242.4
-     - 81.6
+     - 242.3
+     - 81.5
      - 136.2
 
-The gated cell saves 90% of the kit flop's idle charge (VDD plus CLK pin), against the 74% of New Clock-Gating Techniques for Low-Power Flip-flops, section 4, in its own process. Its line of charge over activity is 2.26 + 78.9 a fC at typ, against 22.75 + 32.7 a fC for sg13g2_dfrbp_1, so the two meet at a = 0.444. Against sg13g2_dfrbpq_1 they meet at 0.419. The paper gives 0.36. A register of dotgen_ncdff_1 therefore takes less charge than one of sg13g2_dfrbp_1 while its D makes fewer than about 0.44 transitions a cycle.
+The gated cell saves 90% of the kit flop's idle charge (VDD plus CLK pin), against the 74% of New Clock-Gating Techniques for Low-Power Flip-flops, section 4, in its own process. Its line of charge over activity is 2.25 + 78.8 a fC at typ, against 22.75 + 32.6 a fC for sg13g2_dfrbp_1, so the two meet at a = 0.444. Against sg13g2_dfrbpq_1 they meet at 0.419. The paper gives 0.36. A register of dotgen_ncdff_1 therefore takes less charge than one of sg13g2_dfrbp_1 while its D makes fewer than about 0.44 transitions a cycle.
 
 Setup and hold by the two-flop method
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Times in ps at the pins, each against the Liberty at the slews measured in the run (15 to 18 ps at typ and 25 to 28 ps at slow). The tolerance is the larger of 10% of the table value and 10 ps.
+Times in ps at the pins, each against the Liberty at the slews measured in the run (16 to 18 ps at typ and 25 to 28 ps at slow). The tolerance is the larger of 10% of the table value and 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -465,36 +465,36 @@ Times in ps at the pins, each against the Liberty at the slews measured in the r
      - Liberty, slow
    * - setup, D rise
      - 490.6
-     - 496.3
-     - 797.0
-     - 804.9
+     - 496.5
+     - 796.7
+     - 805.1
    * - setup, D fall
-     - 457.7
-     - 466.9
-     - 734.7
-     - 728.5
+     - 457.2
+     - 467.7
+     - 734.2
+     - 728.6
    * - hold, D rise
-     - -51.1
-     - -47.5
-     - -83.9
-     - -78.0
+     - -52.3
+     - -47.6
+     - -83.3
+     - -78.2
    * - hold, D fall
-     - 36.0
-     - 37.8
-     - 81.3
-     - 86.1
+     - 36.4
+     - 37.5
+     - 81.6
+     - 86.3
    * - setup with a 50% duty clock, D rise and fall
-     - 488.7, 459.8
+     - 488.7, 459.2
      - 
-     - 793.7, 738.2
+     - 793.3, 737.7
      - 
 
-sg13g2_dfrbp_1 in the same bench has setups of 160.8 and 155.7 ps at typ and 276.5 and 253.1 ps at slow, so the setup of dotgen_ncdff_1 is 3.05 (typ) and 2.90 (slow) times the kit flop's, against the goal of 2. The wake-up path of the drawn cell sets it (design review C5), and the miss is on the pending list. The kit flop's setups lie 40 to 90 ps above the kit's Liberty, which uses another pass criterion, so they are not judged against it. With a 50% duty clock the least period came out the same as with the short high phase, within the search's bracket. Near that period the path delay (440 to 474 ps at typ) is close to half the period, so D2 changes near the clock's fall in both searches.
+sg13g2_dfrbp_1 in the same bench has setups of 160.2 and 155.4 ps at typ and 275.7 and 251.9 ps at slow, so the setup of dotgen_ncdff_1 is 3.06 (typ) and 2.91 (slow) times the kit flop's, against the row's 2. The wake-up path of the drawn cell sets it (design review C5), and the miss is on the pending list. The kit flop's setups lie 40 to 90 ps above the kit's Liberty, which uses another pass criterion, so they are not judged against it. With a 50% duty clock the least period came out the same as with the short high phase, within the search's bracket. Near that period the path delay (440 to 474 ps at typ) is close to half the period, so D2 changes near the clock's fall in both searches.
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-signoff simulates the study decks and judges their figures, but it does not simulate any figure a second way. The tests in tests/study, the last stage of ``make test``, compare the figures of the power and keeper benches with a hand calculation or a second run, from the folders of the signoff stage. The paper_setup_hold bench is itself the second simulation of the Liberty's setup and hold. The results below are from the same signoff run.
+signoff runs the study benches and judges their figures, but it does not simulate any figure a second way. The tests in tests/study, the last stage of ``make test``, compare the figures of the power and keeper benches with a hand calculation or a second run, from the folders of the signoff stage. The paper_setup_hold bench is itself the second simulation of the Liberty's setup and hold, and tests/build/test_liberty_checks.py holds the Liberty to a one-point check on each side at 1 ps. The results below are from the CI run of commit bac4ce4, whose study checks were run again with ``pytest -s`` to print them.
 
 .. list-table::
    :header-rows: 1
@@ -507,13 +507,13 @@ signoff simulates the study decks and judges their figures, but it does not simu
    * - idle CLK pin charge of dotgen_ncdff_1
      - C V of its CLK gates and CLK wiring
      - 40%
-     - 2.172 against 1.925 fC at typ, 1.924 against 1.687 fC at slow
+     - 2.165 against 1.925 fC at typ, 1.922 against 1.687 fC at slow
    * - alpha_lim
      - the two-point formula from the idle and full-activity charges
      - 10%
-     - 0.444 against 0.446 at typ, 0.438 against 0.440 at slow
+     - 0.444 against 0.446 at typ, 0.439 against 0.441 at slow
    * - sg13g2_dfrbp_1's charges and peaks at typ
-     - the kit flop alone at a 10 ps largest step
+     - the kit flop at a 10 ps largest step, one run an activity
      - 2%, peaks 3%
      - every figure within 0.3%
    * - keeper ratios without mismatch
@@ -521,39 +521,165 @@ signoff simulates the study decks and judges their figures, but it does not simu
      - 1%
      - 2.4802 and 3.3714 in both
 
-The idle VDD charge of the gated cell was compared once with a run of the power deck at a 2 ps largest step. It reads 28% to 46% high at the bench's 100 ps step (0.0196 against 0.0153 fC at typ, D = 0), within a factor of 2 and a hundred times below the row (design review T7).
+The idle VDD charge of the gated cell was compared once with a run of its deck at a 2 ps largest step. The row's figure, the greater of D = 0 and D = 1, reads 4% low at the bench's 100 ps step, and the lesser 35% low (0.0095 against 0.0146 fC at typ, D = 0), within a factor of 2 and a hundred times below the row (design review T7).
 
 Planted fault
 ~~~~~~~~~~~~~
 
-The fault comp_pmos_short shorts MP_cmp, the PMOS that ``compb`` drives in the pull-up of ``ckgb``. In the same signoff run, its idle charge entry was caught at 41.7 fC (typ) and 38.0 fC (slow) of idle VDD charge, against at most 2. Its glitch entry was missed, with 0 false captures at both corners, because the faulty cell is an ungated flop that still captures right. The miss is on the pending list (design review T5).
+The fault comp_pmos_short shorts MP_cmp, the PMOS that ``compb`` drives in the pull-up of ``ckgb``. Its build, ``make cell CELL=dotgen_ncdff_1``, lists that cell alone for the benches. In the same signoff run, its idle charge entry was caught at 41.6 fC (typ) and 37.9 fC (slow) of idle VDD charge, against at most 2. Its glitch entry was missed, with 0 false captures at both corners, because the faulty cell is an ungated flop that still captures right. The miss is on the pending list (design review T5).
 
 Cost
-~~~~
+----
 
-CPU seconds of one corner's run of each bench, on a machine with other runs beside it. signoff runs the two corners of a bench at once.
+CI runs ``make test`` after its install step, and each stage prints its wall and CPU time. The stages are bound by processor time, so the cost is given in CPU-minutes, with a fixed part and a part for each drawn cell. The table splits the CI run of commit bac4ce4 on 8 cores (one drawn cell, 46.4 CPU-minutes in 9.0 minutes). The study benches and the faults print the CPU time of every ngspice run, so their split is measured: the kit flops' runs are the fixed part of the benches, and the faults are fixed for each patched cell. The characteriser, the build tests and signoff's checks of a cell simulate dotgen_ncdff_1 alone, so all of them count per cell. The last two columns are the architecture's budget.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 14 14 14 12 12
+
+   * - stage
+     - wall (s)
+     - fixed (CPU-min)
+     - per cell (CPU-min)
+     - budget fixed
+     - budget per cell
+   * - install, unit tests, build
+     - 30
+     - 0.55
+     - 0.24
+     - 2
+     - 0.5
+   * - characterise at two corners
+     - 142
+     - 0
+     - 16.2
+     - 1
+     - 10
+   * - build-tests and study-checks
+     - 167
+     - 1.1
+     - 9.4
+     - 5
+     - 2
+   * - signoff's checks of a cell (drc, abutment, lvs, logic, arcs)
+     - 
+     - 0
+     - 3.5
+     - 2
+     - 4
+   * - study benches at two corners
+     - 
+     - 4.4
+     - 6.1
+     - 6
+     - 8
+   * - counter block through OpenROAD and its bench
+     - 
+     - not built
+     - 
+     - 20
+     - 
+   * - planted faults
+     - 
+     - 5.0
+     - 
+     - 5 for each patched cell
+     - 
+   * - total
+     - 542
+     - 11.0
+     - 35.4
+     - 41
+     - 24.5
+
+The signoff stage took 203 s of wall time and 18.9 CPU-minutes: 10.4 in the study benches' ngspice runs (spec check 97 s of wall time), 5.0 in the faults' (faults check 106 s), and 3.5 in the checks of the cell, the faults' builds and the commands' own work. The fixed part of the tests is the kit flop's six runs at 10 ps in the study checks (65 CPU seconds). The per-cell part of the tests is led by tests/build/test_capture_mismatch.py (24 mismatch samples of the capture bench at slow), the shared copy of tests/build/test_patched_description.py and the energy run of tests/build/test_liberty_checks.py.
+
+The same commit was run once more on 2 cores (``taskset -c 0,1 bash .ci/run`` on a clean clone). It took 21.7 minutes and 41.3 CPU-minutes, less CPU time than on 8 cores, where more runs share the processor's caches and signoff starts as many commands as there are cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - stage
+     - 8 cores, wall (s)
+     - 8 cores, CPU (s)
+     - 2 cores, wall (s)
+     - 2 cores, CPU (s)
+   * - install
+     - 10.2
+     - 9.6
+     - 9.6
+     - 9.2
+   * - unit
+     - 4.6
+     - 23.3
+     - 6.6
+     - 11.4
+   * - build
+     - 14.7
+     - 14.5
+     - 11.4
+     - 11.3
+   * - characterise
+     - 142.2
+     - 974.5
+     - 398.7
+     - 788.5
+   * - build-tests
+     - 151.4
+     - 557.0
+     - 305.0
+     - 596.4
+   * - signoff
+     - 203.2
+     - 1131.2
+     - 537.8
+     - 1023.7
+   * - study-checks
+     - 15.9
+     - 72.8
+     - 31.6
+     - 58.3
+   * - whole run
+     - 542
+     - 2783
+     - 1301
+     - 2499
+
+On 2 cores the spec check took 379 s and the faults check 158 s of wall time, and no bench came near its 60 minutes.
+
+With the counter block at its budget of 20 CPU-minutes, four cells come to 11 + 20 + 4 x 35.4 = 173 CPU-minutes and ten cells to 385. At 80% use of the cores that is 27 and 60.2 minutes on 8 cores, and 108 and 241 minutes on 2. Ten cells on 8 cores therefore pass the specification's 60 minutes, and the projection is on the pending list (``plan:budget:ci``). On 2 cores the measured run of one cell is within 60 minutes, and the projection passes them at the second drawn cell once the counter block is built (about 64 minutes). The characteriser and the build tests cost more per cell than the budget allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
 
    * - bench
      - largest step
-     - CPU seconds a corner
-   * - capture, glitch
+     - runs a corner
+     - CPU seconds a run, typ and slow
+   * - capture
      - 20 ps
-     - about 13 each
+     - one a cell
+     - 8.3 and 9.6
+   * - glitch
+     - 20 ps
+     - one a cell
+     - 6.1 and 6.1
    * - power
      - 100 ps
-     - 250 to 300
+     - one a cell, two kit flops
+     - 42 and 43 a cell, 34 to 44 a kit flop
    * - paper_setup_hold
      - 10 ps
-     - 300 (typ), 370 (slow)
-   * - keeper (20 points)
+     - two a cell, two for the kit flop
+     - 34 and 43 a cell run, 24 and 30 a kit flop run
+   * - keeper
      - operating points
-     - 65
+     - one a point, 20
+     - about 2.3 a point
 
-In that run the spec check took 368 s and the faults check 347 s of wall time. signoff ran the keeper command once for each corner, although it has ``no_corners``, so its cost counts twice.
+signoff runs the keeper command once for each corner, although it has ``no_corners``, so its cost counts twice. These figures come from the same CI run, with every stage's runs sharing the 8 cores, and signoff runs as many commands at once as there are cores, so a run's CPU time is higher than on a quiet machine.
 
 Building
 --------
@@ -567,15 +693,17 @@ Run every command from the root of the repository.
    * - command
      - does
    * - ``make``
-     - generates every drawn cell, writes its layout (GDS), CDL and LEF into build/, extracts it with ``signoff extract``, characterises it at typ and slow into build/lib/, writes its Verilog model from the typical Liberty, and writes the decks of the study benches into build/study/. It leaves the committed views alone.
+     - hashes the committed views into build/committed_views.json, generates every drawn cell, writes its layout (GDS), CDL and LEF into build/, extracts it with ``signoff extract``, characterises it at typ and slow into build/lib/, writes its Verilog model from the typical Liberty, and lists the drawn cells in build/study/cells for the study benches. It leaves the committed views alone.
    * - ``make cell CELL=NAME``
-     - generates the layout and CDL of one cell, as the build of a planted fault does
+     - generates the layout and CDL of one cell and lists it alone in build/study/cells, as the build of a planted fault does, so that the study benches run that cell alone until the next ``make``
    * - ``make views``
      - copies the built views over the committed ones in cdl/, lef/, lib/ and verilog/. Run it before you commit. CI never runs it.
    * - ``make datasheets``
      - writes one page a drawn cell into doc/datasheets/ from the committed Liberty and the report of the last ``signoff run``, which the page names. Run it after a finished signoff run, before you commit.
+   * - ``make targets``
+     - judges the targets of dotgen_ncdff_1 at typ and slow from the benches of the last ``signoff run``
    * - ``make test``
-     - runs the unit tests, ``make``, the build tests and the sign-off, then prints the open items. CI runs this target.
+     - runs the unit tests, ``make``, the build tests, the sign-off and the study checks, then prints the open items. The three test stages run a pytest worker a core. CI runs this target.
 
 Sign-off
 --------

@@ -30,18 +30,21 @@ REBUILT = [
 ]
 # Study benches: each a command that runs every listed cell at signoff's
 # corner, one ngspice run a cell and the kit cells' runs once, with the kit
-# cells that it sets beside the drawn ones, and the minutes that a run of
-# ten cells takes on two cores, with room
+# cells that it sets beside the drawn ones. signoff lets a command run as
+# many minutes as its entry says; at ten cells on two cores the longest,
+# paper_setup_hold, needs about 20, so every bench has 60.
 BUFFERS = ["sg13g2_buf_2", "sg13g2_inv_1"]
 KIT_FLOPS = ["sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"]
+MINUTES = 60
 COMMAND_BENCHES = [
-    ("capture", BUFFERS, 20, None),
-    ("glitch", BUFFERS, 20, None),
-    ("power", KIT_FLOPS + BUFFERS, 60, None),
-    ("paper_setup_hold", KIT_FLOPS[:1] + BUFFERS, 60, None),
-    ("keeper", [], 30, ("it sweeps tt, ss, ff, sf and fs at -40 C and 125 C and at 1.08 V "
-                        "and 1.32 V with mismatch, on every drawn cell with a keeper")),
+    ("capture", BUFFERS, None),
+    ("glitch", BUFFERS, None),
+    ("power", KIT_FLOPS + BUFFERS, None),
+    ("paper_setup_hold", KIT_FLOPS[:1] + BUFFERS, None),
+    ("keeper", [], ("it sweeps tt, ss, ff, sf and fs at -40 C and 125 C and at 1.08 V "
+                    "and 1.32 V with mismatch, on every drawn cell with a keeper")),
 ]
+
 SPICE_INIT = ["set num_threads=1"]
 
 # Planted faults: each patch is applied to a copy of the project, whose
@@ -126,14 +129,14 @@ def render(cells_toml_path=None):
             f'built = "{built}"',
         ]
     lines += ["", "[spice]", f"init = {quoted(SPICE_INIT)}"]
-    for bench, kit_cells, minutes, no_corners in COMMAND_BENCHES:
+    for bench, kit_cells, no_corners in COMMAND_BENCHES:
         lines += [
             "",
             "[[bench]]",
             f'name = "{bench}"',
             f'command = "python3 -m dotgen.study run {bench}"',
             f"cell = {quoted(cells + kit_cells)}",
-            f"minutes = {minutes}",
+            f"minutes = {MINUTES}",
         ]
         if no_corners:
             lines.append(f'no_corners = "{no_corners}"')

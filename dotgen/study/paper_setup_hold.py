@@ -560,8 +560,8 @@ def deviation(two_flop, liberty):
 
 
 def compare(figures, cells, libraries, where="run log"):
-    """Figures of the post from the deck's figures; libraries maps each cell's
-    name to its Liberty."""
+    """The bench's figures from the merged figures of its runs; libraries
+    maps each cell's name to its Liberty."""
     check_searches(figures, where)
     kit = kit_cell(KIT_FLOP)
     result = {}

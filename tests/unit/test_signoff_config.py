@@ -69,11 +69,11 @@ def test_configuration_runs_every_study_bench_of_the_rows():
     print(f"benches {sorted(benches)}, named by rows {sorted(named)}")
     # the counter bench waits for the counter block
     assert named - set(benches) == {"counter"}
-    for name, kit_cells, minutes, _ in signoff_config.COMMAND_BENCHES:
+    for name, kit_cells, _ in signoff_config.COMMAND_BENCHES:
         entry = benches[name]
         assert entry["command"] == f"python3 -m dotgen.study run {name}"
         assert entry["cell"] == drawn + kit_cells
-        assert entry["minutes"] == minutes >= 20
+        assert entry["minutes"] == signoff_config.MINUTES
         assert "deck" not in entry and "post" not in entry
     assert "no_corners" in benches["keeper"]
     assert not any("no_corners" in entry for name, entry in benches.items() if name != "keeper")
