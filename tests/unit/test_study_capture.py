@@ -2,17 +2,16 @@
 
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
 
 from dotgen import ROOT
 from dotgen import ngspice
-from dotgen.ngspice import Run
 from dotgen.study import StudyCell, StudyError, capture
 from dotgen.study.__main__ import main
 from dotgen.study.runs import Setting
+from wave_runs import fake_wave_runs
 
 CASES = ROOT / "tests" / "cases" / "study" / "capture"
 LIBS = {"typ": CASES / "typ.lib", "slow": CASES / "slow.lib"}
@@ -30,24 +29,7 @@ def setting(tmp_path, corner="typ"):
 
 
 def fake_runs(monkeypatch, cases, logs=None, seen=None):
-    """Stand in for run_jobs: each job's run folder gets its cell's case as
-    the wave file, and a log that gives the case's row count."""
-    def run_jobs(bench, setting, jobs):
-        runs = {}
-        for job in jobs:
-            folder = setting.folder / job.name
-            folder.mkdir()
-            case = CASES / cases[job.name]
-            if case.is_file():
-                shutil.copy(case, folder / capture.WAVE_FILE)
-            count = len(case.read_text().splitlines()) - 1 if case.is_file() else 140
-            log = (logs or {}).get(job.name, f"No. of Data Rows : {count}\nrows = {count:e}\n")
-            runs[job.name] = Run(folder, log, 1.0, 1.0)
-            if seen is not None:
-                seen.append((bench, job))
-        print(f"  fake runs of {bench}: {' '.join(runs)}")
-        return runs
-    monkeypatch.setattr(capture, "run_jobs", run_jobs)
+    fake_wave_runs(monkeypatch, capture, cases, CASES, 140, logs=logs, seen=seen)
 
 
 def bench(tmp_path, monkeypatch, case, cells=(ONE,), logs=None):

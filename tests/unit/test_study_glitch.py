@@ -11,6 +11,7 @@ from dotgen.study import StudyCell, StudyError, glitch
 from dotgen.study.__main__ import main
 from dotgen.study.capture import cell_waves
 from dotgen.study.runs import Setting
+from wave_runs import fake_wave_runs
 
 CASES = ROOT / "tests" / "cases" / "study" / "glitch"
 CAPTURE_CASES = ROOT / "tests" / "cases" / "study" / "capture"
@@ -25,25 +26,7 @@ def setting(tmp_path):
 
 
 def fake_runs(monkeypatch, cases, rows=None, seen=None, folder=CASES):
-    """Stand in for run_jobs: each job's run folder gets its cell's case as
-    the wave file, and a log that gives the case's row count (or rows)."""
-    def run_jobs(bench, setting, jobs):
-        runs = {}
-        for job in jobs:
-            run_folder = setting.folder / job.name
-            run_folder.mkdir()
-            case = folder / cases[job.name]
-            if case.is_file():
-                shutil.copy(case, run_folder / glitch.WAVE_FILE)
-            count = len(case.read_text().splitlines()) - 1 if case.is_file() else 180
-            count = count if rows is None else rows
-            runs[job.name] = Run(run_folder, f"No. of Data Rows : {count}\nrows = {count:e}\n",
-                                 1.0, 1.0)
-            if seen is not None:
-                seen.append((bench, job))
-        print(f"  fake runs of {bench}: {' '.join(runs)}")
-        return runs
-    monkeypatch.setattr(glitch, "run_jobs", run_jobs)
+    fake_wave_runs(monkeypatch, glitch, cases, folder, 180, rows=rows, seen=seen)
 
 
 def bench(tmp_path, monkeypatch, case, cells=(ONE,), **options):
