@@ -594,7 +594,7 @@ CI runs ``make test`` after its install step, and each stage prints its wall and
 
 The signoff stage took 203 s of wall time and 18.9 CPU-minutes: 10.4 in the study benches' ngspice runs (spec check 97 s of wall time), 5.0 in the faults' (faults check 106 s), and 3.5 in the checks of the cell, the faults' builds and the commands' own work. The fixed part of the tests is the kit flop's six runs at 10 ps in the study checks (65 CPU seconds). The per-cell part of the tests is led by tests/build/test_capture_mismatch.py (24 mismatch samples of the capture bench at slow), the shared copy of tests/build/test_patched_description.py and the energy run of tests/build/test_liberty_checks.py.
 
-The same commit was run once more on 2 cores (``taskset -c 0,1 bash .ci/run`` on a clean clone). It took 21.7 minutes and 41.3 CPU-minutes, less CPU time than on 8 cores, where more runs share the processor's caches and signoff starts as many commands as there are cores.
+The same commit was run once more on 2 cores (``taskset -c 0,1 bash .ci/run`` on a clean clone). It took 21.7 minutes and 41.6 CPU-minutes, less CPU time than on 8 cores, where more runs share the processor's caches and signoff starts as many commands as there are cores.
 
 .. list-table::
    :header-rows: 1
