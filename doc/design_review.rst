@@ -208,7 +208,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The budget in CPU-minutes was set from the simulation rate of a quiet machine. One extracted flop with its two buffers runs about ten times slower under full load (the architecture, section Build and CI), and at that rate the constraint searches from both states of the gating, the power runs at five activities and the benches of release 1 come to about three times the 480 CPU-minutes that 8 cores give in 60 minutes. Even at the quiet rate, release 1 comes close to that limit.
      - high
      - Each bench's share of the budget is kept in simulated flop-nanoseconds at a measured rate. The maximum step of every deck is chosen against a reference run at 2 ps, the search brackets are shortened, and the kit flops are simulated once for each corner rather than once for each cell.
-     - Only in part. ``make test`` runs each stage under ``python3 -m dotgen.stage``, which prints its wall and CPU time (tests/unit/test_stage.py), but the characteriser and the benches, which take most of the budget, are not written yet (``plan:view:liberty`` and the ``dotgen:spec:`` rows). The only step comparison so far is the idle charge deck's second run with ``--max-step 0.5p``, a one-off run given in the guide Benches, section idle_charge.sp. No deck has been compared with a 2 ps reference run yet, and no check fails when the budget is exceeded.
+     - ``make test`` runs each stage under ``python3 -m dotgen.stage``, which prints its wall and CPU time (tests/unit/test_stage.py), and the study benches print the CPU time of every run. The user guide, section Cost, splits the CI run of commit bac4ce4 into a fixed part and a part a cell (finding U1). The step of each deck was chosen against a 2 ps run (Benches guide and user guide, section Timing views). No check fails when the budget is exceeded; the projection of ten cells is on the pending list as ``plan:budget:ci``.
    * - S2
      - The two-flop bench of the paper New Clock-Gating Techniques for Low-Power Flip-flops, Figure 11, ran at 50% duty. The second flop's D then changes while CLK is high, so its gating wakes only when CLK falls, and the shortest period is the larger of the path delay plus setup and twice the low pulse width. With the setup of 958 ps that the second round worked from, the disagreement figure is at least 3.2 at typ and 3.7 at slow, so the row fails for a reason that is not setup.
      - high
@@ -223,7 +223,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The charge read on the supply of the CLK buffer holds the buffer's own charge, several times the charge that the pin takes. The C·V hand check of the gates on CLK then fails on a correct bench, and the idle charge ratio to sg13g2_dfrbp_1 reads 0.5, 0.1 or 0 depending on how the pin charge is taken.
      - medium
      - The clock-pin charge is the current into the pin integrated while it flows into the pin, as the locked row idle_charge_ratio states, and the buffer's supply is not used for it. The idle VDD charge is compared with the leakage current times the period and with a run at a finer time step. The architecture, section Study, pairs each hand check with its figure.
-     - In part. The idle charge deck already takes the pin charge this way. ``python3 -m dotgen.bench idle_charge build/extracted/dotgen_ncdff_1.spice`` holds it to within 40% of the C·V hand figure and prints the idle VDD charge beside the leakage times the period. tests/unit/test_bench.py checks the hand figures and the 40% limit, with cases off by a factor of 2 either way, of the wrong sign and just past the limit. No test runs the deck, and the finer-step run is a one-off given in the guide Benches, section idle_charge.sp. The power bench and its hand checks are not written yet, and the idle_vdd_charge and idle_charge_ratio rows wait on ``dotgen:spec:idle_vdd_charge`` and ``dotgen:spec:idle_charge_ratio``.
+     - The power bench measures the pin charge this way, and tests/study/test_power_checks.py holds its idle CLK pin charge to within 40% of the C·V of the CLK gates and wiring at both corners, from the signoff run. The idle VDD charge was compared once with a run at 2 ps (finding T7). The idle_charge deck, which held the leakage figure, is gone, because the power bench measures the idle charge.
    * - S5
      - The counter row judged charge alone. A counter whose gated bits never toggle draws less charge than a working one and passes by a wider margin. The power bench at activity 1 had the same gap.
      - medium
@@ -262,8 +262,8 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - T1
      - A bench deck of fixed text covers only the cells written into it. A cell drawn later would have no capture, glitch, power or two-flop run, and no row would notice.
      - high
-     - ``python3 -m dotgen.study decks`` writes every study deck from cells.toml for every drawn cell, and ``make`` runs it. A style that a bench does not model (the gated latches) stops the deck with its name.
-     - tests/unit/test_study_capture.py, test_study_glitch.py and test_study_power.py, which build the decks for one and for two cells
+     - Each study bench runs every cell listed in build/study/cells, which ``make`` writes from cells.toml with every drawn cell, one ngspice run a cell (finding U2). A style that a bench does not model (the gated latches) stops the bench with its name.
+     - tests/unit/test_study_capture.py, test_study_glitch.py, test_study_power.py and test_study_paper_setup_hold.py, which run each bench on one and on two cells with stand-in runs, and tests/unit/test_study_runs.py for the cell list and the parallel runs
    * - T2
      - A deck sees only ``.param vdd`` of its corner, while the capture deck needs the Liberty's low pulse width of that corner, and signoff refuses corner parameters in a file that includes the locked limits.
      - medium
