@@ -23,13 +23,13 @@ CHARACTERISE := $(PYTHON) -m dotgen.characterise && $(PYTHON) -m dotgen verilog
 # drawn cell here, the one patched cell after `make cell`
 STUDY := $(PYTHON) -m dotgen.study cells
 
-# Test folder stage, a worker a core, skipped only when the folder has no test
-# files; tests that share a module's runs keep to one worker by their group
+# Test folder stage, a worker a core; a folder without test files fails the
+# stage. Tests that share a module's runs keep to one worker by their group
 define pytest_stage
 if find $(2) -name 'test_*.py' 2>/dev/null | grep -q .; then \
   $(STAGE) $(1) -- $(PYTHON) -m pytest -q -n $(CORES) --dist loadgroup --durations=10 $(2); \
 else \
-  echo "stage $(1): no test files in $(2), skipped"; \
+  echo "stage $(1): no test files in $(2)" >&2; false; \
 fi
 endef
 

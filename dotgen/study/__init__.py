@@ -116,8 +116,9 @@ def run_corner():
 
 
 def read_figures(path):
-    """Every 'name = number' line of a run log, as {name: value}; StudyError
-    for a missing file, a name printed twice or a value that is not finite."""
+    """Every 'name = value' line of a run log, as {name: value}; StudyError
+    for a missing file, a name printed twice, or a value that is not a finite
+    number."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"run log missing: {path}")
@@ -130,10 +131,10 @@ def read_figures(path):
         try:
             value = float(text)
         except ValueError:
-            continue
+            raise StudyError(f"{path}:{number}: {name} is not a number: {text}") from None
         if not math.isfinite(value):
             raise StudyError(f"{path}:{number}: {name} is not finite: {text}")
-        if name in figures and figures[name] != value:
+        if name in figures:
             raise StudyError(f"{path}:{number}: {name} printed twice")
         figures[name] = value
     return figures

@@ -12,6 +12,8 @@ VDD = bench.CORNERS["typ"].vdd
 
 # a wire of two inverters in the flop's place
 BUFFER = (ROOT / "tests" / "cases" / "benches" / "buffer.spice").read_text()
+# its samples that no flop gives: Q follows D through every phase
+BUFFER_WRONG = {"q_cycle0", "q_cycle4", "q_pulse_high_min", "q_pulse_low_max"}
 
 
 def capture(netlist, folder, corner="typ"):
@@ -58,8 +60,8 @@ def test_buffer_is_caught(tmp_path):
     netlist = tmp_path / "buffer.spice"
     netlist.write_text(BUFFER)
     failures = capture(netlist, tmp_path / "run")
-    wrong = {line.split()[0] for line in failures}
-    assert {"q_cycle0", "q_pulse_high_min", "q_pulse_low_max"} <= wrong
+    print("buffer:", failures)
+    assert {line.split()[0] for line in failures} == BUFFER_WRONG
 
 
 def test_ngspice_error_fails(tmp_path):
@@ -74,4 +76,6 @@ def test_relative_folder(tmp_path, monkeypatch):
     netlist = tmp_path / "buffer.spice"
     netlist.write_text(BUFFER)
     monkeypatch.chdir(tmp_path)
-    assert capture(netlist, "run")
+    failures = capture(netlist, "run")
+    assert {line.split()[0] for line in failures} == BUFFER_WRONG
+    assert (tmp_path / "run" / ".spiceinit").is_file()

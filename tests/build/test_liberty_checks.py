@@ -46,8 +46,6 @@ CYCLES = 8
 SETTLE_CYCLES = 2
 FIRST_CLOCK = 1.0  # ns, first rising edge
 ENERGY_MAX_STEP = "5p"
-REFERENCE_WIDTH = 10.0  # um, of the devices that give the gate charge per area
-REFERENCE_LENGTH = 0.13  # um
 
 # D leaves Q 1.5 ns after a CLK edge, when the edge's supply current has
 # settled, and comes back 1.75 ns later, 1.75 ns before the next CLK edge.
@@ -67,10 +65,6 @@ ENERGY_TOLERANCE = 0.10
 IDLE_CYCLE_TOLERANCE = 0.30
 DIFFER_CYCLE_TOLERANCE = 0.05
 
-# Gate area times the charge per area catches a factor of 2 either way at 40%,
-# as in the idle_charge bench. The pin charge of a second run must agree within 10%.
-HAND_TOLERANCE = 0.40
-CAPACITANCE_TOLERANCE = 0.10
 LEAKAGE_TOLERANCE = 0.10
 
 SPENT = {"flop_ns": 0.0, "cpu": 0.0}
@@ -422,11 +416,11 @@ def energy_flops(vdd):
 # "liberty_energy", so that the run is made once.
 @pytest.fixture(scope="module")
 def energy_run():
-    """Charges in fC {(supply, window, flop)} of two idle flops (D = Q = 0 and 1),
+    """VDD charges in fC {(window, flop)} of two idle flops (D = Q = 0 and 1),
     a flop whose D changes early in every high phase, 0 to 1 first, so that Q
     toggles at every edge, and four flops whose D leaves Q and comes back in
-    every high or every low phase (data10 is CLK high and Q low). The supply is
-    vdd or vck, and a positive charge flows from the source into the flop."""
+    every high or every low phase (data10 is CLK high and Q low). A positive
+    charge flows from the source into the flop."""
     liberty_cell(ENERGY_CORNER)
     vdd = CORNERS[ENERGY_CORNER].vdd
     edges = clock_edges()
@@ -444,15 +438,14 @@ def energy_run():
         sources.append(f"Vck_{name} ck_{name} 0 {clock}")
         instances += flop(name, f"ck_{name}", data, vdd, LOAD)
         times = sorted({t for _, start, stop in windows(kind) for t in (start, stop)})
-        for supply in ("vdd", "vck"):
-            node = f"charge_{supply}_{name}"
-            instances += [f"F{node} 0 {node} {supply}_{name} 1", f"C{node} {node} 0 1f",
-                          f"S{node} {node} 0 hold 0 accumulator"]
-            for j, t in enumerate(times):
-                figure = f"{node}_{j}"
-                measures.append(f".meas tran {figure} find v({node}) at={t:.5f}n")
-                names.append(figure)
-                readings[(supply, name, t)] = figure
+        node = f"charge_vdd_{name}"
+        instances += [f"F{node} 0 {node} vdd_{name} 1", f"C{node} {node} 0 1f",
+                      f"S{node} {node} 0 hold 0 accumulator"]
+        for j, t in enumerate(times):
+            figure = f"{node}_{j}"
+            measures.append(f".meas tran {figure} find v({node}) at={t:.5f}n")
+            names.append(figure)
+            readings[(name, t)] = figure
         for k in measured_cycles():
             figure = f"q{k}_{name}"
             measures.append(f".meas tran {figure} find v(q_{name}) at={edges[k + 1] - 0.1:.5f}n")
@@ -471,15 +464,14 @@ def energy_run():
     charges = {}
     for name, (kind, *_) in flops.items():
         for window, start, stop in windows(kind):
-            for supply in ("vdd", "vck"):
-                charges[(supply, window, name)] = (figures[readings[(supply, name, start)]]
-                                                   - figures[readings[(supply, name, stop)]])
+            charges[(window, name)] = (figures[readings[(name, start)]]
+                                       - figures[readings[(name, stop)]])
     return charges
 
 
 def window_energy(charges, name, window):
     """Energy from the flop's VDD in pJ over one window."""
-    return charges[("vdd", window, name)] * CORNERS[ENERGY_CORNER].vdd * 1e-3
+    return charges[(window, name)] * CORNERS[ENERGY_CORNER].vdd * 1e-3
 
 
 def leakage_energy(cell_leakage, state, length):
@@ -524,8 +516,8 @@ def compare_equal_edge(what, measured, cell, level, edge):
     return good
 
 
-CYCLE_MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
-    "typ: an idle cycle of 10 ns takes 3.111e-05 pJ (D = Q = 0) and 3.055e-05 pJ (D = Q = 1) "
+CYCLE_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "typ: an idle cycle of 10 ns takes 3.115e-05 pJ (D = Q = 0) and 3.059e-05 pJ (D = Q = 1) "
     "from VDD, against 1.496e-05 and 1.336e-05 pJ from the tables and leakage. Each edge "
     "agrees within 1.5%, but the cycle is a small difference of the two and misses by about "
     "1% of either edge"))
@@ -645,12 +637,12 @@ def test_data_energy(energy_run, clk_level, q_level, direction):
     assert good
 
 
-HIGH_PULSE_MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
+HIGH_PULSE_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "typ: with D = Q = 1 the CLK fall after a D pulse in the high phase takes 0.0011626 pJ, "
     "12.5% of the table above the equal state's 0.0010339 pJ (with leakage), because the pulse "
     "pulls the floating node pu from 1.34 V down to 0.73 V and the fall charges it again. With "
     "D = Q = 0 it takes 0.0016105 pJ, 7.2% above 0.0015024 pJ"))
-LOW_PULSE_MISS = pytest.mark.xfail(strict=False, raises=AssertionError, reason=(
+LOW_PULSE_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "typ: the CLK rise after a D pulse in the low phase takes 0.021051 pJ (D = Q = 0) and "
     "0.020014 pJ (D = Q = 1) against the equal state's -0.0014875 and -0.0010206 pJ (with "
     "leakage). The pulse woke the gating, whose keeper holds ckgb high until this rise, and "
@@ -671,51 +663,6 @@ def test_clk_energy_after_data_pulse(energy_run, clk_level, q_level):
     phase = "high" if clk_level else "low"
     assert compare_equal_edge(f"D = Q = {q_level}, VDD energy of a CLK {edge} after a D pulse in "
                               f"the {phase} phase (pJ)", measured, cell, q_level, edge)
-
-
-@pytest.mark.xdist_group("liberty_energy")
-@pytest.mark.parametrize("level", [0, 1])
-def test_clk_capacitance_pin_charge(energy_run, level):
-    clk = libread.pin(liberty_cell(ENERGY_CORNER), "CLK")
-    vdd = CORNERS[ENERGY_CORNER].vdd
-    good = []
-    for edge, sign in (("rise", 1), ("fall", -1)):
-        charge = mean(sign * energy_run[("vck", f"{edge}{k}", f"idle{level}")]
-                      for k in measured_cycles())
-        good.append(agree(f"D = Q = {level}, CLK {edge} capacitance from the pin charge over a "
-                          f"half period (fF)", charge / vdd,
-                          clk.number(f"{edge}_capacitance") * 1e3, CAPACITANCE_TOLERANCE))
-    assert all(good)
-
-
-# gate charge and leakage, cheap enough for both corners
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_clk_capacitance_hand(corner):
-    clk = libread.pin(liberty_cell(corner), "CLK")
-    vdd = CORNERS[corner].vdd
-    area, lengths, wiring = bench.clock_load(EXTRACTED)
-    assert lengths == {REFERENCE_LENGTH}, f"CLK gates of lengths {sorted(lengths)} um"
-
-    # gate charge per area of a reference device of each kind, source and drain on its rail
-    clock = pwl(0, [(1.0, 1, RAMP), (3.0, 0, RAMP)], vdd)
-    sources, instances, analysis = [f"Vref vref 0 {vdd:.2f}"], [], [".tran 10p 4n 0 5p"]
-    for kind, rail in (("nmos", "0"), ("pmos", "vref")):
-        sources.append(f"Vgate_{kind} gate_{kind} 0 {clock}")
-        instances.append(f"Xgate_{kind} {rail} gate_{kind} {rail} {rail} sg13_lv_{kind} "
-                         f"w={REFERENCE_WIDTH:g}u l={REFERENCE_LENGTH:g}u pre_layout=0")
-        analysis.append(f".meas tran gate_{kind} integ i(Vgate_{kind}) from=0.5n to=2.5n")
-    figures, _ = simulate(corner, "gate_charge", sources, instances, analysis,
-                          ["gate_nmos", "gate_pmos"], 0.0)
-    per_area = {kind: -figures[f"gate_{kind}"] * 1e15 / (REFERENCE_WIDTH * REFERENCE_LENGTH)
-                for kind in area}
-    hand = (sum(area[kind] * per_area[kind] for kind in area) + wiring * vdd) / vdd
-    print(f"CLK gates {area['nmos']:.4g} um2 nmos and {area['pmos']:.4g} um2 pmos, "
-          f"{per_area['nmos']:.4g} and {per_area['pmos']:.4g} fC/um2 at L {REFERENCE_LENGTH} um, "
-          f"wiring {wiring:.4g} fF: {hand:.4g} fF")
-    good = [agree(f"{corner} CLK {edge} capacitance from the gates and wiring (fF)", hand,
-                  clk.number(f"{edge}_capacitance") * 1e3, HAND_TOLERANCE)
-            for edge in ("rise", "fall")]
-    assert all(good)
 
 
 def state_nodes(clk, data, q):

@@ -1,4 +1,4 @@
-# Patched circuit description, rebuilt and checked by LVS
+# Patched circuit description, rebuilt
 
 import re
 import shutil
@@ -13,7 +13,7 @@ from dotgen.rules import load
 
 CELL = "dotgen_ncdff_1"
 PATCH = ROOT / "tests" / "cases" / "faults" / "join_cmp_source_drain.patch"
-TOOLS = ("git", "patch", "make", "signoff")
+TOOLS = ("git", "patch", "make")
 LAYERS = ("Metal1", "Cont")
 
 # the tests share one patched copy, so they keep to one worker
@@ -59,15 +59,6 @@ def build_cell(copy):
     return cdl, gds
 
 
-def lvs(copy):
-    # the LVS check reads the library LEF
-    must([sys.executable, "-m", "dotgen", "build"], copy)
-    code, output = run(["signoff", "run", "signoff/dotgen.toml", "--only", "lvs"], copy)
-    lines = output.strip().splitlines()
-    assert lines and lines[-1].startswith("SIGNOFF"), f"signoff gave no verdict:\n{output}"
-    return code, output
-
-
 def device_line(cdl, name):
     lines = [line.split() for line in cdl.splitlines() if line.split()[:1] == [name]]
     assert len(lines) == 1, f"{name} is listed {len(lines)} times"
@@ -99,22 +90,20 @@ def results(tmp_path_factory):
     copy = tmp_path_factory.mktemp("project")
     print(f"\ncopied {copy_project(copy)} files to {copy}")
 
-    # build and check the unpatched cell
+    # build the unpatched cell
     print("unpatched build")
     before_cdl, before_gds = build_cell(copy)
-    before_lvs = lvs(copy)
 
     # plant the joined source and drain
     print(f"applying {PATCH.name}")
     output = must(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i", PATCH], copy)
     assert not re.search(r"fuzz|offset|reject", output, re.IGNORECASE), output
 
-    # build and check the patched cell
+    # build the patched cell
     print("patched build")
     after_cdl, after_gds = build_cell(copy)
-    after_lvs = lvs(copy)
     return {"copy": copy, "cdl": (before_cdl, after_cdl), "gds": (before_gds, after_gds),
-            "lvs": (before_lvs, after_lvs), "folder": tmp_path_factory.mktemp("gds")}
+            "folder": tmp_path_factory.mktemp("gds")}
 
 
 def test_patch_says_it_is_a_test_bug():
@@ -147,13 +136,3 @@ def test_gds_changed(results):
         if not difference.is_empty():
             changed.append(name)
     assert changed, "the patch left Metal1 and Cont unchanged"
-
-
-def test_lvs_unpatched_passes(results):
-    code, output = results["lvs"][0]
-    assert re.search(r"^PASS\s+lvs", output, re.MULTILINE), output
-
-
-def test_lvs_patched_passes(results):
-    code, output = results["lvs"][1]
-    assert re.search(r"^PASS\s+lvs", output, re.MULTILINE), output

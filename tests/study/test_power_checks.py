@@ -109,15 +109,23 @@ def test_alpha_lim_against_two_points(corner):
         return (charge(short, "idle0") + charge(short, "idle1")) / 2, charge(short, "full")
 
     kit_idle, kit_full = points(kit_cell(power.KIT_FLOP).short)
-    fitted = {}
+    fitted, two_points = {}, {}
     for cell in gated_cells():
         idle, full = points(cell.short)
-        two_point = (kit_idle - idle) / ((full - idle) - (kit_full - kit_idle))
+        two_points[cell.name] = (kit_idle - idle) / ((full - idle) - (kit_full - kit_idle))
         fitted[cell.name] = need(printed, f"alpha_lim_{cell.short}_dfrbp_1", folder)
         print(f"\n  {cell.name} at {corner}: alpha_lim {fitted[cell.name]:.4g} from the fitted "
-              f"lines, {two_point:.4g} from the idle and full-activity charges")
-        assert fitted[cell.name] == pytest.approx(two_point, rel=ALPHA_TOLERANCE)
-    assert need(printed, "alpha_lim", folder) == min(fitted.values())
+              f"lines, {two_points[cell.name]:.4g} from the idle and full-activity charges")
+        assert fitted[cell.name] == pytest.approx(two_points[cell.name], rel=ALPHA_TOLERANCE)
+
+    # the row's figure against the least two-point figure
+    alpha_lim = need(printed, "alpha_lim", folder)
+    least = sorted(two_points.items(), key=lambda item: item[1])[0]
+    print(f"  alpha_lim {alpha_lim:.4g}, least two-point figure {least[1]:.4g} ({least[0]})")
+    assert alpha_lim == pytest.approx(least[1], rel=ALPHA_TOLERANCE)
+    assert alpha_lim in fitted.values()
+    for value in fitted.values():
+        assert alpha_lim <= value
 
 
 @pytest.mark.parametrize("activity", power.ACTIVITIES, ids=lambda activity: activity.tag)

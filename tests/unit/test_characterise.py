@@ -105,9 +105,10 @@ def test_bracket_empty_fails():
         bracket([])
 
 
-@pytest.mark.parametrize("first, second", [(0.21, 0.34), (0.34, 0.21), (-0.3, -0.1), (-0.1, -0.3)])
-def test_worst_is_larger(first, second):
-    assert worst("setup", first, second) == max(first, second)
+@pytest.mark.parametrize("first, second, expected", [
+    (0.21, 0.34, 0.34), (0.34, 0.21, 0.34), (-0.3, -0.1, -0.1), (-0.1, -0.3, -0.1)])
+def test_worst_is_larger(first, second, expected):
+    assert worst("setup", first, second) == expected
 
 
 @pytest.mark.parametrize("first, second", [(math.nan, 0.2), (0.2, math.nan), (math.inf, 0.2)])

@@ -13,13 +13,15 @@ CASES = ROOT / "tests" / "cases" / "study" / "common"
 NETS = {"Q": "q", "CLK": "ck", "D": "d", "VDD": "vdd", "VSS": "0"}
 
 
-def test_figures_read_and_repeats_agree():
+def test_figures_read():
     figures = read_figures(CASES / "run_good.txt")
     print(f"  read {figures}")
     assert figures == {"qend": pytest.approx(6.980667e-08), "errors": 0.0, "tnom": 27.0}
 
 
 @pytest.mark.parametrize("case, words", [("run_twice.txt", "printed twice"),
+                                         ("run_same_twice.txt", "printed twice"),
+                                         ("run_garbled.txt", "errors is not a number: zero"),
                                          ("run_nan.txt", "not finite"),
                                          ("absent.txt", "missing")])
 def test_bad_run_log_fails(case, words):

@@ -205,10 +205,9 @@ def test_failed_trials(figures, libraries, name):
         bench.compare(figures, CELLS, libraries)
 
 
-def test_garbled_run(libraries):
-    figures = read_figures(CASES / "run_garbled.txt")
-    with pytest.raises(StudyError, match="setup_d_rise_testff_1 is missing"):
-        bench.compare(figures, CELLS, libraries)
+def test_garbled_run():
+    with pytest.raises(StudyError, match="setup_d_rise_testff_1 is not a number: 5.7O2e"):
+        read_figures(CASES / "run_garbled.txt")
 
 
 # merge of the runs
@@ -277,13 +276,12 @@ def test_merge_run_without_its_counts(logs, name):
         bench.merge(logs, [RISE, FALL])
 
 
-def test_merge_garbled_count(tmp_path, logs):
+def test_merge_garbled_count(tmp_path):
     text = (CASES / "merge_d_fall.txt").read_text().replace("broken_trials = 0",
                                                            "broken_trials = O")
     (tmp_path / "run.log").write_text(text)
-    logs[FALL] = read_figures(tmp_path / "run.log")
-    with pytest.raises(StudyError, match=f"run {FALL}: broken_trials is missing"):
-        bench.merge(logs, [RISE, FALL])
+    with pytest.raises(StudyError, match="broken_trials is not a number: O"):
+        read_figures(tmp_path / "run.log")
 
 
 # command bench, with the runs faked from run_good.txt
@@ -390,7 +388,7 @@ def test_run_garbled(setting, monkeypatch):
     def edit(name, text):
         return text.replace("setup_d_rise_testff_1 = 570", "setup_d_rise_testff_1 = 5.7O2e+02")
     monkeypatch.setattr(bench, "run_jobs", FakeRuns(edit))
-    with pytest.raises(StudyError, match="setup_d_rise_testff_1 is missing"):
+    with pytest.raises(StudyError, match="setup_d_rise_testff_1 is not a number: 5.7O2e"):
         bench.run(setting, CELLS)
 
 

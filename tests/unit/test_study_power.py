@@ -261,7 +261,7 @@ def test_missing_figure_fails(name):
         power.summarise(figures, ONE)
 
 
-@pytest.mark.parametrize("case, words", [("garbled", "vdd_charge_ncdff_1_idle0 is missing"),
+@pytest.mark.parametrize("case, words", [("garbled", "vdd_charge_ncdff_1_idle0 is not a number: 1.95.6e-02"),
                                          ("nan", "not finite")])
 def test_garbled_run_log_fails(tmp_path, case, words):
     with pytest.raises(StudyError, match=words):
@@ -340,7 +340,7 @@ def test_run_fans_out_and_merges(tmp_path, monkeypatch):
                              "missed_captures", "alpha_lim"]
 
 
-@pytest.mark.parametrize("case, words", [("garbled", "vdd_charge_ncdff_1_idle0 is missing"),
+@pytest.mark.parametrize("case, words", [("garbled", "vdd_charge_ncdff_1_idle0 is not a number: 1.95.6e-02"),
                                          ("nan", "not finite"),
                                          ("absent", "run log missing")])
 def test_run_fails_on_a_bad_run_log(tmp_path, monkeypatch, case, words):
