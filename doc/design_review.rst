@@ -13,7 +13,7 @@ Findings T1 to T9 record what building the study benches found and changed, agai
 
 Findings U0, U1, U2 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 and U4 belong to the two-bit cell and the gated latch and come with them. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
 
-Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading, and most of the benches that answer them are not written yet.
+Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading. The benches that answer them are written, except the counter bench, which waits for the counter block.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +43,12 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The hand checks were set against quantities that they do not predict. The C·V of the CLK gates was compared with the idle VDD charge, which is set by coupling and leakage instead, and the counter's sum of flop charges left out the increment logic.
      - medium
      - Each hand check is paired with the quantity it predicts, as listed in the architecture, section Study. The counter's sum includes the logic cells.
-     - A test of each hand check that includes a case off by a factor of 2. These tests come with the power bench and the counter bench, later issues.
+     - For the power bench, tests/unit/test_study_power.py (test_pin_agreement_catches_a_factor_of_two) holds the comparison of the idle CLK pin charge with the C·V of the CLK gates and wiring to 40%, with cases at twice and at half the hand figure that must fail. tests/study/test_power_checks.py applies it to every signoff run (2.165 against 1.925 fC at typ and 1.922 against 1.687 fC at slow in the CI run of commit c35e262). The counter's hand check comes with the counter bench, a later issue.
    * - R5
      - A planted fault patched the circuit description, but the layout was drawn from a plan that carried nets of its own. The CDL and the layout then disagreed, LVS failed and the extracted cell was still gated, so the fault was only caught as a crash.
      - high
      - The circuit description is the only source of connectivity. The plan orders devices by name and holds no nets. The build of a fault regenerates only the patched cell with ``make cell CELL=NAME``.
-     - tests/build/test_patched_description.py joins a device's source and drain in the description and checks that the CDL and the drawn layout both change and that LVS of the patched cell passes. The [[fault]] entry comp_pmos_short is a later issue on the pending list.
+     - tests/build/test_patched_description.py applies a test patch that joins the source of MP_cmp to ``ckgb`` in the description, rebuilds the cell in a copy of the project with ``make cell CELL=dotgen_ncdff_1``, and checks that both the CDL (the line of MP_cmp) and the drawn Metal1 and Cont layout of dotgen_ncdff_1 change. LVS of the built cell is signoff's lvs check in every CI run (35 devices and 5 ports matched in the CI run of commit c35e262). The planted fault comp_pmos_short is built the same way for its two [[fault]] entries (finding T5).
    * - R6
      - The configuration listed all ten cells, while the routed block must use every listed row cell as drawn. With most cells not yet drawn, either ORFS stopped for lack of views or the routed check failed, and the first release could not pass.
      - high
@@ -58,12 +58,12 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The keeper margin was to be set at ss and 125 C only. The NMOS keeper grows stronger when cold, so at -40 C, and worst at fs, it can overpower a pull-up stack of three PMOS, and the flop never opens.
      - high
      - The keeper bench covers tt, ss, ff, sf and fs at -40 C and 125 C, at 1.08 V and 1.32 V, with mismatch. It requires the stack current to be at least twice the keeper current at every point, on the plain cell and on the reset cell.
-     - The keeper_ratio spec row, which waits on ``dotgen:spec:keeper_ratio`` because the keeper bench is not written yet.
+     - The keeper bench and its row keeper_ratio in every signoff run. In the CI run of commit c35e262 the least ratio was 2.257, the pull-up over the keeper NMOS at fs, -40 C and 1.08 V (seed 17, sample 10), no sample of the 2,000 fell below 2, and the row was met. The reset cell's stack is measured once dotgen_ncdffr_1 is drawn, which is a ``plan:cell:`` row on the pending list.
    * - R8
      - The second catch of the planted fault counted transitions of the internal net ``ckg``. Under a layout fault a bench can only probe nets labelled in the top cell, so that run proved nothing. A comparison of idle charge with the kit flop is no backstop, because an ungated cell lands close to the kit flop.
      - high
      - A spec row limits the idle VDD charge of each gated cell to 2 fC per cycle, which the ungated fault is expected to exceed, and the fault's entry points at that row. The glitch entry is kept as specified.
-     - The idle_vdd_charge spec row and the [[fault]] entries of comp_pmos_short, which wait on ``dotgen:spec:idle_vdd_charge`` and ``plan:fault:comp_pmos_short``.
+     - The power bench's row idle_vdd_charge, met in the CI run of commit c35e262 at 0.0124 fC (typ) and 0.0233 fC (slow). The planted fault comp_pmos_short has two [[fault]] entries in signoff/dotgen.toml. In the same run, comp_pmos_short_idle_charge, which points at idle_vdd_charge, caught it at 41.6 fC (typ) and 37.9 fC (slow). comp_pmos_short_glitch, which points at glitch_false_captures, missed it with 0 false captures at both corners, and this miss is listed on the pending list as ``dotgen:faults:comp_pmos_short_glitch`` (finding T5).
    * - R9
      - Hold depends on the state of the gating. With Q different from D the master closes one inverter delay after CLK rises and hold is positive. With Q equal to D the gating sleeps and hold comes out strongly negative. A search from the wrong state writes a hold that lets a wrong capture pass STA.
      - high
@@ -78,22 +78,22 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - CI on 2 cores ran far past its time, because each fault rebuilt and recharacterised all ten cells and the benches ran long.
      - high
      - The build of a fault regenerates one cell. The capture bench runs 24 cycles that cover every case, and the power bench runs 16. If CI on 2 cores still exceeds 60 minutes, the measured time goes on the pending list and no check is dropped.
-     - ``make cell CELL=NAME``, which the build of a fault uses, is part of this issue. The stage times that CI prints for the benches and the fault come with them, in later issues.
+     - ``make cell CELL=NAME``, which the build of a fault uses, and the stage times that CI prints. In the CI run of commit c35e262 on 8 cores, ``make test`` took 502 s of wall time, the spec check, which runs the benches, 105 s and the faults check 102 s. The user guide, section Cost, gives the 2-core run of commit bac4ce4, which took 21.7 minutes.
    * - R12
      - The idle peak VDD current of a gated cell is gate coupling at the clock edge and grows with the edge rate. With an ideal source, the edge chosen for the bench decided whether the cell beat the kit flop.
      - medium
      - CLK and D reach the cell through a kit sg13g2_buf_2 on a supply of its own. The edge at the cell is then a real buffer's edge, and the pin charge is measured apart from the cell's VDD.
-     - The power bench, which is not written yet. Its rows wait on ``dotgen:spec:peak_current_ratio`` and ``dotgen:spec:idle_charge_ratio``.
+     - The power bench and its rows peak_current_ratio and idle_charge_ratio, both met in the CI run of commit c35e262 (0.604 and 0.096 at typ, 0.598 and 0.096 at slow, each at most 1).
    * - R13
      - The two-flop method of the paper New Clock-Gating Techniques for Low-Power Flip-flops, section 4, finds the point of failure, while the Liberty constraint allows a 10% push-out of clock-to-Q. On the kit flop the two differ by more than the bench allows, and a correct cell would fail.
      - high
      - The two-flop bench counts a clock-to-Q more than 10% above its long-offset value as a failure, as the characteriser does.
-     - The paper_setup_hold bench, which is not written yet. Its rows wait on ``dotgen:spec:setup_hold_agreement`` and ``dotgen:goals:paper_setup_hold.setup_ratio``.
+     - The paper_setup_hold bench, whose trials use this criterion, and its rows. In the CI run of commit c35e262 setup_hold_agreement was met at 0.467 (typ) and 0.513 (slow), against at most 1, and setup_ratio was missed at 3.063 (typ) and 2.914 (slow), against at most 2. setup_ratio is open on the pending list as ``dotgen:spec:setup_ratio`` (findings C5 and U0).
    * - R14
      - If the comparator fed the inverted input ``db`` into an XNOR, ``compb`` would be high while D differs from Q, and the cell would never load a new value.
      - low
      - The nets are named in the design, and ``compb`` is XOR(``db``, Q).
-     - tests/build/test_capture_hold.py, a short ngspice run of the extracted dotgen_ncdff_1 at typ that captures a 0 and a 1 and holds each of them. The full capture bench is a later issue.
+     - tests/build/test_capture_hold.py, a short ngspice run of the extracted dotgen_ncdff_1 at typ that captures a 0 and a 1 and holds each of them, and the capture bench's row capture_errors, 0 at both corners in the CI run of commit c35e262.
    * - R15
      - During reset the slave is open while its pull-down acts, and it fights the master's output for about two gate delays until the master flips.
      - low
@@ -117,18 +117,18 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - B3
      - Every device is drawn 0.30 um wide, the narrowest Activ that holds a contact, to leave room for the channel tracks. The latches and the gating are weaker than with the kit's 0.42 um devices, and the output stage is two fingers on each side.
      - low
-     - Kept. The keeper bench and the capture bench, which set the sizes, will show whether any device must grow.
-     - signoff's logic check at slow, 1.08 V and 125 C. The keeper and capture benches come in a later issue.
+     - Kept, because the keeper bench and the capture bench, which set the sizes, pass on them.
+     - signoff's logic check at slow, 1.08 V and 125 C, and the rows keeper_ratio (2.257 with mismatch) and capture_errors (0 at both corners) in the CI run of commit c35e262. Under mismatch at slow, the capture after a low phase as short as the Liberty's min_pulse_width fails in 6 of 24 samples (finding M2).
    * - B4
-     - dotgen_ncdff_1 is 69 sites wide (125.2 um2), against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1 (52.6 um2). The router works on a grid of 0.48 um columns, each transmission gate takes a column for each side, the plan adds two spare columns, and the keeper NMOS is 5 um long (B5).
+     - dotgen_ncdff_1 was 69 sites wide (125.2 um2) at commit 5973087, against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1 (52.6 um2). The router works on a grid of 0.48 um columns, each transmission gate takes a column for each side, the plan adds two spare columns, and the keeper NMOS is 5 um long (B5).
      - medium
      - Not fixed. The width is printed on every build and stays on the pending list.
-     - The build's printed width and the pending row ``plan:layout:width``.
+     - The pending row ``plan:layout:width`` and the width target of tests/build/test_layout_sizes.py. Compaction has since brought the cell to 48 sites (finding C2).
    * - B5
      - With 0.30 um devices and a 1 um long keeper NMOS, the keeper of ``ckgb`` was stronger than the two PMOS of the pull-up at cold corners. A DC probe at ``ckgb`` = VDD/2 gave a pull-up to keeper ratio of 0.73 at fs, -40 C and 1.08 V, and the extracted cell never captured a 1 there, nor at ss, -40 C and 1.08 V. signoff's logic check runs at typ and slow only, so it passed.
      - high
-     - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The probe, now ``python3 -m dotgen.bench keeper_dc --sweep``, then gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value of the capture deck at fs, -40 C and 1.08 V, and in a one-off run of the same deck at six more of those corners. The long gate on VDD costs standing current. With CLK stopped the cell draws 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1.
-     - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. tests/build/test_keeper_dc.py runs the probe and shows that a 1 um keeper falls below 2. The keeper bench, with mismatch, comes in a later issue.
+     - The always-on keeper NMOS is 5 um long and the keeper PMOS stays 1 um long, so the CLK devices keep their size. The probe, now ``python3 -m dotgen.bench keeper_dc --sweep``, run at commit 5973087, gave a worst ratio of 2.31 (fs, -40 C, 1.08 V) for the pull-up against the keeper NMOS and 8.66 for the CLK NMOS against the keeper PMOS, over tt, ss, ff, sf and fs at -40 C and 125 C and 1.08 V and 1.32 V, without mismatch. The extracted cell captured and held every value of the capture deck at fs, -40 C and 1.08 V, and in a one-off run of the same deck at six more of those corners. The long gate on VDD costs standing current. With CLK stopped the cell of that commit drew 1.3 to 1.5 nA at typ, against 0.4 to 0.7 nA for sg13g2_dfrbp_1. Finding C3 later set the keeper lengths anew.
+     - tests/build/test_capture_hold.py runs the capture deck on the extracted cell at fs, -40 C and 1.08 V, and shows that a copy with the 1 um keeper fails there. tests/build/test_keeper_dc.py runs the probe and shows that a 1 um keeper falls below 2. The keeper bench adds mismatch, and its row keeper_ratio was met at 2.257 in the CI run of commit c35e262.
    * - L1
      - The search of the architecture puts the nine slew pairs of a table in one deck and tries 16 offsets in successive cycles of one transient. Every pair then waits on the period of the slowest ramp, and a first version that did so, with constraint slews up to 1.263 ns, took 1394 CPU seconds for dotgen_ncdff_1 at both corners (build/characterise, 8 jobs), against the 180 CPU seconds a cell that the budget of Build and CI allows.
      - high
@@ -140,12 +140,12 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - Each state is held for 2 us at a 5 ns step and the supply current is averaged over the last 100 ns. The three states agree within 2% after the change.
      - The arcs check's leakage items, and the DC comparison in tests/build/test_liberty_checks.py
    * - L3
-     - Hold grows steeply with the CLK slew when the gating is awake. At D slew 0.0186 ns and CLK slew 0.6408 ns the hold of a falling D is 348 ps at typ and 420 ps at slow, where sg13g2_dfrbp_1 has 70 to 135 ps in the kit's Liberty. The CLK PMOS of the ``ckgb`` pull-up stays on until CLK is near VDD less its threshold, so the master stays open well past the 50% point of a slow edge.
+     - Hold grows steeply with the CLK slew when the gating is awake. At D slew 0.0186 ns and CLK slew 0.6408 ns the hold of a falling D is 348 ps at typ and 420 ps at slow in the committed Liberty, where sg13g2_dfrbp_1 has 70 to 135 ps in the kit's Liberty. The CLK PMOS of the ``ckgb`` pull-up stays on until CLK is near VDD less its threshold, so the master stays open well past the 50% point of a slow edge.
      - medium
      - None within this issue. The Liberty gives the hold as measured, so a block's timing sees it, and a clock tree with sharp edges avoids it. A stronger CLK NMOS against the pull-up would shorten it, at a cost in idle CLK charge.
      - The hold tables of lib/, and the hold items of the arcs check, which find the cell working at the table's hold and failing 30% short of it
    * - L4
-     - With D equal to Q, the CLK rise and fall energies nearly cancel (-1.0 fJ and +1.0 fJ at typ, the supply taking back on the rise the charge that the CLK gates couple into it). signoff's energy check compares their sum, which is near zero, so a factor of 2 in either edge would pass it.
+     - With D equal to Q, the CLK rise and fall energies nearly cancel (-1.0 fJ and +1.0 fJ at typ in the committed Liberty, the supply taking back on the rise the charge that the CLK gates couple into it). signoff's energy check compares their sum, which is near zero, so a factor of 2 in either edge would pass it.
      - medium
      - Each edge is compared on its own with a power run at one point in tests/build/test_liberty_checks.py. That comparison found the two idle states 40% apart, and the idle energies short of the charge that settles after each edge, because the current read 1 ns after an edge was taken off as leakage. The CLK power now has a state for each level of D and Q, awake or asleep, D power has one for each level of CLK and Q, and every energy takes off the cell's mean leakage from the leakage deck.
      - tests/build/test_liberty_checks.py
@@ -163,7 +163,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - A pulse on D while CLK is low wakes the gating, and when D comes back the keeper holds ``ckgb`` high until the next rising edge of CLK. That edge then takes about 22 fJ more than an idle edge at typ, and no table holds it, because a ``when`` can only name pins. The same pulse while CLK is high leaves a floating node of the pull-up stack to be charged again at the next falling edge, about 0.1 fJ.
      - low
      - None within this issue. Such a pulse is a glitch on D, and its cost shows in the glitch and power benches. The energy could be added to the return of D with CLK low, at the cost of a deck with a CLK edge after each D pulse.
-     - tests/build/test_liberty_checks.py, which keeps the case as a listed miss with its measured energy
+     - tests/build/test_liberty_checks.py, which keeps the case as a strict xfail with its measured energy (0.021 pJ with D = Q = 0 and 0.020 pJ with D = Q = 1 at typ, from the energy run of the CI run of commit c35e262), and the pending row ``plan:view:liberty_energy``
    * - U0
      - The locked goals named paper_setup_hold.setup_ratio and power.alpha_lim, figures that a bench prints. signoff's goals check reads only the figures of the run (spec rows and cell figures), so both goals ended in an error on every run, whatever the cell measured.
      - high
@@ -195,10 +195,10 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - None yet. The characteriser searches the width without mismatch, so the Liberty's low min_pulse_width has no margin for it, and STA would accept a phase that a quarter of these samples fail. The fix belongs to the characteriser, and the miss is on the pending list as ``plan:view:min_pulse_width``.
      - tests/build/test_capture_mismatch.py (test_capture_errors_hold_at_every_sample), a strict xfail until the Liberty holds.
    * - M3
-     - Once each run of paper_setup_hold holds one cell and D edge, the cycles that set the state follow that run's own setup search, and the other D edge passes through them. The kit flop's hold at D rise moved 2.3 ps at typ, and disagreement went from 0.356 to 0.467 at typ because a hold of dotgen_ncdff_1 moved 1.2 ps under its 10 ps tolerance.
+     - Once each run of paper_setup_hold holds one cell and D edge, the cycles that set the state follow that run's own setup search, and the other D edge passes through them. Against the one deck of the signoff run of commit 872520b, the kit flop's hold at D rise moved 2.3 ps at typ, and disagreement went from 0.356 to 0.467 at typ (0.467 again in the CI run of commit c35e262) because a hold of dotgen_ncdff_1 moved 1.2 ps under its 10 ps tolerance.
      - low
-     - Kept. The other edge's state cycles pass with at least 30 ps of margin in every run so far, and a miss fails the run as a trial that did not start (``broken_trials``). The 2 ps reference of the deck's step was made on the one-deck form and has not been made again.
-     - The broken_trials figure of every run, and tests/unit/test_study_paper_setup_hold.py, which checks that each run's state period follows its own setup search.
+     - Kept. The other edge's state cycles passed with at least 30 ps of margin in the runs made up to commit 2773b6a, a margin that the bench does not print, and a miss fails the run as a trial that did not start (``broken_trials``). The 2 ps reference of the deck's step was made on the one-deck form and has not been made again.
+     - The broken_trials figure of every run (0 in the CI run of commit c35e262), and tests/unit/test_study_paper_setup_hold.py, which checks that each run's state period follows its own setup search.
    * - M4
      - On the schematics at slow (``signoff sim signoff/dotgen.toml paper_setup_hold power --schematic`` on commit bac4ce4), the hold search of sg13g2_dfrbp_1 at D rise never brackets. Every trial up to the far end of its first bracket, 442 ps of skew (the path delay plus 0.15 times the clock-to-Q plus 25 ps), passed, and the bench stopped with unbracketed_hold_d_rise_dfrbp_1. On the extracted cells the same search brackets at both corners. The one-deck form of the bench, at commit 8499d58, fails the same way on the schematics, so the split into runs did not cause it.
      - low
@@ -213,12 +213,12 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The two-flop bench of the paper New Clock-Gating Techniques for Low-Power Flip-flops, Figure 11, ran at 50% duty. The second flop's D then changes while CLK is high, so its gating wakes only when CLK falls, and the shortest period is the larger of the path delay plus setup and twice the low pulse width. With the setup of 958 ps that the second round worked from, the disagreement figure is at least 3.2 at typ and 3.7 at slow, so the row fails for a reason that is not setup.
      - high
      - The bench holds the high phase of the clock shorter than the path delay while it sweeps the period. The second flop's D then changes in the low phase, and the shortest period measures setup. The result at 50% duty is printed beside it. Setup over that of sg13g2_dfrbp_1 is a locked goal of at most 2.
-     - Nothing runs it yet. The setup_hold_agreement spec row and the setup_ratio goal will cover it once the paper_setup_hold bench is written. Until then they wait on ``dotgen:spec:setup_hold_agreement`` and ``dotgen:goals:paper_setup_hold.setup_ratio``, and the spec row also waits for the Liberty constraint tables.
+     - The paper_setup_hold bench and its rows setup_hold_agreement and setup_ratio in every signoff run. In the CI run of commit c35e262 setup_hold_agreement was met at 0.467 (typ) and 0.513 (slow), against at most 1. setup_ratio was missed at 3.063 (typ) and 2.914 (slow), against at most 2, and is open on the pending list as ``dotgen:spec:setup_ratio``.
    * - S3
      - No sign-off row held the keeper margin, and spec rows run only at typ (tt, 25 C) and slow (ss, 125 C). A keeper sized to a ratio of 2.0 at the slow corner keeps only about 1.1 at fs and -40 C, where the first design of R7 never opened, and every row would still pass.
      - high
      - The keeper bench is a command bench with no_corners. It runs tt, ss, ff, sf and fs at -40 C and 125 C and at 1.08 V and 1.32 V, with mismatch from fixed seeds, on every cell with a keeper. The locked row keeper_ratio holds its least ratio at 2 or more. The architecture, section NC2MOS gating, describes the bench.
-     - The keeper_ratio spec row, which waits on ``dotgen:spec:keeper_ratio`` because the keeper bench is not written yet. Today only the probe ``python3 -m dotgen.bench keeper_dc --sweep`` runs, over the same 20 points with nominal devices and without mismatch (tests/build/test_keeper_dc.py). Its worst pull-up to keeper ratio of 2.31 (fs, -40 C, 1.08 V) does not show that the limit holds with mismatch.
+     - The keeper bench and its row keeper_ratio in every signoff run. In the CI run of commit c35e262 the least ratio with mismatch was 2.257 (fs, -40 C, 1.08 V), against 2.480 at the same point without mismatch, and the row was met. The probe ``python3 -m dotgen.bench keeper_dc --sweep`` runs the same 20 points with nominal devices (tests/build/test_keeper_dc.py).
    * - S4
      - The charge read on the supply of the CLK buffer holds the buffer's own charge, several times the charge that the pin takes. The C·V hand check of the gates on CLK then fails on a correct bench, and the idle charge ratio to sg13g2_dfrbp_1 reads 0.5, 0.1 or 0 depending on how the pin charge is taken.
      - medium
@@ -228,7 +228,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The counter row judged charge alone. A counter whose gated bits never toggle draws less charge than a working one and passes by a wider margin. The power bench at activity 1 had the same gap.
      - medium
      - The counter bench checks the count after every edge, and the power bench checks every capture. Each prints its error count, which the locked rows counter_count_errors and power_missed_captures hold at 0. The architecture, sections Study and Counter block, describes both benches.
-     - Nothing covers it today. The counter_count_errors and power_missed_captures spec rows will, and they wait on ``dotgen:spec:counter_count_errors`` and ``dotgen:spec:power_missed_captures`` because the counter and power benches are not written yet.
+     - For the power bench, its missed_captures figure, over every flop and edge with the kit flops included, and the row power_missed_captures, met at 0 at both corners in the CI run of commit c35e262. The row counter_count_errors waits on ``dotgen:spec:counter_count_errors``, because the counter bench waits for the counter block.
    * - C1
      - At the contacted gate pitch of 0.51 um that the architecture, section Drawing, gives, a contact column stands 0.255 um from each gate. A via on a contact column then comes too near the poly of the gates beside it (Gat_b), and a wire on a gate column too near the contact pads (M1_b), so no net can change layer between two columns. The router left tens of clashes on every plan tried at that pitch.
      - high
@@ -238,19 +238,19 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - A layout in two diffusion rows joins each P contact to its N contact, and each P gate to its N gate, with a wall across the channel, one every 0.4 um. A net that runs along the cell must change layer at every wall, and no via fits between a poly wall and a Metal1 wall. At 37 sites (the plan without spare columns) the router left about 50 clashes, so the cell is 48 sites wide with six spare columns, against the target of 36 (1.25 times sg13g2_dfrbp_1) and the architecture's estimate of 31.
      - high
      - None within this issue. The plan orders the sections so that the long nets cross as few walls as they can, and places a spare column inside each feedback stack, beside the transmission gates, at the keeper and inside the comparator. The router's negotiation was changed so that Metal1 runs along the channel and poly across it, and walls tunnel. Reaching 36 sites needs another layout style, with contacts and diffusion at several heights as in sg13g2_dfrbp_1, and it stays on the pending list.
-     - ``plan:layout:width`` on the pending list; the width is printed by ``make`` and checked against the placement by tests/build/test_layout_sizes.py
+     - ``plan:layout:width`` on the pending list, and tests/build/test_layout_sizes.py, which reads the drawn prBoundary from the GDS and checks it against the kit's sg13g2_stdcell.lef. The boundary must be a whole number of CoreSite widths wide and the kit's row height high, and at most 1.25 times as wide as the kit counterpart, sg13g2_dfrbp_1. The width target is a strict xfail under ``plan:layout:width``, because the cell is 48 sites wide, 1.66 times the kit flop's 29 (87.091 um2 in the CI run of commit c35e262).
    * - C3
      - The always-on keeper devices have their gates on the rails. The gate of the keeper NMOS, on VDD, had to be routed up through every track of the channel, and that of the keeper PMOS, on VSS, down through all of them.
      - medium
      - The plan marks the other side of each long keeper column as cut, so that no diffusion passes there. The keeper gate then runs straight in poly to a Cont beside the rail of its side. The keeper lengths follow the stronger pull-up stack (MN_kl 2.5 um, MP_kl 0.20 um).
-     - tests/unit/test_plan.py (test_cut_side_is_not_passed), the lvs and drc checks, and ``python3 -m dotgen.bench keeper_dc --sweep``, whose least ratio is 2.48 (fs, -40 C, 1.08 V) without mismatch
+     - tests/unit/test_plan.py (test_cut_side_is_not_passed), the lvs and drc checks, and ``python3 -m dotgen.bench keeper_dc --sweep``, whose least ratio without mismatch agreed within 1% with the keeper bench's 2.480 (fs, -40 C, 1.08 V) in the study checks of the CI run of commit c35e262
    * - C4
      - A device wider than the row's finger limit is drawn as fingers. With MP_cmp at 1.00 um in two fingers, the node pu between MP_ck and MP_cmp appears twice, needs a contact at each end and a route around the ckgb contact between them, and the router found none.
      - medium
      - MP_cmp stays at 0.75 um, one finger, and so do MP_q and MN_q (0.75 um and 0.60 um). The sizing study had chosen 1.00 um, 1.00 um and 0.80 um, so the pull-up and the output are a little weaker than it planned.
-     - tests/unit/test_plan.py (test_wide_device_in_fingers), tests/build/test_layout_sizes.py, which compares each device's drawn width with the description, and the lvs check
+     - tests/unit/test_plan.py (test_wide_device_in_fingers), and signoff's lvs check, which holds the size of each extracted device to 1% of the CDL written from the description
    * - C5
-     - After extraction the wake-up path carries long wires (db 8.4 fF, ckgb 7.2 fF, ckg 6.1 fF, s2 5.8 fF, from the capacitors of build/extracted/dotgen_ncdff_1.spice). They double the delays of the circuit description, so setup, clock-to-Q and the charge with D toggling miss their targets, although the circuit description meets them.
+     - After extraction the wake-up path carries long wires (db 8.4 fF, ckgb 7.2 fF, ckg 6.1 fF, s2 5.8 fF, from the capacitors of build/extracted/dotgen_ncdff_1.spice in the CI run of commit c35e262). They double the delays of the circuit description, so setup, clock-to-Q and the charge with D toggling miss their targets, although the circuit description meets them.
      - high
      - None within this issue. The misses and their figures are on the pending list. Shorter wires need the denser layout of C2.
      - ``make targets``, whose output the Layout section of the user guide gives, and the ``plan:target:`` rows on the pending list
@@ -270,12 +270,12 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The deck chooses each such value by VDD, which differs between the two locked corners. Any other VDD gives -1, which no time may be, so the run fails instead of using the other corner's value.
      - tests/unit/test_study_common.py (test_corner_param_picks_by_vdd, which runs ngspice at both VDDs and at a third)
    * - T3
-     - At slow, the operating point leaves Q of dotgen_ncdff_1 at 0.475 V, between the rails, and the first edge stores a 1 while D is 0.
+     - At slow, the operating point leaves Q of dotgen_ncdff_1 at 0.475 V, between the rails (capture bench of the CI run of commit c35e262), and the first edge stores a 1 while D is 0.
      - low
      - The first edge of the capture and glitch benches only sets the state, and every later edge is checked. The cell is not changed, because a flop's state at power-up is undefined.
      - the capture bench at slow
    * - T4
-     - A 50 ps pulse at the input of sg13g2_buf_2 reaches the D pin as a runt of 12% of VDD at typ and 3% at slow, so that width of the glitch bench does not test the cell's filtering.
+     - A 50 ps pulse at the input of sg13g2_buf_2 reaches the D pin as a runt of 10% of VDD at typ and 3% at slow (0.125 V and 0.030 V in the CI run of commit c35e262), so that width of the glitch bench does not test the cell's filtering.
      - low
      - Kept as the architecture gives it, and the bench prints the swing at the pin for each width. The 150 ps and 400 ps pulses reach full swing.
      - the glitch bench's ``least_swing_*`` figures
@@ -285,19 +285,19 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The glitch entry is kept as specified, and its miss is on the pending list with the result. The idle VDD charge entry catches the fault. The design is not changed so that the glitch entry catches it.
      - the faults check, entries comp_pmos_short_glitch and comp_pmos_short_idle_charge
    * - T6
-     - The keeper margin with mismatch could fall below 2 where the nominal sweep gives 2.48 (fs, -40 C, 1.08 V).
+     - The keeper margin with mismatch could fall below 2 where the nominal sweep gives 2.480 (fs, -40 C, 1.08 V).
      - high
-     - The keeper bench runs 100 mismatch samples at each of the 20 points with fixed seeds. The least ratio is 2.26, at the same point.
+     - The keeper bench runs 100 mismatch samples at each of the 20 points with fixed seeds. In the CI run of commit c35e262 the least ratio was 2.257, at the same point.
      - the keeper_ratio row
    * - T7
-     - The power bench's idle VDD charge of a gated cell reads 28% to 46% high at a 100 ps largest step, against a run at 2 ps, in the deck that held every cell. In the run of one cell, which takes its own time steps, it reads 4% low for D = 1, the row's figure, and 35% low for D = 0 (0.0124 and 0.0095 fC against 0.0129 and 0.0146 fC at typ).
+     - The power bench's idle VDD charge of a gated cell read 28% to 46% high at a 100 ps largest step, against a run at 2 ps, in the deck that held every cell (commit ca25fd0). In the run of one cell, which takes its own time steps, a comparison made once before commit 2773b6a read it 4% low for D = 1, the row's figure, and 35% low for D = 0 (0.0124 and 0.0095 fC against 0.0129 and 0.0146 fC at typ). The 100 ps figures are those of the CI run of commit c35e262.
      - low
-     - Kept, because it is within a factor of 2 and a hundred times below the row's 2 fC, and a 2 ps run takes seven times as long. The kit flop's figures are compared with a run at 10 ps in every CI run, one run an activity.
-     - tests/study/test_power_checks.py, and the step comparison in the Benches guide
+     - Kept, because it is within a factor of 2 and a hundred times below the row's 2 fC, and the 2 ps run took seven times as long (306 against 44 CPU seconds).
+     - tests/study/test_power_checks.py covers the kit flop alone. It compares the charges and peak currents of sg13g2_dfrbp_1 at typ with a run of its deck at a 10 ps largest step, one run an activity, within 2% (3% for peaks), and every figure lay within 0.3% in the CI run of commit c35e262. No test covers the drawn cell's idle VDD charge against a finer step. The one comparison at 2 ps is given in the Benches guide, section power.
    * - T8
-     - In the two-flop bench with flop 2 toggling every cycle, the short high phase (0.65 times the path delay, 286 to 308 ps at typ) ends before flop 2's clock-to-Q (383 to 418 ps). Its Q then still differs from D2 when CLK falls, so the gating wakes at the clock fall and the bench measures the setup of the gating already awake, 347 and 398 ps at typ and 539 and 616 ps at slow, against the Liberty's 497 and 467 ps and 805 and 729 ps. The disagreement came to 3.02 and 3.31.
+     - In a trial form of the two-flop bench, run before commit 3b468a4, flop 2 toggled every cycle. The short high phase (0.65 times the path delay, 286 to 308 ps at typ) ends before flop 2's clock-to-Q (383 to 418 ps). Its Q then still differs from D2 when CLK falls, so the gating wakes at the clock fall and the bench measures the setup of the gating already awake, 347 and 398 ps at typ and 539 and 616 ps at slow, against the Liberty's 497 and 467 ps and 805 and 729 ps. The disagreement came to 3.02 and 3.31.
      - high
-     - In the setup searches flop 2 holds its value at the launch edge, so its gating is asleep when D2 changes, the state that the Liberty's setup keeps. The hold searches still toggle, because the awake gating gives the larger hold. The disagreement is now 0.36 at typ and 0.60 at slow.
+     - In the setup searches flop 2 holds its value at the launch edge, so its gating is asleep when D2 changes, the state that the Liberty's setup keeps. The hold searches still toggle, because the awake gating gives the larger hold. In the CI run of commit c35e262 the disagreement was 0.467 at typ and 0.513 at slow.
      - the setup_hold_agreement row, and tests/unit/test_study_paper_setup_hold.py, which checks the levels of each search
    * - T9
      - The locked goals name the bench figures paper_setup_hold.setup_ratio and power.alpha_lim, but signoff's goals check sees only the figures of rows and cells, so both goals end in an error whatever the benches print (``signoff run signoff/dotgen.toml``, goals check).

@@ -452,7 +452,7 @@ The gated cell saves 90% of the kit flop's idle charge (VDD plus CLK pin), again
 Setup and hold by the two-flop method
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Times in ps at the pins, each against the Liberty at the slews measured in the run (16 to 18 ps at typ and 25 to 28 ps at slow). The tolerance is the larger of 10% of the table value and 10 ps.
+Times in ps at the pins, each against the Liberty at the slews measured in the run (16 to 19 ps at typ and 25 to 28 ps at slow in the CI run of commit c35e262). The tolerance is the larger of 10% of the table value and 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -703,7 +703,7 @@ Run every command from the root of the repository.
    * - ``make targets``
      - judges the targets of dotgen_ncdff_1 at typ and slow from the benches of the last ``signoff run``
    * - ``make test``
-     - runs the unit tests, ``make``, the build tests, the sign-off and the study checks, then prints the open items. The three test stages run a pytest worker a core. CI runs this target.
+     - runs six stages in this order, each under ``python3 -m dotgen.stage``, which prints its wall and CPU time: unit (tests/unit), build (the hash of the committed views, then the generation and extraction of ``make``), characterise (the Liberty, the Verilog models and the cell list of the study benches, the rest of ``make``), build-tests (tests/build), signoff (``signoff run signoff/dotgen.toml``) and study-checks (tests/study). Every stage runs even when an earlier one has failed, and any failed stage fails the target. It then prints the open items. The three test stages run a pytest worker a core, and a test stage whose folder holds no test files fails. CI runs this target.
 
 Sign-off
 --------
