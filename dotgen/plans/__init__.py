@@ -10,4 +10,4 @@ def build(cell):
     """Return the plan of one cells.toml entry."""
     if cell["style"] not in STYLES:
         raise CircuitError(f"{cell['name']}: style {cell['style']} has no plan yet")
-    return STYLES[cell["style"]](cell["drive"])
+    return STYLES[cell["style"]](cell["drive"], cell["reset"], cell["bits"])

@@ -1,5 +1,7 @@
 # Plan of the NC2MOS-gated DFF
 
+from dotgen.circuit import CircuitError
+
 # Gate columns from left to right, each a (PMOS, NMOS) pair of device names
 # from the circuit description, None where a side has no device, and "spare"
 # for a column without devices that gives the router room. "cut" marks an
@@ -45,5 +47,7 @@ PINS = {
 }
 
 
-def plan(drive=1):
+def plan(drive=1, reset=False, bits=1):
+    if reset or bits != 1:
+        raise CircuitError("only the plain one-bit NC2MOS DFF has a plan so far")
     return {"columns": columns(drive), "pins": PINS}
