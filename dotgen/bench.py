@@ -8,13 +8,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dotgen import ROOT, ngspice
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.ngspice import MODEL_FILE, STDCELL_FILE, BenchError, kit_root, say
 
 # The kit's transistors are subcircuits, so an M line that names one must become an X line.
 SUBCIRCUIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
+# the cell of the probes and short decks, with its style's ports
 DUT_CELL = "dotgen_ncdff_1"
-DUT_PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
+DUT_PORTS = FUNCTIONS["nc2mos"].ports
 
 
 @dataclass(frozen=True)

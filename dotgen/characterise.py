@@ -16,7 +16,8 @@ from pathlib import Path
 
 from dotgen import ROOT, ngspice
 from dotgen.access import AccessError, read_layout
-from dotgen.bench import CORNERS, DUT_PORTS, fill, prepare_netlist
+from dotgen.bench import CORNERS, fill, prepare_netlist
+from dotgen.circuits import function
 from dotgen.ngspice import MODEL_FILE, BenchError, kit_root, say
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
                             SLEW_LOWER, SLEW_UPPER, WHEN_WAKE, WHEN_EQUAL_HIGH,
@@ -804,7 +805,7 @@ def characterise(contexts, pool):
     return [jobs[id(context)] for context in contexts]
 
 
-def collect(context, jobs, area):
+def collect(context, jobs, area, function):
     delays = []
     for parts in jobs["delay"]:
         merged = {"delay": {}, "power": {}}
@@ -847,7 +848,7 @@ def collect(context, jobs, area):
         setup_rise=setup["rise"], setup_fall=setup["fall"],
         hold_rise=hold["rise"], hold_fall=hold["fall"],
         pulse_high=jobs["pulse_high"].result(), pulse_low=jobs["pulse_low"].result(),
-        capacitance={"CLK": fast["clk_capacitance"], "D": fast["d_capacitance"]},
+        capacitance={function.clock: fast["clk_capacitance"], function.data: fast["d_capacitance"]},
         leakage=leakage,
         clk_power={
             WHEN_EQUAL_HIGH: (passive("clk_equal1", 0), passive("clk_equal1", 1)),
@@ -856,6 +857,7 @@ def collect(context, jobs, area):
                for level, when in WHEN_WAKE.items()}},
         d_power={when: (passive(f"d_power{c}{q}", 0), passive(f"d_power{c}{q}", 1))
                  for (c, q), when in D_WHENS.items()},
+        function=function,
     )
 
 
@@ -911,6 +913,19 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cell_function(entries, name):
+    """The pins and function of a cells.toml cell that the searches here can
+    characterise: a gated flop on a rising CLK, without reset."""
+    if name not in entries:
+        raise CharacteriseError(f"{name} is not in cells.toml")
+    found = function.of(entries[name])
+    if (found.kind, found.clock, found.active, found.reset) != ("flop", "CLK", "rise", False):
+        raise CharacteriseError(f"{name}: the characteriser has searches for a flop on a rising "
+                                f"CLK without reset only, and {name} is a {found.kind} on "
+                                f"{found.clock}{' with reset' if found.reset else ''}")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dotgen.characterise")
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every drawn cell)")
@@ -926,23 +941,26 @@ def main(argv=None):
                              "differences, in place of the characterisation")
     args = parser.parse_args(argv)
     corners = args.corner or list(CORNER_NAMES)
+    from dotgen.cli import library as cell_list
+    entries = {cell["name"]: cell for cell in cell_list()}
     if not args.cells:
-        from dotgen.cli import drawn
-        args.cells = [cell["name"] for cell in drawn()]
+        args.cells = [name for name, cell in entries.items() if cell["drawn"]]
     wall, cpu = time.monotonic(), cpu_seconds()
     try:
         if shutil.which("ngspice") is None:
             raise CharacteriseError("ngspice is not installed")
         kit = kit_root()
-        contexts, areas = [], {}
+        contexts, areas, functions = [], {}, {}
         for cell in args.cells:
+            functions[cell] = cell_function(entries, cell)
             areas[cell] = cell_area(Path(args.gds) / f"{cell}.gds", cell)
             for corner in corners:
                 folder = Path(args.runs).resolve() / cell / corner
                 folder.mkdir(parents=True, exist_ok=True)
                 netlist = folder / "cell.spice"
-                prepare_netlist(Path(args.extracted) / f"{cell}.spice", netlist, cell, DUT_PORTS)
-                contexts.append(Context(cell, corner, kit, folder, netlist, DUT_PORTS,
+                ports = functions[cell].ports
+                prepare_netlist(Path(args.extracted) / f"{cell}.spice", netlist, cell, ports)
+                contexts.append(Context(cell, corner, kit, folder, netlist, ports,
                                         max_step=args.max_step))
         pool = ThreadPoolExecutor(max_workers=max(1, args.jobs))
         if args.step_check:
@@ -957,7 +975,8 @@ def main(argv=None):
             jobs = zip(contexts, characterise(contexts, pool))
             results = {}
             for context, job in jobs:
-                results[(context.cell, context.corner)] = collect(context, job, areas[context.cell])
+                results[(context.cell, context.corner)] = collect(
+                    context, job, areas[context.cell], functions[context.cell])
                 say(f"{context.cell} {context.corner}: {context.runs} runs, "
                     f"{context.flop_ns:.0f} simulated flop-ns")
         finally:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from dotgen import ROOT, circuits, libread, plans, rules as rule_table
 from dotgen.circuit import cdl
+from dotgen.circuits import function
 from dotgen.datasheet import DatasheetError, write_pages
 from dotgen.draw import draw
 from dotgen.lef import write_lef
@@ -78,7 +79,8 @@ def verilog(lib, out):
     for cell in drawn():
         circuit = circuits.build(cell, rules)
         try:
-            texts[cell["name"]] = model(circuit, libread.cell(library, cell["name"]))
+            texts[cell["name"]] = model(circuit, libread.cell(library, cell["name"]),
+                                        function.of(cell))
         except (libread.LibertyReadError, VerilogError) as error:
             raise SystemExit(f"dotgen verilog: {error}") from None
 

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from dotgen.bench import CORNERS
+from dotgen.circuits.function import FUNCTIONS
 
 
 class LibertyWriteError(ValueError):
@@ -26,14 +27,33 @@ SLEW_UPPER = 80
 QUOTE_SLEW = DELAY_SLEWS[0]
 QUOTE_LOAD = DELAY_LOADS[1]
 
-# CLK power states of a gated cell: asleep with Q high, asleep with Q low, and
-# awake, by the level of D
-WHEN_EQUAL_HIGH = "D&Q"
-WHEN_EQUAL_LOW = "!D&!Q"
-WHEN_WAKE = {1: "D&!Q", 0: "!D&Q"}
 
-# D power states, by the level of CLK and of Q
-D_WHENS = {(1, 0): "CLK&!Q", (1, 1): "CLK&Q", (0, 0): "!CLK&!Q", (0, 1): "!CLK&Q"}
+
+@dataclass(frozen=True)
+class States:
+    """The `when` states of a gated cell's power: its clock asleep with D = Q
+    high and low, awake by the level of D, and its D power by the level of
+    the clock and of Q."""
+    equal_high: str
+    equal_low: str
+    wake: dict  # level of D: when
+    data: dict  # (clock level, Q level): when
+
+
+def power_states(function):
+    clock = function.clock
+    return States(
+        equal_high=function.when(D=1, Q=1), equal_low=function.when(D=0, Q=0),
+        wake={1: function.when(D=1, Q=0), 0: function.when(D=0, Q=1)},
+        data={(c, q): function.when(**{clock: c, "Q": q}) for c in (1, 0) for q in (0, 1)})
+
+
+# states of the NC2MOS flop
+_NC2MOS = power_states(FUNCTIONS["nc2mos"])
+WHEN_EQUAL_HIGH = _NC2MOS.equal_high
+WHEN_EQUAL_LOW = _NC2MOS.equal_low
+WHEN_WAKE = _NC2MOS.wake
+D_WHENS = _NC2MOS.data
 
 FILE_NAMES = {"typ": "dotgen_typ_1p20V_25C", "slow": "dotgen_slow_1p08V_125C"}
 
@@ -73,6 +93,7 @@ class FlopFigures:
     leakage: dict  # when: pW
     clk_power: dict  # when: (rise list, fall list)
     d_power: dict  # when: (rise list, fall list)
+    function: object  # the style's pins and function (dotgen.circuits.function)
 
 
 def number(value):
@@ -123,6 +144,14 @@ def check(figures):
     for when, (rise, fall) in list(figures.clk_power.items()) + list(figures.d_power.items()):
         check_shape(f"power when {when}", rise, (len(DELAY_SLEWS),))
         check_shape(f"power when {when}", fall, (len(DELAY_SLEWS),))
+    function = figures.function
+    if function.kind != "flop" or function.reset:
+        raise LibertyWriteError(f"{figures.cell}: the writer has tables of a flop without reset "
+                                f"only, not of a {function.kind}"
+                                f"{' with reset' if function.reset else ''}")
+    if set(figures.capacitance) != set(function.inputs):
+        raise LibertyWriteError(f"{figures.cell}: capacitance of {', '.join(figures.capacitance)}"
+                                f" for the inputs {', '.join(function.inputs)}")
     for pin, values in figures.capacitance.items():
         if len(values) != 2 or min(values) <= 0:
             raise LibertyWriteError(f"{pin}: capacitance must be two positive values")
@@ -202,8 +231,10 @@ def passive_power(powers):
 
 
 def flop_cell(figures):
-    """Liberty cell group of a positive-edge D flip-flop with D, CLK and Q."""
+    """Liberty cell group of a D flip-flop, from its figures and function."""
     check(figures)
+    function = figures.function
+    clock, data, output = function.clock, function.data, function.output
     leakage = figures.leakage
     lines = [f"  cell ({figures.cell}) {{",
              f"    area : {number(figures.area)};",
@@ -211,23 +242,25 @@ def flop_cell(figures):
     for when, value in leakage.items():
         lines += ["    leakage_power () {", f"      value : {number(value)};",
                   f'      when : "{when}";', "    }"]
-    lines += ["    ff (IQ,IQN) {", '      clocked_on : "CLK";', '      next_state : "D";', "    }"]
+    lines += function.liberty_state()
 
     # output
-    lines += ["    pin (Q) {", '      direction : "output";', '      function : "IQ";',
+    lines += [f"    pin ({output}) {{", '      direction : "output";', '      function : "IQ";',
               f"      max_capacitance : {number(DELAY_LOADS[-1])};",
-              "      timing () {", '        related_pin : "CLK";', "        timing_sense : non_unate;",
-              "        timing_type : rising_edge;"]
+              "      timing () {", f'        related_pin : "{clock}";',
+              "        timing_sense : non_unate;",
+              f"        timing_type : {function.timing_type('arc')};"]
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         lines += table(kind, "delay_4x4", getattr(figures, kind), 8)
-    lines += ["      }", "      internal_power () {", '        related_pin : "CLK";']
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
     lines += table("rise_power", "power_4x4", figures.q_rise_power, 8)
     lines += table("fall_power", "power_4x4", figures.q_fall_power, 8)
     lines += ["      }", "    }"]
 
     # clock
-    lines += input_pin("CLK", figures.capacitance["CLK"], ["      clock : true;"])
-    lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : min_pulse_width;"]
+    lines += input_pin(clock, figures.capacitance[clock], ["      clock : true;"])
+    lines += ["      timing () {", f'        related_pin : "{clock}";',
+              "        timing_type : min_pulse_width;"]
     lines += table("rise_constraint", "pulse_3", figures.pulse_high, 8)
     lines += table("fall_constraint", "pulse_3", figures.pulse_low, 8)
     lines += ["      }"]
@@ -235,10 +268,10 @@ def flop_cell(figures):
     lines += ["    }"]
 
     # data
-    lines += input_pin("D", figures.capacitance["D"], [], ['      nextstate_type : "data";'])
+    lines += input_pin(data, figures.capacitance[data], [], ['      nextstate_type : "data";'])
     for kind in ("setup", "hold"):
-        lines += ["      timing () {", '        related_pin : "CLK";',
-                  f"        timing_type : {kind}_rising;"]
+        lines += ["      timing () {", f'        related_pin : "{clock}";',
+                  f"        timing_type : {function.timing_type(kind)};"]
         lines += table("rise_constraint", "constraint_3x3", getattr(figures, f"{kind}_rise"), 8)
         lines += table("fall_constraint", "constraint_3x3", getattr(figures, f"{kind}_fall"), 8)
         lines += ["      }"]

@@ -44,6 +44,18 @@ class StudyCell:
     ports: tuple
 
     @property
+    def function(self):
+        """Pins and function of the style; a kit flop's is an ungated flop on a
+        rising CLK."""
+        from dotgen.circuits.function import FUNCTIONS, KIT_FLOP
+
+        if self.style == "kit":
+            return KIT_FLOP.with_reset(self.reset)
+        if self.style not in FUNCTIONS:
+            raise StudyError(f"{self.name}: style {self.style} has no pin and function description")
+        return FUNCTIONS[self.style].with_reset(self.reset)
+
+    @property
     def short(self):
         """The name without the library prefix, for net and figure names."""
         return self.name.removeprefix("dotgen_").removeprefix("sg13g2_")
@@ -52,6 +64,7 @@ class StudyCell:
 def drawn_cells(cells_toml=None):
     """The drawn cells of cells.toml, in library order, with their ports."""
     from dotgen import circuits
+    from dotgen.circuits import function
 
     path = Path(cells_toml or ROOT / "cells.toml")
     try:
@@ -64,7 +77,7 @@ def drawn_cells(cells_toml=None):
             continue
         circuit = circuits.build(entry)
         cells.append(StudyCell(entry["name"], entry["style"], bool(entry["reset"]),
-                               entry["style"] != "plain", tuple(circuit.ports)))
+                               function.of(entry).gated, tuple(circuit.ports)))
     if not cells:
         raise StudyError(f"{path}: no cell is drawn")
     return cells

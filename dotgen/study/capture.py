@@ -40,13 +40,17 @@ class Clocking:
     pulse: str  # Liberty constraint of the phase before the active edge
 
 
-# styles that the bench models, with the clock pin and its active edge
-STYLES = {
-    "nc2mos": Clocking("CLK", "rise", "fall_constraint"),
-    "plain": Clocking("CLK", "rise", "fall_constraint"),
-    "double": Clocking("CLK_N", "fall", "rise_constraint"),
-}
 DATA_PORTS = {"Q", "D", "VDD", "VSS", "RESET_B"}
+
+
+def clocking_of(function):
+    """Clock pin, active edge and the Liberty pulse of the phase before the
+    edge, of a flop's function."""
+    if function.kind != "flop":
+        raise StudyError(f"the capture and glitch benches model flops, not a {function.kind} "
+                         f"({function.style})")
+    pulse = "fall_constraint" if function.active == "rise" else "rise_constraint"
+    return Clocking(function.clock, function.active, pulse)
 
 
 @dataclass(frozen=True)
@@ -98,10 +102,10 @@ def check_steps(steps):
 
 
 def clocking(cell):
-    if cell.style not in STYLES:
-        raise StudyError(f"{cell.name}: the capture and glitch benches do not model style "
-                         f"{cell.style}")
-    clock = STYLES[cell.style]
+    try:
+        clock = clocking_of(cell.function)
+    except StudyError as error:
+        raise StudyError(f"{cell.name}: {error}") from None
     others = set(cell.ports) - DATA_PORTS - {clock.pin}
     if others or not {"Q", "D", clock.pin} <= set(cell.ports):
         raise StudyError(f"{cell.name}: the capture and glitch benches do not model ports "

@@ -16,7 +16,6 @@ LOGIC = "sg13g2_inv_1"
 # searches, each on its own pair of flops
 KINDS = ("setup", "duty50", "hold")
 EDGES = ("rise", "fall")  # of D2
-CLOCKED_STYLES = ("nc2mos", "plain")  # CLK rising
 DRIVEN_PORTS = {"Q", "CLK", "D", "VDD", "VSS"}
 OPTIONAL_PORTS = {"RESET_B", "Q_N"}
 
@@ -109,8 +108,10 @@ class Search:
 
 def check_cell(cell):
     ports = set(cell.ports)
-    if cell.style not in CLOCKED_STYLES and cell.style != "kit":
-        raise StudyError(f"{NAME} bench models flops on a rising CLK; {cell.name} is {cell.style}")
+    function = cell.function
+    if (function.kind, function.clock, function.active) != ("flop", "CLK", "rise"):
+        raise StudyError(f"{NAME} bench models flops on a rising CLK; {cell.name} is a "
+                         f"{function.kind} on {function.clock} ({cell.style})")
     if not DRIVEN_PORTS <= ports or ports - DRIVEN_PORTS - OPTIONAL_PORTS:
         raise StudyError(f"{NAME} bench drives Q, CLK and D of a flop; "
                          f"{cell.name} has {' '.join(cell.ports)}")

@@ -8,6 +8,7 @@ import pytest
 
 from dotgen import ROOT
 from dotgen import ngspice
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.study import StudyCell, StudyError, capture
 from dotgen.study.__main__ import main
 from dotgen.study.runs import Setting
@@ -76,7 +77,7 @@ def test_stuck_counts_every_high_edge(tmp_path, monkeypatch):
     assert figures["errors"] == len(HIGH_EDGES) == 10
     case = CASES / "stuck.txt"
     waves = capture.cell_waves(case, [ONE], len(case.read_text().splitlines()) - 1)
-    edges = capture.capture_errors(waves[ONE.name], capture.SEQUENCE, capture.STYLES["nc2mos"],
+    edges = capture.capture_errors(waves[ONE.name], capture.SEQUENCE, capture.clocking_of(FUNCTIONS["nc2mos"]),
                                    1.2, ONE.name)
     assert edges == HIGH_EDGES
 
@@ -184,8 +185,8 @@ def test_run_without_signoff_exits_non_zero(monkeypatch, capsys):
 
 # Liberty
 def test_liberty_pulse():
-    assert capture.liberty_pulse(LIBS["slow"], ONE, capture.STYLES["nc2mos"]) == (0.57, 0.0186)
-    assert capture.liberty_pulse(LIBS["typ"], FALLING, capture.STYLES["double"]) == (0.25, 0.0186)
+    assert capture.liberty_pulse(LIBS["slow"], ONE, capture.clocking_of(FUNCTIONS["nc2mos"])) == (0.57, 0.0186)
+    assert capture.liberty_pulse(LIBS["typ"], FALLING, capture.clocking_of(FUNCTIONS["double"])) == (0.25, 0.0186)
 
 
 @pytest.mark.parametrize("path, match", [
@@ -381,7 +382,7 @@ def test_deck_falling_edge_cell():
 
 @pytest.mark.parametrize("cell, match", [
     (StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "GATE", "D", "VDD", "VSS")),
-     "dotgen_gdlhq_1: the capture and glitch benches do not model style latch_high"),
+     "dotgen_gdlhq_1: the capture and glitch benches model flops, not a latch (latch_high)"),
     (StudyCell("dotgen_ncmbff2_1", "nc2mos", False, True,
                ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS")),
      "dotgen_ncmbff2_1: the capture and glitch benches do not model ports")])
@@ -429,7 +430,7 @@ def stand_in_phases(folder, deck):
     log = done.stdout + done.stderr
     assert done.returncode == 0 and not ngspice.errors(log), log[-2000:]
     wave = capture.cell_waves(folder / capture.WAVE_FILE, [ONE], ngspice.rows(log))[ONE.name]
-    phases = [capture.short_phase(wave, k, capture.STYLES["nc2mos"], 1.2, ONE.name)[0] * 1e12
+    phases = [capture.short_phase(wave, k, capture.clocking_of(FUNCTIONS["nc2mos"]), 1.2, ONE.name)[0] * 1e12
               for k in (12, 15)]
     print(f"  {folder.name}: short phases {phases[0]:.3f} and {phases[1]:.3f} ps")
     return phases

@@ -207,7 +207,7 @@ def test_deck_glitches():
 def test_deck_unmodelled_cell():
     latch = StudyCell("dotgen_gdllq_1", "latch_low", False, True,
                       ("Q", "GATE_N", "D", "VDD", "VSS"))
-    with pytest.raises(StudyError, match="dotgen_gdllq_1: .* style latch_low"):
+    with pytest.raises(StudyError, match=r"dotgen_gdllq_1: .* not a latch \(latch_low\)"):
         glitch.deck([ONE, latch], MISSING_LIBS)
 
 
@@ -216,6 +216,6 @@ def test_run_unmodelled_cell(tmp_path, monkeypatch):
                       ("Q", "GATE_N", "D", "VDD", "VSS"))
     seen = []
     fake_runs(monkeypatch, {ONE.name: "good.txt", latch.name: "good.txt"}, seen=seen)
-    with pytest.raises(StudyError, match="dotgen_gdllq_1: .* style latch_low"):
+    with pytest.raises(StudyError, match=r"dotgen_gdllq_1: .* not a latch \(latch_low\)"):
         glitch.run(setting(tmp_path), [ONE, latch])
     assert not seen

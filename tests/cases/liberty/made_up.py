@@ -8,6 +8,7 @@ HERE = Path(__file__).resolve().parent
 # the checkout's own dotgen, also when run as a script
 sys.path.insert(0, str(HERE.parents[2]))
 
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
                             WHEN_WAKE, WHEN_EQUAL_HIGH, WHEN_EQUAL_LOW, D_WHENS, FlopFigures,
                             library)
@@ -66,6 +67,7 @@ def figures(corner, cell=CELL):
                  D_WHENS[(1, 1)]: (line(0.00081, 0.00015, energy), line(0.00085, 0.00014, energy)),
                  D_WHENS[(0, 0)]: (line(0.00121, 0.00019, energy), line(0.00115, 0.00018, energy)),
                  D_WHENS[(0, 1)]: (line(0.00112, 0.00019, energy), line(0.00124, 0.00018, energy))},
+        function=FUNCTIONS["nc2mos"],
     )
 
 
