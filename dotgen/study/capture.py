@@ -1,11 +1,13 @@
 # Capture bench
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from dotgen import ROOT, libread
 from dotgen.ngspice import BenchError
 from dotgen.study import CORNER_VDD, OWN_LIBS, StudyError, corner_param, instance
+from dotgen.study.keeper import netlist_devices
 from dotgen.study.runs import Job, run_jobs
 from dotgen.waves import crossing, read_waves, value_at
 
@@ -36,36 +38,50 @@ BUFFER_SKEW = {"typ": -0.0043, "slow": -0.0051}
 @dataclass(frozen=True)
 class Clocking:
     pin: str
-    edge: str  # active edge of the pin, rise or fall
-    pulse: str  # Liberty constraint of the phase before the active edge
+    edge: str  # capturing edge of the pin: a flop's active edge, a latch's closing edge
+    pulse: str  # Liberty constraint of the phase before that edge
+    transparent: bool = False  # a latch, open in the phase before the edge
+    self_closing: bool = False  # a gated latch, which closes once Q equals D
 
 
 DATA_PORTS = {"Q", "D", "VDD", "VSS", "RESET_B"}
+PULSE_OF_LEVEL = {"high": "rise_constraint", "low": "fall_constraint"}
 
 
 def clocking_of(function):
-    """Clock pin, active edge and the Liberty pulse of the phase before the
-    edge, of a flop's function."""
-    if function.kind != "flop":
-        raise StudyError(f"the capture and glitch benches model flops, not a {function.kind} "
-                         f"({function.style})")
-    pulse = "fall_constraint" if function.active == "rise" else "rise_constraint"
-    return Clocking(function.clock, function.active, pulse)
+    """Clock pin, capturing edge and the Liberty pulse of the phase before
+    the edge, of a flop's or a latch's function. A flop captures on its
+    active edge; a latch captures the D it sees at its closing edge, and
+    passes D in the phase before it."""
+    before = {"high": "low", "low": "high"}[function.ignored_phase]
+    latch = function.kind == "latch"
+    return Clocking(function.clock, function.closing, PULSE_OF_LEVEL[before], latch,
+                    latch and function.gated)
 
 
 @dataclass(frozen=True)
 class Step:
-    """D at one active edge, and how it got there: first (an edge that only
-    sets the state, because the operating point can leave a latch between
-    the rails), hold (D equal to Q across the edge, so the gating sleeps),
-    low (changed in the low phase before the edge), high (changed in the
-    high phase after the edge before) or short (as high, with the Liberty's
-    least phase before the edge). A glitch is a D pulse (offset, width in
-    ns) in the phase after the edge. Low and high name the phases of a
-    rising-edge clock; for CLK_N they are its high and low phases."""
+    """D at one capturing edge, and how it got there: first (an edge that
+    only sets the state, because the operating point can leave a latch
+    between the rails), hold (D equal to Q across the edge, so the gating
+    sleeps), low (changed in the phase before the edge), high (changed in
+    the phase after the edge before) or short (as high, with the Liberty's
+    least phase before the edge). Low and high name the phases of a
+    rising-edge clock: for CLK_N they are its high and low phases, and for
+    a latch its open and closed phases. A glitch is a D pulse (offset, width
+    in ns) after the edge, in the phase after it; a negative offset puts it
+    before the edge, in a latch's open phase, which it must pass to Q."""
     value: int
     change: str
     glitch: tuple = None
+
+    @property
+    def passes(self):
+        return self.glitch is not None and self.glitch[0] < 0
+
+    @property
+    def after(self):
+        return self.glitch is not None and self.glitch[0] >= 0
 
 
 CHANGES = ("first", "hold", "low", "high", "short")
@@ -92,13 +108,21 @@ def stop_time(steps):
 def check_steps(steps):
     if not steps or steps[0].change != "first":
         raise StudyError("a sequence starts with its first step")
+    for k, step in enumerate(steps):
+        if step.passes and not (-PERIOD / 2 < step.glitch[0]
+                                and step.glitch[0] + step.glitch[1] < 0):
+            raise StudyError(f"step {k}: the pulse {step.glitch} is not inside the phase "
+                             f"before the edge")
     for k, (before, step) in enumerate(zip(steps, steps[1:]), 1):
         if step.change not in CHANGES[1:]:
             raise StudyError(f"step {k}: unknown change {step.change!r}")
         if (step.change == "hold") != (step.value == before.value):
             raise StudyError(f"step {k}: {step.change} with D {before.value} then {step.value}")
-        if before.glitch and step.change != "hold":
+        if before.after and step.change != "hold":
             raise StudyError(f"step {k}: a change of D after a glitch")
+        if step.passes and (before.after or step.change != "hold"):
+            raise StudyError(f"step {k}: a pulse before the edge needs D held, and no glitch "
+                             f"after the edge before")
 
 
 def clocking(cell):
@@ -234,16 +258,25 @@ def nets(cell):
             "clk_ramp": f"clk_ramp_{s}", "d_ramp": f"d_ramp_{s}"}
 
 
-def wave_names(cells):
+def probe_names(cell, probes):
+    """Vectors of a cell's storage node and latch gate, inside its instance."""
+    if cell.name not in (probes or {}):
+        return []
+    return [f"v(xcell_{cell.short}.{net})".lower() for net in probes[cell.name]]
+
+
+def wave_names(cells, probes=None):
     names = []
     for cell in cells:
         net = nets(cell)
         names += [f"v({net['clk']})", f"v({net['d']})", f"v({net['q']})"]
+        names += probe_names(cell, probes)
     return names
 
 
-def bench_deck(title, steps, cells, wave, libraries=None, max_step=MAX_STEP):
-    """Deck text of one block per cell, all driven by the steps."""
+def bench_deck(title, steps, cells, wave, libraries=None, max_step=MAX_STEP, probes=None):
+    """Deck text of one block per cell, all driven by the steps; probes
+    {cell name: (storage node, latch gate)} adds those inner nets."""
     check_steps(steps)
     clocks = {cell.name: clocking(cell) for cell in cells}
     paths = liberty_paths(libraries)
@@ -312,7 +345,7 @@ def bench_deck(title, steps, cells, wave, libraries=None, max_step=MAX_STEP):
     lines.append("")
 
     # analysis
-    names = wave_names(cells)
+    names = wave_names(cells, probes)
     lines += [
         "* analysis",
         f".tran 10p {stop_time(steps):.4f}n 0 {max_step:g}p",
@@ -370,13 +403,13 @@ def trim_lines(steps, cells, clocks, max_step=MAX_STEP):
     return lines
 
 
-def deck(cells, libraries=None, max_step=MAX_STEP):
+def deck(cells, libraries=None, max_step=MAX_STEP, probes=None):
     return bench_deck("Capture of every drawn sequential cell at 200 MHz", SEQUENCE, cells,
-                      WAVE_FILE, libraries, max_step)
+                      WAVE_FILE, libraries, max_step, probes)
 
 
 # waveforms
-def run_waves(runs, cells, wave):
+def run_waves(runs, cells, wave, probes=None):
     """{cell name: waves} of the runs {cell name: ngspice.Run}, one cell a run."""
     waves = {}
     for cell in cells:
@@ -385,14 +418,15 @@ def run_waves(runs, cells, wave):
             rows = found.rows()
         except BenchError as error:
             raise StudyError(str(error)) from None
-        waves.update(cell_waves(found.folder / wave, [cell], rows))
+        waves.update(cell_waves(found.folder / wave, [cell], rows, probes))
     return waves
 
 
-def cell_waves(path, cells, rows):
-    """{cell name: {time, clk, d, q}} of a wrdata file, in seconds and volts."""
+def cell_waves(path, cells, rows, probes=None):
+    """{cell name: {time, clk, d, q}} of a wrdata file, in seconds and volts,
+    with storage and gate for a cell that probes names."""
     try:
-        columns = read_waves(path, wave_names(cells), rows)
+        columns = read_waves(path, wave_names(cells, probes), rows)
     except BenchError as error:
         raise StudyError(str(error)) from None
     waves = {}
@@ -400,6 +434,10 @@ def cell_waves(path, cells, rows):
         net = nets(cell)
         waves[cell.name] = {"time": columns["time"], "clk": columns[f"v({net['clk']})"],
                             "d": columns[f"v({net['d']})"], "q": columns[f"v({net['q']})"]}
+        inner = probe_names(cell, probes)
+        if inner:
+            waves[cell.name]["storage"], waves[cell.name]["gate"] = (columns[name]
+                                                                     for name in inner)
     return waves
 
 
@@ -459,29 +497,6 @@ def data_at_edges(wave, steps, edges, vdd, label):
     return values
 
 
-def windows(wave, edges):
-    """(start, stop) of each edge's window, seconds: from the settle point
-    to the next edge, or to the end of the run after the last."""
-    ends = edges[1:] + [wave["time"][-1]]
-    spans = []
-    for k, (edge, end) in enumerate(zip(edges, ends)):
-        start = edge + SETTLE * 1e-9
-        if not start < end:
-            raise StudyError(f"edge {k}: the run ends before the settle point")
-        spans.append((start, end))
-    return spans
-
-
-def capture_errors(wave, steps, clock, vdd, label):
-    """Edges at which Q is not the value of D, from the settle point to the
-    next edge; a list of edge indexes."""
-    edges = active_edges(wave, steps, clock, vdd, label)
-    expected = data_at_edges(wave, steps, edges, vdd, label)
-    spans = windows(wave, edges)
-    return [k for k, step in enumerate(steps) if step.change != "first"
-            and not holds(wave["time"], wave["q"], expected[k], vdd, *spans[k])]
-
-
 def short_phase(wave, k, clock, vdd, label):
     """(phase at the pin before active edge k, slew of its opening edge from
     20% to 80%), seconds."""
@@ -507,15 +522,196 @@ def short_phase(wave, k, clock, vdd, label):
     return edge - middle, bottom - top
 
 
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def window_ends(wave, edges, clock, vdd, label):
+    """End of each edge's window, seconds: a flop's next edge, or the end of
+    the run after the last; a latch's next opening edge at the pin, from
+    which Q may follow D again."""
+    times = wave["time"]
+    nexts = edges[1:] + [times[-1]]
+    if not clock.transparent:
+        return nexts
+    ends = []
+    for k, (edge, stop) in enumerate(zip(edges, nexts)):
+        found = crossing(times, wave["clk"], vdd / 2, opposite(clock.edge), edge, stop)
+        if found is None:
+            raise StudyError(f"{label}: {clock.pin} at the pin does not open after edge {k} "
+                             f"({edge * 1e9:.3f} ns)")
+        ends.append(found)
+    return ends
+
+
+def windows(wave, steps, edges, clock, vdd, label):
+    """(start, stop) of each edge's window, seconds. It starts at the settle
+    point, or for a latch at the edge itself, since an open latch has passed
+    D to Q by then; after a short phase a latch starts at the settle point
+    too."""
+    spans = []
+    for k, (edge, end) in enumerate(zip(edges, window_ends(wave, edges, clock, vdd, label))):
+        start = edge + SETTLE * 1e-9
+        if clock.transparent and steps[k].change not in ("first", "short"):
+            start = edge
+        if not start < end:
+            raise StudyError(f"{label}: edge {k}: the window ends before it starts")
+        spans.append((start, end))
+    return spans
+
+
+def capture_errors(wave, steps, clock, vdd, label):
+    """Edges at which Q is not the value of D over the edge's window; a list
+    of edge indexes."""
+    edges = active_edges(wave, steps, clock, vdd, label)
+    expected = data_at_edges(wave, steps, edges, vdd, label)
+    spans = windows(wave, steps, edges, clock, vdd, label)
+    return [k for k, step in enumerate(steps) if step.change != "first"
+            and not holds(wave["time"], wave["q"], expected[k], vdd, *spans[k])]
+
+
+# race of a self-closing latch
+NET_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def race_nodes(text, cell, where="netlist"):
+    """(storage node, latch gate) of a latch in a netlist: the transmission
+    gate on the output of the inverter of D, the node on its other side and
+    the gate of its NMOS, which opens the latch while high. StudyError when
+    the netlist has no such gate or its nets have no names to probe."""
+    data = cell.function.data
+    devices = netlist_devices(text, cell.name, where)
+    if devices is None:
+        raise StudyError(f"{where}: no cell {cell.name}")
+
+    # outputs of the inverter of D
+    rails = {"nmos": "VSS", "pmos": "VDD"}
+    halves = {kind: {drain if source == rails[kind] else source
+                     for k, drain, gate, source, _, _ in devices
+                     if k == kind and gate == data and rails[kind] in (drain, source)}
+              for kind in rails}
+    inverted = halves["nmos"] & halves["pmos"]
+
+    # transmission gates on them
+    found = set()
+    for nkind, ndrain, ngate, nsource, _, _ in devices:
+        if nkind != "nmos":
+            continue
+        channel = {ndrain, nsource}
+        if len(channel) != 2 or len(channel & inverted) != 1:
+            continue
+        for pkind, pdrain, pgate, psource, _, _ in devices:
+            if pkind == "pmos" and {pdrain, psource} == channel and pgate != ngate:
+                found.add(((channel - inverted).pop(), ngate))
+    if len(found) != 1:
+        raise StudyError(f"{where}: {cell.name} has {len(found)} transmission gates on the "
+                         f"inverter of {data}, not one, so the bench cannot find its storage "
+                         f"node")
+    nodes = found.pop()
+    for net in nodes:
+        if not NET_NAME.match(net) or net in cell.ports:
+            raise StudyError(f"{where}: {cell.name}: net {net} of the latch has no name that "
+                             f"the bench can probe")
+    return nodes
+
+
+def race_probes(path, cells):
+    """{cell name: (storage node, latch gate)} of the self-closing latches,
+    read from the extracted netlist; no read when there is none."""
+    latches = [cell for cell in cells if clocking(cell).self_closing]
+    if not latches:
+        return {}
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"extracted netlist missing: {path}")
+    text = path.read_text()
+    return {cell.name: race_nodes(text, cell, str(path)) for cell in latches}
+
+
+def past(value, level, vdd):
+    """Whether value is past the full swing towards the rail of level."""
+    return value >= (1 - RAIL) * vdd if level else value <= RAIL * vdd
+
+
+def full_swing(times, values, level, vdd, start, at, stop):
+    """Time at which values entered the band of the rail of level for the
+    stretch that holds at, searched from start; when they are outside it at
+    at, the first entry after at, up to stop; None if there is none."""
+    samples = [(start, interpolate(times, values, start))]
+    samples += [(t, v) for t, v in zip(times, values) if start < t < stop and t != at]
+    samples += [(at, interpolate(times, values, at)), (stop, interpolate(times, values, stop))]
+    samples.sort()
+    target = (1 - RAIL) * vdd if level else RAIL * vdd
+    entries = []
+    for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
+        if not past(v0, level, vdd) and past(v1, level, vdd):
+            entries.append(t0 + (t1 - t0) * (target - v0) / (v1 - v0))
+    if past(samples[0][1], level, vdd):
+        entries.insert(0, start)
+    if past(interpolate(times, values, at), level, vdd):
+        return max((t for t in entries if t <= at), default=start)
+    return min((t for t in entries if t > at), default=None)
+
+
+def race_margins(wave, steps, clock, vdd, label):
+    """([(edge, margin in seconds)], [edge]): the margin of every
+    self-closing edge of the latch gate, its fall at VDD/2 before the
+    closing edge at the pin less the time at which the storage node got past
+    its full swing, and the edges after a change of D whose full open phase
+    shows no such fall. The storage node is written with the inverse of D. A
+    storage node that never gets there counts from the end of its window, a
+    bound."""
+    times, gate, storage = wave["time"], wave["gate"], wave["storage"]
+    edges = active_edges(wave, steps, clock, vdd, label)
+    ends = window_ends(wave, edges, clock, vdd, label)
+    found, unclosed = [], []
+    for k, step in enumerate(steps):
+        if step.change not in ("low", "high", "short"):
+            continue
+        start = edges[k - 1]
+        falls = []
+        t = start
+        while True:
+            t = crossing(times, gate, vdd / 2, "fall", t + 1e-15, edges[k])
+            if t is None:
+                break
+            falls.append(t)
+        # a short phase may close the latch before the latch does
+        if not falls and step.change != "short":
+            unclosed.append(k)
+        for fall in falls:
+            rise = start
+            while True:
+                later = crossing(times, gate, vdd / 2, "rise", rise + 1e-15, fall)
+                if later is None:
+                    break
+                rise = later
+            full = full_swing(times, storage, 1 - step.value, vdd, rise, fall, ends[k])
+            found.append((k, fall - (ends[k] if full is None else full)))
+    return found, unclosed
+
+
 def capture_figures(waves, cells, steps, vdd, pulses):
     """Figures of a capture run: errors over all cells, then for each cell
     its errors and, for each short step, the phase at the pin beside the
-    Liberty's pulses[cell name] (ns)."""
+    Liberty's pulses[cell name] (ns); for a self-closing latch, its race
+    margins. An edge with a missed race, or whose open phase held a change
+    of D without the latch closing itself, counts as an error, since the
+    race cannot be shown there."""
     figures = {"errors": 0}
+    races = {}
     for cell in cells:
         clock = clocking(cell)
         wave = waves[cell.name]
         errors = capture_errors(wave, steps, clock, vdd, cell.name)
+        if clock.self_closing:
+            if "storage" not in wave:
+                raise StudyError(f"{cell.name}: no storage node in the waves, so the bench "
+                                 f"cannot measure the race")
+            margins, unclosed = race_margins(wave, steps, clock, vdd, cell.name)
+            races[cell] = margins, unclosed
+            errors = sorted(set(errors) | set(unclosed)
+                            | {k for k, margin in margins if margin <= 0})
         figures["errors"] += len(errors)
         figures[f"errors_{cell.short}"] = len(errors)
         shorts = [k for k, step in enumerate(steps) if step.change == "short"]
@@ -532,6 +728,17 @@ def capture_figures(waves, cells, steps, vdd, pulses):
                                  f"bench does not test the Liberty's pulse")
             figures[f"short_phase_ps_d_{direction}_{cell.short}"] = width_ps
             figures[f"short_slew_ps_d_{direction}_{cell.short}"] = slew * 1e12
+
+    # race of each self-closing latch, and the least of them
+    for cell, (margins, unclosed) in races.items():
+        figures[f"race_closings_{cell.short}"] = len(margins)
+        figures[f"race_unclosed_{cell.short}"] = len(unclosed)
+        figures[f"race_misses_{cell.short}"] = sum(margin <= 0 for _, margin in margins)
+        if margins:
+            figures[f"race_margin_ps_{cell.short}"] = min(m for _, m in margins) * 1e12
+    measured = [m for margins, _ in races.values() for _, m in margins]
+    if measured:
+        figures["race_margin_ps"] = min(measured) * 1e12
     return figures
 
 
@@ -540,7 +747,8 @@ def run(setting, cells, libraries=None):
     paths = liberty_paths(libraries)
     pulses = {cell.name: liberty_pulse(paths[setting.corner], cell, clocking(cell))[0]
               for cell in cells}
-    runs = run_jobs(NAME, setting, [Job(cell.name, deck([cell], libraries))
+    probes = race_probes(setting.netlist, cells)
+    runs = run_jobs(NAME, setting, [Job(cell.name, deck([cell], libraries, probes=probes))
                                     for cell in cells])
-    waves = run_waves(runs, cells, WAVE_FILE)
+    waves = run_waves(runs, cells, WAVE_FILE, probes)
     return capture_figures(waves, cells, SEQUENCE, CORNER_VDD[setting.corner], pulses)

@@ -22,11 +22,13 @@ TWO = StudyCell("dotgen_ncdff_2", "nc2mos", False, True, PORTS)
 FALLING = StudyCell("dotgen_dgdffn_1", "double", False, True, ("Q", "CLK_N", "D", "VDD", "VSS"))
 WITH_RESET = StudyCell("dotgen_ncdffr_1", "nc2mos", True, True,
                        ("Q", "CLK", "D", "RESET_B", "VDD", "VSS"))
+LATCH = StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "D", "GATE", "VDD", "VSS"))
 HIGH_EDGES = [k for k, step in enumerate(capture.SEQUENCE) if step.value == 1]
 
 
-def setting(tmp_path, corner="typ"):
-    return Setting(tmp_path, corner, tmp_path / "header.spice", tmp_path / "cells.spice")
+def setting(tmp_path, corner="typ", netlist=None):
+    return Setting(tmp_path, corner, tmp_path / "header.spice",
+                   netlist or tmp_path / "cells.spice")
 
 
 def fake_runs(monkeypatch, cases, logs=None, seen=None):
@@ -380,14 +382,11 @@ def test_deck_falling_edge_cell():
            "from=62.0000n to=63.0000n" in lines
 
 
-@pytest.mark.parametrize("cell, match", [
-    (StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "GATE", "D", "VDD", "VSS")),
-     "dotgen_gdlhq_1: the capture and glitch benches model flops, not a latch (latch_high)"),
-    (StudyCell("dotgen_ncmbff2_1", "nc2mos", False, True,
-               ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS")),
-     "dotgen_ncmbff2_1: the capture and glitch benches do not model ports")])
-def test_deck_unmodelled_cell(cell, match):
-    with pytest.raises(StudyError, match=re.escape(match)):
+def test_deck_unmodelled_cell():
+    cell = StudyCell("dotgen_ncmbff2_1", "nc2mos", False, True,
+                     ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS"))
+    with pytest.raises(StudyError, match=re.escape(
+            "dotgen_ncmbff2_1: the capture and glitch benches do not model ports")):
         capture.deck([ONE, cell], LIBS)
 
 
@@ -396,7 +395,13 @@ def test_deck_unmodelled_cell(cell, match):
     ([capture.Step(0, "first"), capture.Step(1, "hold")], "hold with D 0 then 1"),
     ([capture.Step(0, "first"), capture.Step(0, "low")], "low with D 0 then 0"),
     ([capture.Step(0, "first", (0.25, 0.05)), capture.Step(1, "high")], "after a glitch"),
-    ([capture.Step(0, "first"), capture.Step(1, "early")], "unknown change")])
+    ([capture.Step(0, "first"), capture.Step(1, "early")], "unknown change"),
+    # a pulse before the edge must end before it, in a phase with D held
+    ([capture.Step(0, "first"), capture.Step(0, "hold", (-0.3, 0.4))], "not inside the phase"),
+    ([capture.Step(0, "first"), capture.Step(0, "hold", (-2.6, 0.4))], "not inside the phase"),
+    ([capture.Step(0, "first"), capture.Step(1, "low", (-2.0, 0.4))], "needs D held"),
+    ([capture.Step(0, "first", (0.25, 0.05)), capture.Step(0, "hold", (-2.0, 0.4))],
+     "needs D held")])
 def test_bad_schedule(steps, match):
     with pytest.raises(StudyError, match=match):
         capture.check_steps(steps)
@@ -444,3 +449,261 @@ def test_trim_meets_the_liberty_pulse_through_a_skewed_buffer(tmp_path):
     assert all(abs(phase - 350.0) > 10 for phase in stand_in_phases(tmp_path / "untrimmed",
                                                                      untrimmed))
     assert stand_in_phases(tmp_path / "trimmed", deck) == pytest.approx([350.0, 350.0], abs=0.1)
+
+
+# the gated latch: transparent while GATE is high, captures at its fall
+LATCH_LIBS_NO_HIGH = {"typ": LIBS["typ"], "slow": CASES / "no_high_pulse.lib"}
+LATCH_NETLIST = CASES / "latch_good.spice"
+LATCH_PROBES = {LATCH.name: ("m1", "ckg")}
+# changes in the open phase (low), in the closed phase (high), and after the
+# closed phase, with the Liberty's least open phase (short)
+OPEN_CHANGES = [2, 5, 18, 19, 20, 21]
+CLOSED_CHANGES = [8, 10]
+
+
+def latch_bench(tmp_path, monkeypatch, case, cells=(LATCH,), netlist=LATCH_NETLIST):
+    cases = case if isinstance(case, dict) else {cell.name: case for cell in cells}
+    fake_runs(monkeypatch, cases)
+    return capture.run(setting(tmp_path, netlist=netlist), list(cells), LIBS)
+
+
+def latch_wave(case, probes=LATCH_PROBES):
+    path = CASES / case
+    return capture.cell_waves(path, [LATCH], len(path.read_text().splitlines()) - 1,
+                              probes)[LATCH.name]
+
+
+def test_latch_clocking():
+    """A latch captures at its closing edge, and the phase before it is the
+    open phase, whose least width is the Liberty's high pulse."""
+    assert capture.clocking(LATCH) == capture.Clocking("GATE", "fall", "rise_constraint",
+                                                        True, True)
+    assert capture.clocking(ONE) == capture.Clocking("CLK", "rise", "fall_constraint",
+                                                      False, False)
+    assert capture.clocking(FALLING) == capture.Clocking("CLK_N", "fall", "rise_constraint",
+                                                          False, False)
+    low = StudyCell("dotgen_gdllq_1", "latch_low", False, True,
+                    ("Q", "D", "GATE_N", "VDD", "VSS"))
+    assert capture.clocking(low) == capture.Clocking("GATE_N", "rise", "fall_constraint",
+                                                      True, True)
+
+
+def test_latch_sequence():
+    """Both values change in the open phase and in the closed phase, and
+    after a least open phase, and each is held with the gating asleep."""
+    steps = capture.SEQUENCE
+    assert [k for k, s in enumerate(steps) if s.change == "low"] == OPEN_CHANGES
+    assert [k for k, s in enumerate(steps) if s.change == "high"] == CLOSED_CHANGES
+    for change in ("low", "high", "short", "hold"):
+        assert {s.value for s in steps if s.change == change} == {0, 1}
+    wave = latch_wave("latch_good.txt")
+    clock = capture.clocking(LATCH)
+    edges = capture.active_edges(wave, steps, clock, 1.2, LATCH.name)
+    assert edges == pytest.approx([(2.5 + 5 * k + 0.05) * 1e-9 for k in range(24)], abs=1e-15)
+    assert capture.data_at_edges(wave, steps, edges, 1.2, LATCH.name) \
+        == [0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 0, 0]
+    assert capture.capture_errors(wave, steps, clock, 1.2, LATCH.name) == []
+    # each window runs to the next opening of GATE at the pin
+    spans = capture.windows(wave, steps, edges, clock, 1.2, LATCH.name)
+    for k, (start, stop) in enumerate(spans):
+        late = steps[k].change in ("first", "short")
+        assert start == pytest.approx(edges[k] + (1.25e-9 if late else 0), abs=1e-15)
+        opening = 2.5 if k + 1 == len(steps) or steps[k + 1].change != "short" else 4.7
+        assert stop == pytest.approx(edges[k] + opening * 1e-9, abs=1e-15)
+
+
+def test_latch_good(tmp_path, monkeypatch):
+    figures = latch_bench(tmp_path, monkeypatch, "latch_good.txt")
+    assert list(figures)[:2] == ["errors", "errors_gdlhq_1"]
+    assert figures["errors"] == 0 and figures["errors_gdlhq_1"] == 0
+    assert figures["liberty_pulse_ps_gdlhq_1"] == pytest.approx(300.0)
+    for direction in ("rise", "fall"):
+        assert figures[f"short_phase_ps_d_{direction}_gdlhq_1"] == pytest.approx(300.0, abs=0.01)
+    # a closing in each change of a full open phase; the short ones close at GATE's fall
+    assert figures["race_closings_gdlhq_1"] == len(OPEN_CHANGES + CLOSED_CHANGES) == 8
+    assert (figures["race_misses_gdlhq_1"], figures["race_unclosed_gdlhq_1"]) == (0, 0)
+    assert figures["race_margin_ps_gdlhq_1"] == pytest.approx(150.0, abs=0.01)
+    assert figures["race_margin_ps"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_latch_deck():
+    deck = capture.deck([LATCH], LIBS, probes=LATCH_PROBES)
+    lines = deck.splitlines()
+    assert "Xcell_gdlhq_1 q_gdlhq_1 d_gdlhq_1 clk_gdlhq_1 vdd_gdlhq_1 0 dotgen_gdlhq_1" in lines
+    assert ".param pulse_gdlhq_1 = 'abs(vdd-1.20) < 0.005 ? 3e-10 : " \
+           "(abs(vdd-1.08) < 0.005 ? 4.2e-10 : (-1))'" in lines
+    assert ".save v(clk_gdlhq_1) v(d_gdlhq_1) v(q_gdlhq_1) v(xcell_gdlhq_1.m1) " \
+           "v(xcell_gdlhq_1.ckg)" in lines
+    assert "wrdata capture.txt v(clk_gdlhq_1) v(d_gdlhq_1) v(q_gdlhq_1) v(xcell_gdlhq_1.m1) " \
+           "v(xcell_gdlhq_1.ckg)" in lines
+    # the open phase before a short edge is trimmed, opening on GATE's rise
+    assert ".param shift_gdlhq_1_12 = '-clk_buffer_skew'" in lines
+    assert "meas tran open_gdlhq_1_12 when v(clk_gdlhq_1)=$&half_vdd rise=last " \
+           "from=60.0000n to=62.5000n" in lines
+    assert "meas tran close_gdlhq_1_12 when v(clk_gdlhq_1)=$&half_vdd fall=1 " \
+           "from=62.0000n to=63.0000n" in lines
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_latch_deck_schedule(corner):
+    """GATE starts high and falls at each capturing edge; each change of D
+    falls in the phase that its step names, open (GATE high) or closed."""
+    pulse = {"typ": 0.30e-9, "slow": 0.42e-9}[corner]
+    deck = capture.deck([LATCH], LIBS, probes=LATCH_PROBES)
+    values = {"pulse_gdlhq_1": pulse, "shift_gdlhq_1_12": 0.0, "shift_gdlhq_1_15": 0.0}
+    gate = pwl(deck, "Vclk_gdlhq_1", values)
+    d = pwl(deck, "Vd_gdlhq_1", values)
+    assert gate[0] == (0.0, 1)
+    falls = crossings(gate, "fall")
+    assert falls == pytest.approx([(2.5 + 5 * k) * 1e-9 for k in range(24)], abs=1e-15)
+    for k, step in enumerate(capture.SEQUENCE):
+        assert level(d, falls[k]) == step.value
+        changes = [t for t in crossings(d, "rise") + crossings(d, "fall")
+                   if falls[k] - 5e-9 < t < falls[k]]
+        if step.change in ("first", "hold"):
+            assert not changes
+            continue
+        assert len(changes) == 1
+        assert level(gate, changes[0]) == (1 if step.change == "low" else 0)
+        if step.change == "short":
+            rise = max(t for t in crossings(gate, "rise") if t < falls[k])
+            assert falls[k] - rise == pytest.approx(pulse, abs=1e-15)
+
+
+# the race: the gate falls 1 ps after or before the storage node's full
+# swing in the change before edge 8
+@pytest.mark.parametrize("case, errors, margin", [
+    ("latch_race_in.txt", 0, 1.0), ("latch_race_out.txt", 1, -1.0)])
+def test_latch_race_limit(tmp_path, monkeypatch, case, errors, margin):
+    figures = latch_bench(tmp_path, monkeypatch, case)
+    assert (figures["errors"], figures["errors_gdlhq_1"]) == (errors, errors)
+    assert figures["race_misses_gdlhq_1"] == errors
+    assert figures["race_margin_ps_gdlhq_1"] == pytest.approx(margin, abs=0.01)
+    assert figures["race_margin_ps"] == pytest.approx(margin, abs=0.01)
+
+
+def test_latch_race_edges():
+    wave = latch_wave("latch_race_out.txt")
+    margins, unclosed = capture.race_margins(wave, capture.SEQUENCE, capture.clocking(LATCH),
+                                             1.2, LATCH.name)
+    assert unclosed == []
+    assert [k for k, _ in margins] == sorted(OPEN_CHANGES + CLOSED_CHANGES)
+    assert [round(m * 1e12, 2) for k, m in margins if k != 8] == [150.0] * 7
+    assert dict(margins)[8] == pytest.approx(-1e-12, abs=1e-16)
+
+
+# unequal margins in both orders: 40 ps before edge 2 and 60 ps before edge 8
+@pytest.mark.parametrize("case", ["latch_margins.txt", "latch_margins_swapped.txt"])
+def test_latch_least_margin(tmp_path, monkeypatch, case):
+    figures = latch_bench(tmp_path, monkeypatch, case)
+    assert figures["errors"] == 0
+    assert figures["race_margin_ps_gdlhq_1"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_latch_storage_never_full(tmp_path, monkeypatch):
+    """The storage node stops at 15% of VDD before edge 8; its margin is the
+    gate's fall at 40.37 ns less the end of the window at 45.05 ns."""
+    figures = latch_bench(tmp_path, monkeypatch, "latch_stall.txt")
+    assert (figures["errors"], figures["race_misses_gdlhq_1"]) == (1, 1)
+    assert figures["race_margin_ps_gdlhq_1"] == pytest.approx(-4680.0, abs=0.01)
+
+
+def test_latch_that_does_not_close_itself_counts(tmp_path, monkeypatch):
+    """The gate stays open through the phase before edge 8 and falls after
+    GATE, so that edge shows no race and counts as an error."""
+    figures = latch_bench(tmp_path, monkeypatch, "latch_no_close.txt")
+    assert (figures["errors"], figures["errors_gdlhq_1"]) == (1, 1)
+    assert (figures["race_unclosed_gdlhq_1"], figures["race_misses_gdlhq_1"]) == (1, 0)
+    assert figures["race_closings_gdlhq_1"] == 7
+    margins, unclosed = capture.race_margins(latch_wave("latch_no_close.txt"), capture.SEQUENCE,
+                                             capture.clocking(LATCH), 1.2, LATCH.name)
+    assert unclosed == [8] and 8 not in dict(margins)
+
+
+def test_latch_open_at_the_wrong_level(tmp_path, monkeypatch):
+    """A latch open while GATE is low misses each change of its open phase
+    (edges 2, 5 and 18 to 21) and follows a change of the closed phase
+    before edges 8, 10, 12 and 15 at the edge before (7, 9, 11 and 14)."""
+    figures = latch_bench(tmp_path, monkeypatch, "latch_low_level.txt")
+    assert (figures["errors"], figures["errors_gdlhq_1"]) == (10, 10)
+    wave = latch_wave("latch_low_level.txt")
+    assert capture.capture_errors(wave, capture.SEQUENCE, capture.clocking(LATCH), 1.2,
+                                  LATCH.name) == [2, 5, 7, 9, 11, 14, 18, 19, 20, 21]
+
+
+def test_latch_read_at_the_opening_edge_fails():
+    wave = latch_wave("latch_good.txt")
+    opening = capture.Clocking("GATE", "rise", "fall_constraint", True, True)
+    with pytest.raises(StudyError, match="GATE at the pin has no rise near edge 0"):
+        capture.capture_errors(wave, capture.SEQUENCE, opening, 1.2, LATCH.name)
+
+
+# a flop and a latch, in both orders
+@pytest.mark.parametrize("cells", [(ONE, LATCH), (LATCH, ONE)])
+def test_flop_and_latch(tmp_path, monkeypatch, cells):
+    figures = latch_bench(tmp_path, monkeypatch, {ONE.name: "two_cells_ncdff_1.txt",
+                                                  LATCH.name: "latch_race_out.txt"}, cells)
+    assert list(figures)[0] == "errors"
+    assert figures["errors"] == 2
+    assert (figures["errors_ncdff_1"], figures["errors_gdlhq_1"]) == (1, 1)
+    assert figures["race_margin_ps"] == pytest.approx(-1.0, abs=0.01)
+    assert "race_margin_ps_ncdff_1" not in figures
+
+
+def test_flop_and_latch_one_deck_each(tmp_path, monkeypatch):
+    seen = []
+    fake_runs(monkeypatch, {ONE.name: "good.txt", LATCH.name: "latch_good.txt"}, seen=seen)
+    capture.run(setting(tmp_path, netlist=LATCH_NETLIST), [ONE, LATCH], LIBS)
+    decks = {job.name: job.deck for _, job in seen}
+    assert "xcell_gdlhq_1.m1" in decks[LATCH.name]
+    assert "xcell" not in decks[ONE.name]
+
+
+# the latch's inputs missing or garbled
+def test_latch_liberty_pulse():
+    clock = capture.clocking(LATCH)
+    assert capture.liberty_pulse(LIBS["typ"], LATCH, clock) == (0.3, 0.0186)
+    assert capture.liberty_pulse(LIBS["slow"], LATCH, clock) == (0.42, 0.0186)
+
+
+@pytest.mark.parametrize("libraries, match", [
+    (LATCH_LIBS_NO_HIGH, "min_pulse_width of GATE has no rise_constraint"),
+    ({"typ": CASES / "no_pulse.lib", "slow": LIBS["slow"]}, "min_pulse_width")])
+def test_latch_liberty_value_missing(tmp_path, monkeypatch, libraries, match):
+    with pytest.raises(StudyError, match=match):
+        capture.deck([LATCH], libraries, probes=LATCH_PROBES)
+    fake_runs(monkeypatch, {LATCH.name: "latch_good.txt"})
+    swapped = {"typ": libraries["slow"], "slow": libraries["typ"]}
+    for libs in (libraries, swapped):
+        with pytest.raises(StudyError, match=match):
+            capture.run(setting(tmp_path, corner="slow", netlist=LATCH_NETLIST), [LATCH], libs)
+
+
+@pytest.mark.parametrize("netlist, match", [
+    ("latch_no_gate.spice", "0 transmission gates on the inverter of D, not one"),
+    ("latch_two_gates.spice", "2 transmission gates on the inverter of D, not one"),
+    ("latch_unlabelled.spice", "net a_812_340# of the latch has no name that the bench can "
+                               "probe"),
+    ("latch_other_cell.spice", "no cell dotgen_gdlhq_1"),
+    ("absent.spice", "extracted netlist missing")])
+def test_latch_netlist_fails(tmp_path, monkeypatch, netlist, match):
+    seen = []
+    fake_runs(monkeypatch, {LATCH.name: "latch_good.txt"}, seen=seen)
+    with pytest.raises(StudyError, match=re.escape(match)):
+        capture.run(setting(tmp_path, netlist=CASES / netlist), [LATCH], LIBS)
+    assert not seen
+
+
+def test_latch_nodes_of_the_netlist():
+    text = LATCH_NETLIST.read_text()
+    assert capture.race_nodes(text, LATCH) == ("m1", "ckg")
+    assert capture.race_probes(LATCH_NETLIST, [ONE, LATCH]) == LATCH_PROBES
+    assert capture.race_probes(CASES / "absent.spice", [ONE]) == {}
+
+
+def test_latch_waves_without_inner_nets_fail(tmp_path, monkeypatch):
+    with pytest.raises(StudyError, match="header is not"):
+        latch_bench(tmp_path, monkeypatch, "latch_no_inner.txt")
+    waves = {LATCH.name: latch_wave("latch_no_inner.txt", probes=None)}
+    with pytest.raises(StudyError, match="no storage node in the waves"):
+        capture.capture_figures(waves, [LATCH], capture.SEQUENCE, 1.2, {LATCH.name: 0.3})

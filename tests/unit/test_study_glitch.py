@@ -204,18 +204,148 @@ def test_deck_glitches():
     assert [(round(t, 4), v) for t, v in changes] == [(62.5 - 1.25, 1), (117.5 - 1.25, 0)]
 
 
+MULTI_BIT = StudyCell("dotgen_ncmbff2_1", "nc2mos", False, True,
+                      ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS"))
+
+
 def test_deck_unmodelled_cell():
-    latch = StudyCell("dotgen_gdllq_1", "latch_low", False, True,
-                      ("Q", "GATE_N", "D", "VDD", "VSS"))
-    with pytest.raises(StudyError, match=r"dotgen_gdllq_1: .* not a latch \(latch_low\)"):
-        glitch.deck([ONE, latch], MISSING_LIBS)
+    with pytest.raises(StudyError, match="dotgen_ncmbff2_1: the capture and glitch benches do "
+                                         "not model ports"):
+        glitch.deck([ONE, MULTI_BIT], MISSING_LIBS)
 
 
 def test_run_unmodelled_cell(tmp_path, monkeypatch):
-    latch = StudyCell("dotgen_gdllq_1", "latch_low", False, True,
-                      ("Q", "GATE_N", "D", "VDD", "VSS"))
     seen = []
-    fake_runs(monkeypatch, {ONE.name: "good.txt", latch.name: "good.txt"}, seen=seen)
-    with pytest.raises(StudyError, match=r"dotgen_gdllq_1: .* not a latch \(latch_low\)"):
-        glitch.run(setting(tmp_path), [ONE, latch])
+    fake_runs(monkeypatch, {ONE.name: "good.txt", MULTI_BIT.name: "good.txt"}, seen=seen)
+    with pytest.raises(StudyError, match="dotgen_ncmbff2_1: the capture and glitch benches do "
+                                         "not model ports"):
+        glitch.run(setting(tmp_path), [ONE, MULTI_BIT])
     assert not seen
+
+
+# the gated latch: glitches in its closed phase (GATE low), and the widest
+# pulse in its open phase before edges 24 and 26, which must reach Q
+LATCH = StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "D", "GATE", "VDD", "VSS"))
+LATCH_SEQUENCE = glitch.sequence(LATCH.function)
+
+
+def test_latch_sequence():
+    assert glitch.sequence(ONE.function) == glitch.SEQUENCE
+    assert LATCH_SEQUENCE[:24] == glitch.SEQUENCE
+    assert LATCH_SEQUENCE[24:] == [
+        glitch.Step(0, "hold", (-2.0, 0.4)), glitch.Step(1, "low"),
+        glitch.Step(1, "hold", (-2.0, 0.4))]
+
+
+def test_latch_deck_glitches():
+    """Each glitch after the edge falls while GATE is low, and each pulse
+    before it while GATE is high."""
+    deck = glitch.deck([LATCH], MISSING_LIBS)
+    lines = deck.splitlines()
+    assert "Xcell_gdlhq_1 q_gdlhq_1 d_gdlhq_1 clk_gdlhq_1 vdd_gdlhq_1 0 dotgen_gdlhq_1" in lines
+    assert ".tran 10p 137.0000n 0 20p" in lines
+    assert not [line for line in lines if "xcell" in line]
+    gate = points(deck, "Vclk_gdlhq_1")
+    d = points(deck, "Vd_gdlhq_1")
+
+    def level(wave, t):
+        for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+            if t0 <= t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return wave[-1][1]
+
+    assert gate[0] == (0.0, 1)
+    closed, opened = 0, 0
+    for k, step in enumerate(LATCH_SEQUENCE):
+        if step.glitch is None:
+            continue
+        offset, width = step.glitch
+        start, stop = 2.5 + 5 * k + offset, 2.5 + 5 * k + offset + width
+        assert level(d, (start + stop) / 2) == pytest.approx(1 - step.value)
+        gates = {level(gate, t) for t in (start - 0.025, stop + 0.025)}
+        if offset < 0:
+            assert gates == {1}
+            opened += 1
+        else:
+            assert gates == {0}
+            closed += 1
+    assert (closed, opened) == (18, 2)
+
+
+def test_latch_good(tmp_path, monkeypatch):
+    figures = bench(tmp_path, monkeypatch, "latch_good.txt", cells=(LATCH,))
+    assert list(figures)[:2] == ["false_captures", "false_captures_gdlhq_1"]
+    assert figures["false_captures"] == 0
+    assert figures["least_swing_50ps_gdlhq_1"] == pytest.approx(0.2)
+    assert figures["least_swing_400ps_gdlhq_1"] == pytest.approx(1.0)
+    assert figures["least_open_swing_q_gdlhq_1"] == pytest.approx(1.0)
+
+
+# a value kept from a glitch in the closed phase counts once; a pulse of the
+# open phase that Q still holds at the closing edge counts as well
+@pytest.mark.parametrize("case, found", [
+    ("latch_one_false.txt", [5]), ("latch_two_false.txt", [5, 17]),
+    ("latch_open_kept.txt", [24])])
+def test_latch_false_captures(tmp_path, monkeypatch, case, found):
+    figures = bench(tmp_path, monkeypatch, case, cells=(LATCH,))
+    assert (figures["false_captures"], figures["false_captures_gdlhq_1"]) \
+        == (len(found), len(found))
+    path = CASES / case
+    waves = cell_waves(path, [LATCH], len(path.read_text().splitlines()) - 1)
+    assert glitch.false_captures(waves[LATCH.name], LATCH_SEQUENCE, glitch.clocking(LATCH),
+                                 1.2, LATCH.name) == found
+
+
+# Q goes 51% of the way to the pulse's rail in both pulses, then 49% in one
+def test_latch_open_pulse_just_reaches(tmp_path, monkeypatch):
+    figures = bench(tmp_path, monkeypatch, "latch_open_in.txt", cells=(LATCH,))
+    assert figures["false_captures"] == 0
+    assert figures["least_open_swing_q_gdlhq_1"] == pytest.approx(0.51)
+
+
+@pytest.mark.parametrize("case, edge", [("latch_open_out.txt", 24),
+                                        ("latch_open_out_one.txt", 26)])
+def test_latch_open_pulse_missed_fails(tmp_path, monkeypatch, case, edge):
+    with pytest.raises(StudyError, match=re.escape(
+            f"dotgen_gdlhq_1: Q missed the 400 ps pulse of D in the open phase before edge "
+            f"{edge}")):
+        bench(tmp_path, monkeypatch, case, cells=(LATCH,))
+
+
+def test_latch_open_at_the_wrong_level_fails(tmp_path, monkeypatch):
+    with pytest.raises(StudyError, match="Q missed the 400 ps pulse"):
+        bench(tmp_path, monkeypatch, "latch_low_level.txt", cells=(LATCH,))
+    path = CASES / "latch_low_level.txt"
+    waves = cell_waves(path, [LATCH], len(path.read_text().splitlines()) - 1)
+    # the glitches of 150 ps and 400 ps in the closed phase pass
+    assert len(glitch.false_captures(waves[LATCH.name], LATCH_SEQUENCE[:24],
+                                     glitch.clocking(LATCH), 1.2, LATCH.name)) == 12
+
+
+def test_flop_sequence_read_as_a_latch_fails():
+    path = CASES / "latch_good.txt"
+    waves = cell_waves(path, [LATCH], len(path.read_text().splitlines()) - 1)
+    rising = glitch.clocking(ONE)
+    with pytest.raises(StudyError, match="CLK at the pin has no rise near edge 0"):
+        glitch.false_captures(waves[LATCH.name], LATCH_SEQUENCE, rising, 1.2, LATCH.name)
+
+
+# a flop and a latch, each on its own sequence, in both orders
+@pytest.mark.parametrize("flop_case, latch_case, first, second", [
+    ("one_false.txt", "latch_two_false.txt", 1, 2),
+    ("two_false.txt", "latch_one_false.txt", 2, 1)])
+def test_flop_and_latch(tmp_path, monkeypatch, flop_case, latch_case, first, second):
+    seen = []
+    figures = bench(tmp_path, monkeypatch, {ONE.name: flop_case, LATCH.name: latch_case},
+                    cells=(ONE, LATCH), seen=seen)
+    assert figures["false_captures"] == 3
+    assert (figures["false_captures_ncdff_1"], figures["false_captures_gdlhq_1"]) \
+        == (first, second)
+    decks = {job.name: job.deck for _, job in seen}
+    assert ".tran 10p 122.0000n 0 20p" in decks[ONE.name].splitlines()
+    assert ".tran 10p 137.0000n 0 20p" in decks[LATCH.name].splitlines()
+
+
+def test_flop_and_latch_cannot_share_a_deck():
+    with pytest.raises(StudyError, match="cannot share a deck"):
+        glitch.deck([ONE, LATCH], MISSING_LIBS)

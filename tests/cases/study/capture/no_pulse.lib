@@ -26,4 +26,10 @@ library (case_typ) {
       direction : "input";
     }
   }
+  cell (dotgen_gdlhq_1) {
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+    }
+  }
 }

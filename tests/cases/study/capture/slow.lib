@@ -56,4 +56,20 @@ library (case_slow) {
       }
     }
   }
+  cell (dotgen_gdlhq_1) {
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          values ("0.42, 0.520, 0.920");
+        }
+        fall_constraint (pulse_3) {
+          values ("0.61, 0.710, 1.110");
+        }
+      }
+    }
+  }
 }

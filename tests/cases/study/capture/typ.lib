@@ -56,4 +56,20 @@ library (case_typ) {
       }
     }
   }
+  cell (dotgen_gdlhq_1) {
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          values ("0.3, 0.400, 0.800");
+        }
+        fall_constraint (pulse_3) {
+          values ("0.45, 0.550, 0.950");
+        }
+      }
+    }
+  }
 }

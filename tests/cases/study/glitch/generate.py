@@ -13,7 +13,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[3]))
 
-from dotgen.study.glitch import SEQUENCE  # noqa: E402
+from dotgen.circuits.function import FUNCTIONS  # noqa: E402
+from dotgen.study.glitch import SEQUENCE, sequence  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("capture_cases",
                                               HERE.parent / "capture" / "generate.py")
@@ -68,6 +69,27 @@ def cell(glitch_peaks=LEAST_SECOND, **options):
     return clk, d, flop(d, **options)
 
 
+# the gated latch: its closed phase follows each closing edge of GATE. Its
+# writes are the real changes before edges 12 and 23 (numbers 0 and 1), the
+# pulse in the open phase before edge 24 (2 and 3), the change before edge
+# 25 (4) and the pulse before edge 26 (5 and 6).
+LATCH_SEQUENCE = sequence(FUNCTIONS["latch_high"])
+LATCH_PEAKS = {**LEAST_SECOND, 24: 1.0, 26: 1.0}
+
+
+def latch_cell(**options):
+    clk = cases.clock(LATCH_SEQUENCE, 0.0, active="fall")
+    d = cases.data(LATCH_SEQUENCE, glitch_peaks=LATCH_PEAKS)
+    q, _, _ = cases.latch(clk, d, inner=False, **options)
+    return clk, d, q
+
+
+def glitch_time(k):
+    """Middle of the rising ramp of the glitch after edge k at the pin, ns."""
+    offset, _ = LATCH_SEQUENCE[k].glitch
+    return cases.edge_time(k) + cases.BUFFER + offset
+
+
 def main():
     end = cases.stop(SEQUENCE)
     one = "ncdff_1"
@@ -88,6 +110,23 @@ def main():
     }
     for name, columns in table.items():
         cases.write(name, columns, end, HERE)
+
+    # the latch; a false capture turns Q over 0.6 ns after a glitch after
+    # edges 5 and 17, and the open phase restores it
+    latch_end = cases.stop(LATCH_SEQUENCE)
+    latch_one = "gdlhq_1"
+    latch_table = {
+        "latch_good.txt": latch_cell(),
+        "latch_one_false.txt": latch_cell(flips=(glitch_time(5) + 0.6,)),
+        "latch_two_false.txt": latch_cell(flips=(glitch_time(5) + 0.6, glitch_time(17) + 0.6)),
+        "latch_open_kept.txt": latch_cell(keep=(2,)),
+        "latch_open_in.txt": latch_cell(swing={2: 0.51, 5: 0.51}),
+        "latch_open_out.txt": latch_cell(swing={2: 0.49}),
+        "latch_open_out_one.txt": latch_cell(swing={5: 0.49}),
+        "latch_low_level.txt": latch_cell(open_level=0),
+    }
+    for name, columns in latch_table.items():
+        cases.write(name, {latch_one: columns}, latch_end, HERE)
 
     # a garbled file from the good one
     good = (HERE / "good.txt").read_text().splitlines()
