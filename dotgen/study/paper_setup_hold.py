@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 from dotgen import ROOT, libread
+from dotgen.circuits.function import KIT_FLOP as KIT_FLOP_FUNCTION
 from dotgen.study import (KIT_LIBS, OWN_LIBS, StudyError, corner_param, expand_pdk, instance,
                           kit_cell, need, read_figures)
 from dotgen.study.runs import Job, run_jobs
@@ -16,8 +17,7 @@ LOGIC = "sg13g2_inv_1"
 # searches, each on its own pair of flops
 KINDS = ("setup", "duty50", "hold")
 EDGES = ("rise", "fall")  # of D2
-DRIVEN_PORTS = {"Q", "CLK", "D", "VDD", "VSS"}
-OPTIONAL_PORTS = {"RESET_B", "Q_N"}
+OPEN_PORTS = {"Q_N"}  # a kit flop's port that the deck leaves open
 
 # clock and sources, ps
 POWER_UP = 100
@@ -36,13 +36,23 @@ SETUP_SPAN = 1.6  # clock-to-Q above the path delay, the first passing guess of 
 DUTY_SPAN = 1.6
 HOLD_SPAN = 0.15  # clock-to-Q, and HOLD_MARGIN ps, on either side of the path delay
 HOLD_MARGIN = 25
+# A latch's hold lies between zero and minus its setup, so its hold search
+# fails first where its setup search passes first.
+LATCH_HOLD_SPAN = 0.5
 PERIOD_MARGIN = 1.1  # over the longest passing T, the cycles that set the state
 WINDOW = 1.25  # clock-to-Q after the trial edge at the pin, where Q must have settled
+
+# A latch is flop 2 behind a kit flop, and closes at each edge of the flop's
+# clock. It is opaque for LATCH_OPAQUE ps after each closing edge and then
+# transparent, so D2 changes in its transparent phase from the long-period run
+# on. Its delay is from D2, or from its opening when that comes later, to Q2.
+LATCH_OPAQUE = 100
 
 # pass criterion and bisection; a trial edge that lands further than
 # EDGE_SLIP ps from its place shows a parameter that did not take
 EDGE_SLIP = 5
 PUSH_OUT = 1.10
+HOLD_BAND = 0.10  # of VDD, that a latch's Q2 may move after its closing edge in a hold trial
 WIDTH_PS = 2.0
 WIDTH_RELATIVE = 0.03
 STEPS = 10
@@ -78,6 +88,19 @@ class Search:
     def tag(self):
         return f"d_{self.edge}_{self.cell.short}"
 
+    @property
+    def function(self):
+        return self.cell.function
+
+    @property
+    def latch(self):
+        return self.function.kind == "latch"
+
+    @property
+    def launcher(self):
+        """Flop 1: the cell itself, or the kit flop in front of a latch."""
+        return kit_cell(KIT_FLOP) if self.latch else self.cell
+
     # Flop 2 holds its value at the launch edge of a setup search, so that its
     # gating is asleep when D2 changes and must wake. If Q2 toggled there, a high
     # phase shorter than its clock-to-Q would let the gating wake at the clock fall,
@@ -95,10 +118,12 @@ class Search:
     def q2_levels(self):
         """Q2 at the launch, just before the trial edge and after it. Q2 at the
         trial edge takes the new D2 in a setup trial and the old one in a hold
-        trial."""
+        trial. A latch's Q2 is checked when D2 changes instead: before the
+        launch of a hold search, where the latch is transparent and takes the
+        old D2, and after the launch, where Q2 must still be old."""
         initial, old, new = self.levels
         if self.kind == "hold":
-            return initial, initial, old
+            return (initial, old, old) if self.latch else (initial, initial, old)
         return initial, old, new
 
     @property
@@ -107,14 +132,13 @@ class Search:
 
 
 def check_cell(cell):
-    ports = set(cell.ports)
+    """Fail unless the cell's ports are those of its function, with Q_N open."""
     function = cell.function
-    if (function.kind, function.clock, function.active) != ("flop", "CLK", "rise"):
-        raise StudyError(f"{NAME} bench models flops on a rising CLK; {cell.name} is a "
-                         f"{function.kind} on {function.clock} ({cell.style})")
-    if not DRIVEN_PORTS <= ports or ports - DRIVEN_PORTS - OPTIONAL_PORTS:
-        raise StudyError(f"{NAME} bench drives Q, CLK and D of a flop; "
-                         f"{cell.name} has {' '.join(cell.ports)}")
+    if set(cell.ports) - OPEN_PORTS != set(function.ports):
+        raise StudyError(f"{NAME} bench drives {' '.join(function.ports)} of a "
+                         f"{function.kind} on {function.clock}; {cell.name} has "
+                         f"{' '.join(cell.ports)}")
+    return function
 
 
 def bench_cells(cells):
@@ -144,14 +168,17 @@ def _seconds(expression):
     return f"{{({expression})*1e-12}}"
 
 
-def _pulses(pulses):
-    """PWL of a clock from (start, high) expressions, each pulse high for its
-    high time between the 50% points."""
-    points = ["0 0"]
-    for start, high in pulses:
-        points += [f"{_seconds(start)} 0", f"{_seconds(f'{start}+ramp')} {{vdd}}",
-                   f"{_seconds(f'{start}+{high}')} {{vdd}}",
-                   f"{_seconds(f'{start}+{high}+ramp')} 0"]
+def _pulses(pulses, closing="rise"):
+    """PWL of a clock pin from (start, width) expressions. The pin makes its
+    closing edge at each start and returns after width between the 50%
+    points, or stays to the end for a width of None."""
+    rest, away = ("0", "{vdd}") if closing == "rise" else ("{vdd}", "0")
+    points = [f"0 {rest}"]
+    for start, width in pulses:
+        points += [f"{_seconds(start)} {rest}", f"{_seconds(f'{start}+ramp')} {away}"]
+        if width is not None:
+            points += [f"{_seconds(f'{start}+{width}')} {away}",
+                       f"{_seconds(f'{start}+{width}+ramp')} {rest}"]
     return f"pwl({' '.join(points)})"
 
 
@@ -167,17 +194,26 @@ def search_lines(search):
     edges = ["first", "first+period", "first+2*period"]
     trial = f"first+2*period+x_{s}"
     lines = [f"* {search.kind} search, D2 {search.edge}, {search.cell.name}"]
+    if search.latch:
+        lines.append(f"* behind {search.launcher.name}, closing at each edge of its clock")
 
     # clocks
     state = [(edges[0], f"h_{s}"), (edges[1], f"h_{s}")]
     if search.kind == "hold":
-        lines.append(f"Vck1_{s} cks1_{s} 0 {_pulses(state + [(edges[2], f'h_{s}')])}")
-        lines.append(f"Vck2_{s} cks2_{s} 0 {_pulses(state + [(trial, 'period0/2')])}")
-        clock2 = f"cks2_{s}"
+        pulses1 = state + [(edges[2], f"h_{s}")]
+        pulses2 = state + [(trial, "period0/2")]
     else:
         high = f"h_{s}" if search.kind == "setup" else f"x_{s}/2"
-        lines.append(f"Vck1_{s} cks1_{s} 0 {_pulses(state + [(edges[2], high), (trial, high)])}")
-        clock2 = f"cks1_{s}"
+        pulses1 = state + [(edges[2], high), (trial, high)]
+        pulses2 = pulses1
+    if search.latch:
+        pulses2 = latch_pulses(search, edges, trial)
+    closing1, closing2 = search.launcher.function.closing, search.function.closing
+    lines.append(f"Vck1_{s} cks1_{s} 0 {_pulses(pulses1, closing1)}")
+    clock2 = f"cks1_{s}"
+    if pulses2 != pulses1 or closing2 != closing1:
+        lines.append(f"Vck2_{s} cks2_{s} 0 {_pulses(pulses2, closing2)}")
+        clock2 = f"cks2_{s}"
     lines.append(f"Xbc1_{s} ck1_{s} cks1_{s} vbuf 0 {BUFFER}")
     lines.append(f"Xbc2_{s} ck2_{s} {clock2} vbuf 0 {BUFFER}")
 
@@ -191,12 +227,10 @@ def search_lines(search):
     lines.append(f"Xbd_{s} d1_{s} ds1_{s} vbuf 0 {BUFFER}")
 
     # flops and logic
-    lines.append(instance(f"f1_{s}", search.cell, {"Q": f"q1_{s}", "CLK": f"ck1_{s}",
-                                                  "D": f"d1_{s}", "VDD": "vdd", "VSS": "0"}))
+    lines.append(instance(f"f1_{s}", search.launcher, pins(search.launcher, "1", s)))
     lines.append(f"Xg1_{s} n1_{s} q1_{s} vdd 0 {LOGIC}")
     lines.append(f"Xg2_{s} d2_{s} n1_{s} vdd 0 {LOGIC}")
-    lines.append(instance(f"f2_{s}", search.cell, {"Q": f"q2_{s}", "CLK": f"ck2_{s}",
-                                                  "D": f"d2_{s}", "VDD": "vdd", "VSS": "0"}))
+    lines.append(instance(f"f2_{s}", search.cell, pins(search.cell, "2", s)))
     lines.append(f"Xload_{s} load_{s} q2_{s} vdd 0 {LOGIC}")
 
     # The threshold of Q2 gives way at the end of the window, so that its crossing
@@ -207,6 +241,26 @@ def search_lines(search):
                  f"{_seconds(late + '+10')} {away})")
     lines.append(f".save v(ck1_{s}) v(ck2_{s}) v(d2_{s}) v(q2_{s}) v(thr_{s})")
     return lines
+
+
+def latch_pulses(search, edges, trial):
+    """Closing edges of a latch's gate, with the opaque time after each: at
+    every edge of the flop's clock but the launch in a hold search, opaque for
+    half the trial period after the launch in a duty50 search, and opaque to
+    the end after the trial edge."""
+    s = search.label
+    opaque = str(LATCH_OPAQUE)
+    if search.kind == "hold":
+        return [(edges[0], opaque), (edges[1], opaque), (trial, None)]
+    launch = opaque if search.kind == "setup" else f"x_{s}/2"
+    return [(edges[0], opaque), (edges[1], opaque), (edges[2], launch), (trial, None)]
+
+
+def pins(cell, flop, s):
+    """Nets of flop 1 or 2 of a search, by the pins of the cell's function."""
+    function = cell.function
+    return {function.output: f"q{flop}_{s}", function.clock: f"ck{flop}_{s}",
+            function.data: f"d{flop}_{s}", "VDD": "vdd", "VSS": "0"}
 
 
 def search_params(search):
@@ -223,6 +277,10 @@ def indent(text, spaces):
 def first_bracket(search):
     """Bracket of a search from the long-period run, in which tcq is its clock-to-Q."""
     k = search.index
+    if search.kind == "hold" and search.latch:
+        return f"""\
+let passx[{k}] = tpath[{k}] - {LATCH_HOLD_SPAN}*tcq - {HOLD_MARGIN}
+let failx[{k}] = tpath[{k}] + {SETUP_SPAN}*tcq"""
     if search.kind == "hold":
         return f"""\
 let passx[{k}] = tpath[{k}] - {HOLD_SPAN}*tcq - {HOLD_MARGIN}
@@ -242,18 +300,112 @@ def slew(net, start, end, edge, after):
             f"targ v({net}) val=$&{end} {edge}=1 from=$&{after}")
 
 
+def edge_slew(net, edge, after):
+    """Trigger and target of a 20% to 80% slew of a rising or falling edge."""
+    start, end = ("low20", "high80") if edge == "rise" else ("high80", "low20")
+    return slew(net, start, end, edge, after)
+
+
+def flop_measures(search):
+    """Measures of a flop 2, whose clock-to-Q is from its trial edge."""
+    s = search.label
+    initial, old, new = ("gt" if level else "lt" for level in search.q2_levels)
+    closing1, closing2 = search.launcher.function.closing, search.function.closing
+    quiet = "> /dev/null"
+    return f"""\
+  meas tran mc1_{s} when v(ck1_{s})=$&half {closing1}=1 from=$&launch {quiet}
+  meas tran mc2_{s} when v(ck2_{s})=$&half {closing2}=1 from=$&edge {quiet}
+  meas tran md2_{s} when v(d2_{s})=$&half cross=1 from=$&launch {quiet}
+  meas tran mq2_{s} when v(q2_{s})=v(thr_{s}) cross=1 from=$&mc2_{s} {quiet}
+  meas tran mqa_{s} find v(q2_{s}) at=$&launch {quiet}
+  let before = mc2_{s} - 30e-12
+  meas tran mqb_{s} find v(q2_{s}) at=$&before {quiet}
+  let after = edge + (window[{search.index}] - 5)*1e-12
+  meas tran mqe_{s} find v(q2_{s}) at=$&after {quiet}
+  meas tran mds_{s} {edge_slew(f"d2_{s}", search.edge, "launch")} {quiet}
+  meas tran mcs_{s} {edge_slew(f"ck2_{s}", closing2, "edge")} {quiet}
+  let tcq = (mq2_{s} - mc2_{s})*1e12
+  let shift = mc2_{s}*1e12 - (first + 2*period + trial[{search.index}])
+  let started = (mqa_{s} {initial} half) and (mqb_{s} {old} half)
+  let good = (mqe_{s} {new} half) and ((runs eq 0) or (tcq le {PUSH_OUT}*tref[{search.index}]))"""
+
+
+def latch_measures(search):
+    """Measures of a latch as flop 2. In a setup or duty50 trial Q2 must take
+    the new D2 with a delay from D2, or from the opening when that is later,
+    at most PUSH_OUT over the long-period run's, and a setup trial counts only
+    when the latch opened before D2 changed. In a hold trial Q2 must keep the
+    old D2 within HOLD_BAND of its rail from the closing edge to the end of
+    the window; its delay is that of the old D2 passing before the launch."""
+    s, k = search.label, search.index
+    initial, old, new = ("gt" if level else "lt" for level in search.q2_levels)
+    closing1, closing2 = search.launcher.function.closing, search.function.closing
+    opening2 = search.function.launch
+    quiet = "> /dev/null"
+
+    lines = f"""\
+  meas tran mc1_{s} when v(ck1_{s})=$&half {closing1}=1 from=$&launch {quiet}
+  meas tran mc2_{s} when v(ck2_{s})=$&half {closing2}=1 from=$&edge {quiet}
+  meas tran md2_{s} when v(d2_{s})=$&half cross=1 from=$&launch {quiet}
+"""
+
+    # Q2 at the launch, or at the D2 change before the launch of a hold search
+    first_check = "launch"
+    if search.kind == "hold":
+        first_check = f"mdt_{s}"
+        lines += f"""\
+  let toggle = (first + period)*1e-12
+  meas tran mdt_{s} when v(d2_{s})=$&half cross=1 from=$&toggle {quiet}
+"""
+    lines += f"""\
+  meas tran mqa_{s} find v(q2_{s}) at=$&{first_check} {quiet}
+  meas tran mqb_{s} find v(q2_{s}) at=$&md2_{s} {quiet}
+  let after = edge + (window[{k}] - 5)*1e-12
+  meas tran mqe_{s} find v(q2_{s}) at=$&after {quiet}
+  meas tran mds_{s} {edge_slew(f"d2_{s}", search.edge, "launch")} {quiet}
+  meas tran mcs_{s} {edge_slew(f"ck2_{s}", closing2, "edge")} {quiet}
+  let shift = mc2_{s}*1e12 - (first + 2*period + trial[{k}])
+  let started = (mqa_{s} {initial} half) and (mqb_{s} {old} half)
+"""
+    if search.kind == "hold":
+        extreme, bound = (("min", f"gt {1 - HOLD_BAND:g}*vsupply") if search.q2_levels[2]
+                          else ("max", f"lt {HOLD_BAND:g}*vsupply"))
+        return lines + f"""\
+  meas tran mqt_{s} when v(q2_{s})=$&half cross=1 from=$&mdt_{s} {quiet}
+  meas tran mqx_{s} {extreme} v(q2_{s}) from=$&mc2_{s} to=$&after {quiet}
+  let tcq = (mqt_{s} - mdt_{s})*1e12
+  let good = (mqe_{s} {new} half) and (mqx_{s} {bound})"""
+    lines += f"""\
+  meas tran mo2_{s} when v(ck2_{s})=$&half {opening2}=1 from=$&launch {quiet}
+  let release = md2_{s}
+  if mo2_{s} gt release
+    let release = mo2_{s}
+  end
+  meas tran mq2_{s} when v(q2_{s})=v(thr_{s}) cross=1 from=$&release {quiet}
+  let tcq = (mq2_{s} - release)*1e12
+  let good = (mqe_{s} {new} half) and ((runs eq 0) or (tcq le {PUSH_OUT}*tref[{k}]))"""
+    if search.kind == "setup":
+        lines += f"\n  let started = started and (mo2_{s} lt md2_{s})"
+    return lines
+
+
 def judge_lines(search):
     """Measure one open search in the last run and move its bracket. A trial
     counts only when Q2 held its level from edge 1 at the launch and its level
-    from the edge before the trial edge just before the trial edge, so that Q2
-    took the level of each earlier edge as in a running circuit; else the run
-    fails."""
+    from the edge before the trial edge just before the trial edge (a latch's
+    when D2 changes), so that Q2 took the level of each earlier edge as in a
+    running circuit; else the run fails."""
     s, k = search.label, search.index
-    initial, old, new = ("gt" if level else "lt" for level in search.q2_levels)
-    d2_from, d2_to = ("low20", "high80") if search.edge == "rise" else ("high80", "low20")
     constraint = (f"(mc2_{s} - md2_{s})*1e12" if search.kind != "hold"
                   else f"(md2_{s} - mc2_{s})*1e12")
-    quiet = "> /dev/null"
+    measures = latch_measures(search) if search.latch else flop_measures(search)
+    delay = "data-to-Q" if search.latch else "clock-to-Q"
+
+    # A latch's hold window reaches past the D2 change at the path delay
+    # after the launch, however early the trial edge falls.
+    window = f"shift + {WINDOW}*tcq"
+    if search.latch and search.kind == "hold":
+        window = f"shift + tpath[{k}] + {WINDOW}*tcq"
 
     # The high phase is rounded to a whole ps, because clock falls of two
     # searches a few fs apart make the simulator take a burst of tiny steps.
@@ -261,23 +413,9 @@ def judge_lines(search):
     return f"""\
 if isopen[{k}] gt 0
   let edge = (first + 2*period + trial[{k}])*1e-12
-  meas tran mc1_{s} when v(ck1_{s})=$&half rise=1 from=$&launch {quiet}
-  meas tran mc2_{s} when v(ck2_{s})=$&half rise=1 from=$&edge {quiet}
-  meas tran md2_{s} when v(d2_{s})=$&half cross=1 from=$&launch {quiet}
-  meas tran mq2_{s} when v(q2_{s})=v(thr_{s}) cross=1 from=$&mc2_{s} {quiet}
-  meas tran mqa_{s} find v(q2_{s}) at=$&launch {quiet}
-  let before = mc2_{s} - 30e-12
-  meas tran mqb_{s} find v(q2_{s}) at=$&before {quiet}
-  let after = edge + (window[{k}] - 5)*1e-12
-  meas tran mqe_{s} find v(q2_{s}) at=$&after {quiet}
-  meas tran mds_{s} {slew(f"d2_{s}", d2_from, d2_to, search.edge, "launch")} {quiet}
-  meas tran mcs_{s} {slew(f"ck2_{s}", "low20", "high80", "rise", "edge")} {quiet}
-  let tcq = (mq2_{s} - mc2_{s})*1e12
-  let shift = mc2_{s}*1e12 - (first + 2*period + trial[{k}])
-  let started = (mqa_{s} {initial} half) and (mqb_{s} {old} half)
-  let good = (mqe_{s} {new} half) and ((runs eq 0) or (tcq le {PUSH_OUT}*tref[{k}]))
+{measures}
   let value = trial[{k}]
-  echo "  {search.kind} {search.tag}: trial $&value ps, clock-to-Q $&tcq ps, \
+  echo "  {search.kind} {search.tag}: trial $&value ps, {delay} $&tcq ps, \
 started $&started, passed $&good"
   if runs eq 0
     let delay[{k}] = shift
@@ -290,7 +428,7 @@ started $&started, passed $&good"
     if good
       let tref[{k}] = tcq
       let tpath[{k}] = (md2_{s} - mc1_{s})*1e12
-      let window[{k}] = shift + {WINDOW}*tcq
+      let window[{k}] = {window}
       let high[{k}] = {high}
 {indent(first_bracket(search), 6)}
     else
@@ -322,19 +460,22 @@ end"""
 
 
 def figure_names(search):
-    """Figure of the deck for each state entry of a search, in ps."""
+    """Figure of the deck for each state entry of a search, in ps. A latch's
+    delays are from D2 (d_to_q), or from D2 or its opening (q_delay)."""
     tag = search.tag
+    delay = {"setup": "d_to_q", "duty50": "q_delay", "hold": "d_to_q"} if search.latch else {
+        "setup": "clock_to_q", "duty50": "clock_to_q", "hold": "clock_to_q"}
     if search.kind == "setup":
         return {"result": f"setup_{tag}", "passx": f"t_min_{tag}",
                 "dslew": f"d2_slew_setup_{tag}", "cslew": f"ck2_slew_setup_{tag}",
-                "tpath": f"path_delay_{tag}", "tref": f"clock_to_q_setup_{tag}",
+                "tpath": f"path_delay_{tag}", "tref": f"{delay['setup']}_setup_{tag}",
                 "high": f"high_phase_{tag}"}
     if search.kind == "duty50":
         return {"result": f"duty50_setup_{tag}", "passx": f"duty50_t_min_{tag}",
-                "tref": f"clock_to_q_duty50_{tag}"}
+                "tref": f"{delay['duty50']}_duty50_{tag}"}
     return {"result": f"hold_{tag}", "passx": f"skew_max_{tag}",
             "dslew": f"d2_slew_hold_{tag}", "cslew": f"ck2_slew_hold_{tag}",
-            "tref": f"clock_to_q_hold_{tag}"}
+            "tref": f"{delay['hold']}_hold_{tag}"}
 
 
 def figure_lines(search):
@@ -400,6 +541,15 @@ def control_lines(all_searches):
     for search in setups:
         k = search.index
         lines += [f"  if passx[{k}] gt longest", f"    let longest = passx[{k}]", "  end"]
+
+    # A latch takes the old D2 of a hold search in the cycle before the
+    # launch, and must have settled before the new D2 comes, so that its hold
+    # does not follow the setup searches' period.
+    for search in all_searches:
+        if search.latch and search.kind == "hold":
+            k = search.index
+            lines += [f"  let settle = (tpath[{k}] + {WINDOW}*tref[{k}])",
+                      "  if settle gt longest", "    let longest = settle", "  end"]
     lines += [f"  let period[0] = {PERIOD_MARGIN}*longest",
               "  if period gt period0", "    let period[0] = period0", "  end",
               f"  let open[0] = {_count('isopen')}", "  destroy all", "  let runs[0] = runs + 1",
@@ -459,14 +609,16 @@ def check_header(library):
             library.fail(f"slew_derate_from_library is {derate:g}, not 1")
 
 
-def constraint_table(library, cell_name, check, edge):
-    """(table, swapped) of the setup or hold of a D edge against the rising CLK;
-    swapped when the template puts the CLK slew first."""
-    arc = libread.timing(libread.pin(libread.cell(library, cell_name), "D"), "CLK",
-                         f"{check}_rising")
+def constraint_table(library, cell_name, check, edge, function=KIT_FLOP_FUNCTION):
+    """(table, swapped) of the setup or hold of a D edge against the edge of
+    the clock pin that the function measures them to (a latch's closing
+    edge); swapped when the template puts the clock slew first."""
+    timing_type = function.timing_type(check)
+    arc = libread.timing(libread.pin(libread.cell(library, cell_name), function.data),
+                         function.clock, timing_type)
     groups = arc.children(f"{edge}_constraint")
     if len(groups) != 1:
-        arc.fail(f"{cell_name} {check}_rising has {len(groups)} {edge}_constraint tables, not one")
+        arc.fail(f"{cell_name} {timing_type} has {len(groups)} {edge}_constraint tables, not one")
     group = groups[0]
     table = libread.table(group)
     found = libread.axes(group)
@@ -499,9 +651,10 @@ def bilinear(table, first, second):
             + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
 
 
-def liberty_constraint(library, cell_name, check, edge, d_slew, clk_slew):
-    """Setup or hold (ps) of a D edge at the D and CLK slews (ps)."""
-    table, swapped = constraint_table(library, cell_name, check, edge)
+def liberty_constraint(library, cell_name, check, edge, d_slew, clk_slew,
+                       function=KIT_FLOP_FUNCTION):
+    """Setup or hold (ps) of a D edge at the D and clock slews (ps)."""
+    table, swapped = constraint_table(library, cell_name, check, edge, function)
     first, second = (clk_slew, d_slew) if swapped else (d_slew, clk_slew)
     return 1000 * bilinear(table, first / 1000, second / 1000)
 
@@ -578,7 +731,8 @@ def compare(figures, cells, libraries, where="run log"):
                 if d_slew <= 0 or clk_slew <= 0:
                     raise StudyError(f"{where}: a slew of {check}_{tag} is not positive")
                 try:
-                    liberty = liberty_constraint(library, cell.name, check, edge, d_slew, clk_slew)
+                    liberty = liberty_constraint(library, cell.name, check, edge, d_slew,
+                                                 clk_slew, cell.function)
                 except libread.LibertyReadError as error:
                     raise StudyError(str(error)) from error
                 result[f"liberty_{check}_{tag}"] = liberty
@@ -608,10 +762,23 @@ def libraries_of(corner, cells):
     return libraries
 
 
+def check_tables(libraries, cells):
+    """Fail unless every Liberty holds each constraint table that the
+    comparison reads, before any run starts."""
+    for cell in list(cells) + [kit_cell(KIT_FLOP)]:
+        for check in ("setup", "hold"):
+            for edge in EDGES:
+                try:
+                    constraint_table(libraries[cell.name], cell.name, check, edge, cell.function)
+                except libread.LibertyReadError as error:
+                    raise StudyError(str(error)) from error
+
+
 def run(setting, cells):
     """One run a cell and D2 edge at signoff's corner, and the kit flop's two;
     the figures of the comparison, then those that the runs print."""
     libraries = libraries_of(setting.corner, cells)
+    check_tables(libraries, cells)
     jobs = bench_jobs(cells)
     runs = run_jobs(NAME, setting, jobs)
     logs = {name: read_figures(found.folder / "run.log") for name, found in runs.items()}

@@ -5,7 +5,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from dotgen import bench
-from dotgen.study import StudyError, instance, kit_cell, need, read_figures
+from dotgen.study import StudyCell, StudyError, instance, kit_cell, need, read_figures
 from dotgen.study.runs import Job, run_jobs
 
 NAME = "power"
@@ -16,7 +16,8 @@ BUFFER = "sg13g2_buf_2"
 LOAD = "sg13g2_inv_1"
 LOAD_CAP = "5f"
 
-# clock and windows, in ns
+# Clock and windows, in ns. Edge k is the closing edge of the cell at
+# FIRST_EDGE + k PERIOD: a flop's capturing edge, a latch's closing edge.
 PERIOD = 5.0
 FIRST_EDGE = 2.5
 RAMP = 0.05
@@ -33,9 +34,8 @@ REFERENCE_WIDTH = 10.0  # um
 REFERENCE_LENGTH = bench.REFERENCE_LENGTH
 PIN_HAND_TOLERANCE = 0.40
 
-# ports the deck drives, with RESET_B tied to VDD and Q_N left open
-DRIVEN_PORTS = {"Q", "CLK", "D", "VDD", "VSS"}
-OPTIONAL_PORTS = {"RESET_B", "Q_N"}
+# a kit flop's port that the deck leaves open
+OPEN_PORTS = {"Q_N"}
 
 # figures of the ISLPED 2000 paper, printed as context only
 PAPER = {"paper_idle_saving_nc2mos": 0.74,
@@ -79,7 +79,7 @@ def flop_label(cell, activity):
 
 
 def measured_edges():
-    """Index of every rising edge whose capture the window holds."""
+    """Index of every closing edge whose capture the window holds."""
     return range(SETTLE, SETTLE + MEASURED)
 
 
@@ -88,7 +88,8 @@ def edge_time(k):
 
 
 def window():
-    """Start and end of the measured cycles, each in the middle of a low phase."""
+    """Start and end of the measured cycles, each a quarter period before a
+    closing edge: in the middle of a flop's low phase or a latch's open one."""
     start = edge_time(SETTLE) - PERIOD / 4
     return start, start + MEASURED * PERIOD
 
@@ -98,8 +99,9 @@ def stop_time():
 
 
 def d_at_edge(activity, k):
-    """D that edge k captures. A toggling D first changes in the high phase
-    after edge 0 and then every half period, so its edges up to 0 see 0."""
+    """D that edge k captures. A toggling D first changes in the phase after
+    edge 0, in which the cell ignores D, and then every half period, so its
+    edges up to 0 see 0."""
     if activity.activity == 0:
         return activity.level
     if k <= 0:
@@ -139,10 +141,30 @@ def data_source(activity):
 
 
 def check_ports(cell):
-    ports = set(cell.ports)
-    if not DRIVEN_PORTS <= ports or ports - DRIVEN_PORTS - OPTIONAL_PORTS:
-        raise StudyError(f"power bench drives Q, CLK and D of a rising-edge flop; "
-                         f"{cell.name} has {' '.join(cell.ports)}")
+    """Fail unless the cell's ports are those of its function, with Q_N open."""
+    function = cell.function
+    if set(cell.ports) - OPEN_PORTS != set(function.ports):
+        raise StudyError(f"power bench drives {' '.join(function.ports)} of a "
+                         f"{function.kind} on {function.clock}; {cell.name} has "
+                         f"{' '.join(cell.ports)}")
+    return function
+
+
+def clock_lines(function):
+    """The clock source, with the cell's closing edge at each edge time."""
+    low, high = ("0", "{vdd}") if function.closing == "rise" else ("{vdd}", "0")
+    edge = {"rise": "rising", "fall": "falling"}[function.closing]
+    return [f"* clock, {edge} at {FIRST_EDGE:g} ns + {PERIOD:g} ns k",
+            f"Vclk clk 0 PULSE({low} {high} {_ns(FIRST_EDGE - RAMP / 2)} {_ns(RAMP)} "
+            f"{_ns(RAMP)} {_ns(PERIOD / 2 - RAMP)} {_ns(PERIOD)})"]
+
+
+def sample_time(function, k):
+    """Time at which Q holds the D of closing edge k: just before the next
+    opening edge of a latch, or the next edge of a flop."""
+    if function.launch == function.closing:
+        return edge_time(k + 1) - SAMPLE_LEAD
+    return edge_time(k) + PERIOD / 2 - SAMPLE_LEAD
 
 
 def bench_cells(cells, kits=KIT_FLOPS):
@@ -156,15 +178,18 @@ def bench_cells(cells, kits=KIT_FLOPS):
 
 
 def deck(cell, activities=ACTIVITIES, reference=False, max_step=MAX_STEP):
-    """The power deck of one cell, one flop an activity, with the reference
-    devices of the gate charge per area and the supply figure when asked."""
-    check_ports(cell)
+    """The power deck of one cell, one instance an activity, with the
+    reference devices of the gate charge per area and the supply figure when
+    asked. The clock drives the cell's clock pin, and D changes in the phase
+    in which the cell ignores it."""
+    function = check_ports(cell)
     if not activities:
         raise StudyError(f"power deck of {cell.name} has no activity")
     start, end = window()
     stop = stop_time()
     lines = [
-        f"Power of {cell.name} at 200 MHz over activity, each flop with its own VDD",
+        f"Power of {cell.name} at 200 MHz over activity, each {function.kind} with its own "
+        f"VDD",
         "",
         "* supplies, at the header's vdd",
         "Vbuffer_clock buffer_clock 0 {vdd}",
@@ -175,19 +200,17 @@ def deck(cell, activities=ACTIVITIES, reference=False, max_step=MAX_STEP):
         lines.append("Vreference reference 0 {vdd}")
     lines += [
         "",
-        f"* clock, rising at {FIRST_EDGE:g} ns + {PERIOD:g} ns k",
-        f"Vclk clk 0 PULSE(0 {{vdd}} {_ns(FIRST_EDGE - RAMP / 2)} {_ns(RAMP)} {_ns(RAMP)} "
-        f"{_ns(PERIOD / 2 - RAMP)} {_ns(PERIOD)})",
+        *clock_lines(function),
         "",
-        "* data, changing in the middle of the high phase",
+        f"* data, changing in the middle of the {function.ignored_phase} phase",
     ]
     lines += [data_source(activity) for activity in activities]
 
     lines += ["", f"* {cell.name}"]
     for activity in activities:
         label = flop_label(cell, activity)
-        nets = {"Q": f"q_{label}", "CLK": f"pin_{label}", "D": f"d_{label}",
-                "VDD": f"vdd_{label}", "VSS": "0"}
+        nets = {function.output: f"q_{label}", function.clock: f"pin_{label}",
+                function.data: f"d_{label}", "VDD": f"vdd_{label}", "VSS": "0"}
         lines += [
             f"Vdd_{label} vdd_{label} 0 {{vdd}}",
             f"Xclock_{label} ck_{label} clk buffer_clock 0 {BUFFER}",
@@ -253,11 +276,15 @@ def deck(cell, activities=ACTIVITIES, reference=False, max_step=MAX_STEP):
                   f"param='sum_gate_{kind}/{MEASURED}*1e15/{area:g}'"
                   for kind in ("nmos", "pmos")]
 
-    lines += ["", f"* Q {SAMPLE_LEAD:g} ns before each next edge, which holds the D of its edge"]
+    lead = f"* Q {SAMPLE_LEAD:g} ns before each"
+    if function.launch == function.closing:
+        lines += ["", f"{lead} next edge, which holds the D of its edge"]
+    else:
+        lines += ["", f"{lead} opening edge, which holds the D of the closing edge before it"]
     for activity in activities:
         label = flop_label(cell, activity)
         for k in measured_edges():
-            at = edge_time(k + 1) - SAMPLE_LEAD
+            at = sample_time(function, k)
             lines.append(f".meas tran q_{label}_edge{k} find v(q_{label}) at={_ns(at)}")
 
     # ngspice -b runs the analysis itself, so the deck has no run command
@@ -449,14 +476,20 @@ def summarise(figures, cells, kits=KIT_FLOPS):
 
 # hand check of the idle CLK pin charge
 def clk_pin_hand(netlist, cell, figures, vdd):
-    """C.V of the CLK gates and wiring of cell in netlist, in fC, from the
-    deck's gate charge per area of reference devices at the same length."""
+    """C.V of the clock pin's gates and wiring of cell in netlist, in fC, from
+    the deck's gate charge per area of reference devices at the same length.
+    cell is a StudyCell, whose function names its clock pin, or the name of a
+    cell clocked on CLK."""
+    if isinstance(cell, StudyCell):
+        cell, net = cell.name, cell.function.clock
+    else:
+        net = "CLK"
     try:
-        area, lengths, wiring = bench.clock_load(netlist, cell)
+        area, lengths, wiring = bench.clock_load(netlist, cell, net)
     except bench.BenchError as error:
         raise StudyError(str(error)) from error
     if lengths != {REFERENCE_LENGTH}:
-        raise StudyError(f"{cell}: CLK gates of length {sorted(lengths)} um, the reference "
+        raise StudyError(f"{cell}: {net} gates of length {sorted(lengths)} um, the reference "
                          f"devices have {REFERENCE_LENGTH} um")
     per_area = {kind: need(figures, f"gate_charge_area_{kind}", "power") for kind in area}
     return bench.clk_pin_hand(area, per_area, wiring, vdd)

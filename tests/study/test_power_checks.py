@@ -86,7 +86,7 @@ def test_idle_clk_pin_charge_against_gates(corner):
     figures = power.read_runs(folder, drawn_cells())
     vdd = need(figures, "supply_voltage", folder)
     for cell in gated_cells():
-        hand = power.clk_pin_hand(folder / "cells.spice", cell.name, figures, vdd)
+        hand = power.clk_pin_hand(folder / "cells.spice", cell, figures, vdd)
         print(f"\n  {cell.name} at {corner}: C.V of CLK gates and wiring {hand:.4g} fC")
         for tag in power.IDLE:
             measured = need(figures, f"clk_pin_charge_{cell.short}_{tag}", folder)

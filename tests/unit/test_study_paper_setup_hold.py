@@ -6,6 +6,7 @@ import re
 import pytest
 
 from dotgen import ROOT
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.ngspice import Run
 from dotgen.study import StudyCell, StudyError, read_figures
 from dotgen.study import paper_setup_hold as bench
@@ -16,13 +17,17 @@ PORTS = ("Q", "CLK", "D", "VDD", "VSS")
 TESTFF = StudyCell("dotgen_testff_1", "nc2mos", False, True, PORTS)
 OTHERFF = StudyCell("dotgen_otherff_1", "nc2mos", False, True, PORTS)
 CELLS = [TESTFF, OTHERFF]
+LATCH = StudyCell("dotgen_testlatch_1", "latch_high", False, True,
+                  tuple(FUNCTIONS["latch_high"].ports))
+RESETFF = StudyCell("dotgen_testffr_1", "nc2mos", True, True,
+                    tuple(FUNCTIONS["nc2mos"].with_reset(True).ports))
 
 
 @pytest.fixture(scope="module")
 def libraries():
     own = bench.read_library(CASES / "own.lib")
     kit = bench.read_library(CASES / "kit.lib")
-    return {TESTFF.name: own, OTHERFF.name: own, bench.KIT_FLOP: kit}
+    return {TESTFF.name: own, OTHERFF.name: own, LATCH.name: own, bench.KIT_FLOP: kit}
 
 
 @pytest.fixture()
@@ -286,11 +291,12 @@ def test_merge_garbled_count(tmp_path):
 
 # command bench, with the runs faked from run_good.txt
 def job_log(name):
-    """The lines of run_good.txt that the run of job name would print: the
-    counts, and the figures of its cell and D edge."""
+    """The lines of run_good.txt and run_latch.txt that the run of job name
+    would print: the counts, and the figures of its cell and D edge."""
     cell, edge = name.rsplit("_d_", 1)
     tag = f"_d_{edge}_{cell.removeprefix('dotgen_').removeprefix('sg13g2_')}"
-    lines = (CASES / "run_good.txt").read_text().splitlines()
+    lines = [line for case in ("run_good.txt", "run_latch.txt")
+             for line in (CASES / case).read_text().splitlines()]
     kept = [line for line in lines if line.split(" = ")[0] in bench.COUNTS + bench.GREATEST
             or line.split(" = ")[0].endswith(tag)]
     return "\n".join(kept) + "\n"
@@ -492,17 +498,18 @@ def test_deck_kit_flop_reset_tied(edge):
         assert net == supply == "vdd"
 
 
-def test_deck_refuses_other_styles():
-    latch = StudyCell("dotgen_testlatch_1", "latch_high", False, True,
-                      ("Q", "GATE", "D", "VDD", "VSS"))
-    with pytest.raises(StudyError, match="rising CLK"):
-        bench.bench_jobs([latch])
-    with pytest.raises(StudyError, match="rising CLK"):
-        bench.deck(bench.searches(latch, "rise"))
-    two_bit = StudyCell("dotgen_testmb_1", "nc2mos", False, True,
-                        ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS"))
-    with pytest.raises(StudyError, match="drives Q, CLK and D"):
-        bench.bench_jobs([two_bit])
+@pytest.mark.parametrize("cell", [
+    StudyCell("dotgen_testlatch_1", "latch_high", False, True, ("Q", "CLK", "D", "VDD", "VSS")),
+    StudyCell("dotgen_testff_1", "nc2mos", False, True, ("Q", "GATE", "D", "VDD", "VSS")),
+    StudyCell("dotgen_testff_1", "nc2mos", False, True, ("Q", "CLK", "D", "RESET_B", "VDD", "VSS")),
+    StudyCell("dotgen_testmb_1", "nc2mos", False, True,
+              ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS")),
+], ids=["latch_on_clk", "flop_on_gate", "reset_pin_without_reset", "two_bit"])
+def test_deck_refuses_ports_other_than_the_function(cell):
+    with pytest.raises(StudyError, match=f"bench drives .* {cell.name} has"):
+        bench.bench_jobs([cell])
+    with pytest.raises(StudyError, match=f"{cell.name} has"):
+        bench.deck(bench.searches(cell, "rise"))
 
 
 @pytest.mark.parametrize("kind, edge, levels, q2_levels", [
@@ -580,3 +587,312 @@ def test_hold_search_q2_edge():
     by_kind = {(s.kind, s.edge): s for s in all_searches()}
     assert by_kind["setup", "rise"].q2_rises and not by_kind["setup", "fall"].q2_rises
     assert not by_kind["hold", "rise"].q2_rises and by_kind["hold", "fall"].q2_rises
+
+
+# a latch behind the kit flop, and a flop with reset
+PARAMS = {"first": 600, "period": 1000, "period0": 1400, "ramp": 50}
+TRIAL = 700  # ps from the launch, the trial edge of a setup or duty50 search
+HOLD_TRIAL = 260
+HIGH = 300
+
+
+def latch_decks():
+    return {job.name: job.deck for job in bench.bench_jobs([LATCH])}
+
+
+def source_line(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"{name} "))
+
+
+def pwl_crossings(line, search):
+    """(time, direction) of every 50% crossing of a PWL source, in ps, with the
+    deck's expressions evaluated at PARAMS and the search's trial and high."""
+    values = dict(PARAMS)
+    s = search.label
+    values[f"x_{s}"] = HOLD_TRIAL if search.kind == "hold" else TRIAL
+    values[f"h_{s}"] = HIGH
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = []
+    for time, level in zip(words[::2], words[1::2]):
+        at = 0.0 if time == "0" else eval(time.strip("{}").replace("*1e-12", ""), {}, values)
+        points.append((at, 1.0 if level == "{vdd}" else 0.0))
+    assert all(b[0] >= a[0] for a, b in zip(points, points[1:])), "PWL times go back"
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - 0.5) * (v1 - 0.5) < 0:
+            found.append((t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0), "rise" if v1 > v0 else "fall"))
+    return found
+
+
+def closing_edges(line, search, closing):
+    """Times of the closing edges of a clock source, ps after the first edge."""
+    return [round(t - PARAMS["first"] - PARAMS["ramp"] / 2, 6)
+            for t, direction in pwl_crossings(line, search) if direction == closing]
+
+
+def expected_closings(search):
+    """Closing edges of the latch's gate: every edge of the flop's clock and
+    the trial edge, without the launch edge in a hold search."""
+    period = PARAMS["period"]
+    if search.kind == "hold":
+        return [0, period, 2 * period + HOLD_TRIAL]
+    return [0, period, 2 * period, 2 * period + TRIAL]
+
+
+def check_closing(search, text):
+    """Fail unless GATE of the latch falls, its closing edge, at the edges
+    that the sweep needs."""
+    line = source_line(text, f"Vck2_{search.label}")
+    found = closing_edges(line, search, "fall")
+    assert found == pytest.approx(expected_closings(search)), (search.kind, found)
+
+
+@pytest.mark.parametrize("edge", bench.EDGES)
+def test_latch_runs_behind_the_kit_flop(edge):
+    text = latch_decks()[f"dotgen_testlatch_1_d_{edge}"]
+    ports = FUNCTIONS["latch_high"].ports
+    for search in bench.searches(LATCH, edge):
+        s = search.label
+        first = source_line(text, f"Xf1_{s}").split()
+        second = source_line(text, f"Xf2_{s}").split()
+        assert first[-1] == bench.KIT_FLOP and first[1:-1] == [
+            f"q1_{s}", f"qn_f1_{s}", f"ck1_{s}", f"d1_{s}", "vdd", "vdd", "0"]
+        assert second[-1] == LATCH.name
+        assert dict(zip(ports, second[1:-1])) == {"Q": f"q2_{s}", "D": f"d2_{s}",
+                                                  "GATE": f"ck2_{s}", "VDD": "vdd", "VSS": "0"}
+        assert f"Xbc2_{s} ck2_{s} cks2_{s} vbuf 0 sg13g2_buf_2" in text
+        assert f"* behind {bench.KIT_FLOP}, closing at each edge of its clock" in text
+    print(f"  {edge}: {len(text.splitlines())} lines")
+
+
+@pytest.mark.parametrize("kind", bench.KINDS)
+def test_latch_closes_on_the_sweep(kind):
+    search = next(s for s in bench.searches(LATCH, "rise") if s.kind == kind)
+    text = latch_decks()["dotgen_testlatch_1_d_rise"]
+    line = source_line(text, f"Vck2_{search.label}")
+    check_closing(search, text)
+
+    # the gate opens LATCH_OPAQUE ps after each closing edge, or half the
+    # trial period after the launch of a duty50 search, and stays shut after
+    # the trial edge
+    opening = closing_edges(line, search, "rise")
+    expected = [bench.LATCH_OPAQUE, PARAMS["period"] + bench.LATCH_OPAQUE]
+    if kind != "hold":
+        expected.append(2 * PARAMS["period"] + (bench.LATCH_OPAQUE if kind == "setup"
+                                                else TRIAL / 2))
+    print(f"  {kind}: closes at {closing_edges(line, search, 'fall')}, opens at {opening}")
+    assert opening == pytest.approx(expected)
+
+    # the kit flop launches on CLK rising at the first three edges
+    clock = source_line(text, f"Vck1_{search.label}")
+    assert closing_edges(clock, search, "rise")[:3] == pytest.approx(
+        [0, PARAMS["period"], 2 * PARAMS["period"]])
+
+
+@pytest.mark.parametrize("kind", bench.KINDS)
+def test_latch_on_a_swapped_edge_fails(kind):
+    # a deck that sweeps the gate's rise, as for a latch open while its gate
+    # is low, must fail the check of GATE's fall
+    swapped = StudyCell(LATCH.name, "latch_low", False, True, tuple(FUNCTIONS["latch_low"].ports))
+    search = next(s for s in bench.searches(swapped, "fall") if s.kind == kind)
+    text = bench.deck(bench.searches(swapped, "fall"))
+    assert closing_edges(source_line(text, f"Vck2_{search.label}"), search, "rise") == (
+        pytest.approx(expected_closings(search)))
+    with pytest.raises(AssertionError):
+        check_closing(search, text)
+
+
+@pytest.mark.parametrize("edge", bench.EDGES)
+def test_latch_measures_its_closing_edge(edge):
+    text = latch_decks()[f"dotgen_testlatch_1_d_{edge}"]
+    for search in bench.searches(LATCH, edge):
+        s = search.label
+        assert f"meas tran mc1_{s} when v(ck1_{s})=$&half rise=1 from=$&launch" in text
+        assert f"meas tran mc2_{s} when v(ck2_{s})=$&half fall=1 from=$&edge" in text
+        assert (f"meas tran mcs_{s} trig v(ck2_{s}) val=$&high80 fall=1 from=$&edge "
+                f"targ v(ck2_{s}) val=$&low20 fall=1 from=$&edge") in text
+        assert f"rise=1 from=$&edge" not in text.replace(f"v(ck1_{s})", "")
+    print(f"  {edge}: trial edges are GATE falls")
+
+
+def test_latch_levels():
+    found = {(s.kind, s.edge): s.q2_levels for e in bench.EDGES for s in bench.searches(LATCH, e)}
+    # a hold search passes the old D2 before the launch and keeps it after the trial edge
+    assert found["hold", "rise"] == (1, 0, 0) and found["hold", "fall"] == (0, 1, 1)
+    assert found["setup", "rise"] == (0, 0, 1) and found["duty50", "fall"] == (1, 1, 0)
+
+
+@pytest.mark.parametrize("edge, extreme, bound", [("rise", "max", "lt 0.1*vsupply"),
+                                                  ("fall", "min", "gt 0.9*vsupply")])
+def test_latch_hold_keeps_the_old_value(edge, extreme, bound):
+    search = next(s for s in bench.searches(LATCH, edge) if s.kind == "hold")
+    s = search.label
+    text = bench.judge_lines(search)
+    print(text.splitlines()[1:4])
+    assert f"meas tran mqx_{s} {extreme} v(q2_{s}) from=$&mc2_{s} to=$&after" in text
+    assert f"(mqx_{s} {bound})" in text
+    k = search.index
+    assert f"let passx[{k}] = tpath[{k}] - {bench.LATCH_HOLD_SPAN}*tcq" in text
+    assert f"let failx[{k}] = tpath[{k}] + {bench.SETUP_SPAN}*tcq" in text
+    assert f"let window[{k}] = shift + tpath[{k}] + " in text
+
+
+def test_latch_setup_needs_the_gate_open_first():
+    search = next(s for s in bench.searches(LATCH, "rise") if s.kind == "setup")
+    s = search.label
+    text = bench.judge_lines(search)
+    assert f"let started = started and (mo2_{s} lt md2_{s})" in text
+    assert f"meas tran mq2_{s} when v(q2_{s})=v(thr_{s}) cross=1 from=$&release" in text
+    duty50 = bench.judge_lines(next(s for s in bench.searches(LATCH, "rise")
+                                    if s.kind == "duty50"))
+    assert "mo2_s1 lt md2_s1" not in duty50
+
+
+def test_latch_hold_period_settles():
+    # the state cycles of a latch's deck are long enough for its hold search's
+    # old D2 to pass and settle, and a flop's deck has no such floor
+    text = latch_decks()["dotgen_testlatch_1_d_rise"]
+    assert "  let settle = (tpath[2] + 1.25*tref[2])" in text
+    assert "settle" not in job_decks()["dotgen_testff_1_d_rise"]
+
+
+@pytest.mark.parametrize("kind", bench.KINDS)
+def test_flop_clocks_rise_on_the_sweep(kind):
+    # a flop 2 shares CK1 in a setup or duty50 search, and its trial edge is a rise
+    text = job_decks()["dotgen_testff_1_d_rise"]
+    search = next(s for s in bench.searches(TESTFF, "rise") if s.kind == kind)
+    s = search.label
+    clock = source_line(text, f"Vck1_{s}")
+    assert f"Vck1_{s} cks1_{s} 0 pwl(0 0 " in clock
+    rises = closing_edges(clock, search, "rise")
+    period = PARAMS["period"]
+    assert rises == pytest.approx([0, period, 2 * period] + ([] if kind == "hold"
+                                                              else [2 * period + TRIAL]))
+    if kind == "hold":
+        assert closing_edges(source_line(text, f"Vck2_{s}"), search, "rise") == pytest.approx(
+            [0, period, 2 * period + HOLD_TRIAL])
+    else:
+        assert not any(line.startswith(f"Vck2_{s} ") for line in text.splitlines())
+        assert f"Xbc2_{s} ck2_{s} cks1_{s} vbuf 0 sg13g2_buf_2" in text
+    assert f"meas tran mc2_{s} when v(ck2_{s})=$&half rise=1 from=$&edge" in text
+
+
+def test_reset_flop_runs_as_a_flop_with_reset_b_high():
+    decks = {job.name: job.deck for job in bench.bench_jobs([RESETFF])}
+    assert list(decks) == ["dotgen_testffr_1_d_rise", "dotgen_testffr_1_d_fall",
+                           "sg13g2_dfrbp_1_d_rise", "sg13g2_dfrbp_1_d_fall"]
+    text = decks["dotgen_testffr_1_d_rise"]
+    for search in bench.searches(RESETFF, "rise"):
+        s = search.label
+        for flop, clock in (("1", "ck1"), ("2", "ck2")):
+            words = source_line(text, f"Xf{flop}_{s}").split()
+            assert words[1:] == [f"q{flop}_{s}", f"{clock}_{s}", f"d{flop}_{s}", "vdd", "vdd", "0",
+                                 RESETFF.name]
+    # its clocks are those of every rising-edge flop
+    plain = job_decks()["dotgen_testff_1_d_rise"]
+    assert text.replace("testffr_1", "testff_1").replace("vdd vdd 0 dotgen_testff_1",
+                                                         "vdd 0 dotgen_testff_1") == plain
+
+
+# comparison with a latch
+@pytest.fixture()
+def latch_figures(figures):
+    return {**figures, **read_figures(CASES / "run_latch.txt")}
+
+
+def test_latch_reads_the_closing_edge_tables(libraries):
+    own = libraries[LATCH.name]
+    for check, edge, expected in (("setup", "rise", 100), ("setup", "fall", 170),
+                                  ("hold", "rise", -80), ("hold", "fall", -140)):
+        assert bench.liberty_constraint(own, LATCH.name, check, edge, 20, 20,
+                                        LATCH.function) == pytest.approx(expected)
+    # a quarter along the GATE slew
+    assert bench.liberty_constraint(own, LATCH.name, "setup", "rise", 20, 40,
+                                    LATCH.function) == pytest.approx(105)
+
+
+def test_latch_good_run(latch_figures, libraries):
+    result = bench.compare(latch_figures, CELLS + [LATCH], libraries)
+    assert result["liberty_setup_d_fall_testlatch_1"] == pytest.approx(170)
+    assert result["disagreement_setup_d_rise_testlatch_1"] == pytest.approx(0.5)
+    assert result["disagreement_hold_d_fall_testlatch_1"] == pytest.approx(3 / 14)
+    assert result["setup_ratio_d_fall_testlatch_1"] == pytest.approx(168 / 240)
+    assert result["disagreement"] == pytest.approx(0.6)
+    assert result["setup_ratio"] == pytest.approx(570 / 250)
+
+
+@pytest.mark.parametrize("latch_first", [False, True], ids=["flops_first", "latch_first"])
+@pytest.mark.parametrize("worst", ["latch", "flop"])
+def test_disagreement_worst_over_the_latch_and_flops(latch_figures, libraries, worst,
+                                                      latch_first):
+    # liberty -80 ps for the latch's hold: -62 is 1.8 tolerances out; the
+    # flop's hold liberty is 40 ps: 61 ps is 2.1 tolerances out
+    latch_figures["hold_d_rise_testlatch_1"] = -62.0 if worst == "latch" else -75.0
+    latch_figures["hold_d_fall_testff_1"] = 61.0 if worst == "flop" else 46.0
+    if worst == "latch":
+        latch_figures["hold_d_fall_testff_1"] = 55.0  # 1.5 tolerances out
+    cells = [LATCH] + CELLS if latch_first else CELLS + [LATCH]
+    result = bench.compare(latch_figures, cells, libraries)
+    assert result["disagreement"] == pytest.approx(1.8 if worst == "latch" else 2.1)
+
+
+@pytest.mark.parametrize("latch_first", [False, True], ids=["flops_first", "latch_first"])
+@pytest.mark.parametrize("worst", ["latch", "flop"])
+@pytest.mark.parametrize("edge", bench.EDGES)
+def test_setup_ratio_worst_over_the_latch_and_flops(latch_figures, libraries, worst, edge,
+                                                     latch_first):
+    kit = 250.0 if edge == "rise" else 240.0
+    for cell in ("testff_1", "otherff_1"):
+        for each in bench.EDGES:
+            latch_figures[f"setup_d_{each}_{cell}"] = 1.5 * (250.0 if each == "rise" else 240.0)
+    latch_figures[f"setup_d_{edge}_testlatch_1"] = (2.3 if worst == "latch" else 1.9) * kit
+    latch_figures[f"setup_d_{edge}_testff_1"] = (2.2 if worst == "flop" else 1.8) * kit
+    cells = [LATCH] + CELLS if latch_first else CELLS + [LATCH]
+    result = bench.compare(latch_figures, cells, libraries)
+    assert result["setup_ratio"] == pytest.approx(2.3 if worst == "latch" else 2.2)
+
+
+def latch_library(tmp_path, old, new):
+    text = (CASES / "own.lib").read_text()
+    start = text.index("cell (dotgen_testlatch_1)")
+    assert old in text[start:]
+    (tmp_path / "latch.lib").write_text(text[:start] + text[start:].replace(old, new))
+    return bench.read_library(tmp_path / "latch.lib")
+
+
+@pytest.mark.parametrize("old, new, missing", [
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", "hold_falling"),
+    ("timing_type : setup_falling;", "timing_type : setup_rising;", "setup_falling"),
+    ('related_pin : "GATE";\n        timing_type : setup_falling;',
+     'related_pin : "D";\n        timing_type : setup_falling;', "setup_falling"),
+], ids=["hold_on_rise", "setup_on_rise", "setup_to_d"])
+def test_latch_without_its_closing_edge_table_fails(tmp_path, latch_figures, old, new, missing):
+    library = latch_library(tmp_path, old, new)
+    libraries = {TESTFF.name: library, OTHERFF.name: library, LATCH.name: library,
+                 bench.KIT_FLOP: bench.read_library(CASES / "kit.lib")}
+    with pytest.raises(StudyError, match=f"related_pin GATE and timing_type {missing}"):
+        bench.check_tables(libraries, CELLS + [LATCH])
+    with pytest.raises(StudyError, match=f"related_pin GATE and timing_type {missing}"):
+        bench.compare(latch_figures, CELLS + [LATCH], libraries)
+
+
+def test_latch_table_missing_fails_before_any_run(setting, monkeypatch, tmp_path):
+    latch_library(tmp_path, "timing_type : hold_falling;", "timing_type : hold_rising;")
+    monkeypatch.setattr(bench, "OWN_LIBS", {"typ": str(tmp_path / "latch.lib")})
+    fake = FakeRuns()
+    monkeypatch.setattr(bench, "run_jobs", fake)
+    with pytest.raises(StudyError, match="timing_type hold_falling"):
+        bench.run(setting, CELLS + [LATCH])
+    assert fake.jobs == []
+
+
+def test_latch_run(setting, monkeypatch):
+    fake = FakeRuns()
+    monkeypatch.setattr(bench, "run_jobs", fake)
+    result = bench.run(setting, [TESTFF, LATCH])
+    assert [job.name for job in fake.jobs] == [
+        "dotgen_testff_1_d_rise", "dotgen_testff_1_d_fall", "dotgen_testlatch_1_d_rise",
+        "dotgen_testlatch_1_d_fall", "sg13g2_dfrbp_1_d_rise", "sg13g2_dfrbp_1_d_fall"]
+    assert result["disagreement_hold_d_rise_testlatch_1"] == pytest.approx(0.2)
+    assert result["disagreement"] == pytest.approx(0.6)
+    assert result["hold_d_fall_testlatch_1"] == -137

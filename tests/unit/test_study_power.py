@@ -6,6 +6,7 @@ from fractions import Fraction
 import pytest
 
 from dotgen import ROOT, ngspice
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.study import StudyCell, StudyError, drawn_cells, kit_cell, read_figures
 from dotgen.study import power
 from dotgen.study.power import ACTIVITIES, Line
@@ -20,6 +21,13 @@ VDD = 1.2
 BY_TAG = {activity.tag: activity for activity in ACTIVITIES}
 RUN_NAMES = ["dotgen_ncdff_1", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"]
 ORDERS = ["forward", "reverse"]
+
+# the gated latch and the reset flop, described by their functions alone
+LATCH = StudyCell("dotgen_gdlhq_1", "latch_high", False, True,
+                  tuple(FUNCTIONS["latch_high"].ports))
+RESETFF = StudyCell("dotgen_ncdffr_1", "nc2mos", True, True,
+                    tuple(FUNCTIONS["nc2mos"].with_reset(True).ports))
+OTHERS = {"ncdff_2": TWO[1], "gdlhq_1": LATCH, "ncdffr_1": RESETFF}
 
 
 def runs_of(case="good"):
@@ -44,12 +52,16 @@ def merged(runs, order):
     return power.merge({name: runs[name] for name in names})
 
 
-def two_runs():
-    """The good runs and a run of dotgen_ncdff_2 with the figures of dotgen_ncdff_1."""
+def two_runs(other="ncdff_2"):
+    """The good runs and a run of another gated cell with the figures of dotgen_ncdff_1."""
     runs = runs_of()
-    runs["dotgen_ncdff_2"] = {name.replace("ncdff_1", "ncdff_2"): value
-                              for name, value in runs["dotgen_ncdff_1"].items()}
+    runs[f"dotgen_{other}"] = {name.replace("_ncdff_1_", f"_{other}_"): value
+                               for name, value in runs["dotgen_ncdff_1"].items()}
     return runs
+
+
+def two_cells(other="ncdff_2"):
+    return [ONE[0], OTHERS[other]]
 
 
 def measured_names(deck):
@@ -73,8 +85,8 @@ def pulse_level(source, t):
 
 
 # decks
-@pytest.mark.parametrize("cell", ONE + [kit_cell(power.KIT_FLOP), kit_cell(power.KIT_TWIN)],
-                         ids=lambda c: c.short)
+@pytest.mark.parametrize("cell", ONE + [LATCH, RESETFF, kit_cell(power.KIT_FLOP),
+                                        kit_cell(power.KIT_TWIN)], ids=lambda c: c.short)
 def test_deck_has_each_flop_with_its_own_supply_sensor_and_load(cell):
     text = power.deck(cell)
     lines = text.splitlines()
@@ -92,7 +104,7 @@ def test_deck_has_each_flop_with_its_own_supply_sensor_and_load(cell):
         words = flop.split()
         nets = dict(zip(cell.ports, words[1:-1]))
         assert words[-1] == cell.name
-        assert nets["CLK"] == f"pin_{label}" and nets["D"] == f"d_{label}"
+        assert nets[cell.function.clock] == f"pin_{label}" and nets["D"] == f"d_{label}"
         assert nets["Q"] == f"q_{label}" and nets["VDD"] == f"vdd_{label}"
         assert nets.get("RESET_B", f"vdd_{label}") == f"vdd_{label}"
         assert f"Xload_{label} y_{label} q_{label} load 0 sg13g2_inv_1" in lines
@@ -158,12 +170,18 @@ def test_deck_step_and_check_deck():
                 if line.startswith("Vdata_")] == [f"Vdata_{activity.tag}"]
 
 
-def test_port_the_deck_cannot_drive_fails():
-    latch = StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "GATE", "D", "VDD", "VSS"))
-    with pytest.raises(StudyError, match="GATE"):
-        power.deck(latch)
-    with pytest.raises(StudyError, match="GATE"):
-        power.bench_jobs([latch])
+@pytest.mark.parametrize("cell", [
+    StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "CLK", "D", "VDD", "VSS")),
+    StudyCell("dotgen_ncdff_1", "nc2mos", False, True, ("Q", "GATE", "D", "VDD", "VSS")),
+    StudyCell("dotgen_ncdff_1", "nc2mos", False, True, ("Q", "CLK", "D", "RESET_B", "VDD", "VSS")),
+    StudyCell("dotgen_ncmbff2_1", "nc2mos", False, True,
+              ("Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS")),
+], ids=["latch_on_clk", "flop_on_gate", "reset_pin_without_reset", "two_bit"])
+def test_port_the_deck_cannot_drive_fails(cell):
+    with pytest.raises(StudyError, match=f"power bench drives .*; {cell.name} has"):
+        power.deck(cell)
+    with pytest.raises(StudyError, match=f"{cell.name} has"):
+        power.bench_jobs([cell])
 
 
 def test_deck_without_activity_fails():
@@ -200,6 +218,106 @@ def test_source_gives_the_d_of_each_edge(activity):
     for t in power.d_changes(activity):
         high = (t - power.FIRST_EDGE) % power.PERIOD
         assert high == pytest.approx(power.PERIOD / 4), "D changes mid high phase"
+
+
+def source_level(line, t):
+    """Level (0 or 1) of a DC or PULSE source line at time t in ns, between the
+    50% points of its edges."""
+    words = line.replace("(", " ").replace(")", " ").split()
+    if words[3] != "PULSE":
+        return 0 if words[3] == "0" else 1
+    low, high = (0 if word == "0" else 1 for word in words[4:6])
+    start, rise, fall, width, period = (float(w.rstrip("n")) for w in words[6:11])
+    if t < start:
+        return low
+    phase = (t - start) % period
+    return high if rise / 2 <= phase < rise + width + fall / 2 else low
+
+
+def ideal_samples(text, cell, activity, swapped=False):
+    """Q of an ideal cell of the function at the deck's sample times: a flop
+    takes D at its closing edge, a latch follows D while its clock pin is at
+    its open level. swapped inverts the clock."""
+    function = cell.function
+    label = power.flop_label(cell, activity)
+    lines = text.splitlines()
+    clock = next(line for line in lines if line.startswith("Vclk "))
+    data = next(line for line in lines if line.startswith(f"Vdata_{activity.tag} "))
+    times = [float(line.split("at=")[1].rstrip("n")) for line in lines
+             if line.startswith(f".meas tran q_{label}_edge")]
+    step, q, samples = 0.005, None, []
+    open_level = 1 if function.active in ("high", "rise") else 0
+    previous = None
+    for n in range(int(power.stop_time() / step) + 1):
+        t = n * step
+        level = source_level(clock, t) ^ swapped
+        d = source_level(data, t)
+        if function.kind == "latch" and level == open_level:
+            q = d
+        if function.kind == "flop" and previous is not None and previous != level \
+                and level == (function.closing == "rise"):
+            q = d
+        previous = level
+        while times and times[0] <= t:
+            samples.append(q)
+            times.pop(0)
+    return samples
+
+
+@pytest.mark.parametrize("activity", ACTIVITIES, ids=lambda a: a.tag)
+def test_latch_passes_d_in_the_phase_after_each_change(activity):
+    text = power.deck(LATCH, activities=(activity,))
+    lines = text.splitlines()
+    clock = next(line for line in lines if line.startswith("Vclk "))
+    print(f"  {clock}")
+    assert clock == "Vclk clk 0 PULSE({vdd} 0 2.475n 0.05n 0.05n 2.45n 5n)"
+    assert "* clock, falling at 2.5 ns + 5 ns k" in lines
+    assert "* data, changing in the middle of the low phase" in lines
+
+    # D changes in the middle of the opaque phase, a quarter period from each GATE edge
+    for change in power.d_changes(activity):
+        assert source_level(clock, change) == 0
+        assert (change - power.FIRST_EDGE) % power.PERIOD == pytest.approx(power.PERIOD / 4)
+
+    # Q is read just before each opening edge, and holds the D of the closing edge before it
+    label = power.flop_label(LATCH, activity)
+    for k in power.measured_edges():
+        at = power.edge_time(k) + power.PERIOD / 2 - power.SAMPLE_LEAD
+        assert f".meas tran q_{label}_edge{k} find v(q_{label}) at={at:.6g}n" in lines
+        assert source_level(clock, at) == 0 and source_level(clock, at + power.SAMPLE_LEAD + 0.03)
+    samples = ideal_samples(text, LATCH, activity)
+    wanted = [power.d_at_edge(activity, k) for k in power.measured_edges()]
+    print(f"  {activity.tag}: ideal latch {samples}")
+    assert samples == wanted
+    assert power.missed([level * VDD for level in samples], activity, VDD) == 0
+
+
+@pytest.mark.parametrize("activity", [a for a in ACTIVITIES if a.activity], ids=lambda a: a.tag)
+def test_latch_on_a_swapped_clock_misses(activity):
+    # the same latch clocked on the other phase would pass D as it changes,
+    # and the samples just before its opening edge would miss
+    text = power.deck(LATCH, activities=(activity,))
+    samples = ideal_samples(text, LATCH, activity, swapped=True)
+    misses = power.missed([level * VDD for level in samples], activity, VDD)
+    print(f"  {activity.tag}: {misses} misses of {power.MEASURED}")
+    assert misses > 0
+
+
+@pytest.mark.parametrize("cell", [ONE[0], RESETFF, kit_cell(power.KIT_FLOP)], ids=lambda c: c.short)
+@pytest.mark.parametrize("activity", ACTIVITIES, ids=lambda a: a.tag)
+def test_flop_deck_keeps_its_clock_and_samples(cell, activity):
+    text = power.deck(cell, activities=(activity,))
+    lines = text.splitlines()
+    assert "Vclk clk 0 PULSE(0 {vdd} 2.475n 0.05n 0.05n 2.45n 5n)" in lines
+    assert "* clock, rising at 2.5 ns + 5 ns k" in lines
+    assert "* data, changing in the middle of the high phase" in lines
+    assert lines[0] == f"Power of {cell.name} at 200 MHz over activity, each flop with its own VDD"
+    label = power.flop_label(cell, activity)
+    for k in power.measured_edges():
+        at = power.edge_time(k + 1) - power.SAMPLE_LEAD
+        assert f".meas tran q_{label}_edge{k} find v(q_{label}) at={at:.6g}n" in lines
+    samples = ideal_samples(text, cell, activity)
+    assert samples == [power.d_at_edge(activity, k) for k in power.measured_edges()]
 
 
 def test_window_is_whole_cycles_from_mid_low_phase():
@@ -381,41 +499,48 @@ def test_sample_count_must_match():
         power.missed([0.0] * (power.MEASURED - 1), BY_TAG["idle0"], VDD)
 
 
-# worst and least picks over two gated cells, each way round and in each run order
+# worst and least picks over two gated cells, each way round and in each run order,
+# with another flop, the gated latch or the reset flop beside dotgen_ncdff_1
+@pytest.mark.parametrize("other", OTHERS)
 @pytest.mark.parametrize("order", ORDERS)
-@pytest.mark.parametrize("worse, better", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
+@pytest.mark.parametrize("other_worse", [False, True], ids=["ncdff_1_worse", "other_worse"])
 @pytest.mark.parametrize("tag", ["idle0", "idle1"])
-def test_idle_vdd_charge_takes_the_worst(worse, better, tag, order):
-    runs = two_runs()
+def test_idle_vdd_charge_takes_the_worst(other, other_worse, tag, order):
+    worse, better = (other, "ncdff_1") if other_worse else ("ncdff_1", other)
+    runs = two_runs(other)
     runs[f"dotgen_{worse}"][f"vdd_charge_{worse}_{tag}"] = 1.5
     runs[f"dotgen_{better}"][f"vdd_charge_{better}_idle0"] = 1.2
     runs[f"dotgen_{better}"][f"vdd_charge_{better}_idle1"] = 1.2
-    assert power.summarise(merged(runs, order), TWO)["idle_vdd_charge_fc"] == 1.5
+    assert power.summarise(merged(runs, order), two_cells(other))["idle_vdd_charge_fc"] == 1.5
 
 
+@pytest.mark.parametrize("other", OTHERS)
 @pytest.mark.parametrize("order", ORDERS)
-@pytest.mark.parametrize("worse, better", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
+@pytest.mark.parametrize("other_worse", [False, True], ids=["ncdff_1_worse", "other_worse"])
 @pytest.mark.parametrize("tag", ["idle0", "idle1"])
-def test_idle_charge_ratio_takes_the_worst(worse, better, tag, order):
-    runs = two_runs()
+def test_idle_charge_ratio_takes_the_worst(other, other_worse, tag, order):
+    worse, better = (other, "ncdff_1") if other_worse else ("ncdff_1", other)
+    runs = two_runs(other)
     runs[f"dotgen_{worse}"][f"clk_pin_charge_{worse}_{tag}"] += 10.0
     runs[f"dotgen_{better}"][f"clk_pin_charge_{better}_{tag}"] += 5.0
     figures = merged(runs, order)
-    out = power.summarise(figures, TWO)
+    out = power.summarise(figures, two_cells(other))
     expected = charge(figures, f"{worse}_{tag}") / charge(figures, f"dfrbp_1_{tag}")
     print(f"  {worse} at {tag}: {out['idle_charge_ratio']:.4g}")
     assert out["idle_charge_ratio"] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("other", OTHERS)
 @pytest.mark.parametrize("order", ORDERS)
-@pytest.mark.parametrize("worse, better", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
+@pytest.mark.parametrize("other_worse", [False, True], ids=["ncdff_1_worse", "other_worse"])
 @pytest.mark.parametrize("tag", ["idle0", "idle1", "full"])
-def test_peak_current_ratio_takes_the_worst(worse, better, tag, order):
-    runs = two_runs()
+def test_peak_current_ratio_takes_the_worst(other, other_worse, tag, order):
+    worse, better = (other, "ncdff_1") if other_worse else ("ncdff_1", other)
+    runs = two_runs(other)
     reference = runs["sg13g2_dfrbp_1"][f"peak_current_dfrbp_1_{tag}"]
     runs[f"dotgen_{worse}"][f"peak_current_{worse}_{tag}"] = 0.95 * reference
     runs[f"dotgen_{better}"][f"peak_current_{better}_{tag}"] = 0.90 * reference
-    out = power.summarise(merged(runs, order), TWO)
+    out = power.summarise(merged(runs, order), two_cells(other))
     assert out["peak_current_ratio"] == pytest.approx(0.95)
 
 
@@ -425,17 +550,42 @@ def test_peak_at_other_activities_is_not_judged():
     assert power.summarise(figures, ONE)["peak_current_ratio"] < 1
 
 
+@pytest.mark.parametrize("other", OTHERS)
 @pytest.mark.parametrize("order", ORDERS)
-@pytest.mark.parametrize("earlier, later", [("ncdff_1", "ncdff_2"), ("ncdff_2", "ncdff_1")])
-def test_alpha_lim_takes_the_least(earlier, later, order):
-    runs = two_runs()
+@pytest.mark.parametrize("other_earlier", [False, True], ids=["ncdff_1_earlier", "other_earlier"])
+def test_alpha_lim_takes_the_least(other, other_earlier, order):
+    earlier, later = (other, "ncdff_1") if other_earlier else ("ncdff_1", other)
+    runs = two_runs(other)
     for tag in power.TOGGLING:
         runs[f"dotgen_{earlier}"][f"vdd_charge_{earlier}_{tag}"] *= 1.5
-    out = power.summarise(merged(runs, order), TWO)
+    out = power.summarise(merged(runs, order), two_cells(other))
     print(f"  {earlier}: {out[f'alpha_lim_{earlier}_dfrbp_1']:.4g}, "
           f"{later}: {out[f'alpha_lim_{later}_dfrbp_1']:.4g}")
     assert out[f"alpha_lim_{earlier}_dfrbp_1"] < out[f"alpha_lim_{later}_dfrbp_1"]
     assert out["alpha_lim"] == out[f"alpha_lim_{earlier}_dfrbp_1"]
+
+
+@pytest.mark.parametrize("other", ["gdlhq_1", "ncdffr_1"])
+@pytest.mark.parametrize("tag", [activity.tag for activity in ACTIVITIES])
+def test_missed_capture_of_the_latch_or_reset_flop_counts(other, tag):
+    runs = two_runs(other)
+    name = f"q_{other}_{tag}_edge{power.SETTLE + 5}"
+    runs[f"dotgen_{other}"][name] = VDD / 2
+    out = power.summarise(power.merge(runs), two_cells(other))
+    print(f"  {name} at VDD/2: missed_captures = {out['missed_captures']}")
+    assert out["missed_captures"] == 1 and out[f"missed_captures_{other}"] == 1
+
+
+@pytest.mark.parametrize("other", ["gdlhq_1", "ncdffr_1"])
+def test_latch_and_reset_flop_enter_the_gated_rows(other):
+    runs = two_runs(other)
+    out = power.summarise(power.merge(runs), two_cells(other))
+    for reference in ("dfrbp_1", "dfrbpq_1"):
+        assert f"alpha_lim_{other}_{reference}" in out
+        assert f"idle_charge_ratio_{other}_{reference}_idle1" in out
+        assert f"peak_current_ratio_{other}_{reference}_full" in out
+    assert out[f"charge_fc_{other}_full"] == out["charge_fc_ncdff_1_full"]
+    assert out[f"missed_captures_{other}"] == 0
 
 
 def test_no_gated_cell_fails():
@@ -497,6 +647,18 @@ def test_clk_pin_hand():
     expected = 0.3 * 0.13 * 12.0 + 0.45 * 0.13 * 8.0 + 0.2 * VDD
     print(f"  {hand:.4g} fC against {expected:.4g} fC")
     assert hand == pytest.approx(expected)
+
+
+def test_clk_pin_hand_of_a_latch_is_on_gate():
+    figures = {"gate_charge_area_nmos": 12.0, "gate_charge_area_pmos": 8.0}
+    hand = power.clk_pin_hand(CASES / "clk_load.spice", LATCH, figures, VDD)
+    expected = 0.6 * 0.13 * 12.0 + 0.45 * 0.13 * 8.0 + 0.1 * VDD
+    print(f"  {hand:.4g} fC against {expected:.4g} fC")
+    assert hand == pytest.approx(expected)
+    # a latch whose clock pin is CLK in the netlist has no gate on GATE
+    renamed = StudyCell("dotgen_gdlhq_2", "latch_high", False, True, LATCH.ports)
+    with pytest.raises(StudyError, match="no transistor gate on GATE"):
+        power.clk_pin_hand(CASES / "clk_load.spice", renamed, figures, VDD)
 
 
 @pytest.mark.parametrize("cell, words", [("dotgen_ncdff_2", "length"),

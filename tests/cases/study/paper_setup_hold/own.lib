@@ -1,5 +1,6 @@
-/* Made-up constraint tables of two drawn flops for the paper_setup_hold
-   post, with the D slew on index_1. */
+/* Made-up constraint tables of two drawn flops and a drawn latch for the
+   paper_setup_hold post, with the D slew on index_1. The latch's setup and
+   hold are to the fall of GATE, its closing edge. */
 library (nokit_typ) {
   capacitive_load_unit (1,pf);
   leakage_power_unit : "1pW";
@@ -68,6 +69,34 @@ library (nokit_typ) {
         }
         fall_constraint (constraint_2x2) {
           values ("0.04, 0.1", "-0.02, 0.06");
+        }
+      }
+    }
+  }
+  cell (dotgen_testlatch_1) {
+    pin (GATE) {
+      direction : input;
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (constraint_2x2) {
+          values ("0.1, 0.12", "0.14, 0.18");
+        }
+        fall_constraint (constraint_2x2) {
+          values ("0.17, 0.19", "0.21, 0.25");
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (constraint_2x2) {
+          values ("-0.08, -0.07", "-0.1, -0.09");
+        }
+        fall_constraint (constraint_2x2) {
+          values ("-0.14, -0.13", "-0.16, -0.15");
         }
       }
     }
