@@ -1,8 +1,8 @@
 Liberty characterisation runs of one cell
 * Template: dotgen.characterise fills each {key}, with key one of models,
 * section, netlist, temp, vdd, maxstep, stop, instances, save and wave. Each
-* instance has its own supply, CLK and D ramps and Q load, so that its supply
-* and pin currents can be read apart.
+* instance has its own supply, clock or gate ramp, D ramp, RESET_B ramp for a
+* reset cell, and Q load, so that its supply and pin currents can be read apart.
 
 * models
 .lib {models} {section}

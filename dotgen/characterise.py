@@ -10,7 +10,7 @@ import threading
 import time
 from bisect import bisect_left
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from typing import NamedTuple
 from pathlib import Path
 
@@ -18,10 +18,10 @@ from dotgen import ROOT, ngspice
 from dotgen.access import AccessError, read_layout
 from dotgen.bench import CORNERS, fill, prepare_netlist
 from dotgen.circuits import function
+from dotgen.circuits.function import RESET
 from dotgen.ngspice import MODEL_FILE, BenchError, kit_root, say
 from dotgen.liberty import (CONSTRAINT_SLEWS, DELAY_LOADS, DELAY_SLEWS, FILE_NAMES, PULSE_SLEWS,
-                            SLEW_LOWER, SLEW_UPPER, WHEN_WAKE, WHEN_EQUAL_HIGH,
-                            WHEN_EQUAL_LOW, D_WHENS, FlopFigures, library)
+                            SLEW_LOWER, SLEW_UPPER, FlopFigures, library, power_states)
 from dotgen.waves import crossing, read_waves, value_at
 
 DECK = "benches/characterise.sp"
@@ -113,6 +113,7 @@ class Instance:
     clk: Signal
     data: Signal
     load: float = 0.0  # pF
+    reset: Signal = None  # RESET_B of a reset cell; held high when None
 
 
 # run context
@@ -129,6 +130,18 @@ class Context:
     flop_ns: float = 0.0
     runs: int = 0
     lock: threading.Lock = field(default_factory=threading.Lock)
+    function: object = None  # pins and function of the cell (dotgen.circuits.function)
+
+    def __post_init__(self):
+        if self.function is None:
+            raise CharacteriseError(f"{self.cell}: no pin and function description")
+        if list(self.ports) != list(self.function.ports):
+            raise CharacteriseError(f"{self.cell}: ports {' '.join(self.ports)} are not those of "
+                                    f"its description, {' '.join(self.function.ports)}")
+
+    @property
+    def latch(self):
+        return self.function.kind == "latch"
 
     @property
     def vdd(self):
@@ -144,23 +157,33 @@ class Context:
             self.runs += 1
 
 
-def instance_lines(cell, ports, instance, vdd):
+def instance_lines(cell, function, instance, vdd):
+    """Sources, instance and load of one instance; the clock or gate pin is
+    driven by the net ck, D by d and RESET_B by rb."""
     name = instance.name
-    nets = {"CLK": f"ck_{name}", "D": f"d_{name}", "Q": f"q_{name}",
-            "VDD": f"vdd_{name}", "VSS": "0"}
+    nets = {function.clock: f"ck_{name}", function.data: f"d_{name}",
+            function.output: f"q_{name}", RESET: f"rb_{name}", "VDD": f"vdd_{name}", "VSS": "0"}
     lines = [f"Vdd_{name} vdd_{name} 0 {vdd:.2f}",
              f"Vck_{name} ck_{name} 0 PWL({instance.clk.pwl(vdd)})",
-             f"Vd_{name} d_{name} 0 PWL({instance.data.pwl(vdd)})",
-             f"X{name} {' '.join(nets[p] for p in ports)} {cell}"]
+             f"Vd_{name} d_{name} 0 PWL({instance.data.pwl(vdd)})"]
+    if function.reset:
+        reset = instance.reset or Signal(1)
+        lines.append(f"Vrb_{name} rb_{name} 0 PWL({reset.pwl(vdd)})")
+    elif instance.reset is not None:
+        raise CharacteriseError(f"{cell} has no {RESET} for instance {name} to drive")
+    lines.append(f"X{name} {' '.join(nets[p] for p in function.ports)} {cell}")
     if instance.load > 0:
         lines.append(f"Cq_{name} q_{name} 0 {instance.load * 1e3:g}f")
     return lines
 
 
-def columns(instance):
+def columns(instance, function):
     name = instance.name
-    return [f"v(ck_{name})", f"v(d_{name})", f"v(q_{name})",
-            f"i(vdd_{name})", f"i(vck_{name})", f"i(vd_{name})"]
+    found = [f"v(ck_{name})", f"v(d_{name})", f"v(q_{name})",
+             f"i(vdd_{name})", f"i(vck_{name})", f"i(vd_{name})"]
+    if function.reset:
+        found += [f"v(rb_{name})", f"i(vrb_{name})"]
+    return found
 
 
 # waveforms
@@ -175,20 +198,22 @@ class Waves:
         self.time = [t * 1e9 for t in self.data["time"]]
 
     def column(self, name):
+        if name not in self.data:
+            raise CharacteriseError(f"no column {name} in the run")
         return self.data[name]
 
     def at(self, name, t):
         try:
-            return value_at(self.time, self.data[name], t)
+            return value_at(self.time, self.column(name), t)
         except BenchError:
             raise CharacteriseError(f"time {t:.3f} ns outside the run") from None
 
     def crossing(self, name, level, direction, start, stop):
         """First time in [start, stop] at which the column crosses level."""
-        return crossing(self.time, self.data[name], level, direction, start, stop)
+        return crossing(self.time, self.column(name), level, direction, start, stop)
 
     def extremes(self, name, start, stop):
-        times, values = self.time, self.data[name]
+        times, values = self.time, self.column(name)
         inside = [values[k] for k in range(bisect_left(times, start), len(times))
                   if times[k] <= stop]
         inside += [self.at(name, start), self.at(name, stop)]
@@ -196,7 +221,7 @@ class Waves:
 
     def charge(self, name, start, stop):
         """Integral of a current column over [start, stop], in fC (ns times A gives nC)."""
-        times, values = self.time, self.data[name]
+        times, values = self.time, self.column(name)
         points = [(start, self.at(name, start))]
         points += [(times[k], values[k]) for k in range(bisect_left(times, start), len(times))
                    if start < times[k] < stop]
@@ -216,8 +241,8 @@ def simulate(context, label, instances, stop, step, counted=True):
     step = context.max_step or step
     lines = []
     for instance in instances:
-        lines += instance_lines(context.cell, context.ports, instance, context.vdd)
-    names = [name for instance in instances for name in columns(instance)]
+        lines += instance_lines(context.cell, context.function, instance, context.vdd)
+    names = [name for instance in instances for name in columns(instance, context.function)]
     corner = CORNERS[context.corner]
     deck = fill((ROOT / DECK).read_text(), {
         "models": context.kit / MODEL_FILE, "section": corner.section,
@@ -236,17 +261,27 @@ def simulate(context, label, instances, stop, step, counted=True):
 
 
 # trials
+RESET_KINDS = ("recovery", "removal", "reset_pulse")
+
+
 @dataclass(frozen=True)
 class Trial:
     """One prep edge A and one trial edge B of a search, for one instance."""
-    kind: str  # setup, hold, pulse_high, pulse_low
+    kind: str  # setup, hold, pulse_high, pulse_low, recovery, removal, reset_pulse
     state: str  # "wake" (Q differs from the captured value) or "sleep" (Q equals it)
-    direction: str  # of the D change that the constraint is named after
-    offset: float  # ns: setup, hold or pulse width
+    direction: str  # of the D or RESET_B change that the constraint is named after
+    offset: float  # ns: setup, hold, recovery, removal or pulse width
+    level: int = 0  # of the clock during a RESET_B pulse
 
 
 def captured(kind, direction):
-    """Value that the trial edge must store."""
+    """Value that the trial edge must store. A release of RESET_B before the
+    edge must let it store D, which is held high; a release after it, or a
+    RESET_B pulse, must leave Q cleared."""
+    if kind == "recovery":
+        return 1
+    if kind in ("removal", "reset_pulse"):
+        return 0
     if kind == "hold":
         return 0 if direction == "rise" else 1
     return 1 if direction == "rise" else 0
@@ -257,41 +292,65 @@ class Geometry:
     """Slot of one trial: a prep edge, then the trial edge one period later.
     A change of D that sets up the trial comes early in the prep edge's high
     phase, and D goes back to the next slot's prep value early in the trial
-    edge's high phase, so that each edge has most of a period of setup."""
+    edge's high phase, so that each edge has most of a period of setup.
+
+    A latch's edges are the closing edges of its gate, which opens half a
+    period after each, and D moves within the open half for setup and hold."""
     period: float
     data_ramp: float
     clock_ramp: float
     margin: float
+    latch: bool = False
 
     @property
     def early(self):
         """Time of the early change after an edge, 50% to 50%."""
         return self.margin + self.clock_ramp / 2 + self.data_ramp / 2
 
+    @property
+    def clear_time(self):
+        """Least time that RESET_B is low in a recovery or removal trial, 50%
+        to 50%, so that the reset clears Q before it is released."""
+        return self.margin + self.data_ramp
+
     def limits(self, kind):
         """Least and greatest offset that the slot can hold, ns."""
         p, rd, rc, m = self.period, self.data_ramp, self.clock_ramp, self.margin
         reach = p - self.early - rd - GAP
-        if kind == "setup":
+        if self.latch and kind in ("setup", "hold"):
+            # D changes within the open half and clear of both gate ramps
+            half = p / 2 - rc / 2 - rd / 2 - GAP
+            return -half, half
+        if kind in ("recovery", "removal"):
+            # RESET_B stays low for at least the clear time after its early fall
+            reach -= self.clear_time
+        if kind in ("setup", "recovery"):
             return -(p / 2 - rd - rc / 2 - GAP), reach
-        if kind == "hold":
+        if kind in ("hold", "removal"):
             return -reach, p / 2 - rd - rc / 2 - GAP
         if kind == "pulse_high":
             return rc + 0.005, p / 2
+        if kind == "reset_pulse":
+            return rd + 0.005, p / 2
         return rc + 0.005, min(p / 2, p - self.early - rd / 2 - rc / 2 - GAP)
 
 
-def geometry(corner, data_slew, clock_slew):
+def geometry(corner, data_slew, clock_slew, latch=False, reset=False):
     data_ramp, clock_ramp = full_ramp(data_slew), full_ramp(clock_slew)
     margin = MARGIN[corner]
     period = REACH[corner] + margin + clock_ramp / 2 + 1.5 * data_ramp + GAP
     period = max(period, 2 * (clock_ramp + HIGH_PHASE[corner]))
-    return Geometry(period, data_ramp, clock_ramp, margin)
+    if latch:
+        # the early change of D ends within the closed half
+        period = max(period, 2 * (margin + clock_ramp + data_ramp + 2 * GAP))
+    if reset:
+        period += margin + data_ramp
+    return Geometry(period, data_ramp, clock_ramp, margin, latch)
 
 
-def place_trial(trial, shape, clk, data, prep_edge, restore_level):
-    """Add the ramps of one trial to clk and data from prep_edge on; return
-    (trial edge, captured value)."""
+def place_trial(trial, shape, clk, data, prep_edge, restore_level, reset=None):
+    """Add the ramps of one trial to clk, data and reset from prep_edge on;
+    return (trial edge, captured value)."""
     p, rd, rc = shape.period, shape.data_ramp, shape.clock_ramp
     low, high = shape.limits(trial.kind)
     if not low - 1e-9 <= trial.offset <= high + 1e-9:
@@ -311,26 +370,33 @@ def place_trial(trial, shape, clk, data, prep_edge, restore_level):
     # the prep edge stores the opposite of the value when waking, else the value
     if level != prep_level(trial):
         raise CharacteriseError("the slot does not start at its prep value")
+    if trial.kind in RESET_KINDS:
+        if reset is None:
+            raise CharacteriseError(f"a {trial.kind} trial needs a {RESET} signal")
+        return place_reset(trial, shape, clk, reset, a), value
+    if shape.latch and trial.kind in ("setup", "hold"):
+        return place_latch(trial, shape, clk, move, a, restore_level), value
     clk.to(a, 1, rc)
     clk.to(b - trial.offset if trial.kind == "pulse_low" else a + p / 2, 0, rc)
     clk.to(b, 1, rc)
     fall = b + (trial.offset if trial.kind == "pulse_high" else p / 2)
     clk.to(fall, 0, rc)
 
-    # data around the trial edge
+    # data around the trial edge; a latch's D moves while it is closed
     after = b + shape.early
+    early = a + shape.early + (p / 2 if shape.latch else 0)
     if trial.kind == "setup":
         if not wake:
-            move(a + shape.early, 1 - value)
+            move(early, 1 - value)
         move(b - trial.offset, value)
         after = max(after, b - trial.offset + rd + GAP)
     elif trial.kind == "hold":
         if wake:
-            move(a + shape.early, value)
+            move(early, value)
         move(b + trial.offset, 1 - value)
         after = max(after, b + trial.offset + rd + GAP)
     else:
-        move(a + shape.early, value)
+        move(early, value)
         if trial.kind == "pulse_high":
             after = max(after, fall + rc / 2 + rd / 2 + GAP)
 
@@ -340,7 +406,59 @@ def place_trial(trial, shape, clk, data, prep_edge, restore_level):
     return b, value
 
 
+def place_latch(trial, shape, gate, move, a, restore_level):
+    """Setup or hold of a latch: the gate closes at a, opens half a period
+    later and closes again at the trial edge b; D moves as for a flop."""
+    p, rd, rc = shape.period, shape.data_ramp, shape.clock_ramp
+    b = a + p
+    value = captured(trial.kind, trial.direction)
+    wake = trial.state == "wake"
+    for edge in (a, b):
+        gate.to(edge, 0, rc)
+        gate.to(edge + p / 2, 1, rc)
+    after = b + shape.early
+    if trial.kind == "setup":
+        if not wake:
+            move(a + shape.early, 1 - value)
+        move(b - trial.offset, value)
+        after = max(after, b - trial.offset + rd + GAP)
+    else:
+        if wake:
+            move(a + shape.early, value)
+        move(b + trial.offset, 1 - value)
+        after = max(after, b + trial.offset + rd + GAP)
+    if restore_level is not None:
+        move(after, restore_level)
+    return b
+
+
+def place_reset(trial, shape, clk, reset, a):
+    """Recovery, removal or a RESET_B pulse, with D held high. For recovery
+    and removal the prep edge stores 1, RESET_B clears Q early in its high
+    phase and rises at the offset before or after the trial edge. For a
+    pulse, the prep edge stores 1 and RESET_B falls at the trial edge for
+    the offset, with the clock low or high over it."""
+    p, rr, rc = shape.period, shape.data_ramp, shape.clock_ramp
+    b = a + p
+    if trial.kind == "reset_pulse":
+        clk.to(a, 1, rc)
+        clk.to(b + p / 2 + rr / 2 + rc / 2 + GAP if trial.level else a + p / 2, 0, rc)
+        reset.to(b, 0, rr)
+        reset.to(b + trial.offset, 1, rr)
+        return b
+    clk.to(a, 1, rc)
+    clk.to(a + p / 2, 0, rc)
+    clk.to(b, 1, rc)
+    clk.to(b + p / 2, 0, rc)
+    reset.to(a + shape.early, 0, rr)
+    reset.to(b - trial.offset if trial.kind == "recovery" else b + trial.offset, 1, rr)
+    return b
+
+
 def prep_level(trial):
+    """Level of D at the prep edge; D stays high in a reset trial."""
+    if trial.kind in RESET_KINDS:
+        return 1
     value = captured(trial.kind, trial.direction)
     return 1 - value if trial.state == "wake" else value
 
@@ -349,13 +467,16 @@ def build_instances(name, trials, shape):
     """One instance running trials in successive slots; returns the instance and
     the (trial edge, value) of each slot."""
     first = prep_level(trials[0])
-    clk, data = Signal(0), Signal(first)
+    gate_first = shape.latch and trials[0].kind in ("setup", "hold")
+    clk, data = Signal(1 if gate_first else 0), Signal(first)
+    reset = Signal(1) if any(t.kind in RESET_KINDS for t in trials) else None
     edges = []
     start = START + shape.clock_ramp
     for k, trial in enumerate(trials):
         following = prep_level(trials[k + 1]) if k + 1 < len(trials) else None
-        edges.append(place_trial(trial, shape, clk, data, start + 2 * k * shape.period, following))
-    return Instance(name, clk, data, 0.0), edges
+        edges.append(place_trial(trial, shape, clk, data, start + 2 * k * shape.period,
+                                 following, reset))
+    return Instance(name, clk, data, 0.0, reset), edges
 
 
 @dataclass(frozen=True)
@@ -386,6 +507,48 @@ def judge(waves, name, edge, value, wake, period, vdd, reference=None):
     if reference is not None and delay > (1 + PUSH_OUT) * reference:
         return Outcome(False, delay)
     return Outcome(True, delay)
+
+
+def judge_latch(waves, name, trial, edge, shape, vdd, reference=None):
+    """Did the latch hold the value at its closing edge? Setup passes when Q
+    ends at the value and its last move there came within PUSH_OUT of the
+    reference D-to-Q delay; hold passes when Q stays within the rail band of
+    the value from the D change, or the closing edge if earlier, until the
+    gate opens again."""
+    q = f"v(q_{name})"
+    band = RAIL_TOLERANCE * vdd
+    value = captured(trial.kind, trial.direction)
+    prep = prep_level(trial) * vdd
+    before = waves.at(q, edge - shape.period - 0.01)
+    if abs(before - prep) > band:
+        raise CharacteriseError(f"{name}: Q was {before:.3f} V at the prep edge at "
+                                f"{edge - shape.period:.3f} ns, D should have left {prep:.2f} V")
+    end = edge + shape.period / 2 - shape.clock_ramp / 2 - 0.05
+    rail = value * vdd
+    if abs(waves.at(q, end) - rail) > band:
+        return Outcome(False, math.nan)
+    if trial.kind == "hold":
+        start = edge + min(trial.offset, 0.0) - shape.data_ramp / 2
+        low, high = waves.extremes(q, start, end)
+        return Outcome(max(abs(low - rail), abs(high - rail)) <= band, math.nan)
+    change = edge - trial.offset
+    crossing = waves.crossing(q, vdd / 2, "rise" if value else "fall",
+                              change - shape.data_ramp / 2, end)
+    if crossing is None:
+        # Q never left the value's side, which only a D pulse in the open half allows
+        return Outcome(trial.state == "sleep", math.nan)
+    delay = crossing - change
+    if reference is not None and math.isfinite(reference) and delay > (1 + PUSH_OUT) * reference:
+        return Outcome(False, delay)
+    return Outcome(True, delay)
+
+
+def judge_trial(waves, name, trial, edge, value, shape, vdd, reference=None):
+    """Judge one slot by its kind: a latch's setup and hold by its closing
+    edge, everything else by the trial edge."""
+    if shape.latch and trial.kind in ("setup", "hold"):
+        return judge_latch(waves, name, trial, edge, shape, vdd, reference)
+    return judge(waves, name, edge, value, trial.state == "wake", shape.period, vdd, reference)
 
 
 def sweep_offsets(low, high, points=SWEEP_POINTS, scale=SWEEP_SCALE):
@@ -442,26 +605,25 @@ def run_searches(context, label, searches, sweep=True):
         for k, search in enumerate(searches):
             low, high = search.shape.limits(search.trial.kind)
             offsets = sweep_offsets(low, high)
-            trials = [Trial(search.trial.kind, search.trial.state, search.trial.direction, o)
-                      for o in offsets]
+            trials = [replace(search.trial, offset=o) for o in offsets]
             instance, edges = build_instances(f"s{k}", trials, search.shape)
             instances.append(instance)
-            plan.append((offsets, edges))
+            plan.append((trials, edges))
         stop = max(edges[-1][0] + s.shape.period for (_, edges), s in zip(plan, searches))
         waves = simulate(context, f"{label}_sweep", instances, stop, SEARCH_STEP)
-        for k, (search, (offsets, edges)) in enumerate(zip(searches, plan)):
-            wake = search.trial.state == "wake"
+        for k, (search, (trials, edges)) in enumerate(zip(searches, plan)):
             results = []
-            for offset, (edge, value) in zip(offsets, edges):
+            for trial, (edge, value) in zip(trials, edges):
+                offset = trial.offset
                 reference = search.reference if results else None
-                outcome = judge(waves, f"s{k}", edge, value, wake, search.shape.period, vdd,
-                                reference)
+                outcome = judge_trial(waves, f"s{k}", trial, edge, value, search.shape, vdd,
+                                      reference)
                 if not results:
                     search.reference = outcome.clock_to_q
                 results.append((offset, outcome))
             passed, failed = bracket(results)
             if failed is None:
-                if search.trial.kind.startswith("pulse"):
+                if "pulse" in search.trial.kind:
                     search.passed, search.done = passed, True
                     continue
                 raise CharacteriseError(f"{label}: the search never brackets: every offset "
@@ -476,16 +638,16 @@ def run_searches(context, label, searches, sweep=True):
         instances, plan = [], []
         for k, search in enumerate(open_searches):
             middle = (search.passed + search.failed) / 2
-            trial = Trial(search.trial.kind, search.trial.state, search.trial.direction, middle)
+            trial = replace(search.trial, offset=middle)
             instance, edges = build_instances(f"b{k}", [trial], search.shape)
             instances.append(instance)
-            plan.append((middle, edges[0]))
+            plan.append((trial, edges[0]))
         stop = max(edge + s.shape.period for (_, (edge, _)), s in zip(plan, open_searches))
         waves = simulate(context, f"{label}_bisect{step + 1}", instances, stop, SEARCH_STEP)
-        for k, (search, (middle, (edge, value))) in enumerate(zip(open_searches, plan)):
-            wake = search.trial.state == "wake"
-            outcome = judge(waves, f"b{k}", edge, value, wake, search.shape.period, vdd,
-                            search.reference)
+        for k, (search, (trial, (edge, value))) in enumerate(zip(open_searches, plan)):
+            middle = trial.offset
+            outcome = judge_trial(waves, f"b{k}", trial, edge, value, search.shape, vdd,
+                                  search.reference)
             if outcome.passed:
                 search.passed = middle
             else:
@@ -508,26 +670,27 @@ def check_states(context, label, searches, state):
     for k, search in enumerate(searches):
         low, high = search.shape.limits(search.trial.kind)
         offset = min(max(search.passed, low), high)
-        trials = [Trial(search.trial.kind, state, search.trial.direction, offset)]
+        trials = [replace(search.trial, state=state, offset=offset)]
         if wake:
-            trials.insert(0, Trial(search.trial.kind, state, search.trial.direction, high))
+            trials.insert(0, replace(search.trial, state=state, offset=high))
         instance, edges = build_instances(f"v{k}", trials, search.shape)
         instances.append(instance)
-        plan.append(edges)
-    stop = max(edges[-1][0] + s.shape.period for edges, s in zip(plan, searches))
+        plan.append((trials, edges))
+    stop = max(edges[-1][0] + s.shape.period for (_, edges), s in zip(plan, searches))
     waves = simulate(context, f"{label}_{state}_try", instances, stop, SEARCH_STEP)
     again = []
-    for k, (search, edges) in enumerate(zip(searches, plan)):
+    for k, (search, (trials, edges)) in enumerate(zip(searches, plan)):
         reference = None
         if wake:
-            first = judge(waves, f"v{k}", *edges[0], True, search.shape.period, vdd)
+            first = judge_trial(waves, f"v{k}", trials[0], *edges[0], search.shape, vdd)
             if not first.passed:
                 raise CharacteriseError(f"{label}: the safest offset fails at {search.key}")
             reference = first.clock_to_q
-        outcome = judge(waves, f"v{k}", *edges[-1], wake, search.shape.period, vdd, reference)
+        outcome = judge_trial(waves, f"v{k}", trials[-1], *edges[-1], search.shape, vdd,
+                              reference)
         if not outcome.passed:
-            again.append(Search(search.key, Trial(search.trial.kind, state,
-                                                  search.trial.direction, 0.0), search.shape))
+            again.append(Search(search.key, replace(search.trial, state=state, offset=0.0),
+                                search.shape))
     return again
 
 
@@ -542,16 +705,24 @@ def slew_groups():
 
 
 def constraint_group(context, kind, pairs):
-    """Setup or hold at some slew pairs, both D edges, worse of both gating states."""
+    """Setup or hold at some slew pairs, both D edges, worse of both gating
+    states; or recovery or removal of a rising RESET_B. A reset holds Q at 0
+    and D is high, so a release meets the gating in one state only: awake
+    when the edge must store D (recovery), and Q kept when it must not
+    (removal). With D low there is nothing to store, so no second state."""
+    reset = kind in RESET_KINDS
+    directions = ("rise",) if reset else ("rise", "fall")
+    first = "sleep" if kind == "removal" else "wake"
     searches = []
     for i, j in pairs:
-        shape = geometry(context.corner, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j])
-        for direction in ("rise", "fall"):
-            searches.append(Search((i, j, direction), Trial(kind, "wake", direction, 0.0), shape))
+        shape = geometry(context.corner, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j], context.latch,
+                         reset)
+        for direction in directions:
+            searches.append(Search((i, j, direction), Trial(kind, first, direction, 0.0), shape))
     label = f"{kind}{max(max(pair) for pair in pairs)}"
     say(f"{context.cell} {context.corner}: {label}, {len(searches)} searches")
     run_searches(context, label, searches)
-    again = check_states(context, label, searches, "sleep")
+    again = [] if reset else check_states(context, label, searches, "sleep")
     if again:
         say(f"{context.cell} {context.corner}: {label}, {len(again)} searches again "
             f"from the other gating state")
@@ -562,37 +733,47 @@ def constraint_group(context, kind, pairs):
     return result
 
 
-def constraint_tables(results):
-    """Rise and fall tables [D slew][CLK slew] from the merged group results."""
+def constraint_tables(results, directions=("rise", "fall")):
+    """Tables [constrained pin slew][clock slew] of each direction from the
+    merged group results."""
     merged = {}
     for result in results:
         merged.update(result)
     size = range(len(CONSTRAINT_SLEWS))
     try:
         return {direction: [[merged[(i, j, direction)] for j in size] for i in size]
-                for direction in ("rise", "fall")}
+                for direction in directions}
     except KeyError as missing:
         raise CharacteriseError(f"no constraint at {missing}") from None
 
 
 def pulse_table(context, kind):
-    """Least CLK pulse width at each CLK slew, worse of the two Q directions. The
-    narrowest pulse that still reaches both rails is tried first, and only the
-    slews at which it fails are searched."""
+    """Least pulse width at each slew of the pulsed pin, the worse of two
+    cases: the clock pulse with either Q direction, or a RESET_B pulse with
+    the clock low or high over it. The narrowest pulse that still reaches
+    both rails is tried first, and only the slews at which it fails are
+    searched."""
     searches = []
-    for j, clock_slew in enumerate(PULSE_SLEWS):
-        shape = geometry(context.corner, CONSTRAINT_SLEWS[0], clock_slew)
-        for direction in ("rise", "fall"):
-            low, _ = shape.limits(kind)
-            searches.append(Search((j, direction), Trial(kind, "wake", direction, low), shape,
-                                   passed=low))
+    for j, slew in enumerate(PULSE_SLEWS):
+        if kind == "reset_pulse":
+            shape = geometry(context.corner, slew, CONSTRAINT_SLEWS[0])
+            trials = [Trial(kind, "wake", "fall", 0.0, level) for level in (0, 1)]
+        else:
+            shape = geometry(context.corner, CONSTRAINT_SLEWS[0], slew, context.latch)
+            trials = [Trial(kind, "wake", direction, 0.0) for direction in ("rise", "fall")]
+        low, _ = shape.limits(kind)
+        for trial in trials:
+            key = (j, trial.level if kind == "reset_pulse" else trial.direction)
+            searches.append(Search(key, replace(trial, offset=low), shape, passed=low))
     say(f"{context.cell} {context.corner}: {kind}, {len(searches)} pulses at full ramp")
     failing = check_states(context, kind, searches, "wake")
     if failing:
         run_searches(context, kind, failing)
     values = {s.key: s.passed for s in searches}
     values.update({s.key: s.passed for s in failing})
-    return [worst(kind, values[(j, "rise")], values[(j, "fall")]) for j in range(len(PULSE_SLEWS))]
+    cases = (0, 1) if kind == "reset_pulse" else ("rise", "fall")
+    return [worst(kind, values[(j, cases[0])], values[(j, cases[1])])
+            for j in range(len(PULSE_SLEWS))]
 
 
 # delay, energy and capacitance
@@ -603,7 +784,11 @@ def delay_deck(context, slew_index, part):
     """Figures at one input slew. The heavy deck toggles Q into the two largest
     loads, with a long high phase for their slow edges. The light deck toggles Q
     into the two smallest loads, at a finer step for their fast edges. The power
-    deck holds an idle instance, a wake-up instance and two for D power."""
+    deck holds an idle instance, a wake-up instance and two for D power.
+
+    A latch's D changes while its gate is low, so the toggling instances time
+    its opening edge. It has no wake-up in its open phase, where Q follows D,
+    and its D power is taken with the gate low only."""
     heavy = part == "heavy"
     corner = context.corner
     slew = DELAY_SLEWS[slew_index]
@@ -638,13 +823,14 @@ def delay_deck(context, slew_index, part):
             instances.append(Instance(f"idle{level}", clock(), Signal(level), DELAY_LOADS[1]))
 
         # wake-up in the high phase: D changes just after each edge
-        wake = Signal(0)
-        wake.to(edges[0] + ramp / 2 + MARGIN[corner], 1, fast)
-        wake.to(edges[1] + ramp / 2 + MARGIN[corner], 0, fast)
-        instances.append(Instance("wake", clock(), wake, DELAY_LOADS[1]))
+        if not context.latch:
+            wake = Signal(0)
+            wake.to(edges[0] + ramp / 2 + MARGIN[corner], 1, fast)
+            wake.to(edges[1] + ramp / 2 + MARGIN[corner], 0, fast)
+            instances.append(Instance("wake", clock(), wake, DELAY_LOADS[1]))
 
         # D away from Q and back at this slew, with CLK low or high, after one capture of Q
-        for (clk_level, q_level) in D_WHENS:
+        for (clk_level, q_level) in data_states(context):
             clk = Signal(0)
             clk.to(edges[0], 1, fast)
             if clk_level == 0:
@@ -657,7 +843,112 @@ def delay_deck(context, slew_index, part):
     step = LIGHT_STEP if part == "light" else DELAY_STEP
     waves = simulate(context, f"delay{slew_index}_{part}", instances, stop, step)
     return read_delay_deck(waves, edges, high, ramp, data_times, context.vdd, loads,
-                           part == "power")
+                           part == "power", data_states(context), not context.latch)
+
+
+def data_states(context):
+    """(clock level, Q level) of each D power state: a latch's gate is low."""
+    states = power_states(context.function).data
+    return [key for key in states if not context.latch or key[0] == 0]
+
+
+def edge_figures(waves, name, source, direction, window, vdd, load):
+    """(delay, transition) of Q after a source's 50% crossing in window, and
+    the energy over the window less the load's CV2 on a rise."""
+    low_level, high_level = SLEW_LOWER / 100 * vdd, SLEW_UPPER / 100 * vdd
+    q = f"v(q_{name})"
+    start = waves.crossing(source, vdd / 2, direction[0], *window)
+    middle = waves.crossing(q, vdd / 2, direction[1], *window)
+    if direction[1] == "rise":
+        first = waves.crossing(q, low_level, "rise", *window)
+        last = waves.crossing(q, high_level, "rise", *window)
+    else:
+        first = waves.crossing(q, high_level, "fall", *window)
+        last = waves.crossing(q, low_level, "fall", *window)
+    if None in (start, middle, first, last):
+        raise CharacteriseError(f"Q of {name} did not {direction[1]} after {source} "
+                                f"{direction[0]} near {window[0]:.3f} ns")
+    energy = supply(waves, name, *window, vdd)
+    if direction[1] == "rise":
+        energy = energy._replace(energy=energy.energy - load * vdd * vdd)
+    return middle - start, last - first, energy
+
+
+def data_deck(context, slew_index, part):
+    """D-to-Q arc of a latch held open, at one D slew: D rises and falls into
+    each load, the heavy loads at the delay step and the light ones at the
+    finer step."""
+    heavy = part == "heavy"
+    corner = context.corner
+    ramp = full_ramp(DELAY_SLEWS[slew_index])
+    high = ramp + (SETTLE if heavy else SETTLE_LIGHT)[corner]
+    times = [START + ramp + k * high for k in range(2)]
+    stop = times[-1] + high
+    loads = LOAD_SPLIT if heavy else range(LOAD_SPLIT.start)
+    instances = []
+    for k in loads:
+        # the gate is high from the operating point on, so Q starts at D
+        gate, data = Signal(1), Signal(0)
+        data.to(times[0], 1, ramp)
+        data.to(times[1], 0, ramp)
+        instances.append(Instance(f"a{k}", gate, data, DELAY_LOADS[k]))
+    waves = simulate(context, f"data{slew_index}_{part}", instances, stop,
+                     DELAY_STEP if heavy else LIGHT_STEP)
+    figures = {}
+    for k in loads:
+        for time, direction in zip(times, ("rise", "fall")):
+            window = (time - ramp / 2, time + high - ramp / 2)
+            figures[(k, direction)] = edge_figures(waves, f"a{k}", f"v(d_a{k})",
+                                                   (direction, direction), window,
+                                                   context.vdd, DELAY_LOADS[k])
+    return figures
+
+
+def reset_deck(context, slew_index, part):
+    """RESET_B-to-Q arc at one RESET_B slew: Q is set to 1, then RESET_B falls
+    into each load, with the clock low and high over it, and rises again. The
+    larger delay and the larger transition of the two clock levels are kept.
+    The light part at the fastest slew also gives the RESET_B pin capacitance."""
+    heavy = part == "heavy"
+    corner = context.corner
+    ramp = full_ramp(DELAY_SLEWS[slew_index])
+    fast = full_ramp(DELAY_SLEWS[0])
+    settle = (SETTLE if heavy else SETTLE_LIGHT)[corner]
+    edge = START + fast
+    fall = edge + SETTLE[corner] + ramp / 2
+    rise = fall + ramp + settle
+    stop = rise + ramp / 2 + settle
+    loads = LOAD_SPLIT if heavy else range(LOAD_SPLIT.start)
+    instances = []
+    for k in loads:
+        for level in (0, 1):
+            clk, reset = Signal(0), Signal(1)
+            clk.to(edge, 1, fast)
+            if level == 0:
+                clk.to(edge + SETTLE[corner] / 2, 0, fast)
+            reset.to(fall, 0, ramp)
+            reset.to(rise, 1, ramp)
+            instances.append(Instance(f"r{k}{level}", clk, Signal(1), DELAY_LOADS[k], reset))
+    waves = simulate(context, f"reset{slew_index}_{part}", instances, stop,
+                     DELAY_STEP if heavy else LIGHT_STEP)
+    vdd = context.vdd
+    figures = {}
+    for k in loads:
+        found = []
+        for level in (0, 1):
+            name = f"r{k}{level}"
+            before = waves.at(f"v(q_{name})", fall - ramp / 2 - 0.01)
+            if abs(before - vdd) > RAIL_TOLERANCE * vdd:
+                raise CharacteriseError(f"{name}: Q is {before:.3f} V before RESET_B falls, "
+                                        f"the clock edge should have stored 1")
+            delay, transition, _ = edge_figures(waves, name, f"v(rb_{name})", ("fall", "fall"),
+                                                (fall - ramp / 2, rise - ramp / 2), vdd, 0.0)
+            found.append((delay, transition))
+        figures[k] = tuple(worst("reset arc", found[0][n], found[1][n]) for n in (0, 1))
+    if slew_index == 0 and not heavy:
+        rise_cap, fall_cap = pin_capacitance(waves, "vrb_r10", rise, fall, ramp, vdd)
+        figures["capacitance"] = (rise_cap, fall_cap)
+    return figures
 
 
 def leakage_current(waves, name, start, stop):
@@ -690,7 +981,11 @@ def pin_capacitance(waves, source, rise_time, fall_time, ramp, vdd):
     return rise / vdd * 1e-3, fall / vdd * 1e-3
 
 
-def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power):
+DATA_STATES = [(1, 0), (1, 1), (0, 0), (0, 1)]
+
+
+def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power, states=None,
+                    wake=True):
     figures = {"delay": {}, "power": {}}
     low_level, high_level = SLEW_LOWER / 100 * vdd, SLEW_UPPER / 100 * vdd
 
@@ -728,16 +1023,17 @@ def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power):
     for level in (0, 1):
         figures[f"clk_equal{level}"] = (supply(waves, f"idle{level}", *rise, vdd),
                                         supply(waves, f"idle{level}", *fall, vdd))
-    figures["clk_wake"] = {
-        1: supply(waves, "wake", edges[0] + high - ramp / 2, edges[1] - ramp / 2, vdd),
-        0: supply(waves, "wake", *fall, vdd)}
+    if wake:
+        figures["clk_wake"] = {
+            1: supply(waves, "wake", edges[0] + high - ramp / 2, edges[1] - ramp / 2, vdd),
+            0: supply(waves, "wake", *fall, vdd)}
     figures["clk_capacitance"] = pin_capacitance(waves, "vck_idle1", edges[1], edges[1] + high,
                                                  ramp, vdd)
 
     # D away from Q and back, with CLK low and CLK high
     away = (data_times[0] - ramp / 2, data_times[1] - ramp / 2)
     back = (data_times[1] - ramp / 2, data_times[1] + high - ramp / 2)
-    for clk_level, q_level in D_WHENS:
+    for clk_level, q_level in states if states is not None else DATA_STATES:
         name = f"d{clk_level}{q_level}"
         first, second = supply(waves, name, *away, vdd), supply(waves, name, *back, vdd)
         figures[f"d_power{clk_level}{q_level}"] = (first, second) if q_level == 0 else (second, first)
@@ -750,18 +1046,35 @@ def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power):
 LEAKAGE_STATES = [(clk, d, q) for clk in (0, 1) for d in (0, 1) for q in (0, 1)]
 
 
-def state_name(clk, d, q):
-    return "&".join(("" if v else "!") + n for n, v in (("CLK", clk), ("D", d), ("Q", q)))
+def leakage_states(function):
+    """(clock, D, Q, RESET_B) levels of each static state: every level of the
+    clock, D and Q with RESET_B high, but an open latch only with Q equal to
+    D, and for a reset cell each level of the clock and D with RESET_B low
+    and Q cleared."""
+    states = [(clk, d, q, 1) for clk, d, q in LEAKAGE_STATES
+              if function.kind != "latch" or clk != (function.active == "high") or d == q]
+    if function.reset:
+        states += [(clk, d, 0, 0) for clk in (0, 1) for d in (0, 1)]
+    return states
+
+
+def state_name(function, clk, d, q, reset=1):
+    levels = {function.clock: clk, function.data: d, function.output: q}
+    if function.reset:
+        levels[RESET] = reset
+    return function.when(**levels)
 
 
 def leakage_deck(context):
-    """Supply power in pW of each static state of CLK, D and Q."""
+    """Supply power in pW of each static state of the clock, D, Q and RESET_B."""
     corner = context.corner
+    function = context.function
     fast = full_ramp(DELAY_SLEWS[0])
     edge = START + 0.5
     settle = SETTLE[corner]
     instances = []
-    for k, (clk_level, d_level, q_level) in enumerate(LEAKAGE_STATES):
+    states = leakage_states(function)
+    for k, (clk_level, d_level, q_level, reset_level) in enumerate(states):
         clk, data = Signal(0), Signal(q_level)
         clk.to(edge, 1, fast)
         clk.to(edge + settle / 2, 0, fast)
@@ -769,22 +1082,35 @@ def leakage_deck(context):
             clk.to(edge + settle, 1, fast)
         if d_level != q_level:
             data.to(edge + settle * 1.5, d_level, fast)
-        instances.append(Instance(f"l{k}", clk, data, 0.0))
+        reset = None
+        if not reset_level:
+            reset = Signal(1)
+            reset.to(edge + settle * 1.5, 0, fast)
+        instances.append(Instance(f"l{k}", clk, data, 0.0, reset))
     stop = edge + 2 * settle + LEAKAGE_HOLD
     waves = simulate(context, "leakage", instances, stop, LEAKAGE_STEP, counted=False)
     vdd = context.vdd
     power = {}
-    for k, (clk_level, d_level, q_level) in enumerate(LEAKAGE_STATES):
+    for k, (clk_level, d_level, q_level, reset_level) in enumerate(states):
+        name = state_name(function, clk_level, d_level, q_level, reset_level)
         q = waves.at(f"v(q_l{k})", stop)
         if abs(q - q_level * vdd) > RAIL_TOLERANCE * vdd:
-            raise CharacteriseError(f"leakage state {state_name(clk_level, d_level, q_level)}: "
-                                    f"Q is {q:.3f} V")
+            raise CharacteriseError(f"leakage state {name}: Q is {q:.3f} V")
         current = leakage_current(waves, f"l{k}", stop - LEAKAGE_WINDOW, stop)
-        power[state_name(clk_level, d_level, q_level)] = current * vdd * 1e12
+        power[name] = current * vdd * 1e12
     return power
 
 
 # one cell at one corner
+def constraint_kinds(function):
+    return ("setup", "hold") + (("recovery", "removal") if function.reset else ())
+
+
+def pulse_kinds(function):
+    kinds = ("pulse_high",) if function.kind == "latch" else ("pulse_high", "pulse_low")
+    return kinds + (("reset_pulse",) if function.reset else ())
+
+
 def characterise(contexts, pool):
     """Jobs of every cell and corner on the pool, the longest chains of runs
     first, so that the short decks fill the workers at the end."""
@@ -792,17 +1118,34 @@ def characterise(contexts, pool):
     groups = slew_groups()
     for k in reversed(range(len(groups))):
         for context in contexts:
-            for kind in ("setup", "hold"):
+            for kind in constraint_kinds(context.function):
                 jobs[id(context)].setdefault(kind, []).insert(
                     0, pool.submit(constraint_group, context, kind, groups[k]))
     for context in contexts:
-        for kind in ("pulse_high", "pulse_low"):
+        for kind in pulse_kinds(context.function):
             jobs[id(context)][kind] = pool.submit(pulse_table, context, kind)
     for context in contexts:
         jobs[id(context)]["delay"] = [[pool.submit(delay_deck, context, k, part)
                                        for part in DECK_PARTS] for k in range(len(DELAY_SLEWS))]
+        for name, deck, wanted in (("data", data_deck, context.latch),
+                                   ("reset", reset_deck, context.function.reset)):
+            if wanted:
+                jobs[id(context)][name] = [[pool.submit(deck, context, k, part)
+                                            for part in ("heavy", "light")]
+                                           for k in range(len(DELAY_SLEWS))]
         jobs[id(context)]["leakage"] = pool.submit(leakage_deck, context)
     return [jobs[id(context)] for context in contexts]
+
+
+def merged_parts(parts):
+    """One dict of the results of each slew's decks."""
+    found = []
+    for row in parts:
+        merged = {}
+        for job in row:
+            merged.update(job.result())
+        found.append(merged)
+    return found
 
 
 def collect(context, jobs, area, function):
@@ -819,6 +1162,7 @@ def collect(context, jobs, area, function):
         delays.append(merged)
     setup = constraint_tables([job.result() for job in jobs["setup"]])
     hold = constraint_tables([job.result() for job in jobs["hold"]])
+    latch = function.kind == "latch"
 
     def table(key, direction, part):
         return [[delays[i][key][(k, direction)][part] if key == "delay"
@@ -839,7 +1183,36 @@ def collect(context, jobs, area, function):
     def passive(key, edge):
         return [net(d[key][edge]) for d in delays]
 
+    states = power_states(function)
+    clk_power = {states.equal_high: (passive("clk_equal1", 0), passive("clk_equal1", 1)),
+                 states.equal_low: (passive("clk_equal0", 0), passive("clk_equal0", 1))}
+    if not latch:
+        clk_power.update({when: ([0.0] * len(delays),
+                                 [net(d["clk_wake"][level]) for d in delays])
+                          for level, when in states.wake.items()})
     fast = delays[0]
+    capacitance = {function.clock: fast["clk_capacitance"], function.data: fast["d_capacitance"]}
+    extra = {}
+    if latch:
+        data = merged_parts(jobs["data"])
+        for direction in ("rise", "fall"):
+            for name, part in ((f"data_{direction}", 0), (f"data_{direction}_transition", 1)):
+                extra[name] = [[data[i][(k, direction)][part] for k in range(len(DELAY_LOADS))]
+                               for i in range(len(DELAY_SLEWS))]
+            extra[f"data_{direction}_power"] = [
+                [net(data[i][(k, direction)][2]) for k in range(len(DELAY_LOADS))]
+                for i in range(len(DELAY_SLEWS))]
+    else:
+        extra["pulse_low"] = jobs["pulse_low"].result()
+    if function.reset:
+        reset = merged_parts(jobs["reset"])
+        for name, part in (("reset_fall", 0), ("reset_fall_transition", 1)):
+            extra[name] = [[reset[i][k][part] for k in range(len(DELAY_LOADS))]
+                           for i in range(len(DELAY_SLEWS))]
+        for kind in ("recovery", "removal"):
+            extra[kind] = constraint_tables([job.result() for job in jobs[kind]], ("rise",))["rise"]
+        extra["reset_pulse"] = jobs["reset_pulse"].result()
+        capacitance[RESET] = reset[0]["capacitance"]
     return FlopFigures(
         cell=context.cell, area=area,
         cell_rise=table("delay", "rise", 0), rise_transition=table("delay", "rise", 1),
@@ -847,17 +1220,15 @@ def collect(context, jobs, area, function):
         q_rise_power=power_table("rise"), q_fall_power=power_table("fall"),
         setup_rise=setup["rise"], setup_fall=setup["fall"],
         hold_rise=hold["rise"], hold_fall=hold["fall"],
-        pulse_high=jobs["pulse_high"].result(), pulse_low=jobs["pulse_low"].result(),
-        capacitance={function.clock: fast["clk_capacitance"], function.data: fast["d_capacitance"]},
+        pulse_high=jobs["pulse_high"].result(), pulse_low=extra.pop("pulse_low", None),
+        capacitance=capacitance,
         leakage=leakage,
-        clk_power={
-            WHEN_EQUAL_HIGH: (passive("clk_equal1", 0), passive("clk_equal1", 1)),
-            WHEN_EQUAL_LOW: (passive("clk_equal0", 0), passive("clk_equal0", 1)),
-            **{when: ([0.0] * len(delays), [net(d["clk_wake"][level]) for d in delays])
-               for level, when in WHEN_WAKE.items()}},
-        d_power={when: (passive(f"d_power{c}{q}", 0), passive(f"d_power{c}{q}", 1))
-                 for (c, q), when in D_WHENS.items()},
+        clk_power=clk_power,
+        d_power={states.data[key]: (passive(f"d_power{key[0]}{key[1]}", 0),
+                                    passive(f"d_power{key[0]}{key[1]}", 1))
+                 for key in data_states(context)},
         function=function,
+        **extra,
     )
 
 
@@ -866,7 +1237,8 @@ def step_check(context, pool, reference_step=REFERENCE_STEP):
     """Figures of a few decks at their own steps and at reference_step; returns
     lines of the largest differences."""
     fine = Context(context.cell, context.corner, context.kit, context.folder / "reference",
-                   context.netlist, context.ports, max_step=reference_step)
+                   context.netlist, context.ports, max_step=reference_step,
+                   function=context.function)
     fine.folder.mkdir(parents=True, exist_ok=True)
     runs = [("delay, fastest slew", delay_deck, (0, "light")),
             ("delay, largest loads, slowest slew", delay_deck, (len(DELAY_SLEWS) - 1, "heavy")),
@@ -915,14 +1287,15 @@ def cpu_seconds():
 
 def cell_function(entries, name):
     """The pins and function of a cells.toml cell that the searches here can
-    characterise: a gated flop on a rising CLK, without reset."""
+    characterise: a flop on a rising clock or a latch open while its gate is
+    high, with or without reset."""
     if name not in entries:
         raise CharacteriseError(f"{name} is not in cells.toml")
     found = function.of(entries[name])
-    if (found.kind, found.clock, found.active, found.reset) != ("flop", "CLK", "rise", False):
+    if found.active not in ("rise", "high"):
         raise CharacteriseError(f"{name}: the characteriser has searches for a flop on a rising "
-                                f"CLK without reset only, and {name} is a {found.kind} on "
-                                f"{found.clock}{' with reset' if found.reset else ''}")
+                                f"clock and a latch open while its gate is high only, and {name} "
+                                f"is a {found.kind} active on {found.clock} {found.active}")
     return found
 
 
@@ -961,7 +1334,7 @@ def main(argv=None):
                 ports = functions[cell].ports
                 prepare_netlist(Path(args.extracted) / f"{cell}.spice", netlist, cell, ports)
                 contexts.append(Context(cell, corner, kit, folder, netlist, ports,
-                                        max_step=args.max_step))
+                                        max_step=args.max_step, function=functions[cell]))
         pool = ThreadPoolExecutor(max_workers=max(1, args.jobs))
         if args.step_check:
             try:

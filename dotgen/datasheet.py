@@ -14,28 +14,43 @@ from dotgen.libread import (DELAY_AXES, PASSIVE_AXES, LibertyReadError, check_un
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 SUPPLIES = {"VDD": "power", "VSS": "ground"}
 
-TIMING_ROWS = (
-    ("clock to Q, Q rising", "cell_rise"),
-    ("clock to Q, Q falling", "cell_fall"),
-    ("Q transition, rising", "rise_transition"),
-    ("Q transition, falling", "fall_transition"),
-    ("setup, D rising", "setup_rise"),
-    ("setup, D falling", "setup_fall"),
-    ("hold, D rising", "hold_rise"),
-    ("hold, D falling", "hold_fall"),
-    ("minimum pulse width, CLK high", "pulse_high"),
-    ("minimum pulse width, CLK low", "pulse_low"),
-)
-POWER_ROWS = (
-    ("CLK rising edge, D and Q high", "clk_high_rise"),
-    ("CLK falling edge, D and Q high", "clk_high_fall"),
-    ("CLK rising edge, D and Q low", "clk_low_rise"),
-    ("CLK falling edge, D and Q low", "clk_low_fall"),
-    ("CLK falling edge, D high and Q low", "clk_wake_high_fall"),
-    ("CLK falling edge, D low and Q high", "clk_wake_low_fall"),
-    ("Q rising after CLK", "q_rise"),
-    ("Q falling after CLK", "q_fall"),
-)
+def timing_rows(function):
+    """(label, key) of each timing figure of a function."""
+    clock, reset = function.clock, functions.RESET
+    rows = []
+    if function.kind == "latch":
+        rows += [("D to Q, Q rising", "data_rise"), ("D to Q, Q falling", "data_fall"),
+                 (f"{clock} to Q, Q rising", "cell_rise"), (f"{clock} to Q, Q falling", "cell_fall")]
+    else:
+        rows += [("clock to Q, Q rising", "cell_rise"), ("clock to Q, Q falling", "cell_fall")]
+    rows += [("Q transition, rising", "rise_transition"),
+             ("Q transition, falling", "fall_transition"),
+             ("setup, D rising", "setup_rise"), ("setup, D falling", "setup_fall"),
+             ("hold, D rising", "hold_rise"), ("hold, D falling", "hold_fall"),
+             (f"minimum pulse width, {clock} high", "pulse_high")]
+    if function.kind != "latch":
+        rows.append((f"minimum pulse width, {clock} low", "pulse_low"))
+    if function.reset:
+        rows += [(f"{reset} to Q, Q falling", "reset_fall"),
+                 (f"recovery, {reset} rising", "recovery"),
+                 (f"removal, {reset} rising", "removal"),
+                 (f"minimum pulse width, {reset} low", "reset_pulse")]
+    return rows
+
+
+def power_rows(function):
+    """(label, key) of each energy of a function."""
+    clock = function.clock
+    rows = [(f"{clock} rising edge, D and Q high", "clk_high_rise"),
+            (f"{clock} falling edge, D and Q high", "clk_high_fall"),
+            (f"{clock} rising edge, D and Q low", "clk_low_rise"),
+            (f"{clock} falling edge, D and Q low", "clk_low_fall")]
+    if function.kind != "latch":
+        rows += [(f"{clock} falling edge, D high and Q low", "clk_wake_high_fall"),
+                 (f"{clock} falling edge, D low and Q high", "clk_wake_low_fall")]
+    else:
+        rows += [("Q rising after D", "d_rise"), ("Q falling after D", "d_fall")]
+    return rows + [(f"Q rising after {clock}", "q_rise"), (f"Q falling after {clock}", "q_fall")]
 
 
 class DatasheetError(ValueError):
@@ -85,14 +100,19 @@ def power(cell_group, function):
     q, clk = pin(cell_group, function.output), pin(cell_group, function.clock)
     states = power_states(function)
     figures = {}
-    for name, when in (("high", states.equal_high), ("low", states.equal_low),
-                       ("wake_high", states.wake[1]), ("wake_low", states.wake[0])):
+    named = [("high", states.equal_high), ("low", states.equal_low)]
+    if function.kind != "latch":
+        named += [("wake_high", states.wake[1]), ("wake_low", states.wake[0])]
+    for name, when in named:
         group = internal_power(clk, when)
         for edge in ("rise", "fall"):
             figures[f"clk_{name}_{edge}"] = 1000 * quoted(group, f"{edge}_power", PASSIVE_AXES, QUOTE_SLEW)
-    group = internal_power(q, related_pin=function.clock)
-    for edge in ("rise", "fall"):
-        figures[f"q_{edge}"] = 1000 * quoted(group, f"{edge}_power", DELAY_AXES, QUOTE_SLEW, QUOTE_LOAD)
+    related = [("q", function.clock)] + ([("d", function.data)] if function.kind == "latch" else [])
+    for name, source in related:
+        group = internal_power(q, related_pin=source)
+        for edge in ("rise", "fall"):
+            figures[f"{name}_{edge}"] = 1000 * quoted(group, f"{edge}_power", DELAY_AXES, QUOTE_SLEW,
+                                                      QUOTE_LOAD)
 
     # leakage over every stated state
     states = [group.number("value") for group in cell_group.children("leakage_power")]
@@ -114,16 +134,33 @@ def size(cell_group, rules):
     return area, width, height, site, sites
 
 
-def function(cell_group):
-    flops = cell_group.children("ff")
-    if len(flops) != 1:
-        cell_group.fail(f"{cell_group.title()} has {len(flops)} ff groups, not one")
-    flop = flops[0]
-    clocked_on, next_state = flop.value("clocked_on"), flop.value("next_state")
-    if (clocked_on, next_state) != ("CLK", "D"):
-        flop.fail(f"{cell_group.name} is clocked_on {clocked_on} with next_state {next_state}, "
-                  f"which is not the D flop the description gives")
-    return flop, clocked_on, next_state, pin(cell_group, "Q").value("function")
+def stated(described):
+    """(group kind, [(attribute, value)]) of the ff or latch group that a
+    description writes."""
+    lines = described.liberty_state()
+    kind = lines[0].split()[0]
+    pairs = []
+    for line in lines[1:-1]:
+        key, value = line.split(":", 1)
+        pairs.append((key.strip(), value.strip().rstrip(";").strip('"')))
+    return kind, pairs
+
+
+def function(cell_group, described):
+    """The ff or latch group, its attributes as the description gives them,
+    and the function of Q."""
+    kind, expected = stated(described)
+    found = cell_group.children(kind)
+    if len(found) != 1:
+        cell_group.fail(f"{cell_group.title()} has {len(found)} {kind} groups, not one")
+    group = found[0]
+    values = [(key, group.value(key)) for key, _ in expected]
+    if values != expected:
+        said = " with ".join(f"{key} {value}" for key, value in values)
+        group.fail(f"{cell_group.name} is {said}, which is not the {described.kind} the "
+                   f"description gives")
+    output = pin(cell_group, described.output).value("function")
+    return group, values, output
 
 
 def pin_rows(circuit, cell_group):
@@ -159,9 +196,9 @@ def page(cell, circuit, rules, libraries, paths, report):
         raise DatasheetError(str(error)) from None
     typ = libread.cell(libraries["typ"], name)
     slow = libread.cell(libraries["slow"], name)
-    flop, clocked_on, next_state, q_function = function(typ)
+    state, attributes, q_function = function(typ, described)
     area, width, height, site, sites = size(typ, rules)
-    timing = {"typ": flop_timing(typ), "slow": flop_timing(slow)}
+    timing = {"typ": flop_timing(typ, described), "slow": flop_timing(slow, described)}
     energy = {"typ": power(typ, described), "slow": power(slow, described)}
     corners = [corner_title(libraries[corner], corner) for corner in ("typ", "slow")]
 
@@ -177,10 +214,9 @@ def page(cell, circuit, rules, libraries, paths, report):
     # function and size
     lines += ["## Function", "",
               "| Liberty attribute | value |", "|---|---|",
-              f"| ff | {', '.join(flop.names)} |",
-              f"| clocked_on | {clocked_on} |",
-              f"| next_state | {next_state} |",
-              f"| function of Q | {q_function} |", "",
+              f"| {state.kind} | {', '.join(state.names)} |",
+              *(f"| {key} | {value} |" for key, value in attributes),
+              f"| function of {described.output} | {q_function} |", "",
               "## Size", "",
               "| figure | value |", "|---|---|",
               f"| area | {area:.4f} um2 |",
@@ -194,12 +230,12 @@ def page(cell, circuit, rules, libraries, paths, report):
               "figure is interpolated.", "",
               f"| figure (ns) | {corners[0]} | {corners[1]} |", "|---|---|---|"]
     lines += [f"| {label} | {timing['typ'][key]:.3f} | {timing['slow'][key]:.3f} |"
-              for label, key in TIMING_ROWS]
+              for label, key in timing_rows(described)]
     lines += ["", "## Power", "",
               "Energies are given per edge at the same slew and load as the timing.", "",
               f"| figure | {corners[0]} | {corners[1]} |", "|---|---|---|"]
     lines += [f"| {label} (fJ) | {energy['typ'][key]:.2f} | {energy['slow'][key]:.2f} |"
-              for label, key in POWER_ROWS]
+              for label, key in power_rows(described)]
     lines += [f"| leakage, average (pW) | {energy['typ']['leakage']:.1f} | {energy['slow']['leakage']:.1f} |",
               "| leakage, range over the states (pW) | "
               + " | ".join(f"{energy[c]['leakage_least']:.1f} to {energy[c]['leakage_most']:.1f}"

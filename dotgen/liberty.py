@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from dotgen.bench import CORNERS
-from dotgen.circuits.function import FUNCTIONS
+from dotgen.circuits.function import FUNCTIONS, RESET
 
 
 class LibertyWriteError(ValueError):
@@ -71,10 +71,13 @@ TEMPLATES = (
 
 @dataclass
 class FlopFigures:
-    """Figures of one positive-edge D flip-flop at one corner. Times in ns,
+    """Figures of one flip-flop or latch at one corner. Times in ns,
     capacitances in pF, energies in pJ, leakage in pW. Tables are lists of
-    rows: delay and power [CLK slew][load], constraints [D slew][CLK slew],
-    passive power [input slew]."""
+    rows: delay and power [input slew][load], constraints [constrained pin
+    slew][clock slew], passive power and pulse widths [input slew]. The
+    clock arc is the one from the clock pin's launching edge; a latch adds
+    the arc from D while it is open, and a reset cell the arc from RESET_B
+    low and the release of RESET_B against the clock."""
     cell: str
     area: float
     cell_rise: list
@@ -88,12 +91,36 @@ class FlopFigures:
     hold_rise: list
     hold_fall: list
     pulse_high: list
-    pulse_low: list
+    pulse_low: list  # None for a latch, whose gate has no low limit
     capacitance: dict  # pin: (rise, fall)
     leakage: dict  # when: pW
     clk_power: dict  # when: (rise list, fall list)
     d_power: dict  # when: (rise list, fall list)
     function: object  # the style's pins and function (dotgen.circuits.function)
+
+    # latch: D to Q while open, [D slew][load]
+    data_rise: list = None
+    data_rise_transition: list = None
+    data_fall: list = None
+    data_fall_transition: list = None
+    data_rise_power: list = None
+    data_fall_power: list = None
+
+    # reset: RESET_B low to Q low [RESET_B slew][load], release against the
+    # clock [RESET_B slew][clock slew], least low pulse [RESET_B slew]
+    reset_fall: list = None
+    reset_fall_transition: list = None
+    recovery: list = None
+    removal: list = None
+    reset_pulse: list = None
+
+
+DELAY_FIELDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                "q_rise_power", "q_fall_power")
+LATCH_FIELDS = ("data_rise", "data_rise_transition", "data_fall", "data_fall_transition",
+                "data_rise_power", "data_fall_power")
+RESET_DELAY_FIELDS = ("reset_fall", "reset_fall_transition")
+RESET_CONSTRAINT_FIELDS = ("recovery", "removal")
 
 
 def number(value):
@@ -128,27 +155,51 @@ def check_shape(name, rows, shape):
         raise LibertyWriteError(f"{name}: expected {shape[0]} rows of {shape[1]}")
 
 
+def fields_of(function):
+    """(needed, refused) optional table fields of a function: a latch needs
+    its D arc and has no low gate pulse, a reset cell needs its reset tables."""
+    reset = ("reset_pulse",) + RESET_DELAY_FIELDS + RESET_CONSTRAINT_FIELDS
+    needed = LATCH_FIELDS if function.kind == "latch" else ("pulse_low",)
+    needed += reset if function.reset else ()
+    refused = tuple(f for f in LATCH_FIELDS + ("pulse_low",) + reset if f not in needed)
+    return needed, refused
+
+
 def check(figures):
     delay = (len(DELAY_SLEWS), len(DELAY_LOADS))
     constraint = (len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS))
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
-                 "q_rise_power", "q_fall_power"):
+    function = figures.function
+    needed, refused = fields_of(function)
+    for name in needed:
+        if getattr(figures, name) is None:
+            raise LibertyWriteError(f"{figures.cell}: a {function.kind}"
+                                    f"{' with reset' if function.reset else ''} needs {name}")
+    for name in refused:
+        if getattr(figures, name) is not None:
+            raise LibertyWriteError(f"{figures.cell}: a {function.kind}"
+                                    f"{' with reset' if function.reset else ''} has no {name}")
+    present = [n for n in DELAY_FIELDS + LATCH_FIELDS + RESET_DELAY_FIELDS
+               if getattr(figures, n) is not None]
+    for name in present:
         check_shape(name, getattr(figures, name), delay)
-    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
-        check_shape(name, getattr(figures, name), constraint)
-    for name in ("pulse_high", "pulse_low"):
-        check_shape(name, getattr(figures, name), (len(PULSE_SLEWS),))
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall") + RESET_CONSTRAINT_FIELDS:
+        if getattr(figures, name) is not None:
+            check_shape(name, getattr(figures, name), constraint)
+    for name in ("pulse_high", "pulse_low", "reset_pulse"):
+        if getattr(figures, name) is not None:
+            check_shape(name, getattr(figures, name), (len(PULSE_SLEWS),))
+    for name in present:
+        if name.endswith("power"):
+            continue
         if min(min(r) for r in getattr(figures, name)) <= 0:
             raise LibertyWriteError(f"{name}: a delay or slew is not positive")
+    for name in ("pulse_high", "pulse_low", "reset_pulse"):
+        values = getattr(figures, name)
+        if values is not None and min(values) <= 0:
+            raise LibertyWriteError(f"{name}: a pulse width is not positive")
     for when, (rise, fall) in list(figures.clk_power.items()) + list(figures.d_power.items()):
         check_shape(f"power when {when}", rise, (len(DELAY_SLEWS),))
         check_shape(f"power when {when}", fall, (len(DELAY_SLEWS),))
-    function = figures.function
-    if function.kind != "flop" or function.reset:
-        raise LibertyWriteError(f"{figures.cell}: the writer has tables of a flop without reset "
-                                f"only, not of a {function.kind}"
-                                f"{' with reset' if function.reset else ''}")
     if set(figures.capacitance) != set(function.inputs):
         raise LibertyWriteError(f"{figures.cell}: capacitance of {', '.join(figures.capacitance)}"
                                 f" for the inputs {', '.join(function.inputs)}")
@@ -230,11 +281,37 @@ def passive_power(powers):
     return lines
 
 
+def arc(related, sense, timing_type, tables):
+    """A timing group of Q; tables are (kind, rows) of the delay template."""
+    lines = ["      timing () {", f'        related_pin : "{related}";',
+             f"        timing_sense : {sense};", f"        timing_type : {timing_type};"]
+    for kind, rows in tables:
+        lines += table(kind, "delay_4x4", rows, 8)
+    return lines + ["      }"]
+
+
+def arc_power(related, rise, fall):
+    lines = ["      internal_power () {", f'        related_pin : "{related}";']
+    lines += table("rise_power", "power_4x4", rise, 8)
+    lines += table("fall_power", "power_4x4", fall, 8)
+    return lines + ["      }"]
+
+
+def constraint(related, timing_type, tables, template="constraint_3x3"):
+    """A timing group of an input; tables are (kind, rows)."""
+    lines = ["      timing () {", f'        related_pin : "{related}";',
+             f"        timing_type : {timing_type};"]
+    for kind, rows in tables:
+        lines += table(kind, template, rows, 8)
+    return lines + ["      }"]
+
+
 def flop_cell(figures):
-    """Liberty cell group of a D flip-flop, from its figures and function."""
+    """Liberty cell group of a flip-flop or latch, from its figures and function."""
     check(figures)
     function = figures.function
     clock, data, output = function.clock, function.data, function.output
+    latch = function.kind == "latch"
     leakage = figures.leakage
     lines = [f"  cell ({figures.cell}) {{",
              f"    area : {number(figures.area)};",
@@ -246,37 +323,53 @@ def flop_cell(figures):
 
     # output
     lines += [f"    pin ({output}) {{", '      direction : "output";', '      function : "IQ";',
-              f"      max_capacitance : {number(DELAY_LOADS[-1])};",
-              "      timing () {", f'        related_pin : "{clock}";',
-              "        timing_sense : non_unate;",
-              f"        timing_type : {function.timing_type('arc')};"]
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += table(kind, "delay_4x4", getattr(figures, kind), 8)
-    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
-    lines += table("rise_power", "power_4x4", figures.q_rise_power, 8)
-    lines += table("fall_power", "power_4x4", figures.q_fall_power, 8)
-    lines += ["      }", "    }"]
+              f"      max_capacitance : {number(DELAY_LOADS[-1])};"]
+    if latch:
+        lines += arc(data, "positive_unate", "combinational",
+                     [(k, getattr(figures, f)) for k, f in (
+                         ("cell_rise", "data_rise"), ("rise_transition", "data_rise_transition"),
+                         ("cell_fall", "data_fall"), ("fall_transition", "data_fall_transition"))])
+    lines += arc(clock, "non_unate", function.timing_type("arc"),
+                 [(k, getattr(figures, k)) for k in ("cell_rise", "rise_transition", "cell_fall",
+                                                      "fall_transition")])
+    if function.reset:
+        lines += arc(RESET, "positive_unate", "clear",
+                     [("cell_fall", figures.reset_fall),
+                      ("fall_transition", figures.reset_fall_transition)])
+    if latch:
+        lines += arc_power(data, figures.data_rise_power, figures.data_fall_power)
+    lines += arc_power(clock, figures.q_rise_power, figures.q_fall_power)
+    lines += ["    }"]
 
     # clock
+    pulses = [("rise_constraint", figures.pulse_high)]
+    if figures.pulse_low is not None:
+        pulses.append(("fall_constraint", figures.pulse_low))
     lines += input_pin(clock, figures.capacitance[clock], ["      clock : true;"])
-    lines += ["      timing () {", f'        related_pin : "{clock}";',
-              "        timing_type : min_pulse_width;"]
-    lines += table("rise_constraint", "pulse_3", figures.pulse_high, 8)
-    lines += table("fall_constraint", "pulse_3", figures.pulse_low, 8)
-    lines += ["      }"]
+    lines += constraint(clock, "min_pulse_width", pulses, "pulse_3")
     lines += passive_power(figures.clk_power)
     lines += ["    }"]
 
     # data
-    lines += input_pin(data, figures.capacitance[data], [], ['      nextstate_type : "data";'])
+    after = [] if latch else ['      nextstate_type : "data";']
+    lines += input_pin(data, figures.capacitance[data], [], after)
     for kind in ("setup", "hold"):
-        lines += ["      timing () {", f'        related_pin : "{clock}";',
-                  f"        timing_type : {function.timing_type(kind)};"]
-        lines += table("rise_constraint", "constraint_3x3", getattr(figures, f"{kind}_rise"), 8)
-        lines += table("fall_constraint", "constraint_3x3", getattr(figures, f"{kind}_fall"), 8)
-        lines += ["      }"]
+        lines += constraint(clock, function.timing_type(kind),
+                            [("rise_constraint", getattr(figures, f"{kind}_rise")),
+                             ("fall_constraint", getattr(figures, f"{kind}_fall"))])
     lines += passive_power(figures.d_power)
-    lines += ["    }", "  }"]
+    lines += ["    }"]
+
+    # reset, whose release is timed like a rising D
+    if function.reset:
+        lines += input_pin(RESET, figures.capacitance[RESET], [])
+        for kind in ("recovery", "removal"):
+            lines += constraint(clock, function.timing_type(kind),
+                                [("rise_constraint", getattr(figures, kind))])
+        lines += constraint(RESET, "min_pulse_width", [("fall_constraint", figures.reset_pulse)],
+                            "pulse_3")
+        lines += ["    }"]
+    lines += ["  }"]
     return lines
 
 

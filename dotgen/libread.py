@@ -407,19 +407,43 @@ def check_units(library):
                      library.line_of("capacitive_load_unit"))
 
 
-def flop_timing(cell_group):
-    """Timing figures in ns at input slews QUOTE_SLEW and output load QUOTE_LOAD."""
+def flop_timing(cell_group, function=None):
+    """Timing figures in ns at input slews QUOTE_SLEW and output load
+    QUOTE_LOAD, of the pins and edges of function (a D flop on a rising CLK
+    when None): the clock arc, setup and hold, clock pulses, and a latch's
+    D arc or a reset cell's clear arc, recovery, removal and reset pulse."""
+    if function is None:
+        from dotgen.circuits.function import KIT_FLOP as function
     check_units(cell_group.root())
-    q, clk, d = (pin(cell_group, name) for name in ("Q", "CLK", "D"))
-    arc = timing(q, "CLK", "rising_edge")
-    figures = {kind: quoted(arc, kind, DELAY_AXES, QUOTE_SLEW, QUOTE_LOAD)
-               for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    clock, data, output = function.clock, function.data, function.output
+    q, clk, d = (pin(cell_group, name) for name in (output, clock, data))
+    delays = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    arc = timing(q, clock, function.timing_type("arc"))
+    figures = {kind: quoted(arc, kind, DELAY_AXES, QUOTE_SLEW, QUOTE_LOAD) for kind in delays}
     for check in ("setup", "hold"):
-        arc = timing(d, "CLK", f"{check}_rising")
+        arc = timing(d, clock, function.timing_type(check))
         for edge in ("rise", "fall"):
             figures[f"{check}_{edge}"] = quoted(arc, f"{edge}_constraint", CONSTRAINT_AXES,
                                                  QUOTE_SLEW, QUOTE_SLEW)
-    arc = timing(clk, "CLK", "min_pulse_width")
+    arc = timing(clk, clock, "min_pulse_width")
     figures["pulse_high"] = quoted(arc, "rise_constraint", PULSE_AXES, QUOTE_SLEW)
-    figures["pulse_low"] = quoted(arc, "fall_constraint", PULSE_AXES, QUOTE_SLEW)
+    if function.kind == "latch":
+        arc = timing(q, data, "combinational")
+        for kind in delays:
+            key = "data_" + kind.removeprefix("cell_")
+            figures[key] = quoted(arc, kind, DELAY_AXES, QUOTE_SLEW, QUOTE_LOAD)
+    else:
+        figures["pulse_low"] = quoted(arc, "fall_constraint", PULSE_AXES, QUOTE_SLEW)
+    if function.reset:
+        from dotgen.circuits.function import RESET
+        arc = timing(q, RESET, "clear")
+        figures["reset_fall"] = quoted(arc, "cell_fall", DELAY_AXES, QUOTE_SLEW, QUOTE_LOAD)
+        figures["reset_fall_transition"] = quoted(arc, "fall_transition", DELAY_AXES,
+                                                  QUOTE_SLEW, QUOTE_LOAD)
+        reset = pin(cell_group, RESET)
+        for check in ("recovery", "removal"):
+            arc = timing(reset, clock, function.timing_type(check))
+            figures[check] = quoted(arc, "rise_constraint", CONSTRAINT_AXES, QUOTE_SLEW, QUOTE_SLEW)
+        arc = timing(reset, RESET, "min_pulse_width")
+        figures["reset_pulse"] = quoted(arc, "fall_constraint", PULSE_AXES, QUOTE_SLEW)
     return figures

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from dotgen.circuits.function import RESET
 from dotgen.liberty import QUOTE_LOAD, QUOTE_SLEW
 from dotgen.libread import flop_timing
 
@@ -19,25 +20,33 @@ def ns(value):
 
 
 def specify(liberty_cell, function):
-    """The specify block of a D flip-flop from its Liberty cell."""
-    if function.kind != "flop" or function.reset:
-        raise VerilogError(f"{liberty_cell.name}: the specify block is written for a flop "
-                           f"without reset only")
-    figures = {key: ns(value) for key, value in flop_timing(liberty_cell).items()}
+    """The specify block of a flop or latch from its Liberty cell."""
+    figures = {key: ns(value) for key, value in flop_timing(liberty_cell, function).items()}
     source = Path(liberty_cell.path).name
     clock, data, output = function.clock, function.data, function.output
-    edge = "posedge" if function.launch == "rise" else "negedge"
-    return [f"  // timing from {source} at input slew {QUOTE_SLEW:g} ns and output load {QUOTE_LOAD:g} pF",
-            "  specify",
-            f"    ({edge} {clock} => ({output} +: {data})) = "
-            f"({figures['cell_rise']}, {figures['cell_fall']});",
-            f"    $setuphold({edge} {clock}, posedge {data}, {figures['setup_rise']}, "
-            f"{figures['hold_rise']});",
-            f"    $setuphold({edge} {clock}, negedge {data}, {figures['setup_fall']}, "
-            f"{figures['hold_fall']});",
-            f"    $width(posedge {clock}, {figures['pulse_high']});",
-            f"    $width(negedge {clock}, {figures['pulse_low']});",
-            "  endspecify"]
+    edge = {"rise": "posedge", "fall": "negedge"}
+    lines = [f"  // timing from {source} at input slew {QUOTE_SLEW:g} ns and output load {QUOTE_LOAD:g} pF",
+             "  specify"]
+    if function.kind == "latch":
+        lines.append(f"    ({data} => {output}) = ({figures['data_rise']}, {figures['data_fall']});")
+    lines.append(f"    ({edge[function.launch]} {clock} => ({output} +: {data})) = "
+                 f"({figures['cell_rise']}, {figures['cell_fall']});")
+    if function.reset:
+        lines.append(f"    (negedge {RESET} => ({output} +: 1'b0)) = "
+                     f"({figures['reset_fall']}, {figures['reset_fall']});")
+    closing = edge[function.closing]
+    for d_edge, name in (("posedge", "rise"), ("negedge", "fall")):
+        lines.append(f"    $setuphold({closing} {clock}, {d_edge} {data}, "
+                     f"{figures[f'setup_{name}']}, {figures[f'hold_{name}']});")
+    if function.reset:
+        lines.append(f"    $recrem(posedge {RESET}, {closing} {clock}, {figures['recovery']}, "
+                     f"{figures['removal']});")
+    lines.append(f"    $width(posedge {clock}, {figures['pulse_high']});")
+    if "pulse_low" in figures:
+        lines.append(f"    $width(negedge {clock}, {figures['pulse_low']});")
+    if function.reset:
+        lines.append(f"    $width(negedge {RESET}, {figures['reset_pulse']});")
+    return lines + ["  endspecify"]
 
 
 def model(circuit, liberty_cell, function):

@@ -9,8 +9,9 @@ import pytest
 from dotgen import ROOT, characterise, ngspice
 from dotgen.bench import DUT_PORTS
 from dotgen.characterise import (CharacteriseError, Context, Instance, Outcome, Signal, Trial,
-                                 Waves, bracket, geometry, judge, narrow, place_trial, prep_level,
-                                 simulate, sweep_offsets, worst)
+                                 Waves, bracket, build_instances, geometry, judge, judge_trial,
+                                 narrow, place_trial, prep_level, simulate, sweep_offsets, worst)
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.liberty import CONSTRAINT_SLEWS
 
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -143,7 +144,8 @@ def fake_ngspice(tmp_path, monkeypatch, log, code=0, wave="wave_instance.txt"):
 def run_context(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(f".subckt {CELL} Q CLK D VDD VSS\n.ends\n")
-    return Context(CELL, "typ", ngspice.kit_root(), tmp_path / "runs", netlist, DUT_PORTS)
+    return Context(CELL, "typ", ngspice.kit_root(), tmp_path / "runs", netlist, DUT_PORTS,
+                   function=FUNCTIONS["nc2mos"])
 
 
 def simulate_one(tmp_path):
@@ -423,3 +425,337 @@ def test_main_missing_gds(tmp_path, monkeypatch, capsys):
                               "--out", str(tmp_path / "lib"), "--runs", str(tmp_path / "runs")])
     assert code == 1
     assert "characterise:" in capsys.readouterr().err
+
+
+# reset and latch trials
+RESET_FUNCTION = FUNCTIONS["nc2mos"].with_reset(True)
+LATCH_FUNCTION = FUNCTIONS["latch_high"]
+RESET_SHAPE = geometry("typ", 0.0186, 0.0186, reset=True)
+LATCH_SHAPE = geometry("typ", 0.0186, 0.0186, latch=True)
+
+
+def place_reset(kind, offset, level=0, shape=RESET_SHAPE):
+    trial = Trial(kind, "sleep" if kind == "removal" else "wake",
+                  "fall" if kind == "reset_pulse" else "rise", offset, level)
+    instance, edges = build_instances("r0", [trial, trial], shape)
+    for signal in (instance.clk, instance.data, instance.reset):
+        signal.pwl(VDD)
+    return instance, edges
+
+
+@pytest.mark.parametrize("kind, value", [("recovery", 1), ("removal", 0), ("reset_pulse", 0)])
+def test_reset_trials_hold_d_high(kind, value):
+    low, high = RESET_SHAPE.limits(kind)
+    for offset in (low, high):
+        instance, edges = place_reset(kind, offset)
+        assert [v for _, v in edges] == [value, value]
+        assert not instance.data.changes and instance.data.initial == 1
+
+
+def test_recovery_releases_before_the_edge():
+    instance, [(edge, _), _] = place_reset("recovery", 0.15)
+    assert instance.reset.level_at(edge - 0.15 - 0.001) == 0
+    assert instance.reset.level_at(edge - 0.15) == 1
+    assert instance.clk.level_at(edge - 0.001) == 0 and instance.clk.level_at(edge) == 1
+
+
+def test_removal_releases_after_the_edge():
+    instance, [(edge, _), _] = place_reset("removal", 0.1)
+    assert instance.reset.level_at(edge + 0.1 - 0.001) == 0
+    assert instance.reset.level_at(edge + 0.1) == 1
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_reset_is_low_long_enough_to_clear(kind):
+    # at the unsafe end of each range, RESET_B is still low for the clear time
+    low, high = RESET_SHAPE.limits(kind)
+    offset = high if kind == "recovery" else low
+    instance, _ = place_reset(kind, offset)
+    (fall, _, _), (rise, _, _) = sorted(instance.reset.changes)[:2]
+    print(f"{kind} at {offset:.4f} ns: RESET_B low {rise - fall:.4f} ns")
+    assert rise - fall >= RESET_SHAPE.clear_time
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_reset_pulse_with_the_clock_low_or_high(level):
+    instance, [(edge, _), _] = place_reset("reset_pulse", 0.2, level)
+    assert instance.reset.level_at(edge - 0.001) == 1 and instance.reset.level_at(edge) == 0
+    assert instance.reset.level_at(edge + 0.2) == 1
+    for t in (edge, edge + 0.2, edge + 0.2 + RESET_SHAPE.data_ramp / 2):
+        assert instance.clk.level_at(t) == level
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal", "reset_pulse"])
+def test_reset_trial_past_limits_raises(kind):
+    low, high = RESET_SHAPE.limits(kind)
+    for offset in (low - 1e-4, high + 1e-4):
+        with pytest.raises(CharacteriseError, match=f"{kind} offset .* outside"):
+            place_reset(kind, offset)
+
+
+def test_reset_trial_without_reset_signal_raises():
+    trial = Trial("recovery", "wake", "rise", 0.2)
+    with pytest.raises(CharacteriseError, match="needs a RESET_B signal"):
+        place_trial(trial, RESET_SHAPE, Signal(0), Signal(1), characteriser_start(RESET_SHAPE),
+                    None)
+
+
+def test_reset_geometry_keeps_the_flop_reach():
+    flop = geometry("typ", 0.6408, 0.174)
+    reset = geometry("typ", 0.6408, 0.174, reset=True)
+    assert reset.limits("recovery")[1] == pytest.approx(flop.limits("setup")[1])
+    assert reset.limits("removal")[0] == pytest.approx(flop.limits("hold")[0])
+
+
+def place_latch(kind, offset, state="wake", direction="rise", shape=LATCH_SHAPE):
+    trial = Trial(kind, state, direction, offset)
+    instance, edges = build_instances("g0", [trial], shape)
+    instance.clk.pwl(VDD)
+    instance.data.pwl(VDD)
+    return instance, edges[0]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("state", ["wake", "sleep"])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_latch_place_at_limits(kind, state, direction):
+    for offset in LATCH_SHAPE.limits(kind):
+        place_latch(kind, offset, state, direction)
+
+
+def test_latch_setup_closes_the_gate_at_the_edge():
+    instance, (edge, value) = place_latch("setup", 0.1)
+    gate, data = instance.clk, instance.data
+    assert value == 1
+    assert gate.initial == 1
+    assert gate.level_at(edge - 0.001) == 1 and gate.level_at(edge) == 0
+    assert gate.level_at(edge - LATCH_SHAPE.period / 2 - 0.001) == 0
+    assert data.level_at(edge - 0.1 - 0.001) == 0 and data.level_at(edge - 0.1) == 1
+
+
+def test_latch_d_changes_while_the_gate_is_open():
+    # both ends of the setup range fall in the open half, clear of its ramps
+    for offset in LATCH_SHAPE.limits("setup"):
+        instance, (edge, _) = place_latch("setup", offset)
+        change = edge - offset
+        ramps = (LATCH_SHAPE.data_ramp + LATCH_SHAPE.clock_ramp) / 2
+        if offset > 0:
+            opening = edge - LATCH_SHAPE.period / 2
+            assert change - opening >= ramps - 1e-9
+            assert instance.clk.level_at(change) == 1
+        else:
+            assert edge + LATCH_SHAPE.period / 2 - change >= ramps - 1e-9
+            assert instance.clk.level_at(change) == 0
+
+
+def test_latch_pulse_changes_d_while_closed():
+    trial = Trial("pulse_high", "wake", "rise", 0.2)
+    instance, [(edge, _)] = build_instances("g0", [trial], LATCH_SHAPE)
+    (change, level, _), = instance.data.changes
+    assert level == 1
+    assert instance.clk.level_at(change) == 0 and change < edge
+
+
+def test_latch_trial_past_limits_raises():
+    low, high = LATCH_SHAPE.limits("hold")
+    for offset in (low - 1e-4, high + 1e-4):
+        with pytest.raises(CharacteriseError, match="hold offset .* outside"):
+            place_latch("hold", offset)
+
+
+# judging a latch
+LATCH_EDGE = LATCH_SHAPE.period + 1.0  # ns, a trial edge whose prep edge is at 1 ns
+LATCH_END = LATCH_EDGE + LATCH_SHAPE.period / 2 - LATCH_SHAPE.clock_ramp / 2 - 0.05
+
+
+def latch_wave(tmp_path, points):
+    """Q through points [(ns, V)], sampled every 10 ps over the slot."""
+    stop = LATCH_END + 0.2
+    times = sorted({round(k * 0.01, 6) for k in range(int(stop * 100) + 1)}
+                   | {t for t, _ in points})
+    rows = []
+    for t in times:
+        k = max([i for i, (time, _) in enumerate(points) if time <= t] or [0])
+        if k + 1 < len(points) and points[k][0] <= t:
+            (a, u), (b, v) = points[k], points[k + 1]
+            value = u + (v - u) * (t - a) / (b - a)
+        else:
+            value = points[k][1]
+        rows.append(f" {t * 1e-9:.9e} {value:.9e}")
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(q_s0)\n" + "\n".join(rows) + "\n")
+    return Waves(path, ["v(q_s0)"], len(rows))
+
+
+def latch_judge(waves, kind, offset, state="wake", reference=0.2):
+    # the value is 1: D rises for a setup and falls after a hold
+    trial = Trial(kind, state, "rise" if kind == "setup" else "fall", offset)
+    return judge_trial(waves, "s0", trial, LATCH_EDGE, 1, LATCH_SHAPE, VDD, reference)
+
+
+def setup_q(tmp_path, offset, delay, final=VDD):
+    cross = LATCH_EDGE - offset + delay
+    return latch_wave(tmp_path, [(0.0, 0.0), (cross - 0.01, 0.0), (cross + 0.01, VDD),
+                                 (LATCH_END - 0.1, final), (LATCH_END + 0.2, final)])
+
+
+def test_latch_setup_within_push_out(tmp_path):
+    outcome = latch_judge(setup_q(tmp_path, 0.1, 0.2195), "setup", 0.1)
+    print(outcome)
+    assert outcome.passed and outcome.clock_to_q == pytest.approx(0.2195, abs=1e-6)
+
+
+def test_latch_setup_past_push_out(tmp_path):
+    outcome = latch_judge(setup_q(tmp_path, 0.1, 0.2205), "setup", 0.1)
+    assert not outcome.passed and outcome.clock_to_q == pytest.approx(0.2205, abs=1e-6)
+
+
+def test_latch_setup_not_held(tmp_path):
+    # Q reaches the value but falls back to 1.07 V, past the band, once the gate closes
+    assert not latch_judge(setup_q(tmp_path, 0.1, 0.15, final=1.07), "setup", 0.1).passed
+    assert latch_judge(setup_q(tmp_path, 0.1, 0.15, final=1.09), "setup", 0.1).passed
+
+
+def test_latch_setup_asleep_without_crossing(tmp_path):
+    # a D pulse in the open half leaves Q on the value's side: passes asleep
+    waves = latch_wave(tmp_path, [(0.0, VDD), (LATCH_EDGE - 0.3, VDD), (LATCH_EDGE - 0.2, 0.8),
+                                  (LATCH_EDGE - 0.1, VDD), (LATCH_END + 0.2, VDD)])
+    assert latch_judge(waves, "setup", 0.25, state="sleep").passed
+
+
+def test_latch_setup_wrong_prep_raises(tmp_path):
+    waves = latch_wave(tmp_path, [(0.0, VDD), (LATCH_END + 0.2, VDD)])
+    with pytest.raises(CharacteriseError, match="Q was 1.200 V at the prep edge"):
+        latch_judge(waves, "setup", 0.1)
+
+
+@pytest.mark.parametrize("dip, passes", [(0.119, True), (0.121, False)])
+def test_latch_hold_band(tmp_path, dip, passes):
+    # hold: Q rises to 1 in the open half and must stay within 10% of VDD after the change
+    change = LATCH_EDGE + 0.05
+    waves = latch_wave(tmp_path, [(0.0, 0.0), (LATCH_EDGE - 0.6, 0.0), (LATCH_EDGE - 0.5, VDD),
+                                  (change + 0.05, VDD), (change + 0.1, VDD - dip),
+                                  (change + 0.15, VDD), (LATCH_END + 0.2, VDD)])
+    assert latch_judge(waves, "hold", 0.05).passed is passes
+
+
+def test_latch_hold_before_the_edge_watches_from_the_change(tmp_path):
+    # with a negative hold, a dip after the change but before the edge fails
+    change = LATCH_EDGE - 0.1
+    waves = latch_wave(tmp_path, [(0.0, 0.0), (LATCH_EDGE - 0.6, 0.0), (LATCH_EDGE - 0.5, VDD),
+                                  (change + 0.02, VDD), (change + 0.05, 0.9),
+                                  (change + 0.08, VDD), (LATCH_END + 0.2, VDD)])
+    assert not latch_judge(waves, "hold", -0.1).passed
+
+
+# pins of an instance
+def test_instance_lines_of_a_reset_cell():
+    lines = characterise.instance_lines("dotgen_ncdffr_1", RESET_FUNCTION,
+                                        Instance("s0", Signal(0), Signal(1)), VDD)
+    print("\n".join(lines))
+    assert "Vrb_s0 rb_s0 0 PWL(0.00000n 1.2)" in lines
+    assert "Xs0 q_s0 ck_s0 d_s0 rb_s0 vdd_s0 0 dotgen_ncdffr_1" in lines
+
+
+def test_instance_lines_of_a_latch():
+    lines = characterise.instance_lines("dotgen_gdlhq_1", LATCH_FUNCTION,
+                                        Instance("s0", Signal(0), Signal(1)), VDD)
+    assert "Xs0 q_s0 d_s0 ck_s0 vdd_s0 0 dotgen_gdlhq_1" in lines
+    assert not any(line.startswith("Vrb") for line in lines)
+
+
+def test_instance_lines_reset_without_reset_pin_fails():
+    with pytest.raises(CharacteriseError, match="has no RESET_B for instance s0"):
+        characterise.instance_lines(CELL, FUNCTIONS["nc2mos"],
+                                    Instance("s0", Signal(0), Signal(1), 0.0, Signal(1)), VDD)
+
+
+def test_context_needs_a_matching_description(tmp_path):
+    with pytest.raises(CharacteriseError, match="no pin and function description"):
+        Context(CELL, "typ", tmp_path, tmp_path, tmp_path / "cell.spice", DUT_PORTS)
+    with pytest.raises(CharacteriseError, match="are not those of its description"):
+        Context(CELL, "typ", tmp_path, tmp_path, tmp_path / "cell.spice", DUT_PORTS,
+                function=RESET_FUNCTION)
+
+
+# leakage states
+def test_leakage_states():
+    flop = [characterise.state_name(FUNCTIONS["nc2mos"], *s)
+            for s in characterise.leakage_states(FUNCTIONS["nc2mos"])]
+    assert flop[:2] == ["!CLK&!D&!Q", "!CLK&!D&Q"] and len(flop) == 8
+    reset = [characterise.state_name(RESET_FUNCTION, *s)
+             for s in characterise.leakage_states(RESET_FUNCTION)]
+    print("reset states:", reset)
+    assert len(reset) == 12 and reset[0] == "!CLK&!D&!Q&RESET_B"
+    assert reset[8:] == ["!CLK&!D&!Q&!RESET_B", "!CLK&D&!Q&!RESET_B", "CLK&!D&!Q&!RESET_B",
+                         "CLK&D&!Q&!RESET_B"]
+    latch = [characterise.state_name(LATCH_FUNCTION, *s)
+             for s in characterise.leakage_states(LATCH_FUNCTION)]
+    print("latch states:", latch)
+    assert latch == ["!GATE&!D&!Q", "!GATE&!D&Q", "!GATE&D&!Q", "!GATE&D&Q", "GATE&!D&!Q",
+                     "GATE&D&Q"]
+
+
+# cells the characteriser takes
+@pytest.mark.parametrize("style, reset", [("nc2mos", True), ("latch_high", False),
+                                          ("nc2mos", False)])
+def test_cell_function_takes(style, reset):
+    entries = {"x": {"name": "x", "style": style, "reset": reset}}
+    assert characterise.cell_function(entries, "x").reset is reset
+
+
+@pytest.mark.parametrize("style", ["double", "latch_low"])
+def test_cell_function_refuses_other_edges(style):
+    entries = {"x": {"name": "x", "style": style, "reset": False}}
+    with pytest.raises(CharacteriseError, match="rising clock and a latch open while its gate"):
+        characterise.cell_function(entries, "x")
+
+
+def test_cell_function_of_an_unknown_cell():
+    with pytest.raises(CharacteriseError, match="nokit_dff is not in cells.toml"):
+        characterise.cell_function({}, "nokit_dff")
+
+
+# arcs read from a run
+ARC_NAMES = ["v(rb_r0)", "v(q_r0)", "i(vdd_r0)"]
+
+
+def arc_wave(tmp_path, q_points):
+    """RESET_B falls at 2 ns over 31 ps; Q follows q_points [(ns, V)]; the supply draws 1 uA."""
+    rows = []
+    for k in range(401):
+        t = k * 0.01
+        reset = VDD if t < 1.9845 else 0.0 if t > 2.0155 else VDD * (2.0155 - t) / 0.031
+        below = [p for p in q_points if p[0] <= t]
+        (a, u) = below[-1]
+        after = [p for p in q_points if p[0] > t]
+        q = u if not after else u + (after[0][1] - u) * (t - a) / (after[0][0] - a)
+        rows.append(f" {t * 1e-9:.9e} {reset:.9e} {q:.9e} {-1e-6:.9e}")
+    path = tmp_path / "wave.txt"
+    path.write_text(" time " + " ".join(ARC_NAMES) + "\n" + "\n".join(rows) + "\n")
+    return Waves(path, ARC_NAMES, len(rows))
+
+
+def test_edge_figures_of_a_clear(tmp_path):
+    # Q falls from 80% at 2.20 ns to 20% at 2.30 ns, through 50% at 2.25 ns
+    waves = arc_wave(tmp_path, [(0.0, VDD), (2.2, 0.8 * VDD), (2.3, 0.2 * VDD), (2.4, 0.0),
+                                (4.0, 0.0)])
+    delay, transition, energy = characterise.edge_figures(
+        waves, "r0", "v(rb_r0)", ("fall", "fall"), (1.9, 3.9), VDD, 0.0)
+    print(f"delay {delay:.4f} ns, transition {transition:.4f} ns, {energy}")
+    assert delay == pytest.approx(0.25, abs=1e-3)
+    assert transition == pytest.approx(0.1, abs=1e-3)
+    assert energy.energy == pytest.approx(1e-6 * 2.0 * VDD * 1e3, rel=1e-3)  # pJ over 2 ns
+
+
+def test_edge_figures_without_a_move_fail(tmp_path):
+    # Q sags to 0.5 V and back, never through 20% of VDD
+    waves = arc_wave(tmp_path, [(0.0, VDD), (2.2, 0.5), (2.5, VDD), (4.0, VDD)])
+    with pytest.raises(CharacteriseError, match="Q of r0 did not fall after v\\(rb_r0\\) fall"):
+        characterise.edge_figures(waves, "r0", "v(rb_r0)", ("fall", "fall"), (1.9, 3.9), VDD, 0.0)
+
+
+def test_edge_figures_of_a_missing_column_fail(tmp_path):
+    waves = arc_wave(tmp_path, [(0.0, VDD), (4.0, 0.0)])
+    with pytest.raises(CharacteriseError, match="no column v\\(rb_r1\\) in the run"):
+        characterise.edge_figures(waves, "r1", "v(rb_r1)", ("fall", "fall"), (1.9, 3.9), VDD, 0.0)

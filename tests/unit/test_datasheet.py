@@ -205,3 +205,62 @@ def test_command_defaults():
     assert args.slow == str(ROOT / "lib" / "dotgen_slow_1p08V_125C.lib")
     assert args.signoff == str(ROOT / "build" / "signoff" / "dotgen")
     assert args.out == str(ROOT / "doc" / "datasheets")
+
+
+# pages of a reset flop and a gated latch
+from dotgen.circuit import Circuit  # noqa: E402
+from made_up_cells import (LATCH_CELL, LATCH_FUNCTION, RESET_CELL, RESET_FUNCTION,  # noqa: E402
+                           latch_figures, reset_figures)
+
+
+def other_page(made_up, tmp_path, name, style, reset, function, figures):
+    cell = {"name": name, "style": style, "drive": 1, "reset": reset, "bits": 1}
+    circuit = Circuit(name, function.ports, function.directions)
+    typ = liberty(tmp_path, "typ", figures(made_up, "typ"))
+    slow = liberty(tmp_path, "slow", figures(made_up, "slow"))
+    written = write_pages([cell], [circuit], rule_table.load(), typ, slow,
+                          signoff_run(tmp_path / "signoff"), tmp_path / "datasheets")
+    return written[0].read_text()
+
+
+def test_page_of_a_reset_flop(made_up, tmp_path):
+    text = other_page(made_up, tmp_path, RESET_CELL, "nc2mos", True, RESET_FUNCTION,
+                      reset_figures)
+    print(text)
+    assert "RESET_B low clears Q whatever the clock does." in text
+    assert "| RESET_B | input | 4.12 | 3.98 |" in section(text, "Pins")
+    assert "| clear | !RESET_B |" in section(text, "Function")
+    timing = section(text, "Timing")
+    assert "| RESET_B to Q, Q falling | 0.326 | 0.506 |" in timing
+    assert "| recovery, RESET_B rising | 0.120 | 0.186 |" in timing
+    assert "| removal, RESET_B rising | -0.093 | -0.144 |" in timing
+    assert "| minimum pulse width, RESET_B low | 0.124 | 0.192 |" in timing
+    assert sum(line.startswith("| ") for line in timing) == 15
+    power = section(text, "Power")
+    assert "| CLK falling edge, D high and Q low (fJ) | 6.95 | 5.70 |" in power
+
+
+def test_page_of_a_gated_latch(made_up, tmp_path):
+    text = other_page(made_up, tmp_path, LATCH_CELL, "latch_high", False, LATCH_FUNCTION,
+                      latch_figures)
+    print(text)
+    assert "Q follows D while GATE is high" in text
+    function = section(text, "Function")
+    assert "| latch | IQ, IQN |" in function
+    assert "| enable | GATE |" in function and "| data_in | D |" in function
+    timing = section(text, "Timing")
+    assert "| D to Q, Q falling | 0.284 | 0.440 |" in timing
+    assert "| GATE to Q, Q rising | 0.315 | 0.488 |" in timing
+    assert "| minimum pulse width, GATE high | 0.108 | 0.167 |" in timing
+    assert not any("GATE low" in line for line in timing)
+    power = section(text, "Power")
+    assert "| GATE rising edge, D and Q high (fJ) | 0.58 | 0.48 |" in power
+    assert not any("D high and Q low" in line for line in power)
+    assert any(line.startswith("| Q falling after D (fJ) |") for line in power)
+
+
+def test_latch_page_from_a_flop_liberty_fails(made_up, tmp_path):
+    def as_flop(made_up, corner):
+        return dataclasses.replace(made_up.figures(corner, LATCH_CELL))
+    with pytest.raises(DatasheetError, match="has no latch groups|has 0 latch groups"):
+        other_page(made_up, tmp_path, LATCH_CELL, "latch_high", False, LATCH_FUNCTION, as_flop)

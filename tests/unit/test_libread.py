@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from dotgen import ROOT, libread
+from dotgen.circuits.function import FUNCTIONS
 from dotgen.libread import LibertyReadError, parse, read
 
 CASES = ROOT / "tests" / "cases" / "liberty"
@@ -140,6 +141,30 @@ def test_reads_the_kit_flop():
     figures = libread.flop_timing(cell)
     assert figures["cell_rise"] == 0.248624
     assert figures["hold_rise"] < 0 < figures["setup_rise"]
+
+
+def test_reads_the_kit_reset_flop_and_latch():
+    library = read(kit_liberty())
+    reset = FUNCTIONS["nc2mos"].with_reset(True)
+    figures = libread.flop_timing(libread.cell(library, "sg13g2_dfrbpq_1"), reset)
+    print("sg13g2_dfrbpq_1:", figures)
+    assert (figures["reset_fall"], figures["reset_fall_transition"]) == (0.276283, 0.0785595)
+    assert (figures["recovery"], figures["removal"]) == (0.119814, -0.100253)
+    assert figures["reset_pulse"] == 0.111847
+    latch = FUNCTIONS["latch_high"]
+    figures = libread.flop_timing(libread.cell(library, "sg13g2_dlhq_1"), latch)
+    print("sg13g2_dlhq_1:", figures)
+    assert (figures["data_rise"], figures["data_fall"]) == (0.243252, 0.213052)
+    assert (figures["cell_rise"], figures["cell_fall"]) == (0.217125, 0.21719)
+    assert (figures["setup_rise"], figures["setup_fall"]) == (0.102698, 0.0464586)
+    assert (figures["hold_rise"], figures["hold_fall"]) == (-0.0953624, -0.0366779)
+    assert figures["pulse_high"] == 0.0798035 and "pulse_low" not in figures
+
+
+def test_kit_flop_read_as_a_latch_fails():
+    cell = libread.cell(read(kit_liberty()), KIT_CELL)
+    with pytest.raises(LibertyReadError, match="no pin groups named GATE"):
+        libread.flop_timing(cell, FUNCTIONS["latch_high"])
 
 
 def test_kit_liberty_without_pdk_root_fails(monkeypatch):

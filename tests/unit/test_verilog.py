@@ -378,3 +378,159 @@ def test_circuit_with_a_wrong_direction():
                      {"Q": "I", "CLK": "I", "D": "I", "VDD": "B", "VSS": "B"})
     with pytest.raises(VerilogError, match="verilog_one_1: port Q has direction 'I', not 'O'"):
         model(faulty, liberty_cell(), FUNCTION)
+
+
+# a reset flop and a gated latch
+from made_up_cells import (LATCH_CELL, LATCH_FUNCTION, RESET_CELL, RESET_FUNCTION,  # noqa: E402
+                           latch_figures, reset_figures)
+
+RESET_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK = 0;
+  reg D = 1;
+  reg RESET_B = 1;
+  wire Q;
+  CELL dut (.Q(Q), .CLK(CLK), .D(D), .RESET_B(RESET_B));
+  initial begin
+    #1 CLK = 1;
+    #1 $display("STEP rise_d1 %b", Q);
+    #1 RESET_B = 0;
+    #0.316 $display("STEP before_clear %b", Q);
+    #0.020 $display("STEP after_clear %b", Q);
+    #1 CLK = 0;
+    #1 CLK = 1;
+    #1 $display("STEP rise_in_reset %b", Q);
+    #1 RESET_B = 1;
+    #1 $display("STEP released %b", Q);
+    #1 CLK = 0;
+    #1 CLK = 1;
+    #1 $display("STEP rise_after_release %b", Q);
+  end
+endmodule
+"""
+
+LATCH_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg GATE = 0;
+  reg D = 1;
+  wire Q;
+  CELL dut (.Q(Q), .D(D), .GATE(GATE));
+  initial begin
+    #1 GATE = 1;
+    #0.305 $display("STEP before_open %b", Q);
+    #0.020 $display("STEP after_open %b", Q);
+    #1 D = 0;
+    #0.274 $display("STEP before_follow %b", Q);
+    #0.020 $display("STEP after_follow %b", Q);
+    #1 GATE = 0;
+    #1 D = 1;
+    #1 $display("STEP closed %b", Q);
+  end
+endmodule
+"""
+
+
+def made_up_model(made_up, tmp_path, figures, function):
+    lib = tmp_path / "typ.lib"
+    lib.write_text(library("typ", [figures]))
+    cell = liberty_cell(lib, figures.cell)
+    return model(Circuit(figures.cell, function.ports, function.directions), cell, function)
+
+
+def test_reset_specify(made_up, tmp_path):
+    figures = reset_figures(made_up, "typ")
+    text = made_up_model(made_up, tmp_path, figures, RESET_FUNCTION)
+    lines = text.splitlines()
+    block = lines[lines.index("  specify"):lines.index("  endspecify") + 1]
+    print("\n".join(block))
+    load = 1  # QUOTE_LOAD is the second load of the delay tables
+    fall = ns(figures.reset_fall[0][load])
+    assert block == [
+        "  specify",
+        f"    (posedge CLK => (Q +: D)) = ({ns(figures.cell_rise[0][load])}, "
+        f"{ns(figures.cell_fall[0][load])});",
+        f"    (negedge RESET_B => (Q +: 1'b0)) = ({fall}, {fall});",
+        f"    $setuphold(posedge CLK, posedge D, {ns(figures.setup_rise[0][0])}, "
+        f"{ns(figures.hold_rise[0][0])});",
+        f"    $setuphold(posedge CLK, negedge D, {ns(figures.setup_fall[0][0])}, "
+        f"{ns(figures.hold_fall[0][0])});",
+        f"    $recrem(posedge RESET_B, posedge CLK, {ns(figures.recovery[0][0])}, "
+        f"{ns(figures.removal[0][0])});",
+        f"    $width(posedge CLK, {ns(figures.pulse_high[0])});",
+        f"    $width(negedge CLK, {ns(figures.pulse_low[0])});",
+        f"    $width(negedge RESET_B, {ns(figures.reset_pulse[0])});",
+        "  endspecify"]
+    assert f"module {RESET_CELL} (Q, CLK, D, RESET_B);" in lines
+
+
+def test_latch_specify(made_up, tmp_path):
+    figures = latch_figures(made_up, "typ")
+    text = made_up_model(made_up, tmp_path, figures, LATCH_FUNCTION)
+    lines = text.splitlines()
+    block = lines[lines.index("  specify"):lines.index("  endspecify") + 1]
+    print("\n".join(block))
+    load = 1
+    assert block == [
+        "  specify",
+        f"    (D => Q) = ({ns(figures.data_rise[0][load])}, {ns(figures.data_fall[0][load])});",
+        f"    (posedge GATE => (Q +: D)) = ({ns(figures.cell_rise[0][load])}, "
+        f"{ns(figures.cell_fall[0][load])});",
+        f"    $setuphold(negedge GATE, posedge D, {ns(figures.setup_rise[0][0])}, "
+        f"{ns(figures.hold_rise[0][0])});",
+        f"    $setuphold(negedge GATE, negedge D, {ns(figures.setup_fall[0][0])}, "
+        f"{ns(figures.hold_fall[0][0])});",
+        f"    $width(posedge GATE, {ns(figures.pulse_high[0])});",
+        "  endspecify"]
+    assert f"module {LATCH_CELL} (Q, D, GATE);" in lines
+
+
+def run_model(tmp_path, text, name, bench_text):
+    path = tmp_path / f"{name}.v"
+    path.write_text(text)
+    bench = tmp_path / "bench.v"
+    bench.write_text(bench_text.replace("CELL", name))
+    compiled = tmp_path / "bench.vvp"
+    print(f"compiling {path.name} with its bench")
+    run = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-Wall", "-o", str(compiled),
+                          str(path), str(bench)], capture_output=True, text=True)
+    assert run.returncode == 0 and not run.stdout, run.stdout + run.stderr
+    lines = text.splitlines()
+    for message in run.stderr.splitlines():
+        match = re.fullmatch(re.escape(str(path)) + r":(\d+): warning: Timing checks are not "
+                             r"supported\.\s*", message)
+        assert match and re.match(r"\s*\$(setuphold|width|recrem)\(", lines[int(match[1]) - 1]), \
+            message
+    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True)
+    assert run.returncode == 0 and not run.stderr, run.stderr
+    print(run.stdout, end="")
+    return steps(run.stdout)
+
+
+def test_reset_model_clears_after_its_delay(made_up, tmp_path):
+    # the made-up clear delay at the quoted point is 0.326 ns
+    figures = reset_figures(made_up, "typ")
+    assert ns(figures.reset_fall[0][1]) == "0.326"
+    text = made_up_model(made_up, tmp_path, figures, RESET_FUNCTION)
+    assert run_model(tmp_path, text, RESET_CELL, RESET_BENCH) == [
+        ("rise_d1", "1"), ("before_clear", "1"), ("after_clear", "0"), ("rise_in_reset", "0"),
+        ("released", "0"), ("rise_after_release", "1")]
+
+
+def test_latch_model_follows_while_open(made_up, tmp_path):
+    # the made-up gate-to-Q rise is 0.315 ns and D-to-Q fall 0.284 ns at the quoted point
+    figures = latch_figures(made_up, "typ")
+    assert (ns(figures.cell_rise[0][1]), ns(figures.data_fall[0][1])) == ("0.315", "0.284")
+    text = made_up_model(made_up, tmp_path, figures, LATCH_FUNCTION)
+    assert run_model(tmp_path, text, LATCH_CELL, LATCH_BENCH) == [
+        ("before_open", "x"), ("after_open", "1"), ("before_follow", "1"), ("after_follow", "0"),
+        ("closed", "0")]
+
+
+def test_reset_model_without_a_reset_pin_fails(made_up, tmp_path):
+    figures = reset_figures(made_up, "typ")
+    lib = tmp_path / "typ.lib"
+    lib.write_text(library("typ", [figures]))
+    function = FUNCTIONS["nc2mos"]
+    circuit_only = Circuit(RESET_CELL, RESET_FUNCTION.ports, RESET_FUNCTION.directions)
+    with pytest.raises(VerilogError, match="port RESET_B has no behaviour"):
+        model(circuit_only, liberty_cell(lib, RESET_CELL), function)
