@@ -11,7 +11,7 @@ Findings L1 to L7 record what building the characteriser found and changed, agai
 
 Findings T1 to T9 record what building the study benches found and changed, against the architecture, sections Study and Planted faults. Each was found by a run of a bench under ``signoff sim`` or ``signoff run``, which the row names.
 
-Findings U0, U1, U2 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 and U4 belong to the two-bit cell and the gated latch and come with them. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
+Findings U0, U1, U2, U4 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 belongs to the two-bit cell and comes with it; U4 came with the gated latch's benches. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
 
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading. The benches that answer them are written, except the counter bench, which waits for the counter block.
 
@@ -179,6 +179,11 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - high
      - Each locked bench is one command bench under its locked name, ``python3 -m dotgen.study run BENCH``, which runs one ngspice job a listed cell (a cell and D edge for paper_setup_hold, a point for keeper) and the kit flops once a corner, in parallel, and computes the worst and the ratios itself. The benches read the cells to run from build/study/cells, which ``make`` writes with every drawn cell and a fault's ``make cell CELL=NAME`` with the patched cell alone.
      - The locked rows in every signoff run, the faults check's time (106 s of wall time for both entries in the 8-core CI run of commit bac4ce4, 158 s on 2 cores), and the unit tests of each bench's ``run`` and of the cell list (tests/unit/test_study_*.py).
+   * - U4
+     - Two gated latches in the two-flop circuit measure against the opening edge while their Liberty setup is to the closing edge, so setup_hold_agreement fails for a correct latch by about one high phase, and a 400 ps glitch in the transparent phase must reach Q.
+     - medium
+     - Each style's pin and function description (dotgen/circuits/function.py) names its launching and closing edges and the phase in which D is ignored, and the characteriser, the writers and the benches read it. For a latch the paper_setup_hold bench launches from sg13g2_dfrbp_1 and sweeps against the closing GATE edge, comparing with the Liberty's setup_falling and hold_falling; the glitch bench puts its glitches in the opaque phase and requires a 400 ps pulse in the transparent phase to take Q past VDD/2; the capture bench checks the self-closing race.
+     - tests/unit/test_function.py (test_edges, test_timing_types), and the latch cases of tests/unit/test_study_capture.py, test_study_glitch.py and test_study_paper_setup_hold.py, including a deck that sweeps the opening edge, which must fail. The study rows of dotgen_gdlhq_1 wait for its layout, on the pending list as ``plan:cell:dotgen_gdlhq_1``.
    * - U5
      - On 2 cores, a bench that fans out to ten cells inside one run needs about 1,900 s, past signoff's default 30 minutes for a run, and its rows fail on the time-out.
      - medium
