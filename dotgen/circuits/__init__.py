@@ -1,9 +1,9 @@
 # Circuit descriptions by style
 
 from dotgen.circuit import CircuitError
-from dotgen.circuits import ncdff
+from dotgen.circuits import gdl, ncdff
 
-STYLES = {"nc2mos": ncdff.build}
+STYLES = {"nc2mos": ncdff.build, "latch_high": gdl.build}
 
 
 def build(cell, rules=None):

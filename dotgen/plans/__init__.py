@@ -1,9 +1,9 @@
 # Plans by style
 
 from dotgen.circuit import CircuitError
-from dotgen.plans import ncdff
+from dotgen.plans import gdl, ncdff
 
-STYLES = {"nc2mos": ncdff.plan}
+STYLES = {"nc2mos": ncdff.plan, "latch_high": gdl.plan}
 
 
 def build(cell):

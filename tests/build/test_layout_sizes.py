@@ -12,7 +12,8 @@ from dotgen.ngspice import kit_root
 CELLS = [cell["name"] for cell in drawn()]
 
 # kit counterpart of each drawn cell, whose width times 1.25 is the target
-COUNTERPARTS = {"dotgen_ncdff_1": "sg13g2_dfrbp_1"}
+COUNTERPARTS = {"dotgen_ncdff_1": "sg13g2_dfrbp_1", "dotgen_ncdffr_1": "sg13g2_dfrbpq_1",
+                "dotgen_gdlhq_1": "sg13g2_dlhq_1"}
 WIDTH_TARGET = 1.25
 
 WIDTH_MISSES = {"dotgen_ncdff_1": pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
