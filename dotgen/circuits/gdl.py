@@ -1,6 +1,7 @@
 # Gated positive latch, AND/XOR
 
 from dotgen.circuit import Circuit, CircuitError
+from dotgen.circuits.function import FUNCTIONS
 
 # Device sizes in um, as (width, length). A width over the row's finger limit
 # is drawn as fingers.
@@ -29,8 +30,8 @@ def build(name, drive=1, reset=False, bits=1, rules=None, sizes=None):
     if reset or bits != 1:
         raise CircuitError(f"{name}: only the plain one-bit gated latch is described so far")
     sizes = {**SIZES, **(sizes or {})}
-    c = Circuit(name, ["Q", "D", "GATE", "VDD", "VSS"],
-                {"Q": "O", "D": "I", "GATE": "I", "VDD": "B", "VSS": "B"})
+    pins = FUNCTIONS["latch_high"]
+    c = Circuit(name, pins.ports, pins.directions)
 
     def add(device, kind, drain, gate, source, scale=1):
         w, l = sizes[device]
