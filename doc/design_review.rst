@@ -123,7 +123,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - dotgen_ncdff_1 was 69 sites wide (125.2 um2) at commit 5973087, against about 31 in the architecture's estimate and 29 for sg13g2_dfrbp_1 (52.6 um2). The router works on a grid of 0.48 um columns, each transmission gate takes a column for each side, the plan adds two spare columns, and the keeper NMOS is 5 um long (B5).
      - medium
      - Not fixed. The width is printed on every build and stays on the pending list.
-     - The pending row ``plan:layout:width`` and the width target of tests/build/test_layout_sizes.py. Compaction has since brought the cell to 48 sites (finding C2).
+     - The pending row ``plan:layout:width:dotgen_ncdff_1`` and the width target of tests/build/test_layout_sizes.py. Compaction has since brought the cell to 48 sites (finding C2).
    * - B5
      - With 0.30 um devices and a 1 um long keeper NMOS, the keeper of ``ckgb`` was stronger than the two PMOS of the pull-up at cold corners. A DC probe at ``ckgb`` = VDD/2 gave a pull-up to keeper ratio of 0.73 at fs, -40 C and 1.08 V, and the extracted cell never captured a 1 there, nor at ss, -40 C and 1.08 V. signoff's logic check runs at typ and slow only, so it passed.
      - high
@@ -243,7 +243,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - A layout in two diffusion rows joins each P contact to its N contact, and each P gate to its N gate, with a wall across the channel, one every 0.4 um. A net that runs along the cell must change layer at every wall, and no via fits between a poly wall and a Metal1 wall. At 37 sites (the plan without spare columns) the router left about 50 clashes, so the cell is 48 sites wide with six spare columns, against the target of 36 (1.25 times sg13g2_dfrbp_1) and the architecture's estimate of 31.
      - high
      - None within this issue. The plan orders the sections so that the long nets cross as few walls as they can, and places a spare column inside each feedback stack, beside the transmission gates, at the keeper and inside the comparator. The router's negotiation was changed so that Metal1 runs along the channel and poly across it, and walls tunnel. Reaching 36 sites needs another layout style, with contacts and diffusion at several heights as in sg13g2_dfrbp_1, and it stays on the pending list.
-     - ``plan:layout:width`` on the pending list, and tests/build/test_layout_sizes.py, which reads the drawn prBoundary from the GDS and checks it against the kit's sg13g2_stdcell.lef. The boundary must be a whole number of CoreSite widths wide and the kit's row height high, and at most 1.25 times as wide as the kit counterpart, sg13g2_dfrbp_1. The width target is a strict xfail under ``plan:layout:width``, because the cell is 48 sites wide, 1.66 times the kit flop's 29 (87.091 um2 in the CI run of commit c35e262).
+     - ``plan:layout:width:dotgen_ncdff_1`` on the pending list, and tests/build/test_layout_sizes.py, which reads the drawn prBoundary from the GDS and checks it against the kit's sg13g2_stdcell.lef. The boundary must be a whole number of CoreSite widths wide and the kit's row height high, and at most 1.25 times as wide as the kit counterpart, sg13g2_dfrbp_1. The width target is a strict xfail under ``plan:layout:width``, because the cell is 48 sites wide, 1.66 times the kit flop's 29 (87.091 um2 in the CI run of commit c35e262).
    * - C3
      - The always-on keeper devices have their gates on the rails. The gate of the keeper NMOS, on VDD, had to be routed up through every track of the channel, and that of the keeper PMOS, on VSS, down through all of them.
      - medium

@@ -67,3 +67,24 @@ def latch_figures(made_up, corner):
         data_fall_transition=made_up.grid(0.0169, 0.009, 3.27, delay),
         data_rise_power=made_up.grid(0.00611, 0.00044, 0.0011, energy),
         data_fall_power=made_up.grid(0.00583, 0.00041, 0.0010, energy))
+
+
+def drawn_libraries(made_up, folder):
+    """Case Liberty files at typ and slow with made-up figures of every drawn
+    cell; the paths and the drawn cell names."""
+    from dotgen.cli import drawn
+    from dotgen.liberty import library
+
+    makers = {"dotgen_ncdff_1": lambda corner: made_up.figures(corner),
+              RESET_CELL: lambda corner: reset_figures(made_up, corner),
+              LATCH_CELL: lambda corner: latch_figures(made_up, corner)}
+    names = [cell["name"] for cell in drawn()]
+    unknown = [name for name in names if name not in makers]
+    assert not unknown, f"no made-up figures of {', '.join(unknown)}"
+    paths = []
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in ("typ", "slow"):
+        path = folder / made_up.path(corner).name
+        path.write_text(library(corner, [makers[name](corner) for name in names]))
+        paths.append(path)
+    return paths[0], paths[1], names

@@ -181,13 +181,16 @@ def test_function_of_another_flop(drawn, tmp_path):
 
 # the datasheets command
 
-def test_command_writes_a_page(drawn, tmp_path, capsys):
+def test_command_writes_a_page_a_drawn_cell(made_up, tmp_path, capsys):
+    from made_up_cells import drawn_libraries
+
+    typ, slow, names = drawn_libraries(made_up, tmp_path / "lib")
     signoff = signoff_run(tmp_path / "signoff")
     out = tmp_path / "datasheets"
-    assert main(["datasheets", "--typ", str(TYPICAL), "--slow", str(SLOW),
+    assert main(["datasheets", "--typ", str(typ), "--slow", str(slow),
                  "--signoff", str(signoff), "--out", str(out)]) == 0
     print(capsys.readouterr().out, end="")
-    assert sorted(p.name for p in out.iterdir()) == [f"{CELL}.md"]
+    assert sorted(p.name for p in out.iterdir()) == sorted(f"{name}.md" for name in names)
 
 
 def test_command_without_report(tmp_path):

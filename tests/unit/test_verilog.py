@@ -265,12 +265,15 @@ def test_liberty_cell_of_another_name(made_up, tmp_path):
 
 # the verilog command
 
-def test_command_writes_every_drawn_cell(tmp_path, capsys):
+def test_command_writes_every_drawn_cell(made_up, tmp_path, capsys):
+    from made_up_cells import drawn_libraries
+
+    typ, _, names = drawn_libraries(made_up, tmp_path / "lib")
     out = tmp_path / "verilog"
-    assert main(["verilog", "--lib", str(TYPICAL), "--out", str(out)]) == 0
+    assert main(["verilog", "--lib", str(typ), "--out", str(out)]) == 0
     print(capsys.readouterr().out, end="")
-    assert sorted(p.name for p in out.iterdir()) == [f"{CELL}.v"]
-    assert (out / f"{CELL}.v").read_text() == model(circuit(), liberty_cell(), FUNCTION)
+    assert sorted(p.name for p in out.iterdir()) == sorted(f"{name}.v" for name in names)
+    assert (out / f"{CELL}.v").read_text() == model(circuit(), liberty_cell(typ), FUNCTION)
 
 
 def test_command_defaults():
