@@ -8,10 +8,10 @@ MN_xdb ckgb db xb VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MN_xq xb Q xn VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MN_gt xn GATE VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MP_gt ckgb GATE VDD VDD sg13_lv_pmos m=1 w=450.00n l=130.00n ng=1
-MP_xd xp D VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP_xd xp D VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MP_xm xp m1 VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MP_xdb ckgb db xp VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MP_xq ckgb Q xp VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP_xq ckgb Q xp VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MP_ckg ckg ckgb VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MN_ckg ckg ckgb VSS VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=1
 MN_tg m1 ckg db VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=1

@@ -12,11 +12,11 @@ module dotgen_gdlhq_1 (Q, D, GATE);
 
   // timing from dotgen_typ_1p20V_25C.lib at input slew 0.0186 ns and output load 0.0234 pF
   specify
-    (D => Q) = (0.392, 0.488);
-    (posedge GATE => (Q +: D)) = (0.422, 0.456);
-    $setuphold(negedge GATE, posedge D, 0.160, -0.116);
-    $setuphold(negedge GATE, negedge D, 0.278, -0.200);
-    $width(posedge GATE, 0.240);
+    (D => Q) = (0.377, 0.491);
+    (posedge GATE => (Q +: D)) = (0.418, 0.458);
+    $setuphold(negedge GATE, posedge D, 0.147, -0.128);
+    $setuphold(negedge GATE, negedge D, 0.269, -0.207);
+    $width(posedge GATE, 0.235);
   endspecify
 endmodule
 `endcelldefine

@@ -10,10 +10,10 @@ SIZES = {
     "MP_din": (0.75, 0.13), "MN_din": (0.60, 0.13),
     # gating gate, GATE AND (D XOR Q) merged into one stage
     "MP_gt": (0.45, 0.13), "MN_gt": (0.60, 0.13),
-    "MP_xd": (0.30, 0.13), "MN_xd": (0.60, 0.13),
+    "MP_xd": (0.60, 0.13), "MN_xd": (0.60, 0.13),
     "MP_xm": (0.30, 0.13), "MN_xm": (0.60, 0.13),
     "MP_xdb": (0.30, 0.13), "MN_xdb": (0.60, 0.13),
-    "MP_xq": (0.30, 0.13), "MN_xq": (0.60, 0.13),
+    "MP_xq": (0.60, 0.13), "MN_xq": (0.60, 0.13),
     # gated clock inverter
     "MP_ckg": (0.60, 0.13), "MN_ckg": (0.45, 0.13),
     # latch
@@ -44,8 +44,12 @@ def build(name, drive=1, reset=False, bits=1, rules=None, sizes=None):
     # Gating gate, ckgb = NOT(GATE AND (D XOR Q)), with the storage node m1
     # as the complement of Q. The GATE NMOS sits at VSS, so a rising GATE
     # never shares the charge of the inner nodes with ckgb while D equals Q.
-    # The XOR pull-up is two small PMOS in series, so the self-closing edge is
-    # slow and the storage node has swung fully before ckg falls.
+    # The branch of the XOR pull-up that m1 drives is two small PMOS in series,
+    # so the self-closing edge after a rise of D is slow and the storage node
+    # has swung fully before ckg falls. The branch that Q drives closes the
+    # latch after a fall of D; Q follows m1 through its own inverter, so that
+    # branch is wider, to close the latch within a change of D 1.25 ns before
+    # GATE falls at the slow corner.
     add("MN_xd", "nmos", "ckgb", "D", "xa")
     add("MN_xm", "nmos", "xa", "m1", "xn")
     add("MN_xdb", "nmos", "ckgb", "db", "xb")

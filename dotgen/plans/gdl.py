@@ -22,12 +22,13 @@ def columns(drive=1):
     output = [("MP_q", "MN_q")]
     order = latch + clock + data + gating + output
 
-    # A spare column gives the router room. These six are the fewest with
+    # A spare column gives the router room. These seven are the fewest with
     # which it joins every net in this order: one on each side of the
     # transmission gate, whose P and N gates cross over with those of the
     # feedback stack, one on each side of the input inverter, where m1, ckg,
-    # ckgb and db pass at once, and one on each side of the Q input, where
-    # the inner nodes of the two stacks cross over.
+    # ckgb and db pass at once, one on each side of the Q input, where the
+    # inner nodes of the two stacks cross over, and one after the D input of
+    # the XOR, without which its 0.6 um PMOS leave db, m1, xb and xn crossing.
     result = []
     for column in order:
         result.append(column)
@@ -36,7 +37,7 @@ def columns(drive=1):
     return result
 
 
-SPARE_AFTER = {"MP_mfb", "MP_tg", "MP_ckg", "MP_din", "MP_xm", "MP_xq"}
+SPARE_AFTER = {"MP_mfb", "MP_tg", "MP_ckg", "MP_din", "MP_xd", "MP_xm", "MP_xq"}
 
 # Pins are Metal1 bars on a channel track, centred on a device's column.
 # The GATE and Q bars overlap along the row, so they stand two tracks apart.

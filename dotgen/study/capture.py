@@ -70,7 +70,7 @@ class Step:
     rising-edge clock: for CLK_N they are its high and low phases, and for
     a latch its open and closed phases. A glitch is a D pulse (offset, width
     in ns) after the edge, in the phase after it; a negative offset puts it
-    before the edge, in a latch's open phase, which it must pass to Q."""
+    before the edge, in a latch's open phase, which Q may follow."""
     value: int
     change: str
     glitch: tuple = None
@@ -655,12 +655,12 @@ def full_swing(times, values, level, vdd, start, at, stop):
 
 def race_margins(wave, steps, clock, vdd, label):
     """([(edge, margin in seconds)], [edge]): the margin of every
-    self-closing edge of the latch gate, its fall at VDD/2 before the
-    closing edge at the pin less the time at which the storage node got past
-    its full swing, and the edges after a change of D whose full open phase
-    shows no such fall. The storage node is written with the inverse of D. A
-    storage node that never gets there counts from the end of its window, a
-    bound."""
+    self-closing edge of the latch gate, its fall at VDD/2 in the open phase
+    before the closing edge at the pin less the time at which the storage
+    node got past its full swing, and the edges after a change of D whose
+    full open phase shows no such fall. The storage node is written with the
+    inverse of D. A storage node that never gets there counts from the end
+    of its window, a bound."""
     times, gate, storage = wave["time"], wave["gate"], wave["storage"]
     edges = active_edges(wave, steps, clock, vdd, label)
     ends = window_ends(wave, edges, clock, vdd, label)
@@ -668,7 +668,10 @@ def race_margins(wave, steps, clock, vdd, label):
     for k, step in enumerate(steps):
         if step.change not in ("low", "high", "short"):
             continue
-        start = edges[k - 1]
+
+        # Search from the opening edge, since a latch that did not close
+        # itself before edge k - 1 has its gate fall just after that edge.
+        start = ends[k - 1]
         falls = []
         t = start
         while True:

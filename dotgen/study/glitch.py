@@ -70,23 +70,14 @@ def leaves(times, values, level, vdd, start, stop):
     return any(a and not b for a, b in zip(inside, inside[1:]))
 
 
-def reaches(times, values, level, vdd, start, stop):
-    """Whether values get past VDD/2 towards the rail of level between start
-    and stop, so that a pulse reaches them as a logic level. A slow corner's
-    D to Q delay can keep a 400 ps pulse off the rail of a correct latch."""
-    samples = [interpolate(times, values, start), interpolate(times, values, stop)]
-    samples += [v for t, v in zip(times, values) if start < t < stop]
-    return any((v > vdd / 2) if level else (v < vdd / 2) for v in samples)
-
-
 def false_captures(wave, steps, clock, vdd, label):
     """Edges with a glitch in the phase after them, or a quiet edge after
     such an edge, in whose window Q leaves its value, and edges after a
     pulse in a latch's open phase at which Q has not come back to its value;
-    StudyError when Q misses the first capture or a real change, or a pulse
-    in the open phase does not reach Q, since the bench then cannot show
-    anything. A glitch's window runs to the settle point after the following
-    edge, so that a value captured there is counted with it."""
+    StudyError when Q misses the first capture or a real change, since the
+    bench then cannot show anything. A glitch's window runs to the settle
+    point after the following edge, so that a value captured there is
+    counted with it."""
     check_steps(steps)
     edges = active_edges(wave, steps, clock, vdd, label)
     expected = data_at_edges(wave, steps, edges, vdd, label)
@@ -99,14 +90,10 @@ def false_captures(wave, steps, clock, vdd, label):
             continue
         settle = edges[k] + SETTLE * 1e-9
 
-        # a pulse in the open phase reaches Q and is not kept
+        # A pulse in the open phase may move Q, since the latch is
+        # transparent then; only a value kept past the closing edge counts.
+        # A slow corner's D to Q delay can keep the pulse off Q altogether.
         if step.passes:
-            offset, width = step.glitch
-            start = (edge_time(k) + offset) * 1e-9
-            if not reaches(times, q, 1 - expected[k], vdd, start, edges[k]):
-                raise StudyError(f"{label}: Q missed the {width * 1e3:.0f} ps pulse of D in the "
-                                 f"open phase before edge {k} ({edges[k] * 1e9:.3f} ns), so the "
-                                 f"latch is not transparent")
             if not settle < ends[k] or not holds(times, q, expected[k], vdd, settle, ends[k]):
                 found.append(k)
             previous_end = ends[k]

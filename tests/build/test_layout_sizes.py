@@ -20,7 +20,7 @@ WIDTH_MISSES = {"dotgen_ncdff_1": pytest.mark.xfail(strict=True, raises=Assertio
     "48 sites drawn against the target of 36 (1.25 times sg13g2_dfrbp_1's 29); "
     "on the pending list as plan:layout:width:dotgen_ncdff_1")),
     "dotgen_gdlhq_1": pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "30 sites drawn against the target of 21 (1.25 times sg13g2_dlhq_1's 17); "
+        "32 sites drawn against the target of 21 (1.25 times sg13g2_dlhq_1's 17); "
         "on the pending list as plan:layout:width:dotgen_gdlhq_1"))}
 
 

@@ -230,7 +230,7 @@ def test_real_plan_places(rules):
     placement = Placement(latch(), real_plan(), rules)
     print(f"{CELL}: {len(placement.columns)} columns, {placement.sites} sites")
     assert placement.sites * rules.row("site") == pytest.approx(placement.width)
-    assert placement.sites == 30
+    assert placement.sites == 32
     xs = [c.x for c in placement.columns]
     assert xs == sorted(xs) and len(set(xs)) == len(xs)
 

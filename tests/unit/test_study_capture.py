@@ -620,15 +620,47 @@ def test_latch_that_does_not_close_itself_counts(tmp_path, monkeypatch):
     assert unclosed == [8] and 8 not in dict(margins)
 
 
+def test_latch_closed_by_gate_then_closing_itself(tmp_path, monkeypatch):
+    """The gate stays open through the open phase before edge 19 and falls
+    60 ps after GATE; that fall is no closing of edge 20, whose latch closes
+    itself 150 ps after the storage node's full swing."""
+    figures = latch_bench(tmp_path, monkeypatch, "latch_no_close_then_close.txt")
+    assert (figures["errors"], figures["race_unclosed_gdlhq_1"]) == (1, 1)
+    assert (figures["race_misses_gdlhq_1"], figures["race_closings_gdlhq_1"]) == (0, 7)
+    assert figures["race_margin_ps_gdlhq_1"] == pytest.approx(150.0, abs=0.01)
+    margins, unclosed = capture.race_margins(latch_wave("latch_no_close_then_close.txt"),
+                                             capture.SEQUENCE, capture.clocking(LATCH), 1.2,
+                                             LATCH.name)
+    assert unclosed == [19]
+    assert dict(margins)[20] == pytest.approx(150e-12, abs=1e-16)
+
+
+def test_latch_closed_by_gate_twice(tmp_path, monkeypatch):
+    """Left open before edges 19 and 20, the latch counts at both; the gate's
+    fall after edge 19 does not stand for a closing before edge 20."""
+    figures = latch_bench(tmp_path, monkeypatch, "latch_no_close_twice.txt")
+    assert (figures["errors"], figures["race_unclosed_gdlhq_1"]) == (2, 2)
+    assert (figures["race_misses_gdlhq_1"], figures["race_closings_gdlhq_1"]) == (0, 6)
+    margins, unclosed = capture.race_margins(latch_wave("latch_no_close_twice.txt"),
+                                             capture.SEQUENCE, capture.clocking(LATCH), 1.2,
+                                             LATCH.name)
+    assert unclosed == [19, 20] and not {19, 20} & set(dict(margins))
+
+
 def test_latch_open_at_the_wrong_level(tmp_path, monkeypatch):
     """A latch open while GATE is low misses each change of its open phase
     (edges 2, 5 and 18 to 21) and follows a change of the closed phase
-    before edges 8, 10, 12 and 15 at the edge before (7, 9, 11 and 14)."""
+    before edges 8, 10, 12 and 15 at the edge before (7, 9, 11 and 14). Its
+    gate never falls in an open phase of GATE, so every change before a full
+    open phase counts as unclosed too (adding edges 8 and 10)."""
     figures = latch_bench(tmp_path, monkeypatch, "latch_low_level.txt")
-    assert (figures["errors"], figures["errors_gdlhq_1"]) == (10, 10)
+    assert (figures["errors"], figures["errors_gdlhq_1"]) == (12, 12)
     wave = latch_wave("latch_low_level.txt")
-    assert capture.capture_errors(wave, capture.SEQUENCE, capture.clocking(LATCH), 1.2,
+    clock = capture.clocking(LATCH)
+    assert capture.capture_errors(wave, capture.SEQUENCE, clock, 1.2,
                                   LATCH.name) == [2, 5, 7, 9, 11, 14, 18, 19, 20, 21]
+    assert capture.race_margins(wave, capture.SEQUENCE, clock, 1.2, LATCH.name) \
+        == ([], OPEN_CHANGES[:2] + CLOSED_CHANGES + OPEN_CHANGES[2:])
 
 
 def test_latch_read_at_the_opening_edge_fails():

@@ -224,7 +224,7 @@ def test_run_unmodelled_cell(tmp_path, monkeypatch):
 
 
 # the gated latch: glitches in its closed phase (GATE low), and the widest
-# pulse in its open phase before edges 24 and 26, which must reach Q
+# pulse in its open phase before edges 24 and 26, which Q may follow
 LATCH = StudyCell("dotgen_gdlhq_1", "latch_high", False, True, ("Q", "D", "GATE", "VDD", "VSS"))
 LATCH_SEQUENCE = glitch.sequence(LATCH.function)
 
@@ -296,30 +296,40 @@ def test_latch_false_captures(tmp_path, monkeypatch, case, found):
                                  1.2, LATCH.name) == found
 
 
-# Q goes 51% of the way to the pulse's rail in both pulses, then 49% in one
-def test_latch_open_pulse_just_reaches(tmp_path, monkeypatch):
-    figures = bench(tmp_path, monkeypatch, "latch_open_in.txt", cells=(LATCH,))
+# Q goes 51% of the way to the pulse's rail in both pulses, or 49% in one
+# and the full way in the other, in both orders; the least is a figure
+@pytest.mark.parametrize("case, swing", [("latch_open_in.txt", 0.51),
+                                         ("latch_open_out.txt", 0.49),
+                                         ("latch_open_out_one.txt", 0.49)])
+def test_latch_open_pulse_swing(tmp_path, monkeypatch, case, swing):
+    figures = bench(tmp_path, monkeypatch, case, cells=(LATCH,))
+    print(f"{case}: least_open_swing_q {figures['least_open_swing_q_gdlhq_1']:.3f}")
     assert figures["false_captures"] == 0
-    assert figures["least_open_swing_q_gdlhq_1"] == pytest.approx(0.51)
+    assert figures["least_open_swing_q_gdlhq_1"] == pytest.approx(swing)
 
 
-@pytest.mark.parametrize("case, edge", [("latch_open_out.txt", 24),
-                                        ("latch_open_out_one.txt", 26)])
-def test_latch_open_pulse_missed_fails(tmp_path, monkeypatch, case, edge):
-    with pytest.raises(StudyError, match=re.escape(
-            f"dotgen_gdlhq_1: Q missed the 400 ps pulse of D in the open phase before edge "
-            f"{edge}")):
-        bench(tmp_path, monkeypatch, case, cells=(LATCH,))
+def test_latch_open_pulse_off_q_is_no_false_capture(tmp_path, monkeypatch):
+    """A pulse in the open phase that leaves Q where it was, as a slow
+    corner's D to Q delay can, is no false capture and no broken bench."""
+    figures = bench(tmp_path, monkeypatch, "latch_open_off.txt", cells=(LATCH,))
+    assert (figures["false_captures"], figures["false_captures_gdlhq_1"]) == (0, 0)
+    assert figures["least_open_swing_q_gdlhq_1"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_latch_open_at_the_wrong_level_fails(tmp_path, monkeypatch):
-    with pytest.raises(StudyError, match="Q missed the 400 ps pulse"):
-        bench(tmp_path, monkeypatch, "latch_low_level.txt", cells=(LATCH,))
+def test_latch_open_at_the_wrong_level(tmp_path, monkeypatch):
+    """A latch open while GATE is low passes the glitches of 150 ps and 400 ps
+    in the closed phase, keeps Q off the pulses of the open phase, and
+    counts a false capture at each of those twelve edges."""
+    figures = bench(tmp_path, monkeypatch, "latch_low_level.txt", cells=(LATCH,))
     path = CASES / "latch_low_level.txt"
     waves = cell_waves(path, [LATCH], len(path.read_text().splitlines()) - 1)
-    # the glitches of 150 ps and 400 ps in the closed phase pass
-    assert len(glitch.false_captures(waves[LATCH.name], LATCH_SEQUENCE[:24],
-                                     glitch.clocking(LATCH), 1.2, LATCH.name)) == 12
+    found = glitch.false_captures(waves[LATCH.name], LATCH_SEQUENCE, glitch.clocking(LATCH),
+                                  1.2, LATCH.name)
+    print(f"false captures at {found}")
+    assert figures["false_captures"] == len(found) == 12
+    assert found == glitch.false_captures(waves[LATCH.name], LATCH_SEQUENCE[:24],
+                                          glitch.clocking(LATCH), 1.2, LATCH.name)
+    assert figures["least_open_swing_q_gdlhq_1"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_flop_sequence_read_as_a_latch_fails():

@@ -362,6 +362,10 @@ def main():
         "latch_margins.txt": {latch_one: latch_cell(margins={0: 0.04, 2: 0.06})},
         "latch_margins_swapped.txt": {latch_one: latch_cell(margins={0: 0.06, 2: 0.04})},
         "latch_no_close.txt": {latch_one: latch_cell(no_close=(2,))},
+        # write 7 (before edge 19) left open until GATE falls, then write 8
+        # (before edge 20) closing itself, or left open too
+        "latch_no_close_then_close.txt": {latch_one: latch_cell(no_close=(7,))},
+        "latch_no_close_twice.txt": {latch_one: latch_cell(no_close=(7, 8))},
         "latch_stall.txt": {latch_one: latch_cell(stall={2: 0.15})},
         "latch_low_level.txt": {latch_one: latch_cell(open_level=0)},
     })

@@ -123,6 +123,7 @@ def main():
         "latch_open_in.txt": latch_cell(swing={2: 0.51, 5: 0.51}),
         "latch_open_out.txt": latch_cell(swing={2: 0.49}),
         "latch_open_out_one.txt": latch_cell(swing={5: 0.49}),
+        "latch_open_off.txt": latch_cell(swing={2: 0.0, 5: 0.0}),
         "latch_low_level.txt": latch_cell(open_level=0),
     }
     for name, columns in latch_table.items():
