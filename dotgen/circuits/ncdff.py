@@ -1,6 +1,7 @@
 # NC2MOS-gated D flip-flop
 
 from dotgen.circuit import Circuit, CircuitError
+from dotgen.circuits.function import FUNCTIONS
 
 # Device sizes in um, as (width, length). A width over the row's finger limit
 # is drawn as fingers. The always-on keeper devices are long on purpose.
@@ -32,17 +33,36 @@ SIZES = {
     "MP_q": (0.75, 0.13), "MN_q": (0.60, 0.13),
 }
 
+# Devices of the reset cell only. The reset PMOS makes the pull-up stack
+# three devices tall, so it is as wide as one finger allows and the keeper
+# NMOS is longer than the plain cell's, for the same margin over the keeper.
+RESET_SIZES = {
+    # reset inverter
+    "MP_rin": (0.42, 0.13), "MN_rin": (0.42, 0.13),
+    # pull-downs of the master and slave storage nodes
+    "MN_rm": (0.42, 0.13), "MN_rs": (0.42, 0.13),
+    # reset of the gating stage
+    "MN_rck": (0.30, 0.13), "MP_rck": (0.75, 0.13),
+    # keeper NMOS, longer against the weaker stack
+    "MN_kl": (0.30, 3.50),
+}
+
 
 def build(name, drive=1, reset=False, bits=1, rules=None, sizes=None):
-    if reset or bits != 1:
-        raise CircuitError(f"{name}: only the plain one-bit NC2MOS DFF is described so far")
-    sizes = {**SIZES, **(sizes or {})}
-    c = Circuit(name, ["Q", "CLK", "D", "VDD", "VSS"],
-                {"Q": "O", "CLK": "I", "D": "I", "VDD": "B", "VSS": "B"})
+    if bits != 1:
+        raise CircuitError(f"{name}: only the one-bit NC2MOS DFF is described so far")
+    sizes = {**SIZES, **(RESET_SIZES if reset else {}), **(sizes or {})}
+    pins = FUNCTIONS["nc2mos"].with_reset(reset)
+    c = Circuit(name, pins.ports, pins.directions)
 
     def add(device, kind, drain, gate, source, scale=1):
         w, l = sizes[device]
         c.add(device, kind, drain, gate, source, round(w * scale, 3), l)
+
+    # reset inverter, RESET high while RESET_B is low
+    if reset:
+        add("MP_rin", "pmos", "RESET", "RESET_B", "VDD")
+        add("MN_rin", "nmos", "RESET", "RESET_B", "VSS")
 
     # input inverter
     add("MP_din", "pmos", "db", "D", "VDD")
@@ -60,7 +80,17 @@ def build(name, drive=1, reset=False, bits=1, rules=None, sizes=None):
     # gating stage: CLK PMOS at VDD, compb PMOS at ckgb
     add("MN_ck", "nmos", "ckgb", "CLK", "VSS")
     add("MP_ck", "pmos", "pu", "CLK", "VDD")
-    add("MP_cmp", "pmos", "ckgb", "compb", "pu")
+    if reset:
+        # RESET holds ckgb low beside the CLK NMOS and cuts the pull-up
+        # stack between its CLK and compb devices, so that the master holds
+        # and the slave passes while RESET_B is low. The compb PMOS stays
+        # next to ckgb, so a node of the cut stack reaches ckgb only when
+        # the stage is meant to pull up.
+        add("MN_rck", "nmos", "ckgb", "RESET", "VSS")
+        add("MP_rck", "pmos", "pr", "RESET", "pu")
+        add("MP_cmp", "pmos", "ckgb", "compb", "pr")
+    else:
+        add("MP_cmp", "pmos", "ckgb", "compb", "pu")
 
     # gated clock inverter
     add("MP_ckg", "pmos", "ckg", "ckgb", "VDD")
@@ -91,6 +121,13 @@ def build(name, drive=1, reset=False, bits=1, rules=None, sizes=None):
     add("MP_sfb", "pmos", "s1", "ckg", "sfp")
     add("MN_sfb", "nmos", "s1", "ckgb", "sfn")
     add("MN_sfa", "nmos", "sfn", "s2", "VSS")
+
+    # Reset pulls m2 and s1 low, the state of Q = 0. The slave passes m2 to
+    # s1 under reset, so the two pull-downs agree; until the master's
+    # feedback has flipped m1 they fight its inverter for a moment.
+    if reset:
+        add("MN_rm", "nmos", "m2", "RESET", "VSS")
+        add("MN_rs", "nmos", "s1", "RESET", "VSS")
 
     # output inverter, one device a side, scaled by drive
     add("MP_q", "pmos", "Q", "s2", "VDD", drive)

@@ -14,7 +14,7 @@ from dotgen.circuit import CircuitError
 # Pins are Metal1 bars on a channel track, centred on a device's column.
 
 
-def columns(drive=1):
+def columns(drive=1, reset=False):
     data = [("MP_din", "MN_din")]
     master = [("MP_tgm", "MN_tgm"), ("MP_mfb", "MN_mfb"), ("MP_mfa", "MN_mfa"),
               ("MP_mi", "MN_mi")]
@@ -24,7 +24,17 @@ def columns(drive=1):
              ("MP_si", "MN_si")]
     comparator = [("MP_xa", "MN_xa"), ("MP_xb", "MN_xb"), ("MP_dbb", "MN_dbb")]
     output = [("MP_q", "MN_q")]
-    order = data + master + slave + gating + comparator + output
+    spare_after = SPARE_AFTER
+    leading = []
+    if reset:
+        # reset inverter at the left end, behind a spare column
+        leading = ["spare", ("MP_rin", "MN_rin")]
+        # storage node pull-downs between master and slave
+        slave = [(None, "MN_rm"), (None, "MN_rs")] + slave
+        # reset PMOS between the compb and CLK devices of the stack
+        gating = gating[:-1] + [("MP_rck", "MN_rck")] + gating[-1:]
+        spare_after = (SPARE_AFTER - RESET_SPARE_DROPPED) | RESET_SPARE_AFTER
+    order = leading + data + master + slave + gating + comparator + output
 
     # A spare column gives the router room inside the two feedback stacks,
     # whose gates stand only a Gat_b apart, beside the transmission gates, at
@@ -32,12 +42,22 @@ def columns(drive=1):
     columns = []
     for column in order:
         columns.append(column)
-        if any(name in SPARE_AFTER for name in column if name):
+        if column != "spare" and any(name in spare_after for name in column if name):
             columns.append("spare")
     return columns
 
 
 SPARE_AFTER = {"MP_din", "MP_mfb", "MP_tgs", "MP_sfb", "MP_k", "MP_xa"}
+
+# RESET crosses the master and the slave to the stack, one net more on
+# every track there, so the reset cell needs a spare column after the master
+# pass gate, around its pull-downs, after each slave inverter and on each
+# side of the CLK device. The spare after the pull-downs stands beside the
+# slave's pass gate, which then needs none of its own. The RESET output of
+# the reset inverter faces the cell edge and leaves round its pin through
+# the leading spare column.
+RESET_SPARE_AFTER = {"MP_tgm", "MN_rm", "MN_rs", "MP_sfa", "MP_si", "MP_rck", "MP_ck"}
+RESET_SPARE_DROPPED = {"MP_tgs"}
 
 
 PINS = {
@@ -46,8 +66,12 @@ PINS = {
     "Q": (2, "MP_q"),
 }
 
+# The reset cell's pins stand on other tracks than the plain cell's, where
+# the router closes round the RESET wire.
+RESET_PINS = {"D": (0, "MP_din"), "CLK": (2, "MP_ck"), "Q": (1, "MP_q"), "RESET_B": (4, "MP_rin")}
+
 
 def plan(drive=1, reset=False, bits=1):
-    if reset or bits != 1:
-        raise CircuitError("only the plain one-bit NC2MOS DFF has a plan so far")
-    return {"columns": columns(drive), "pins": PINS}
+    if bits != 1:
+        raise CircuitError("only the one-bit NC2MOS DFF has a plan so far")
+    return {"columns": columns(drive, reset), "pins": RESET_PINS if reset else PINS}

@@ -239,6 +239,11 @@ def check_netlist(circuit, paths, text, where="netlist"):
     extracted = netlist_devices(text, circuit.name, where)
     if extracted is None:
         return False
+
+    # extraction writes internal nets in lower case
+    spelling = {net.lower(): net for d in circuit.devices for net in (d.drain, d.gate, d.source)}
+    extracted = [(kind, *(spelling.get(net.lower(), net) for net in (drain, gate, source)), w, l)
+                 for kind, drain, gate, source, w, l in extracted]
     nets = {NODE}
     for path in paths.values():
         net = NODE

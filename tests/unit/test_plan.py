@@ -2,7 +2,7 @@
 
 import pytest
 
-from dotgen.circuit import Circuit
+from dotgen.circuit import Circuit, CircuitError
 from dotgen.circuits import ncdff as circuit_ncdff
 from dotgen.draw import Cell
 from dotgen.place import Finger, Geometry, PlanError, Placement, fingers_of, orient
@@ -285,3 +285,82 @@ def test_row_widths_too_wide(tmp_path):
     path = table_with(tmp_path, "pmos_row_width = 0.30 ", "pmos_row_width = 1.80 ")
     with pytest.raises(PlanError, match="rule table"):
         Geometry(load(path))
+
+
+# the reset cell
+
+RESET_CELL = "dotgen_ncdffr_1"
+
+
+def reset_flop():
+    return circuit_ncdff.build(RESET_CELL, reset=True)
+
+
+def reset_plan():
+    plan = plan_ncdff.plan(1, reset=True)
+    return {"columns": list(plan["columns"]), "pins": dict(plan["pins"])}
+
+
+def test_reset_plan_places_every_device_once(rules):
+    plan, circuit = reset_plan(), reset_flop()
+    placed = [name for column in plan["columns"] if isinstance(column, tuple)
+              for name in column if name not in (None, "cut")]
+    placement = Placement(circuit, plan, rules)
+    print(f"{RESET_CELL}: {len(placed)} devices in {len(plan['columns'])} columns, "
+          f"{placement.sites} sites")
+    assert len(placed) == len(set(placed))
+    assert sorted(placed) == sorted(d.name for d in circuit.devices)
+    assert placement.sites * rules.row("site") == pytest.approx(placement.width)
+
+
+def test_reset_plan_keeps_the_plain_plan():
+    plain = plan_ncdff.plan(1)
+    reset = plan_ncdff.plan(1, reset=True)
+    kept = [column for column in reset["columns"]
+            if column != "spare" and not set(column) & {"MP_rin", "MN_rm", "MN_rs", "MP_rck"}]
+    print(f"plain {len(plain['columns'])} columns, reset {len(reset['columns'])}")
+    assert kept == [column for column in plain["columns"] if column != "spare"]
+    devices = {pin: device for pin, (_, device) in reset["pins"].items()}
+    assert devices == {**{pin: device for pin, (_, device) in plain["pins"].items()},
+                       "RESET_B": "MP_rin"}
+
+
+def test_reset_stack_on_one_strip(rules):
+    placement = Placement(reset_flop(), reset_plan(), rules)
+    stack = next(strip for strip in placement.strips["p"]
+                 if any(f.device.name == "MP_rck" for f in strip.fingers))
+    nodes = [(n.net, n.contact) for n in stack.nodes]
+    print(f"stack strip {nodes}")
+    assert [f.device.name for f in stack.fingers] == ["MP_cmp", "MP_rck", "MP_ck"]
+    assert nodes == [("ckgb", True), ("pr", False), ("pu", False), ("VDD", True)]
+
+
+def test_reset_pins(rules):
+    cell = Cell(reset_flop(), reset_plan(), rules)
+    print(f"pins {sorted(cell.pins)}")
+    assert sorted(cell.pins) == ["CLK", "D", "Q", "RESET_B"]
+
+
+def test_reset_pin_missing(rules):
+    plan = reset_plan()
+    del plan["pins"]["RESET_B"]
+    with pytest.raises(PlanError, match="RESET_B has no pin"):
+        Cell(reset_flop(), plan, rules)
+
+
+def test_reset_device_left_out(rules):
+    plan = reset_plan()
+    plan["columns"].remove((None, "MN_rs"))
+    message = refused(reset_flop(), plan, rules)
+    assert "MN_rs" in message
+
+
+def test_reset_plan_on_plain_cell(rules):
+    # the plain circuit has none of the reset devices
+    message = refused(flop(), reset_plan(), rules)
+    assert "MP_rin" in message
+
+
+def test_more_bits_refused():
+    with pytest.raises(CircuitError, match="one-bit"):
+        plan_ncdff.plan(1, reset=True, bits=2)

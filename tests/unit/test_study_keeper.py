@@ -5,7 +5,8 @@ import os
 import pytest
 
 from dotgen import ROOT
-from dotgen.circuit import Circuit
+from dotgen import circuits
+from dotgen.circuit import Circuit, cdl
 from dotgen.circuits import ncdff
 from dotgen.study import StudyCell, StudyError, drawn_cells, keeper
 from dotgen.study.runs import Setting
@@ -362,3 +363,30 @@ def test_run_gives_the_figures_in_order(tmp_path, monkeypatch, capsys):
     assert sorted(path.name for path in chosen.folder.iterdir()) == sorted(
         point.name for point in keeper.sweep_points())
     assert "=" not in out
+
+
+# the reset cell, whose internal RESET extraction writes in lower case
+def reset_cell():
+    circuit = circuits.build({"name": "dotgen_ncdffr_1", "style": "nc2mos", "drive": 1,
+                              "reset": True, "bits": 1})
+    return circuit, keeper.keeper_paths(circuit)
+
+
+def test_reset_cell_stack_of_three():
+    circuit, paths = reset_cell()
+    assert [d.gate for d in paths["pullup"]] == ["compb", "RESET", "CLK"]
+
+
+def test_extracted_net_in_lower_case_matches():
+    circuit, paths = reset_cell()
+    text = cdl(circuit).replace(" RESET ", " reset ")
+    assert " reset " in text
+    assert keeper.check_netlist(circuit, paths, text, "lower case")
+
+
+def test_extracted_net_of_another_name_differs():
+    circuit, paths = reset_cell()
+    text = cdl(circuit).replace(" RESET ", " rst ")
+    with pytest.raises(StudyError, match="nmos gate RESET between VSS and ckgb, l 0.13 um is "
+                                         "missing"):
+        keeper.check_netlist(circuit, paths, text, "renamed")
