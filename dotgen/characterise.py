@@ -55,6 +55,11 @@ SETTLE_LIGHT = {"typ": 2.0, "slow": 3.0}
 LOAD_SPLIT = range(2, len(DELAY_LOADS))  # loads of the heavy delay decks
 PIN_SETTLE = 0.5  # ns after an input ramp, for the charge into the pin
 
+# A flop's hold is tried again after a low phase of WAKE_LOW ns before the trial
+# edge, because the reset cell's gating pulls ckgb up through three PMOS in
+# series and is still waking at the end of the slot's low phase.
+WAKE_LOW = {"typ": 1.6, "slow": 2.6}
+
 # Leakage needs microseconds to settle after the state is set (10 ns after the
 # last edge the supply current was twice its value after 2 us), so the deck
 # holds each state long, at a large step, and averages over its end.
@@ -660,10 +665,10 @@ def run_searches(context, label, searches, sweep=True):
     return searches
 
 
-def check_states(context, label, searches, state):
-    """Try each search's result in the given gating state; return the searches
-    whose result fails there, as new searches in that state. In the wake state
-    a trial at the safest offset comes first and gives the reference clock-to-Q."""
+def try_searches(context, label, searches, state):
+    """Try each search's result in the given gating state, all in one deck, and
+    return whether each passed. In the wake state a trial at the safest offset
+    comes first and gives the reference clock-to-Q."""
     vdd = context.vdd
     wake = state == "wake"
     instances, plan = [], []
@@ -678,7 +683,7 @@ def check_states(context, label, searches, state):
         plan.append((trials, edges))
     stop = max(edges[-1][0] + s.shape.period for (_, edges), s in zip(plan, searches))
     waves = simulate(context, f"{label}_{state}_try", instances, stop, SEARCH_STEP)
-    again = []
+    passed = []
     for k, (search, (trials, edges)) in enumerate(zip(searches, plan)):
         reference = None
         if wake:
@@ -688,10 +693,39 @@ def check_states(context, label, searches, state):
             reference = first.clock_to_q
         outcome = judge_trial(waves, f"v{k}", trials[-1], *edges[-1], search.shape, vdd,
                               reference)
-        if not outcome.passed:
-            again.append(Search(search.key, replace(search.trial, state=state, offset=0.0),
-                                search.shape))
-    return again
+        passed.append(outcome.passed)
+    return passed
+
+
+def again_in(state, search):
+    """A new search of the same key and slot in the given state."""
+    return Search(search.key, replace(search.trial, state=state, offset=0.0), search.shape)
+
+
+def check_states(context, label, searches, state):
+    """Try each search's result in the given gating state; return the searches
+    whose result fails there, as new searches in that state."""
+    passed = try_searches(context, label, searches, state)
+    return [again_in(state, s) for s, ok in zip(searches, passed) if not ok]
+
+
+def check_awake(context, label, searches):
+    """Try each hold result after a low phase of WAKE_LOW and, in the same deck,
+    in its own slot; return the searches that fail only after the long low
+    phase, as new searches after it. A result that fails in both is at
+    the edge of the search's resolution, which its own slot already measured."""
+    awake = [settled(s, context.corner) for s in searches]
+    passed = try_searches(context, label, awake + searches, "wake")
+    count = len(searches)
+    return [again_in("wake", s) for s, ok, own in zip(awake, passed[:count], passed[count:])
+            if own and not ok]
+
+
+def settled(search, corner):
+    """A copy of a search whose slot has a low phase of at least WAKE_LOW
+    before the trial edge, so that the gating is fully awake there."""
+    shape = replace(search.shape, period=max(search.shape.period, 2 * WAKE_LOW[corner]))
+    return replace(search, shape=shape)
 
 
 def slew_groups():
@@ -706,7 +740,8 @@ def slew_groups():
 
 def constraint_group(context, kind, pairs):
     """Setup or hold at some slew pairs, both D edges, worse of both gating
-    states; or recovery or removal of a rising RESET_B. A reset holds Q at 0
+    states, and a flop's hold also after a low phase that wakes the gating
+    fully; or recovery or removal of a rising RESET_B. A reset holds Q at 0
     and D is high, so a release meets the gating in one state only: awake
     when the edge must store D (recovery), and Q kept when it must not
     (removal). With D low there is nothing to store, so no second state."""
@@ -727,8 +762,17 @@ def constraint_group(context, kind, pairs):
         say(f"{context.cell} {context.corner}: {label}, {len(again)} searches again "
             f"from the other gating state")
         run_searches(context, f"{label}_sleep", again)
+
+    # try a flop's hold again with the gating fully awake
+    later = []
+    if kind == "hold" and not context.latch:
+        later = check_awake(context, f"{label}_settled", searches)
+    if later:
+        say(f"{context.cell} {context.corner}: {label}, {len(later)} searches again "
+            f"after a low phase of {WAKE_LOW[context.corner]:g} ns")
+        run_searches(context, f"{label}_settled", later)
     result = {s.key: s.passed for s in searches}
-    for search in again:
+    for search in again + later:
         result[search.key] = worst(kind, result[search.key], search.passed)
     return result
 

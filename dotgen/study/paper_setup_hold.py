@@ -55,7 +55,7 @@ PUSH_OUT = 1.10
 HOLD_BAND = 0.10  # of VDD, that a latch's Q2 may move after its closing edge in a hold trial
 WIDTH_PS = 2.0
 WIDTH_RELATIVE = 0.03
-STEPS = 10
+STEPS = 12  # runs after the long-period one, two of them maybe on the pass end
 
 # agreement with the Liberty
 TOLERANCE_RELATIVE = 0.10
@@ -65,7 +65,7 @@ CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 
 # state vectors of the control block, one entry a search
 STATE = ("trial", "passx", "failx", "passok", "failok", "tpath", "tref", "result", "dslew",
-         "cslew", "broken", "longfail", "high", "window", "delay")
+         "cslew", "broken", "longfail", "high", "window", "delay", "confirm", "span")
 
 # figures that every run prints; the counts are added over the runs, and the
 # most bisection runs that any run took is kept
@@ -125,6 +125,12 @@ class Search:
         if self.kind == "hold":
             return (initial, old, old) if self.latch else (initial, initial, old)
         return initial, old, new
+
+    @property
+    def flop_hold(self):
+        """A flop's hold search, which judges its push-out against a reference
+        pair and tries both ends of its first bracket."""
+        return self.kind == "hold" and not self.latch
 
     @property
     def q2_rises(self):
@@ -218,20 +224,13 @@ def search_lines(search):
     lines.append(f"Xbc2_{s} ck2_{s} {clock2} vbuf 0 {BUFFER}")
 
     # D1 sets Q1 at edges 0, 1 and 2
-    points = [f"0 {_level(initial)}"]
-    for k, (before, after) in enumerate(((initial, old), (old, new))):
-        change = f"first+period*{k + DATA_CHANGE}"
-        points += [f"{_seconds(change)} {_level(before)}",
-                   f"{_seconds(change + '+ramp')} {_level(after)}"]
-    lines.append(f"Vd1_{s} ds1_{s} 0 pwl({' '.join(points)})")
+    lines.append(data_source("1", s, (initial, old, new)))
     lines.append(f"Xbd_{s} d1_{s} ds1_{s} vbuf 0 {BUFFER}")
 
     # flops and logic
-    lines.append(instance(f"f1_{s}", search.launcher, pins(search.launcher, "1", s)))
-    lines.append(f"Xg1_{s} n1_{s} q1_{s} vdd 0 {LOGIC}")
-    lines.append(f"Xg2_{s} d2_{s} n1_{s} vdd 0 {LOGIC}")
-    lines.append(instance(f"f2_{s}", search.cell, pins(search.cell, "2", s)))
-    lines.append(f"Xload_{s} load_{s} q2_{s} vdd 0 {LOGIC}")
+    lines += pair_lines(search, "1", "2", "")
+    if search.flop_hold:
+        lines += reference_lines(search, clock2)
 
     # The threshold of Q2 gives way at the end of the window, so that its crossing
     # is always found and a Q2 that never moves reads as a late clock-to-Q.
@@ -241,6 +240,47 @@ def search_lines(search):
                  f"{_seconds(late + '+10')} {away})")
     lines.append(f".save v(ck1_{s}) v(ck2_{s}) v(d2_{s}) v(q2_{s}) v(thr_{s})")
     return lines
+
+
+def data_source(flop, s, levels):
+    """PWL of D1 that takes levels (after edges 0, 1 and 2) at DATA_CHANGE of each period."""
+    initial, old, new = levels
+    points = [f"0 {_level(initial)}"]
+    for k, (before, after) in enumerate(((initial, old), (old, new))):
+        change = f"first+period*{k + DATA_CHANGE}"
+        points += [f"{_seconds(change)} {_level(before)}",
+                   f"{_seconds(change + '+ramp')} {_level(after)}"]
+    return f"Vd{flop}_{s} ds{flop}_{s} 0 pwl({' '.join(points)})"
+
+
+def pair_lines(search, first, second, suffix):
+    """Flop 1, the two inverters, flop 2 and its load, on the nets of flops
+    first and second; suffix tells the inverters of the reference pair apart."""
+    s = search.label
+    return [instance(f"f{first}_{s}", search.launcher, pins(search.launcher, first, s)),
+            f"Xg1{suffix}_{s} n{first}_{s} q{first}_{s} vdd 0 {LOGIC}",
+            f"Xg2{suffix}_{s} d{second}_{s} n{first}_{s} vdd 0 {LOGIC}",
+            instance(f"f{second}_{s}", search.cell, pins(search.cell, second, s)),
+            f"Xload{suffix}_{s} load{suffix}_{s} q{second}_{s} vdd 0 {LOGIC}"]
+
+
+# The push-out of a hold trial is measured against the reference pair's Q2 at
+# the same trial edge. Its D1 keeps the old level at edge 2, so its D2 never
+# makes the late change, while its clocks, buffers, load and the D2 change
+# that wakes the gating are those of the trial. A reference from the
+# long-period run would see another high phase and period, and a gating that
+# wakes slowly would give it another clock-to-Q.
+def reference_lines(search, clock2):
+    """The reference pair of a hold search, flops 3 and 4, on the trial's clock sources."""
+    s = search.label
+    initial, old, _ = search.levels
+    return ["* reference pair, D2 without the late change",
+            f"Xbc3_{s} ck3_{s} cks1_{s} vbuf 0 {BUFFER}",
+            f"Xbc4_{s} ck4_{s} {clock2} vbuf 0 {BUFFER}",
+            data_source("3", s, (initial, old, old)),
+            f"Xbd3_{s} d3_{s} ds3_{s} vbuf 0 {BUFFER}",
+            *pair_lines(search, "3", "4", "r"),
+            f".save v(ck4_{s}) v(q4_{s})"]
 
 
 def latch_pulses(search, edges, trial):
@@ -274,6 +314,25 @@ def indent(text, spaces):
     return "\n".join(" " * spaces + line if line else line for line in text.splitlines())
 
 
+def long_trial(search):
+    """The trial of a search in the long-period run: 0 ps, or period0 of the control block."""
+    return "0" if search.kind == "hold" else "period0"
+
+
+def extend_lines(search):
+    """Move a failed pass end out to the long-period run's trial, which
+    passed, or close the search unbracketed when the failed trial is that one
+    or lies past it."""
+    k = search.index
+    beyond = "lt" if search.kind != "hold" else "gt"
+    return f"""\
+if trial[{k}] {beyond} {long_trial(search)}
+  let passx[{k}] = {long_trial(search)}
+else
+  let isopen[{k}] = 0
+end"""
+
+
 def first_bracket(search):
     """Bracket of a search from the long-period run, in which tcq is its clock-to-Q."""
     k = search.index
@@ -284,7 +343,8 @@ let failx[{k}] = tpath[{k}] + {SETUP_SPAN}*tcq"""
     if search.kind == "hold":
         return f"""\
 let passx[{k}] = tpath[{k}] - {HOLD_SPAN}*tcq - {HOLD_MARGIN}
-let failx[{k}] = tpath[{k}] + {HOLD_SPAN}*tcq + {HOLD_MARGIN}"""
+let failx[{k}] = tpath[{k}] + {HOLD_SPAN}*tcq + {HOLD_MARGIN}
+let span[{k}] = failx[{k}] - tpath[{k}]"""
     span = SETUP_SPAN if search.kind == "setup" else DUTY_SPAN
     return f"""\
 let failx[{k}] = tpath[{k}]
@@ -307,12 +367,15 @@ def edge_slew(net, edge, after):
 
 
 def flop_measures(search):
-    """Measures of a flop 2, whose clock-to-Q is from its trial edge."""
+    """Measures of a flop 2, whose clock-to-Q is from its trial edge. A
+    trial passes with the clock-to-Q at most PUSH_OUT over the long-period
+    run's, or in a hold search over the reference pair's at the same edge;
+    a reference Q2 that misses a level breaks the trial."""
     s = search.label
     initial, old, new = ("gt" if level else "lt" for level in search.q2_levels)
     closing1, closing2 = search.launcher.function.closing, search.function.closing
     quiet = "> /dev/null"
-    return f"""\
+    lines = f"""\
   meas tran mc1_{s} when v(ck1_{s})=$&half {closing1}=1 from=$&launch {quiet}
   meas tran mc2_{s} when v(ck2_{s})=$&half {closing2}=1 from=$&edge {quiet}
   meas tran md2_{s} when v(d2_{s})=$&half cross=1 from=$&launch {quiet}
@@ -326,8 +389,21 @@ def flop_measures(search):
   meas tran mcs_{s} {edge_slew(f"ck2_{s}", closing2, "edge")} {quiet}
   let tcq = (mq2_{s} - mc2_{s})*1e12
   let shift = mc2_{s}*1e12 - (first + 2*period + trial[{search.index}])
-  let started = (mqa_{s} {initial} half) and (mqb_{s} {old} half)
-  let good = (mqe_{s} {new} half) and ((runs eq 0) or (tcq le {PUSH_OUT}*tref[{search.index}]))"""
+  let started = (mqa_{s} {initial} half) and (mqb_{s} {old} half)"""
+    reference = f"tref[{search.index}]"
+    if search.flop_hold:
+        reference = "reference"
+        lines += f"""
+  meas tran mc4_{s} when v(ck4_{s})=$&half {closing2}=1 from=$&edge {quiet}
+  meas tran mq4_{s} when v(q4_{s})=v(thr_{s}) cross=1 from=$&mc4_{s} {quiet}
+  meas tran mra_{s} find v(q4_{s}) at=$&launch {quiet}
+  meas tran mrb_{s} find v(q4_{s}) at=$&before {quiet}
+  meas tran mre_{s} find v(q4_{s}) at=$&after {quiet}
+  let reference = (mq4_{s} - mc4_{s})*1e12
+  let started = started and (mra_{s} {initial} half) and (mrb_{s} {old} half)
+  let started = started and (mre_{s} {new} half)"""
+    return lines + f"""
+  let good = (mqe_{s} {new} half) and ((runs eq 0) or (tcq le {PUSH_OUT}*{reference}))"""
 
 
 def latch_measures(search):
@@ -400,12 +476,40 @@ def judge_lines(search):
                   else f"(md2_{s} - mc2_{s})*1e12")
     measures = latch_measures(search) if search.latch else flop_measures(search)
     delay = "data-to-Q" if search.latch else "clock-to-Q"
+    shown, kept = "", ""
+    if search.flop_hold:
+        shown = ", reference $&reference ps"
+        kept = f"\n      let tref[{k}] = reference"
 
     # A latch's hold window reaches past the D2 change at the path delay
     # after the launch, however early the trial edge falls.
     window = f"shift + {WINDOW}*tcq"
     if search.latch and search.kind == "hold":
         window = f"shift + tpath[{k}] + {WINDOW}*tcq"
+
+    # Try the pass end of the first bracket before the bisection, because it is
+    # a guess. Where it fails, the pass end moves out to the long-period run's
+    # trial and is tried there, so that a setup past the guess still brackets.
+    # A flop's hold search then tries its fail end (confirm 2) unless a trial
+    # failed already, because that end is a guess too: the path delay grows in
+    # the trials' clock shape. Where it passes, it moves out by its first
+    # distance from the path delay and is tried again.
+    moved, confirmed = f"let confirm[{k}] = 0", ""
+    if search.flop_hold:
+        moved = f"""\
+if confirm[{k}] eq 2
+  let failx[{k}] = trial[{k}] + span[{k}]
+end
+if confirm[{k}] eq 1
+  let confirm[{k}] = 2
+  if failok[{k}] gt 0
+    let confirm[{k}] = 0
+  end
+end"""
+        confirmed = f"""
+      if confirm[{k}] eq 2
+        let confirm[{k}] = 0
+      end"""
 
     # The high phase is rounded to a whole ps, because clock falls of two
     # searches a few fs apart make the simulator take a burst of tiny steps.
@@ -415,7 +519,7 @@ if isopen[{k}] gt 0
   let edge = (first + 2*period + trial[{k}])*1e-12
 {measures}
   let value = trial[{k}]
-  echo "  {search.kind} {search.tag}: trial $&value ps, {delay} $&tcq ps, \
+  echo "  {search.kind} {search.tag}: trial $&value ps, {delay} $&tcq ps{shown}, \
 started $&started, passed $&good"
   if runs eq 0
     let delay[{k}] = shift
@@ -431,6 +535,7 @@ started $&started, passed $&good"
       let window[{k}] = {window}
       let high[{k}] = {high}
 {indent(first_bracket(search), 6)}
+      let confirm[{k}] = 1
     else
       let longfail[{k}] = 1
       let isopen[{k}] = 0
@@ -442,26 +547,39 @@ started $&started, passed $&good"
       let passok[{k}] = 1
       let result[{k}] = {constraint}
       let dslew[{k}] = mds_{s}*1e12
-      let cslew[{k}] = mcs_{s}*1e12
+      let cslew[{k}] = mcs_{s}*1e12{kept}
+{indent(moved, 6)}
     else
       let failx[{k}] = trial[{k}]
       let failok[{k}] = 1
+      if confirm[{k}] eq 1
+{indent(extend_lines(search), 8)}
+      end{confirmed}
     end
     let tolerance = {WIDTH_RELATIVE}*abs(result[{k}])
     if tolerance lt {WIDTH_PS}
       let tolerance = {WIDTH_PS}
     end
-    if abs(passx[{k}] - failx[{k}]) lt tolerance
+    if (abs(passx[{k}] - failx[{k}]) lt tolerance) and (confirm[{k}] eq 0)
       let isopen[{k}] = 0
     end
   end
-  let trial[{k}] = (passx[{k}] + failx[{k}])/2
+  if confirm[{k}] eq 1
+    let trial[{k}] = passx[{k}]
+  end
+  if confirm[{k}] eq 2
+    let trial[{k}] = failx[{k}]
+  end
+  if confirm[{k}] eq 0
+    let trial[{k}] = (passx[{k}] + failx[{k}])/2
+  end
 end"""
 
 
 def figure_names(search):
     """Figure of the deck for each state entry of a search, in ps. A latch's
-    delays are from D2 (d_to_q), or from D2 or its opening (q_delay)."""
+    delays are from D2 (d_to_q), or from D2 or its opening (q_delay). A
+    flop's hold clock_to_q is its reference pair's at the passing end."""
     tag = search.tag
     delay = {"setup": "d_to_q", "duty50": "q_delay", "hold": "d_to_q"} if search.latch else {
         "setup": "clock_to_q", "duty50": "clock_to_q", "hold": "clock_to_q"}
@@ -508,7 +626,7 @@ def control_lines(all_searches):
     lines.append(f"let isopen = vector({n})*0 + 1")
     for search in all_searches:
         k = search.index
-        lines.append(f"let trial[{k}] = {'0' if search.kind == 'hold' else 'period0'}")
+        lines.append(f"let trial[{k}] = {long_trial(search)}")
         lines += [f"let window[{k}] = period0/2", f"let high[{k}] = period0/2"]
 
     # trials

@@ -8,7 +8,9 @@ import time
 import pytest
 
 from dotgen import ROOT
+from dotgen.cli import drawn
 
+CELLS = [cell["name"] for cell in drawn()]
 SAMPLES = 24
 SEED = 60391
 COMMAND = ["signoff", "sim", "signoff/dotgen.toml", "capture", "--corner", "slow",
@@ -61,14 +63,30 @@ def test_every_sample_judged(simulated):
     assert not unread, f"no errors figure: {' '.join(unread)}"
 
 
-# signoff judges the row at the nominal run only, so every sample is read here
-@pytest.mark.xfail(strict=True, reason="at slow, 6 of the 24 samples (seed 60391) miss the "
-                   "capture after the Liberty's least low CLK phase (570.48 ps at the pin): "
-                   "the Liberty's min_pulse_width has no margin for mismatch")
+# signoff judges the row at the nominal run only, so every sample is read
+# here, a drawn cell at a time
+CELL_MISSES = {"dotgen_ncdff_1": pytest.mark.xfail(strict=True, reason=(
+    "at slow, 6 of the 24 samples (seed 60391) miss the capture after the Liberty's least low "
+    "CLK phase (570.48 ps at the pin): the Liberty's min_pulse_width has no margin for "
+    "mismatch")),
+    "dotgen_ncdffr_1": pytest.mark.xfail(strict=True, reason=(
+    "at slow, 11 of the 24 samples (seed 60391) give 1 or 2 capture errors, with the Liberty's "
+    "least low CLK phase at 944.8 ps at the pin; the nominal run gives none"))}
+
+
 @pytest.mark.xdist_group("capture_mismatch")
-def test_capture_errors_hold_at_every_sample(simulated):
+@pytest.mark.parametrize("cell", [pytest.param(n, marks=CELL_MISSES[n]) if n in CELL_MISSES
+                                  else n for n in CELLS])
+def test_capture_errors_hold_at_every_sample(simulated, cell):
     _, _, samples = simulated
     assert len(samples) == SAMPLES
-    wrong = {name: figures.get("errors") for name, figures in samples.items()
-             if figures.get("errors") != "0"}
-    assert not wrong, f"capture errors: {wrong}"
+    short = cell.removeprefix("dotgen_")
+    unread = [name for name, figures in samples.items() if f"errors_{short}" not in figures]
+    assert not unread, f"no errors_{short} figure: {' '.join(unread)}"
+    margins = [float(figures[f"race_margin_ps_{short}"]) for figures in samples.values()
+               if f"race_margin_ps_{short}" in figures]
+    if margins:
+        print(f"  {cell}: least race margin {min(margins):.1f} ps over {len(margins)} samples")
+    wrong = {name: figures[f"errors_{short}"] for name, figures in samples.items()
+             if figures[f"errors_{short}"] != "0"}
+    assert not wrong, f"{cell} capture errors: {wrong}"

@@ -21,7 +21,10 @@ WIDTH_MISSES = {"dotgen_ncdff_1": pytest.mark.xfail(strict=True, raises=Assertio
     "on the pending list as plan:layout:width:dotgen_ncdff_1")),
     "dotgen_gdlhq_1": pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "32 sites drawn against the target of 21 (1.25 times sg13g2_dlhq_1's 17); "
-        "on the pending list as plan:layout:width:dotgen_gdlhq_1"))}
+        "on the pending list as plan:layout:width:dotgen_gdlhq_1")),
+    "dotgen_ncdffr_1": pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "66 sites drawn against the target of 33 (1.25 times sg13g2_dfrbpq_1's 27); "
+        "on the pending list as plan:layout:width:dotgen_ncdffr_1"))}
 
 
 def kit_lef():

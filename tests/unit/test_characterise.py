@@ -1,7 +1,9 @@
 # Characteriser tests without ngspice
 
+import dataclasses
 import math
 import os
+import types
 
 import klayout.db as kdb
 import pytest
@@ -647,6 +649,125 @@ def test_latch_hold_before_the_edge_watches_from_the_change(tmp_path):
                                   (change + 0.08, VDD), (LATCH_END + 0.2, VDD)])
     assert not latch_judge(waves, "hold", -0.1).passed
 
+
+
+# hold with the gating fully awake
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("extra, expected", [(-1e-4, None), (1e-4, "own")])
+def test_settled_low_phase(corner, extra, expected):
+    # a slot just short of the wake-up is lengthened, one just past it is kept
+    period = 2 * characterise.WAKE_LOW[corner] + extra
+    shape = dataclasses.replace(SHAPE, period=period)
+    search = characterise.Search((0, 0, "fall"), Trial("hold", "wake", "fall", 0.0), shape,
+                                 passed=0.059)
+    found = characterise.settled(search, corner)
+    wanted = period if expected == "own" else 2 * characterise.WAKE_LOW[corner]
+    assert found.shape.period == pytest.approx(wanted)
+    assert found.shape.period / 2 >= characterise.WAKE_LOW[corner]
+    assert found.passed == 0.059 and found.trial == search.trial
+    assert search.shape.period == period
+
+
+def fake_searches(monkeypatch, values, failing):
+    """run_searches sets each search's value by its label and key; a try
+    fails the keys of failing[(label, state, slot)], where slot is "long" for
+    a slot of at least twice WAKE_LOW and "own" for any other. Returns the
+    (label, state, slot) of every tried search."""
+    tried = []
+
+    def run(context, label, searches, sweep=True):
+        for search in searches:
+            search.passed, search.done = values[label][search.key], True
+        return searches
+
+    def try_searches(context, label, searches, state):
+        passed = []
+        for search in searches:
+            slot = ("long" if search.shape.period >= 2 * characterise.WAKE_LOW[context.corner]
+                    else "own")
+            tried.append((label, state, slot))
+            passed.append(search.key not in failing.get((label, state, slot), ()))
+        return passed
+
+    monkeypatch.setattr(characterise, "run_searches", run)
+    monkeypatch.setattr(characterise, "try_searches", try_searches)
+    return tried
+
+
+def group_context(latch=False, corner="typ"):
+    return types.SimpleNamespace(cell="dotgen_ncdffr_1", corner=corner, latch=latch)
+
+
+KEY = (0, 0, "fall")
+SLOT = {KEY: 0.0588, (0, 0, "rise"): -0.0633}
+
+
+@pytest.mark.parametrize("awake, expected", [(0.0626, 0.0626), (0.0551, 0.0588)])
+def test_hold_keeps_the_worse_of_slot_and_awake(monkeypatch, awake, expected):
+    # the fully awake search is larger, or smaller, than the slot's
+    tried = fake_searches(monkeypatch, {"hold0": SLOT, "hold0_settled": {KEY: awake}},
+                          {("hold0_settled", "wake", "long"): [KEY]})
+    result = characterise.constraint_group(group_context(), "hold", [(0, 0)])
+    assert result[KEY] == pytest.approx(expected)
+    assert result[(0, 0, "rise")] == pytest.approx(-0.0633)
+    assert tried == [("hold0", "sleep", "own")] * 2 + [("hold0_settled", "wake", "long")] * 2 + [
+        ("hold0_settled", "wake", "own")] * 2
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_hold_awake_search_has_the_long_slot(monkeypatch, corner):
+    searched = []
+
+    def run(context, label, searches, sweep=True):
+        searched.extend((label, s.trial.state, s.shape.period) for s in searches)
+        for search in searches:
+            search.passed, search.done = 0.05, True
+        return searches
+
+    monkeypatch.setattr(characterise, "run_searches", run)
+    monkeypatch.setattr(characterise, "try_searches",
+                        lambda context, label, searches, state: [
+                            state == "sleep" or s.shape.period < 2 * characterise.WAKE_LOW[corner]
+                            for s in searches])
+    characterise.constraint_group(group_context(corner=corner), "hold", [(0, 0)])
+    long_ones = [(label, state) for label, state, period in searched
+                 if period >= 2 * characterise.WAKE_LOW[corner]]
+    assert long_ones == [("hold0_settled", "wake")] * 2
+
+
+def test_hold_keeps_the_worst_of_three(monkeypatch):
+    # asleep 61 ps, awake in the slot 59 ps, fully awake 63 ps
+    fake_searches(monkeypatch, {"hold0": SLOT, "hold0_sleep": {KEY: 0.061},
+                                "hold0_settled": {KEY: 0.063}},
+                  {("hold0", "sleep", "own"): [KEY], ("hold0_settled", "wake", "long"): [KEY]})
+    assert characterise.constraint_group(group_context(), "hold", [(0, 0)])[KEY] == 0.063
+
+
+def test_hold_passing_awake_keeps_the_slot(monkeypatch):
+    fake_searches(monkeypatch, {"hold0": SLOT}, {})
+    assert characterise.constraint_group(group_context(), "hold", [(0, 0)]) == SLOT
+
+
+def test_hold_failing_in_both_slots_keeps_the_slot(monkeypatch):
+    # the result fails in its own slot too, so the long low phase is no worse
+    fake_searches(monkeypatch, {"hold0": SLOT},
+                  {("hold0_settled", "wake", "long"): [KEY],
+                   ("hold0_settled", "wake", "own"): [KEY]})
+    assert characterise.constraint_group(group_context(), "hold", [(0, 0)]) == SLOT
+
+
+@pytest.mark.parametrize("kind, latch", [("setup", False), ("hold", True)])
+def test_no_awake_try_for_setup_or_a_latch(monkeypatch, kind, latch):
+    tried = fake_searches(monkeypatch, {kind + "0": SLOT}, {})
+    characterise.constraint_group(group_context(latch), kind, [(0, 0)])
+    assert set(tried) == {(kind + "0", "sleep", "own")}
+
+
+def test_hold_awake_without_value_fails(monkeypatch):
+    fake_searches(monkeypatch, {"hold0": SLOT, "hold0_settled": {KEY: math.nan}},
+                  {("hold0_settled", "wake", "long"): [KEY]})
+    with pytest.raises(CharacteriseError, match="hold: a state gave no value"):
+        characterise.constraint_group(group_context(), "hold", [(0, 0)])
 
 # pins of an instance
 def test_instance_lines_of_a_reset_cell():

@@ -492,7 +492,7 @@ def test_deck_kit_flop_reset_tied(edge):
     text = job_decks()[f"sg13g2_dfrbp_1_d_{edge}"]
     flops = [line for line in text.splitlines()
              if line.startswith("Xf") and line.endswith("sg13g2_dfrbp_1")]
-    assert len(flops) == 6
+    assert len(flops) == 8  # the hold search's reference pair too
     for flop in flops:
         net, supply = flop.split()[5], flop.split()[6]
         assert net == supply == "vdd"
@@ -896,3 +896,391 @@ def test_latch_run(setting, monkeypatch):
     assert result["disagreement_hold_d_rise_testlatch_1"] == pytest.approx(0.2)
     assert result["disagreement"] == pytest.approx(0.6)
     assert result["hold_d_fall_testlatch_1"] == -137
+
+
+# brackets, with the control block run in Python against a model flop
+COMPARATORS = {"gt": ">", "lt": "<", "ge": ">=", "le": "<=", "eq": "==", "ne": "!="}
+CORNER = {"level": 1.2, "period0": 1400.0, "first": 600.0}
+
+
+class Vector(list):
+    """A control-block vector, scaled and offset entry by entry."""
+
+    def __mul__(self, factor):
+        return Vector(value * factor for value in self)
+
+    def __add__(self, offset):
+        return Vector(value + offset for value in self)
+
+
+def python_expression(text):
+    text = re.sub(r"@v(\w+)\[dc\]", lambda m: repr(CORNER[m.group(1)]), text)
+    return re.sub(r"\b(gt|lt|ge|le|eq|ne)\b", lambda m: COMPARATORS[m.group(1)], text)
+
+
+def python_control(deck):
+    """Python source of the deck's control block: let, if, else, while and
+    end as they read, meas as a call of the model, tran as a run, and echo as
+    a printed line."""
+    block = deck.split(".control\n", 1)[1].split(".endc", 1)[0]
+    source, depth = [], 0
+    for line in (line.strip() for line in block.splitlines()):
+        pad = "    " * depth
+        if not line or line.startswith("*"):
+            continue
+        word, _, rest = line.partition(" ")
+        if word in ("if", "while"):
+            source += [f"{pad}{word} {python_expression(rest)}:", f"{pad}    pass"]
+            depth += 1
+        elif word == "else":
+            source += [f"{'    ' * (depth - 1)}else:", f"{pad}pass"]
+        elif word == "end":
+            depth -= 1
+        elif word == "let":
+            target, expression = (part.strip() for part in rest.split("=", 1))
+            name, _, index = target.partition("[")
+            index = index.rstrip("]") or "None"
+            source.append(f"{pad}_let({name!r}, {index}, {python_expression(expression)})")
+        elif word == "meas":
+            name = rest.split()[1]
+            source.append(f"{pad}{name} = _meas({name!r})")
+        elif word == "echo":
+            source.append(f"{pad}_echo({rest})")
+        elif word == "tran":
+            source.append(f"{pad}_tran()")
+        else:
+            assert word in ("alterparam", "reset", "destroy", "rusage"), line
+    assert depth == 0
+    return "\n".join(source)
+
+
+class ModelFlop:
+    """A flop that passes a setup trial when D2 comes at least setup ps
+    before CK2, and a hold trial when D2 comes at least hold ps after it,
+    with D2 path ps after the launch and Q2 clock_to_q ps after CK2 when it
+    passes. From run long_only on, every trial fails. The reference pair
+    of a hold search takes the old D2 reference ps (clock_to_q unless given)
+    after CK2, or stays at its first level with stuck_reference."""
+
+    def __init__(self, setup, hold=-45.0, path=440.0, clock_to_q=400.0, long_only=None,
+                 stuck_reference=False, reference=None):
+        self.setup, self.hold, self.path, self.clock_to_q = setup, hold, path, clock_to_q
+        self.long_only = long_only
+        self.stuck_reference = stuck_reference
+        self.reference = clock_to_q if reference is None else reference
+        self.trials = []  # (run, kind, trial, passed)
+
+    def passes(self, search, env):
+        if self.long_only is not None and env["runs"] >= self.long_only:
+            return False
+        lead = env["trial"][search.index] - self.path  # D2 before CK2, ps
+        return -lead >= self.hold if search.kind == "hold" else lead >= self.setup
+
+    def measure(self, name, env, search):
+        launch, edge = env["launch"], env["edge"]
+        clock1, clock2 = launch + 10e-12, edge + 10e-12
+        passed = self.passes(search, env)
+        initial, old, new = (level * CORNER["level"] for level in search.q2_levels)
+        delay = self.clock_to_q if passed else 2 * self.clock_to_q
+        # the reference pair's Q2 takes the old D2 of a hold search
+        reference = search.q2_levels
+        if self.stuck_reference:
+            reference = (reference[0],) * 3
+        start, before, after = (level * CORNER["level"] for level in reference)
+        return {"mc1": clock1, "mc2": clock2, "md2": clock1 + self.path * 1e-12,
+                "mq2": clock2 + delay * 1e-12, "mqa": initial, "mqb": old,
+                "mqe": new if passed else old, "mds": 20e-12, "mcs": 20e-12,
+                "mc4": clock2, "mq4": clock2 + self.reference * 1e-12, "mra": start,
+                "mrb": before, "mre": after}[name]
+
+
+def run_control(flop, edge="rise"):
+    """Figures that the control block of TESTFF's deck prints with flop as
+    its cell; flop.trials holds each judged trial."""
+    found = bench.searches(TESTFF, edge)
+    env = {"vector": lambda n: Vector(float(k) for k in range(n)),
+           "mean": lambda values: sum(values) / len(values), "length": len,
+           "floor": math.floor, "abs": abs}
+    printed = []
+
+    def let(name, index, value):
+        value = Vector(value) if isinstance(value, Vector) else value
+        if index is None or not isinstance(env.get(name), Vector):
+            env[name] = value
+        else:
+            env[name][int(index)] = value
+
+    def meas(name):
+        kind, label = name.split("_")
+        return flop.measure(kind, env, found[int(label[1:])])
+
+    def echo(text):
+        line = re.sub(r"\$&(\w+)", lambda m: f"{float(env[m.group(1)]):g}", text)
+        printed.append(line)
+        match = re.match(r"  (\w+) \S+: trial (\S+) ps, .* passed (\S+)$", line)
+        if match:
+            flop.trials.append((env["runs"], match[1], float(match[2]), match[3] == "1"))
+
+    env.update(_let=let, _meas=meas, _echo=echo, _tran=lambda: None)
+    exec(python_control(bench.deck(found)), env)
+    figures = {}
+    for line in printed:
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def trials_of(flop, kind):
+    return [(trial, passed) for run, each, trial, passed in flop.trials if each == kind]
+
+
+def test_control_model_brackets_a_setup_inside_the_first_bracket():
+    # path 440 ps and clock-to-Q 400 ps put the pass end at 1080 ps; it
+    # passes and the bisection runs from the middle
+    flop = ModelFlop(setup=500.0)
+    figures = run_control(flop)
+    setup = trials_of(flop, "setup")
+    print(setup)
+    assert setup[:3] == [(1400.0, True), (1080.0, True), (760.0, False)]
+    assert figures["setup_d_rise_testff_1"] == pytest.approx(500, abs=0.03 * 500)
+    assert figures["hold_d_rise_testff_1"] == pytest.approx(-45, abs=bench.WIDTH_PS)
+    assert figures["open_searches"] == 0
+    assert not [name for name in figures if name.startswith("unbracketed_")]
+
+
+@pytest.mark.parametrize("setup", [639.0, 641.0, 959.0])
+def test_control_setup_past_the_first_bracket(setup):
+    # the pass end is 1080 ps, a setup of 640 ps; past it the pass end moves
+    # to the long period, 1400 ps, a setup of 960 ps, and the search brackets
+    flop = ModelFlop(setup=setup)
+    figures = run_control(flop)
+    for kind, name in (("setup", "setup"), ("duty50", "duty50_setup")):
+        found = trials_of(flop, kind)
+        print(kind, found)
+        assert found[1] == (1080.0, setup < 640)
+        assert (found[2] == (1400.0, True)) is (setup > 640)
+        assert max(trial for trial, _ in found) == 1400.0
+        assert figures[f"{name}_d_rise_testff_1"] == pytest.approx(setup, abs=0.03 * setup)
+    assert figures["open_searches"] == 0
+    assert not [name for name in figures if name.startswith("unbracketed_")]
+
+
+def test_control_setup_past_the_long_period():
+    # a setup of 961 ps fails the long-period run itself, and no trial is made
+    flop = ModelFlop(setup=961.0)
+    figures = run_control(flop)
+    assert figures["long_period_failures"] == 2
+    assert trials_of(flop, "setup") == [(1400.0, False)]
+
+
+def test_control_pass_end_capped_at_the_long_period():
+    # path 600 ps and clock-to-Q 600 ps put the pass end at 1560 ps, past the
+    # long period of 1400 ps
+    flop = ModelFlop(setup=700.0, path=600.0, clock_to_q=600.0)
+    figures = run_control(flop)
+    setup = trials_of(flop, "setup")
+    print(setup)
+    assert setup[1] == (1400.0, True) and setup[2] == (1000.0, False)
+    assert figures["setup_d_rise_testff_1"] == pytest.approx(700, abs=0.03 * 700)
+    assert figures["t_min_d_rise_testff_1"] <= 1400
+
+
+def test_control_cell_that_passes_the_long_run_alone():
+    # a cell that fails every trial after the long-period run closes
+    # unbracketed after the pass end and the long period fail
+    flop = ModelFlop(setup=500.0, long_only=1)
+    figures = run_control(flop)
+    for kind in bench.KINDS:
+        assert figures[f"unbracketed_{kind}_d_rise_testff_1"] == 1
+    assert trials_of(flop, "setup") == [(1400.0, True), (1080.0, False), (1400.0, False)]
+    assert trials_of(flop, "hold") == [(0.0, True), (355.0, False), (0.0, False)]
+    assert figures["open_searches"] == 0 and figures["runs_after_long_run"] == 2
+
+
+def test_control_capped_pass_end_that_fails():
+    # a pass end capped at the long period does not move further out
+    flop = ModelFlop(setup=700.0, path=600.0, clock_to_q=600.0, long_only=1)
+    figures = run_control(flop)
+    assert trials_of(flop, "setup") == [(1400.0, True), (1400.0, False)]
+    assert figures["unbracketed_setup_d_rise_testff_1"] == 1
+    assert figures["open_searches"] == 0
+
+
+@pytest.mark.parametrize("hold, extended", [(84.0, False), (86.0, True)])
+def test_control_hold_past_the_first_bracket(hold, extended):
+    # the pass end of the hold search is 355 ps, a hold of 85 ps; past it the
+    # pass end moves to the long-period run's trial, 0 ps
+    flop = ModelFlop(setup=500.0, hold=hold)
+    figures = run_control(flop)
+    found = trials_of(flop, "hold")
+    print(found)
+    assert found[1] == (355.0, not extended)
+    assert (found[2] == (0.0, True)) is extended
+    assert figures["hold_d_rise_testff_1"] == pytest.approx(hold, abs=bench.WIDTH_PS)
+
+
+# the hold search's reference pair
+def test_hold_reference_pair_deck():
+    text = job_decks()["dotgen_testff_1_d_rise"]
+    search = next(s for s in bench.searches(TESTFF, "rise") if s.kind == "hold")
+    s = search.label
+
+    # own buffers on the trial's clock sources, and the cell as flops 3 and 4
+    assert f"Xbc3_{s} ck3_{s} cks1_{s} vbuf 0 sg13g2_buf_2" in text
+    assert f"Xbc4_{s} ck4_{s} cks2_{s} vbuf 0 sg13g2_buf_2" in text
+    for flop, clock in (("3", "ck3"), ("4", "ck4")):
+        assert source_line(text, f"Xf{flop}_{s}").split()[1:] == [
+            f"q{flop}_{s}", f"{clock}_{s}", f"d{flop}_{s}", "vdd", "0", TESTFF.name]
+    assert f"Xg2r_{s} d4_{s} n3_{s} vdd 0 sg13g2_inv_1" in text
+    assert f"Xloadr_{s} loadr_{s} q4_{s} vdd 0 sg13g2_inv_1" in text
+
+    # D3 takes D1's levels at edges 0 and 1 and keeps the old one at edge 2
+    trial = source_line(text, f"Vd1_{s}").split("pwl(")[1].rstrip(")").split()
+    reference = source_line(text, f"Vd3_{s}").split("pwl(")[1].rstrip(")").split()
+    assert trial[::2] == reference[::2]
+    assert reference[1::2] == ["{vdd}", "{vdd}", "0", "0", "0"]
+    assert trial[1::2] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert f"meas tran mq4_{s} when v(q4_{s})=v(thr_{s}) cross=1 from=$&mc4_{s}" in text
+    assert f"(tcq le {bench.PUSH_OUT}*reference))" in text
+
+    # no other search of a flop or latch has one
+    others = [s.label for s in bench.searches(TESTFF, "rise") if s.kind != "hold"]
+    assert not any(line.startswith((f"Xf3_{o} ", f"Vd3_{o} ")) for o in others
+                   for line in text.splitlines())
+    assert "ck4_" not in latch_decks()["dotgen_testlatch_1_d_rise"]
+    print(f"  hold search {s}: reference pair on cks1_{s} and cks2_{s}")
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.099, True), (1.101, False)])
+def test_control_push_out_against_the_reference(ratio, passes):
+    # a reference pair ratio times faster than the trials: 1.099 passes every
+    # trial past the hold, 1.101 fails every trial after the long-period run
+    flop = ModelFlop(setup=500.0, hold=40.0, reference=400.0 / ratio)
+    figures = run_control(flop)
+    hold = trials_of(flop, "hold")
+    print(hold)
+    if passes:
+        assert figures["hold_d_rise_testff_1"] == pytest.approx(40, abs=bench.WIDTH_PS)
+        assert figures["clock_to_q_hold_d_rise_testff_1"] == pytest.approx(400 / ratio)
+    else:
+        assert not any(passed for _, passed in hold[1:])
+        assert figures["unbracketed_hold_d_rise_testff_1"] == 1
+
+
+def test_control_stuck_reference_breaks_the_trial():
+    flop = ModelFlop(setup=500.0, stuck_reference=True)
+    figures = run_control(flop)
+    assert figures["broken_trials"] == 1
+    assert figures["unbracketed_hold_d_rise_testff_1"] == 1
+    assert trials_of(flop, "hold") == [(0.0, True)]
+
+
+class WakingFlop(ModelFlop):
+    """A flop whose gating wakes slowly. Its clock-to-Q at a hold trial edge
+    is asleep ps when CK2 has been low with the old D2 for less than wake
+    ps, and clock_to_q ps after that. A late D2 change pushes it out by 10%
+    at the hold and by half as much for every 20 ps further away, and Q2
+    takes the new D2 where the push-out would pass 50%. The reference pair
+    sees the trial's clocks, or the long-period run's with long_reference."""
+
+    def __init__(self, asleep, wake, long_reference=False, **keywords):
+        super().__init__(**keywords)
+        self.asleep, self.wake, self.long_reference = asleep, wake, long_reference
+        self.states = []  # (run, measure, ps of low phase before the trial edge)
+
+    def low_phase(self, env, search):
+        k = search.index
+        return env["period"] + env["trial"][k] - max(env["high"][k], self.path)
+
+    def base(self, env, search, name):
+        low = self.low_phase(env, search)
+        if self.long_reference and name == "mq4":
+            low = CORNER["period0"] / 2
+        self.states.append((env["runs"], name, low))
+        return self.clock_to_q if low >= self.wake else self.asleep
+
+    def push_out(self, env, search):
+        offset = self.path - env["trial"][search.index]  # D2 after CK2
+        return 0.1 * 2 ** ((self.hold - offset) / 20)
+
+    def hold_against(self, reference):
+        """The hold that a push-out limit against reference would find."""
+        return self.hold + 20 * math.log2(0.1 / (bench.PUSH_OUT * reference / self.clock_to_q - 1))
+
+    def passes(self, search, env):
+        if search.kind != "hold":
+            return super().passes(search, env)
+        return self.push_out(env, search) <= 0.5
+
+    def measure(self, name, env, search):
+        if search.kind != "hold" or name not in ("mq2", "mq4"):
+            return super().measure(name, env, search)
+        delay = self.base(env, search, name)
+        if name == "mq2":
+            delay *= 1 + self.push_out(env, search) if self.passes(search, env) else 2
+        return env["edge"] + (10 + delay) * 1e-12
+
+
+# figures of dotgen_ncdffr_1's D-fall hold at typ, with a long setup so that
+# the trials keep the long period and cut the high phase to 65% of the path
+WAKING = dict(asleep=434.9, wake=1000.0, setup=800.0, hold=63.5, path=570.0,
+              clock_to_q=461.4)
+
+
+def test_control_reference_in_the_trials_state():
+    flop = WakingFlop(**WAKING)
+    figures = run_control(flop, "fall")
+    states = {}
+    for run, name, low in flop.states:
+        states.setdefault(run, {}).setdefault(name, set()).add(low)
+    print({run: {name: sorted(lows) for name, lows in found.items()}
+           for run, found in states.items()})
+
+    # the long-period run leaves half its period low before the edge, and
+    # each trial after it has its reference at its own edge and clocks
+    assert states[0]["mq2"] == states[0]["mq4"] == {700.0}
+    assert len(states) > 3
+    for run in range(1, len(states)):
+        assert states[run]["mq2"] == states[run]["mq4"]
+        assert min(states[run]["mq4"]) >= flop.wake
+    assert figures["clock_to_q_hold_d_fall_testff_1"] == pytest.approx(461.4)
+
+
+@pytest.mark.parametrize("long_reference", [False, True], ids=["trial_state", "long_run_state"])
+def test_control_hold_of_a_slowly_waking_gating(long_reference):
+    # against a reference in the long-period run's state the trials start
+    # 6% pushed out, so only 4% is left and the hold is 29 ps too large
+    flop = WakingFlop(long_reference=long_reference, **WAKING)
+    figures = run_control(flop, "fall")
+    hold = figures["hold_d_fall_testff_1"]
+    print(f"  hold {hold:.1f} ps, {trials_of(flop, 'hold')}")
+    expected = flop.hold_against(434.9) if long_reference else 63.5
+    assert flop.hold_against(434.9) == pytest.approx(92.3, abs=0.1)
+    assert expected <= hold <= expected + bench.WIDTH_PS
+    assert figures["open_searches"] == 0 and figures["broken_trials"] == 0
+
+
+@pytest.mark.parametrize("hold, moved", [(-84.0, False), (-86.0, True)])
+def test_control_hold_fail_end_tried(hold, moved):
+    # after the pass end, 355 ps, the fail end of 525 ps (a hold of -85 ps)
+    # is tried; where it passes it moves out by 85 ps to 610 ps
+    flop = ModelFlop(setup=500.0, hold=hold)
+    figures = run_control(flop)
+    found = trials_of(flop, "hold")
+    print(found)
+    assert found[1:3] == [(355.0, True), (525.0, moved)]
+    assert (found[3] == (610.0, False)) is moved
+    assert figures["hold_d_rise_testff_1"] == pytest.approx(hold, abs=bench.WIDTH_PS)
+    assert figures["open_searches"] == 0 and figures["runs_after_long_run"] <= bench.STEPS
+
+
+def test_control_hold_that_never_fails_stays_open():
+    # a fail end that passes at every try moves out until the runs run out
+    flop = ModelFlop(setup=500.0, hold=-10000.0)
+    figures = run_control(flop)
+    found = trials_of(flop, "hold")
+    assert all(passed for _, passed in found)
+    assert [trial for trial, _ in found[2:5]] == [525.0, 610.0, 695.0]
+    assert figures["open_searches"] == 1
+    assert figures["unbracketed_hold_d_rise_testff_1"] == 1
