@@ -13,6 +13,8 @@ Findings T1 to T9 record what building the study benches found and changed, agai
 
 Findings U0, U1, U2, U4 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 belongs to the two-bit cell and comes with it; U4 came with the gated latch's benches. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
 
+Findings D1 to D9 record what drawing and characterising dotgen_ncdffr_1 and dotgen_gdlhq_1 found, each by the run that the row names.
+
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading. The benches that answer them are written, except the counter bench, which waits for the counter block.
 
 .. list-table::
@@ -87,7 +89,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - R13
      - The two-flop method of the paper New Clock-Gating Techniques for Low-Power Flip-flops, section 4, finds the point of failure, while the Liberty constraint allows a 10% push-out of clock-to-Q. On the kit flop the two differ by more than the bench allows, and a correct cell would fail.
      - high
-     - The two-flop bench counts a clock-to-Q more than 10% above its long-offset value as a failure, as the characteriser does.
+     - The two-flop bench counts a clock-to-Q more than 10% above its long-offset value as a failure, as the characteriser does. A hold trial is measured against a reference pair of flops in the same deck, whose D2 does not make the late change, so that the reference sees the same clock shape and gating state (finding D8).
      - The paper_setup_hold bench, whose trials use this criterion, and its rows. In the CI run of commit c35e262 setup_hold_agreement was met at 0.467 (typ) and 0.513 (slow), against at most 1, and setup_ratio was missed at 3.063 (typ) and 2.914 (slow), against at most 2. setup_ratio is open on the pending list as ``dotgen:spec:setup_ratio`` (findings C5 and U0).
    * - R14
      - If the comparator fed the inverted input ``db`` into an XNOR, ``compb`` would be high while D differs from Q, and the cell would never load a new value.
@@ -164,6 +166,51 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - low
      - None within this issue. Such a pulse is a glitch on D, and its cost shows in the glitch and power benches. The energy could be added to the return of D with CLK low, at the cost of a deck with a CLK edge after each D pulse.
      - tests/build/test_liberty_checks.py, which keeps the case as a strict xfail with its measured energy (0.021 pJ with D = Q = 0 and 0.020 pJ with D = Q = 1 at typ, from the energy run of the CI run of commit c35e262), and the pending row ``plan:view:liberty_energy``
+   * - D1
+     - At slow, after a fall of D 1.25 ns before GATE falls, the latch closed itself through two 0.30 um PMOS in series, and ``ckg`` fell 51 ps after GATE had closed the latch. The capture bench counted three latches left open (``signoff run`` of the tree committed as a84607c, capture_errors 4 at slow).
+     - high
+     - MP_xd and MP_xq are 0.60 um. The router needs a seventh spare column, and the latch is 32 sites wide where it was 30. At slow it now closes itself 184 ps before GATE falls after a fall of D, and 211 ps after a rise.
+     - capture_errors at both corners (race_margin_ps 157.1 at typ and 275.0 at slow under ``signoff sim``), and tests/cases/benches/gdl_function.sp
+   * - D2
+     - The capture bench sought a latch's self-close from the previous closing edge, so a latch left open took its fall at the next GATE edge as a self-close, measured against a storage node that had not moved (race margin -4237 ps in the same run).
+     - medium
+     - The search starts at the opening edge before each closing edge.
+     - tests/unit/test_study_capture.py, cases latch_no_close_then_close and latch_no_close_twice, which fail on the old code
+   * - D3
+     - The glitch bench stopped with an error when a 400 ps pulse of D in the latch's open phase did not reach Q, but the extracted latch's D to Q delay at slow is 515 to 677 ps, so a working latch failed (same run).
+     - medium
+     - A pulse in the open phase is never a false capture; how far it moved Q is printed as least_open_swing_q, a figure and not a gate. Transparency is the capture bench's to show.
+     - tests/unit/test_study_glitch.py
+   * - D4
+     - The third PMOS of the reset cell's pull-up stack left a ratio of 1.64 over the plain cell's keeper NMOS at fs, -40 C and 1.08 V, with mismatch.
+     - high
+     - The reset cell's keeper NMOS is 3.5 um long, against 2.5 um in the plain cell.
+     - keeper_ratio, 2.113 at its worst point in the signoff run of the signoff run of commit 25bc4cc
+   * - D5
+     - Extraction writes the internal net ``RESET`` as ``reset``, and the keeper bench's check of the extracted devices compared net names exactly, so it refused a correct reset cell.
+     - medium
+     - The check reads extracted nets in any case and names them as the description does.
+     - tests/unit/test_study_keeper.py (test_extracted_net_in_lower_case_matches, test_extracted_net_of_another_name_differs)
+   * - D6
+     - The two-flop bench's first setup bracket ended at the path delay plus 1.6 times the clock-to-Q, which allowed a setup of only 695.8 ps for the reset flop at typ, whose setup is 750.9 ps; every trial failed and the search closed unbracketed.
+     - medium
+     - The first trial is the bracket's far end; if it fails, the far end moves out to the long period, which every search passed, before bisection. The figures of the other cells are unchanged.
+     - tests/unit/test_study_paper_setup_hold.py, with setups just inside and past the old far end and the long period
+   * - D7
+     - Under mismatch at slow (24 samples, seed 60391), 11 samples of the reset flop give 1 or 2 capture errors, where the nominal run gives none.
+     - medium
+     - None yet. It is listed with finding M2 on the pending list as ``plan:view:min_pulse_width``; which edges fail has not been read from the waves.
+     - tests/build/test_capture_mismatch.py, a strict xfail for dotgen_ncdffr_1
+   * - D8
+     - The two-flop bench took its hold reference clock-to-Q from the long-period run, with the gating 0.70 ns into its wake-up, while its trials ran with the gating fully awake. The reset flop's gating wakes through three PMOS in series, so its trials started 6% above the reference and its D-fall hold read 94.4 ps at typ and 182.0 ps at slow, against 58.8 and 132.1 ps in its Liberty (setup_hold_agreement 3.56 and 3.78, ``signoff run`` of the working tree with the reset flop drawn).
+     - high
+     - Each flop's hold trial is judged against a reference pair in the same deck, with the same clocks, buffers and load, whose D2 keeps its level; the fail end of the first bracket is tried too. The reset flop's D-fall hold is then 61.8 and 131.8 ps, and dotgen_ncdff_1's holds move by 1.4 ps or less (``signoff sim`` of the bench on the same cells).
+     - tests/unit/test_study_paper_setup_hold.py (test_control_hold_of_a_slowly_waking_gating, which gives 94.0 ps against the old reference and 64.9 ps against the new, true hold 63.5 ps), and setup_hold_agreement in the signoff run of the signoff run of commit 25bc4cc
+   * - D9
+     - The characteriser's hold slot gives a flop's gating about 0.9 ns of low phase at typ and 1.35 ns at slow before the edge, and the reset flop's gating is not fully awake by then; with the gating fully awake its D-fall hold is 3 to 7 ps larger.
+     - low
+     - Every hold of a flop is tried once more after a low phase of 1.6 ns at typ and 2.6 ns at slow, paired with a try in its own slot, and searched there where only the long phase fails. The reset flop's D-fall hold in the Liberty went from 58.8 to 64.4 ps at typ and from 132.1 to 138.3 ps at slow; one hold of dotgen_ncdff_1 moved from -52.90 to -51.97 ps (typ, slews 0.174 ns), a point that lies at the search's resolution.
+     - tests/unit/test_characterise.py (the long-slot try and the larger value kept in both orders)
    * - U0
      - The locked goals named paper_setup_hold.setup_ratio and power.alpha_lim, figures that a bench prints. signoff's goals check reads only the figures of the run (spec rows and cell figures), so both goals ended in an error on every run, whatever the cell measured.
      - high

@@ -27,11 +27,11 @@ The library is planned as ten cells in two releases. A cell enters the signoff c
    * - dotgen_ncdffr_1
      - NC2MOS-gated D flip-flop with a reset to Q = 0 while RESET_B is low
      - 1
-     - no
+     - yes
    * - dotgen_gdlhq_1
      - gated latch, transparent while GATE is high
      - 1
-     - no
+     - yes
    * - dotgen_ncdff_2
      - NC2MOS-gated D flip-flop with twice the output drive
      - 2
@@ -118,6 +118,22 @@ The pins follow the names of the kit's cells.
      - ground
 
 The Verilog model behaves as a plain D flip-flop, because the gating cannot be seen at the pins. Its specify block takes the clock-to-Q delays, setup, hold and pulse widths from the typical Liberty at one index point (every input slew 0.0186 ns, Q loaded with 0.0234 pF), and a comment above the block names the file and the point.
+
+The reset flop
+--------------
+
+dotgen_ncdffr_1 is dotgen_ncdff_1 with an active-low RESET_B, in the kit's pin order Q, CLK, D, RESET_B. An inverter makes the internal ``RESET``. While it is high, an NMOS pulls ``ckgb`` low beside the CLK NMOS and a PMOS between the CLK and ``compb`` PMOS cuts the pull-up stack, so the master holds and the slave passes. Two NMOS pull ``m2`` and ``s1`` low, the state of Q = 0, and no pull-down fights a driver once the master has flipped. The stack of three PMOS is weaker than the plain cell's two, so its keeper NMOS is 3.5 um long where the plain cell's is 2.5 um. The cell is 41 devices and 66 sites wide.
+
+Its Liberty has ``clear : "!RESET_B"``, the RESET_B to Q arc (``timing_type : clear``), recovery and removal of RESET_B to CLK, a low min_pulse_width of RESET_B, and leakage and power states that name RESET_B. tests/build/test_reset.py resets the extracted cell with CLK running, stopped high and stopped low, at typ, slow and fs at -40 C, and holds the RESET_B to Q delay within 10% of the Liberty's arc (393.5 to 403.2 ps against 390.3 ps at typ and 640.4 to 649.0 ps against 635.0 ps at slow, in a run of the test on commit 25bc4cc).
+
+The gated latch
+---------------
+
+dotgen_gdlhq_1 is a transmission-gate latch, transparent while GATE is high and D differs from Q, with the pins Q, D, GATE. One complex gate forms ``ckgb``, the complement of GATE AND (D XOR Q), and an inverter gives ``ckg``; the latch closes itself once Q equals D. The storage node must be past its full swing before the gate falls, and the capture bench checks that race at both corners. The cell is 24 devices and 32 sites wide.
+
+Its Liberty has a ``latch`` group, the D to Q arc while GATE is high, the GATE to Q arc from the opening edge, setup and hold of D to the falling GATE, and a high min_pulse_width of GATE. The study benches read the latch's closing edge and opaque phase from its pin description: the capture and glitch benches judge it at the falling GATE with its glitches while GATE is low, and the paper_setup_hold bench launches from sg13g2_dfrbp_1 and sweeps the falling GATE (design review U4).
+
+Each style's pins, clock edge or level, Liberty group, Verilog behaviour and power states are one description in dotgen/circuits/function.py, which the characteriser, the Liberty, Verilog and datasheet writers and the study benches read.
 
 Layout
 ------
@@ -240,7 +256,7 @@ Thresholds are those of the kit's Liberty (delays at 50%, slews from 20% to 80%)
      - input slew 0.0186, 0.174, 0.6408, 2.5074 ns
      -
 
-A constraint is the smallest offset at which the cell stores the right value with a clock-to-Q at most 10% above its value at a long offset. Each trial has a prep edge that sets Q, then the trial edge one period later. Hold depends on the gating, so every setup and hold is first searched with Q different from the value that the edge stores (the gating awake), then tried once at that result with Q equal to it (the gating asleep). Where the second try fails, the second state is searched too and the larger value is kept. A search tries six offsets in one transient, from the longest down, then halves the bracket up to six times, until it is narrower than 2 ps or 3% of its value. A search whose bracket is still wider after six steps keeps its passing end and says so in the run's output. The slew pairs are grouped by their slower ramp, and each group runs in decks of its own, with a slot period that fits its ramps.
+A constraint is the smallest offset at which the cell stores the right value with a clock-to-Q at most 10% above its value at a long offset. Each trial has a prep edge that sets Q, then the trial edge one period later. Hold depends on the gating, so every setup and hold is first searched with Q different from the value that the edge stores (the gating awake), then tried once at that result with Q equal to it (the gating asleep). Where the second try fails, the second state is searched too and the larger value is kept. A flop's gating wakes during the low phase before the edge, and a slow wake-up, as in the reset flop's stack of three PMOS, leaves it still waking at the end of a slot. Every hold of a flop is therefore tried once more after a low phase of 1.6 ns at typ and 2.6 ns at slow, paired with a try in its own slot in the same deck, and where only the long low phase fails the hold is searched there and the larger value is kept. A search tries six offsets in one transient, from the longest down, then halves the bracket up to six times, until it is narrower than 2 ps or 3% of its value. A search whose bracket is still wider after six steps keeps its passing end and says so in the run's output. The slew pairs are grouped by their slower ramp, and each group runs in decks of its own, with a slot period that fits its ramps.
 
 The low min_pulse_width of CLK covers the wake-up. D changes in the high phase, so the gating wakes only when CLK falls, and the low phase must hold the wake-up and the master's write. The high one covers the slave's write. Each width is first tried at the full ramp, the narrowest pulse that reaches both rails, and searched only where the cell fails there. At the slowest CLK slew both widths are the full ramp.
 
@@ -452,44 +468,92 @@ The gated cell saves 90% of the kit flop's idle charge (VDD plus CLK pin), again
 Setup and hold by the two-flop method
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Times in ps at the pins, each against the Liberty at the slews measured in the run (16 to 19 ps at typ and 25 to 28 ps at slow in the CI run of commit c35e262). The tolerance is the larger of 10% of the table value and 10 ps.
+Times in ps at the pins, each against the Liberty at the slews measured in the run, from ``signoff run signoff/dotgen.toml`` (the signoff run of commit 25bc4cc). The tolerance is the larger of 10% of the table value and 10 ps. The latch is flop 2 behind sg13g2_dfrbp_1 and is swept against its closing GATE edge (design review U4).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 17 19
+   :widths: 18 26 14 14 14 14
 
-   * - constraint of dotgen_ncdff_1
+   * - cell
+     - constraint
      - two-flop, typ
      - Liberty, typ
      - two-flop, slow
      - Liberty, slow
-   * - setup, D rise
+   * - dotgen_ncdff_1
+     - setup, D rise
      - 490.6
      - 496.5
-     - 796.7
-     - 805.1
-   * - setup, D fall
-     - 457.2
-     - 467.7
-     - 734.2
+     - 796.6
+     - 805.0
+   * -
+     - setup, D fall
+     - 457.4
+     - 467.3
+     - 734.3
      - 728.6
-   * - hold, D rise
-     - -52.3
-     - -47.6
+   * -
+     - hold, D rise
+     - -52.4
+     - -47.1
      - -83.3
      - -78.2
-   * - hold, D fall
-     - 36.4
-     - 37.5
+   * -
+     - hold, D fall
+     - 35.0
+     - 37.7
      - 81.6
      - 86.3
-   * - setup with a 50% duty clock, D rise and fall
-     - 488.7, 459.2
-     - 
-     - 793.3, 737.7
-     - 
+   * - dotgen_ncdffr_1
+     - setup, D rise
+     - 751.0
+     - 741.1
+     - 1216.2
+     - 1211.0
+   * -
+     - setup, D fall
+     - 682.8
+     - 682.6
+     - 1089.2
+     - 1084.3
+   * -
+     - hold, D rise
+     - -66.0
+     - -62.9
+     - -111.2
+     - -108.2
+   * -
+     - hold, D fall
+     - 61.8
+     - 64.4
+     - 131.8
+     - 138.3
+   * - dotgen_gdlhq_1
+     - setup to GATE fall, D rise
+     - 162.0
+     - 150.6
+     - 276.0
+     - 261.1
+   * -
+     - setup to GATE fall, D fall
+     - 280.6
+     - 270.6
+     - 477.6
+     - 468.0
+   * -
+     - hold to GATE fall, D rise
+     - -138.4
+     - -132.1
+     - -235.9
+     - -230.6
+   * -
+     - hold to GATE fall, D fall
+     - -207.9
+     - -209.3
+     - -354.8
+     - -338.8
 
-sg13g2_dfrbp_1 in the same bench has setups of 160.2 and 155.4 ps at typ and 275.7 and 251.9 ps at slow, so the setup of dotgen_ncdff_1 is 3.06 (typ) and 2.91 (slow) times the kit flop's, against the row's 2. The wake-up path of the drawn cell sets it (design review C5), and the miss is on the pending list. The kit flop's setups lie 40 to 90 ps above the kit's Liberty, which uses another pass criterion, so they are not judged against it. With a 50% duty clock the least period came out the same as with the short high phase, within the search's bracket. Near that period the path delay (440 to 474 ps at typ) is close to half the period, so D2 changes near the clock's fall in both searches.
+sg13g2_dfrbp_1 in the same bench has setups of 160.7 and 155.4 ps at typ and 275.8 and 251.7 ps at slow. The setup of dotgen_ncdff_1 is 3.05 and 2.94 times the kit flop's at typ and 2.89 and 2.92 at slow, and that of dotgen_ncdffr_1 4.67 and 4.39 at typ and 4.41 and 4.33 at slow, against the row's 2; the latch's is 1.01 and 1.81 at typ and 1.00 and 1.90 at slow. The wake-up paths set the misses (design review C5, and the three-PMOS stack of the reset flop), and they are on the pending list. The kit flop's setups lie 40 to 90 ps above the kit's Liberty, which uses another pass criterion, so they are not judged against it. With a 50% duty clock the least periods give setups within the search's bracket of the short high phase's (488.7 and 459.5 ps for dotgen_ncdff_1 and 724.2 and 695.9 ps for dotgen_ncdffr_1 at typ). The worst disagreement is 0.75 at typ and 0.57 at slow, the latch's setup at D rise.
 
 Checks of the figures
 ~~~~~~~~~~~~~~~~~~~~~

@@ -71,4 +71,4 @@ Energies are given per edge at the same slew and load as the timing.
 
 Every capacitance, area, timing and power figure on this page comes from the Liberty written by the characteriser, lib/dotgen_typ_1p20V_25C.lib for typ and lib/dotgen_slow_1p08V_125C.lib for slow. The list of pins is that of the circuit description.
 
-The signoff run of dotgen read from build/signoff/dotgen was made with signoff 1.6c, wrote its report at 2026-12-20 22:53 UTC and ended with the verdict OPEN. Only the verdict PASS means that the library is signed off.
+The signoff run of dotgen read from build/signoff/dotgen was made with signoff 1.6c, wrote its report at 2026-12-21 03:04 UTC and ended with the verdict OPEN. Only the verdict PASS means that the library is signed off.
