@@ -13,7 +13,7 @@ Findings T1 to T9 record what building the study benches found and changed, agai
 
 Findings U0, U1, U2, U4 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 belongs to the two-bit cell and comes with it; U4 came with the gated latch's benches. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
 
-Findings D1 to D9 record what drawing and characterising dotgen_ncdffr_1 and dotgen_gdlhq_1 found, each by the run that the row names.
+Findings D1 to D10 record what drawing and characterising dotgen_ncdffr_1 and dotgen_gdlhq_1 found, each by the run that the row names.
 
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading. The benches that answer them are written, except the counter bench, which waits for the counter block.
 
@@ -211,6 +211,11 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - low
      - Every hold of a flop is tried once more after a low phase of 1.6 ns at typ and 2.6 ns at slow, paired with a try in its own slot, and searched there where only the long phase fails. The reset flop's D-fall hold in the Liberty went from 58.8 to 64.4 ps at typ and from 132.1 to 138.3 ps at slow; one hold of dotgen_ncdff_1 moved from -52.90 to -51.97 ps (typ, slews 0.174 ns), a point that lies at the search's resolution.
      - tests/unit/test_characterise.py (the long-slot try and the larger value kept in both orders)
+   * - D10
+     - The planted fault comp_pmos_short leaves the CLK PMOS alone in the pull-up, so the cell is an ungated flop and the glitch row cannot fail. A second planted case, ck_pmos_short, shorts the CLK PMOS instead, so that compb alone pulls ckgb up and the gating follows D.
+     - medium
+     - ck_pmos_short is a [[fault]] entry that expects glitch_false_captures to fail. The patched cell misses its first capture to 0, so the glitch bench stops with an error rather than counting false captures, and signoff counts that as no catch; the miss is on the pending list as ``dotgen:faults:ck_pmos_short_glitch``. The design is not changed so that the entry catches it.
+     - the faults check, entry ck_pmos_short_glitch (``signoff run signoff/dotgen.toml --only faults`` on the tree after commit 4fbd209)
    * - U0
      - The locked goals named paper_setup_hold.setup_ratio and power.alpha_lim, figures that a bench prints. signoff's goals check reads only the figures of the run (spec rows and cell figures), so both goals ended in an error on every run, whatever the cell measured.
      - high

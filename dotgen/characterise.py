@@ -896,19 +896,25 @@ def data_states(context):
     return [key for key in states if not context.latch or key[0] == 0]
 
 
-def edge_figures(waves, name, source, direction, window, vdd, load):
-    """(delay, transition) of Q after a source's 50% crossing in window, and
-    the energy over the window less the load's CV2 on a rise."""
+def q_crossings(waves, q, direction, window, vdd):
+    """Times at which Q crosses 50% and then the first and the last of its
+    slew thresholds in direction within window; None where it does not."""
     low_level, high_level = SLEW_LOWER / 100 * vdd, SLEW_UPPER / 100 * vdd
-    q = f"v(q_{name})"
-    start = waves.crossing(source, vdd / 2, direction[0], *window)
-    middle = waves.crossing(q, vdd / 2, direction[1], *window)
-    if direction[1] == "rise":
+    middle = waves.crossing(q, vdd / 2, direction, *window)
+    if direction == "rise":
         first = waves.crossing(q, low_level, "rise", *window)
         last = waves.crossing(q, high_level, "rise", *window)
     else:
         first = waves.crossing(q, high_level, "fall", *window)
         last = waves.crossing(q, low_level, "fall", *window)
+    return middle, first, last
+
+
+def edge_figures(waves, name, source, direction, window, vdd, load):
+    """(delay, transition) of Q after a source's 50% crossing in window, and
+    the energy over the window less the load's CV2 on a rise."""
+    start = waves.crossing(source, vdd / 2, direction[0], *window)
+    middle, first, last = q_crossings(waves, f"v(q_{name})", direction[1], window, vdd)
     if None in (start, middle, first, last):
         raise CharacteriseError(f"Q of {name} did not {direction[1]} after {source} "
                                 f"{direction[0]} near {window[0]:.3f} ns")
@@ -1031,21 +1037,13 @@ DATA_STATES = [(1, 0), (1, 1), (0, 0), (0, 1)]
 def read_delay_deck(waves, edges, high, ramp, data_times, vdd, loads, power, states=None,
                     wake=True):
     figures = {"delay": {}, "power": {}}
-    low_level, high_level = SLEW_LOWER / 100 * vdd, SLEW_UPPER / 100 * vdd
 
     # clock-to-Q and slews at each load
     for k in loads:
-        q = f"v(q_t{k})"
         for edge, direction in ((edges[1], "rise"), (edges[2], "fall")):
             window = (edge - ramp, edge + high)
             clock = waves.crossing(f"v(ck_t{k})", vdd / 2, "rise", *window)
-            middle = waves.crossing(q, vdd / 2, direction, *window)
-            if direction == "rise":
-                first = waves.crossing(q, low_level, "rise", *window)
-                last = waves.crossing(q, high_level, "rise", *window)
-            else:
-                first = waves.crossing(q, high_level, "fall", *window)
-                last = waves.crossing(q, low_level, "fall", *window)
+            middle, first, last = q_crossings(waves, f"v(q_t{k})", direction, window, vdd)
             if None in (clock, middle, first, last):
                 raise CharacteriseError(f"Q of t{k} did not {direction} after the edge at "
                                         f"{edge:.3f} ns")

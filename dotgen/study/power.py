@@ -1,10 +1,13 @@
 # Power study bench
 
+import math
+import re
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
 from dotgen import bench
+from dotgen.circuits.function import RESET
 from dotgen.study import StudyCell, StudyError, instance, kit_cell, need, read_figures
 from dotgen.study.runs import Job, run_jobs
 
@@ -36,6 +39,18 @@ PIN_HAND_TOLERANCE = 0.40
 
 # a kit flop's port that the deck leaves open
 OPEN_PORTS = {"Q_N"}
+
+# Static current in reset, in a run of its own. The VDD current of a flop in
+# reset still falls hundreds of ns after the last edge (in a trial run the
+# kit flop's at 500 ns was a third above its value at 2 us), so it is read
+# over the last 100 ns of a 2 us hold, as the characteriser reads leakage.
+# A run of its own keeps that hold out of the activity runs. In ns.
+RESET_STATES = tuple((clk, d) for clk in (0, 1) for d in (0, 1))
+RESET_PHASE = 2.0
+RESET_STOP = 2000.0
+RESET_WINDOW = 100.0
+RESET_STEP = "5n"
+RESET_SUFFIX = "_reset"
 
 # figures of the ISLPED 2000 paper, printed as context only
 PAPER = {"paper_idle_saving_nc2mos": 0.74,
@@ -292,11 +307,92 @@ def deck(cell, activities=ACTIVITIES, reference=False, max_step=MAX_STEP):
     return "\n".join(lines) + "\n"
 
 
+def reset_cells(cells, kits=KIT_FLOPS):
+    """The drawn cells with a reset pin, then sg13g2_dfrbp_1 for context."""
+    return [cell for cell in bench_cells(cells, kits)
+            if cell.function.reset and (cell.name == KIT_FLOP or cell.name not in kits)]
+
+
+def reset_label(cell, clk, d):
+    return f"{cell.short}_clk{clk}_d{d}"
+
+
+def reset_sources(label, clk, d):
+    """CLK, D and RESET_B of one state. Q is first set to 1 and then
+    cleared by RESET_B; in reset the flop then sees the characteriser's
+    leakage sequence (a rising CLK with D at 0, CLK to its level, D to its
+    level), so that a latch that reset leaves alone holds the same value."""
+    phase = RESET_PHASE
+
+    def steps(start, changes):
+        points = [f"0 {start}"]
+        for t, level in changes:
+            before = points[-1].split()[1]
+            points += [f"{_ns(t)} {before}", f"{_ns(t + RAMP)} {level}"]
+        return f"PWL({' '.join(points)})"
+
+    high, low = "{vdd}", "0"
+    clock = [(phase, high), (2 * phase, low), (5 * phase, high), (6 * phase, low)]
+    if clk:
+        clock.append((7 * phase, high))
+    data = [(4 * phase, low)] + ([(8 * phase, high)] if d else [])
+    return [f"Vclk_{label} clk_{label} 0 {steps(low, clock)}",
+            f"Vdata_{label} d_{label} 0 {steps(high, data)}",
+            f"Vreset_{label} reset_{label} 0 {steps(high, [(3 * phase, low)])}"]
+
+
+def reset_set_time():
+    """Q holds the 1 of the first edge, just before RESET_B falls."""
+    return 3 * RESET_PHASE - SAMPLE_LEAD
+
+
+def reset_deck(cell):
+    """The static deck of a reset cell: one instance a CLK and D state, each
+    with its own VDD, held in reset to RESET_STOP."""
+    function = check_ports(cell)
+    if not function.reset or function.kind != "flop":
+        raise StudyError(f"reset deck of {cell.name}: not a flop with {RESET}")
+    start = RESET_STOP - RESET_WINDOW
+    lines = [f"Static current of {cell.name} in reset, CLK and D held, each state with its own VDD",
+             ""]
+    for clk, d in RESET_STATES:
+        label = reset_label(cell, clk, d)
+        nets = {function.output: f"q_{label}", function.clock: f"clk_{label}",
+                function.data: f"d_{label}", RESET: f"reset_{label}",
+                "VDD": f"vdd_{label}", "VSS": "0"}
+        lines += [f"* CLK {clk}, D {d}",
+                  f"Vdd_{label} vdd_{label} 0 {{vdd}}",
+                  *reset_sources(label, clk, d),
+                  instance(label, cell, nets),
+                  ""]
+    lines += [
+        "* analysis",
+        f".tran 20p {_ns(RESET_STOP)} 0 {RESET_STEP}",
+        "",
+        f"* Q before and in reset, and mean VDD current over the last {RESET_WINDOW:g} ns, in pA",
+    ]
+    for clk, d in RESET_STATES:
+        label = reset_label(cell, clk, d)
+        lines += [
+            f".meas tran q_set_{label} find v(q_{label}) at={_ns(reset_set_time())}",
+            f".meas tran q_reset_{label} find v(q_{label}) at={_ns(RESET_STOP)}",
+            f".meas tran reset_vdd_{label} avg i(Vdd_{label}) from={_ns(start)} "
+            f"to={_ns(RESET_STOP)}",
+            f".meas tran reset_current_pa_{label} param='-reset_vdd_{label}*1e12'",
+        ]
+    lines += ["", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def bench_jobs(cells, kits=KIT_FLOPS):
     """One run a cell, drawn cells first, then the kit flops; the reference
-    devices go in the run of sg13g2_dfrbp_1 only."""
-    return [Job(cell.name, deck(cell, reference=cell.name == KIT_FLOP))
+    devices go in the run of sg13g2_dfrbp_1 only. Then a static run of each
+    reset cell."""
+    jobs = [Job(cell.name, deck(cell, reference=cell.name == KIT_FLOP))
             for cell in bench_cells(cells, kits)]
+    jobs += [Job(cell.name + RESET_SUFFIX, reset_deck(cell))
+             for cell in reset_cells(cells, kits)]
+    return jobs
 
 
 def check_deck(activity):
@@ -323,8 +419,8 @@ def merge(runs):
 def read_runs(folder, cells, kits=KIT_FLOPS):
     """Merged figures of the run.log of every run of the bench under folder."""
     folder = Path(folder)
-    return merge({cell.name: read_figures(folder / cell.name / "run.log")
-                  for cell in bench_cells(cells, kits)})
+    return merge({job.name: read_figures(folder / job.name / "run.log")
+                  for job in bench_jobs(cells, kits)})
 
 
 def run(setting, cells):
@@ -352,6 +448,28 @@ def measured(figures, cells, where="power"):
     return {cell.name: {activity.tag: flop_figures(figures, cell, activity, where)
                         for activity in ACTIVITIES}
             for cell in cells}
+
+
+def reset_figures(figures, cell, where="power"):
+    """{state: (VDD current in pA, Q before reset, Q in reset)} of one reset cell."""
+    out = {}
+    for clk, d in RESET_STATES:
+        label = reset_label(cell, clk, d)
+        out[f"clk{clk}_d{d}"] = (need(figures, f"reset_current_pa_{label}", where),
+                                 need(figures, f"q_set_{label}", where),
+                                 need(figures, f"q_reset_{label}", where))
+    return out
+
+
+def missed_resets(states, vdd, tolerance=CAPTURE_TOLERANCE):
+    """States whose Q was not at 1 before reset or not at 0 in reset."""
+    count = 0
+    for _, before, held in states.values():
+        if not abs(before - vdd) <= tolerance * vdd:
+            count += 1
+        if not abs(held) <= tolerance * vdd:
+            count += 1
+    return count
 
 
 def missed(samples, activity, vdd, tolerance=CAPTURE_TOLERANCE):
@@ -440,6 +558,10 @@ def summarise(figures, cells, kits=KIT_FLOPS):
     misses = {cell.name: sum(missed(data[cell.name][a.tag]["samples"], a, vdd)
                              for a in ACTIVITIES)
               for cell in chosen}
+    resets = {cell.name: reset_figures(figures, cell) for cell in reset_cells(cells, kits)}
+    for name, states in resets.items():
+        misses[name] += missed_resets(states, vdd)
+    drawn_resets = [name for name in resets if name not in kits]
 
     # locked rows
     kit = kit_cell(KIT_FLOP).short
@@ -450,6 +572,9 @@ def summarise(figures, cells, kits=KIT_FLOPS):
         "missed_captures": sum(misses.values()),
         "alpha_lim": min(versus[cell.short, kit][3] for cell in gated),
     }
+    if drawn_resets:
+        out["reset_current_pa"] = max(current for name in drawn_resets
+                                      for current, _, _ in resets[name].values())
 
     # every cell on its own
     for cell in chosen:
@@ -463,6 +588,8 @@ def summarise(figures, cells, kits=KIT_FLOPS):
         out[f"slope_fc_{short}"] = lines[cell.name].slope
         out[f"intercept_fc_{short}"] = lines[cell.name].intercept
         out[f"missed_captures_{short}"] = misses[cell.name]
+        for state, (current, _, _) in resets.get(cell.name, {}).items():
+            out[f"reset_current_pa_{short}_{state}"] = current
     for (short, reference), (idle, peak, saving, alpha) in versus.items():
         for tag, value in idle.items():
             out[f"idle_charge_ratio_{short}_{reference}_{tag}"] = value
@@ -493,6 +620,55 @@ def clk_pin_hand(netlist, cell, figures, vdd):
                          f"devices have {REFERENCE_LENGTH} um")
     per_area = {kind: need(figures, f"gate_charge_area_{kind}", "power") for kind in area}
     return bench.clk_pin_hand(area, per_area, wiring, vdd)
+
+
+# leakage in reset from a Liberty
+LEAKAGE = re.compile(r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([^;\s]+)\s*;'
+                     r'\s*when\s*:\s*"([^"]*)"\s*;\s*\}')
+
+
+def when_levels(when):
+    """{pin: level} of a `when` product such as "!CLK&D&!RESET_B"; None for
+    anything else."""
+    levels = {}
+    for term in re.split(r"[&*]", when.replace(" ", "")):
+        match = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", term)
+        if not match or match.group(2) in levels:
+            return None
+        levels[match.group(2)] = 0 if match.group(1) else 1
+    return levels
+
+
+def reset_leakage(text, cell):
+    """{state: leakage in pW} of cell in reset, from the leakage_power groups
+    of its Liberty cell, whichever order their `when` names the pins in and
+    whatever other pins (Q_N) it names; StudyError for a missing cell, a
+    state with no group or two, or a value that is not a number."""
+    function = cell.function
+    found = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell.name)}\"?\s*\)\s*\{{", text)
+    if not found:
+        raise StudyError(f"Liberty has no cell {cell.name}")
+    following = re.search(r"\bcell\s*\(", text[found.end():])
+    body = text[found.end():found.end() + following.start()] if following else text[found.end():]
+    groups = [(when_levels(when), when, value) for value, when in LEAKAGE.findall(body)]
+    out = {}
+    for clk, d in RESET_STATES:
+        wanted = {function.clock: clk, function.data: d, function.output: 0, RESET: 0}
+        matches = [(when, value) for levels, when, value in groups
+                   if levels and all(levels.get(pin) == level for pin, level in wanted.items())]
+        state = f"clk{clk}_d{d}"
+        if len(matches) != 1:
+            raise StudyError(f"{cell.name}: {len(matches)} leakage_power groups in reset "
+                             f"state {state}, not one")
+        when, value = matches[0]
+        try:
+            out[state] = float(value)
+        except ValueError:
+            raise StudyError(f"{cell.name}: leakage when \"{when}\" is not a number: "
+                             f"{value}") from None
+        if not math.isfinite(out[state]):
+            raise StudyError(f"{cell.name}: leakage when \"{when}\" is not finite: {value}")
+    return out
 
 
 def agreement(measured, predicted, tolerance):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from dotgen import ROOT, ngspice
-from dotgen.study import drawn_cells, kit_cell, need, read_figures
+from dotgen.study import KIT_LIBS, OWN_LIBS, drawn_cells, expand_pdk, kit_cell, need, read_figures
 from dotgen.study import power
 from dotgen.study.runs import Setting, with_includes
 
@@ -27,6 +27,11 @@ ALPHA_TOLERANCE = 0.10
 # A finer step moves the kit flop's charges by well under 1% and its peak
 # current by about 1%.
 STEP_TOLERANCE = {"vdd": 0.02, "pin": 0.02, "peak": 0.03}
+# The bench and the characteriser hold the same reset sequence for 2 us and
+# read the mean over the last 100 ns, so they differ only by step and run
+# (a few percent in the runs read); 25% keeps well inside a factor of 2,
+# which a state read before settling or a wrong unit would give.
+RESET_TOLERANCE = 0.25
 # the bench prints 6 significant digits
 PRINTED_TOLERANCE = 1e-5
 
@@ -152,3 +157,31 @@ def test_kit_flop_against_a_finer_step(activity):
         print(f"  {key}: {default[key]:.5g} at {power.MAX_STEP}, "
               f"{finer[key]:.5g} at {power.CHECK_STEP}")
         assert default[key] == pytest.approx(finer[key], rel=tolerance), (activity.tag, key)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reset_current_against_liberty_leakage(corner):
+    folder = finished_run(corner)
+    figures = power.read_runs(folder, drawn_cells())
+    vdd = need(figures, "supply_voltage", folder)
+    cells = power.reset_cells(drawn_cells())
+    drawn = [cell for cell in cells if cell.name not in power.KIT_FLOPS]
+    assert drawn, "no drawn cell has a reset"
+
+    # the kit flop against the kit's Liberty, printed for context
+    kit_text = expand_pdk(KIT_LIBS[corner]).read_text()
+    kit = kit_cell(power.KIT_FLOP)
+    kit_leakage = power.reset_leakage(kit_text, kit)
+    for state, (current, _, _) in power.reset_figures(figures, kit, folder).items():
+        print(f"\n  {kit.name} at {corner}, {state}: {current * vdd:.4g} pW from the bench, "
+              f"{kit_leakage[state]:.4g} pW in the kit's Liberty")
+
+    # each drawn reset cell against its own Liberty
+    own = (ROOT / OWN_LIBS[corner]).read_text()
+    for cell in drawn:
+        leakage = power.reset_leakage(own, cell)
+        for state, (current, _, _) in power.reset_figures(figures, cell, folder).items():
+            bench = current * vdd
+            difference = power.agreement(bench, leakage[state], RESET_TOLERANCE)
+            print(f"  {cell.name} at {corner}, {state}: {bench:.4g} pW from the bench, "
+                  f"{leakage[state]:.4g} pW in the Liberty, {difference:+.1%}")

@@ -1,5 +1,6 @@
 # Power study bench tests
 
+import itertools
 import shutil
 from fractions import Fraction
 
@@ -19,7 +20,8 @@ ONE = drawn_cells(CASES / "cells_one.toml")
 TWO = drawn_cells(CASES / "cells_two.toml")
 VDD = 1.2
 BY_TAG = {activity.tag: activity for activity in ACTIVITIES}
-RUN_NAMES = ["dotgen_ncdff_1", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"]
+RUN_NAMES = ["dotgen_ncdff_1", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_dfrbp_1_reset"]
+STATES = ["clk0_d0", "clk0_d1", "clk1_d0", "clk1_d1"]
 ORDERS = ["forward", "reverse"]
 
 # the gated latch and the reset flop, described by their functions alone
@@ -53,10 +55,16 @@ def merged(runs, order):
 
 
 def two_runs(other="ncdff_2"):
-    """The good runs and a run of another gated cell with the figures of dotgen_ncdff_1."""
+    """The good runs and a run of another gated cell with the figures of
+    dotgen_ncdff_1; a reset cell also gets a run in reset with those of
+    sg13g2_dfrbp_1."""
     runs = runs_of()
     runs[f"dotgen_{other}"] = {name.replace("_ncdff_1_", f"_{other}_"): value
                                for name, value in runs["dotgen_ncdff_1"].items()}
+    if OTHERS[other].reset:
+        runs[f"dotgen_{other}_reset"] = {
+            name.replace("_dfrbp_1_", f"_{other}_"): value
+            for name, value in runs["sg13g2_dfrbp_1_reset"].items()}
     return runs
 
 
@@ -120,7 +128,8 @@ def test_one_run_a_cell_with_the_reference_in_the_kit_flop_run():
     jobs = power.bench_jobs(ONE)
     print(f"  runs: {' '.join(job.name for job in jobs)}")
     assert [job.name for job in jobs] == RUN_NAMES
-    for job in jobs:
+    assert jobs[-1].deck == power.reset_deck(kit_cell(power.KIT_FLOP))
+    for job in jobs[:-1]:
         reference = job.name == power.KIT_FLOP
         lines = job.deck.splitlines()
         names = measured_names(job.deck)
@@ -139,22 +148,23 @@ def test_no_figure_is_measured_by_two_runs():
             assert name not in seen, f"{name} in {seen.get(name)} and {job.name}"
             seen[name] = job.name
     print(f"  {len(seen)} measures over {len(set(seen.values()))} runs")
-    assert len(set(seen.values())) == 4
+    assert len(set(seen.values())) == 5
 
 
 def test_deck_runs_once():
     # the runner's .spiceinit sets one thread
-    for job in power.bench_jobs(ONE):
+    for job in power.bench_jobs([ONE[0], RESETFF]):
         lines = job.deck.splitlines()
         assert ".control" not in lines and "set num_threads=1" not in lines
         assert "run" not in [line.strip() for line in lines]
         assert sum(line.startswith(".tran") for line in lines) == 1
-        assert ".options method=gear reltol=1e-4 trtol=1" in lines
+        if not job.name.endswith("_reset"):
+            assert ".options method=gear reltol=1e-4 trtol=1" in lines
         assert not any(line.startswith((".include", ".lib", ".param vdd")) for line in lines)
 
 
 def test_deck_step_and_check_deck():
-    for job in power.bench_jobs(ONE):
+    for job in power.bench_jobs(ONE)[:3]:
         tran = next(line for line in job.deck.splitlines() if line.startswith(".tran"))
         assert tran.endswith(f" {power.MAX_STEP}")
     assert power.CHECK_STEP != power.MAX_STEP
@@ -406,7 +416,8 @@ def test_a_name_printed_by_two_runs_fails(order, value):
 
 @pytest.mark.parametrize("run, name", [("dotgen_ncdff_1", r"ncdff_1_idle0\S*"),
                                        ("sg13g2_dfrbp_1", "supply_voltage"),
-                                       ("sg13g2_dfrbpq_1", r"dfrbpq_1_idle0\S*")])
+                                       ("sg13g2_dfrbpq_1", r"dfrbpq_1_idle0\S*"),
+                                       ("sg13g2_dfrbp_1_reset", r"\S*dfrbp_1_clk0_d0")])
 def test_a_missing_run_fails(run, name):
     runs = runs_of()
     del runs[run]
@@ -679,3 +690,213 @@ def test_pin_agreement_catches_a_factor_of_two(measured, passes):
     else:
         with pytest.raises(StudyError, match="more than 40%"):
             power.agreement(measured, 1.0, power.PIN_HAND_TOLERANCE)
+
+
+# the static part in reset
+KIT = kit_cell(power.KIT_FLOP)
+RESETFF_2 = StudyCell("dotgen_ncdffr_2", "nc2mos", True, True, RESETFF.ports)
+LEAKAGE_LIB = CASES / "reset_leakage.lib"
+
+
+def pwl_level(line, t):
+    """Level (0 to 1) of a PWL source line at time t in ns, {vdd} as 1."""
+    inside = line.split("PWL(")[1].rstrip(")").split()
+    points = [(float(inside[i].rstrip("n")), 1.0 if inside[i + 1] == "{vdd}" else float(inside[i + 1]))
+              for i in range(0, len(inside), 2)]
+    level = points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0) if t1 > t0 else v1
+        level = v1
+    return level
+
+
+def rises(line, before, after=0.0):
+    """Times of the rising edges of a PWL source between after and before, in ns."""
+    inside = line.split("PWL(")[1].rstrip(")").split()
+    points = [(float(inside[i].rstrip("n")), inside[i + 1]) for i in range(0, len(inside), 2)]
+    return [t1 for (t0, v0), (t1, v1) in zip(points, points[1:])
+            if v0 == "0" and v1 == "{vdd}" and after < t1 < before]
+
+
+def reset_runs(cells=(RESETFF,)):
+    """The good runs, with a main and a reset run for each reset cell."""
+    runs = runs_of()
+    for cell in cells:
+        short = cell.short
+        runs[cell.name] = {name.replace("_ncdff_1_", f"_{short}_"): value
+                           for name, value in runs["dotgen_ncdff_1"].items()}
+        runs[f"{cell.name}_reset"] = {name.replace("_dfrbp_1_", f"_{short}_"): value
+                                      for name, value in runs["sg13g2_dfrbp_1_reset"].items()}
+    return runs
+
+
+def test_reset_run_for_reset_cells_only():
+    jobs = power.bench_jobs([ONE[0], LATCH, RESETFF])
+    names = [job.name for job in jobs]
+    print(f"  runs: {' '.join(names)}")
+    assert names == ["dotgen_ncdff_1", "dotgen_gdlhq_1", "dotgen_ncdffr_1", "sg13g2_dfrbp_1",
+                     "sg13g2_dfrbpq_1", "dotgen_ncdffr_1_reset", "sg13g2_dfrbp_1_reset"]
+    decks = {job.name: job.deck for job in jobs}
+    assert decks["dotgen_ncdffr_1_reset"] == power.reset_deck(RESETFF)
+
+    # the activity decks are those of power.deck, RESET_B tied to the flop's VDD
+    for cell in (ONE[0], LATCH, RESETFF):
+        assert decks[cell.name] == power.deck(cell)
+        assert "reset_" not in decks[cell.name] and "RESET" not in decks[cell.name]
+    for cell in (ONE[0], LATCH):
+        with pytest.raises(StudyError, match=f"reset deck of {cell.name}: not a flop with RESET_B"):
+            power.reset_deck(cell)
+
+
+@pytest.mark.parametrize("cell", [RESETFF, KIT], ids=lambda c: c.short)
+def test_reset_deck_holds_each_state(cell):
+    text = power.reset_deck(cell)
+    lines = text.splitlines()
+    names = measured_names(text)
+    print(f"  {len(lines)} lines, title: {lines[0]}")
+    assert not lines[0].startswith("*") and cell.name in lines[0] and "reset" in lines[0]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 20p 2000n 0 5n"]
+    assert sum(line.startswith("X") for line in lines) == 4
+    set_at = power.reset_set_time()
+    for clk, d in itertools.product((0, 1), (0, 1)):
+        label = f"{cell.short}_clk{clk}_d{d}"
+        source = {name: next(line for line in lines if line.startswith(f"V{name}_{label} "))
+                  for name in ("clk", "data", "reset")}
+        flop = next(line for line in lines if line.startswith(f"X{label} ")).split()
+        nets = dict(zip(cell.ports, flop[1:-1]))
+        assert flop[-1] == cell.name and f"Vdd_{label} vdd_{label} 0 {{vdd}}" in lines
+        assert nets["RESET_B"] == f"reset_{label}" and nets["VDD"] == f"vdd_{label}"
+        assert nets["CLK"] == f"clk_{label}" and nets["D"] == f"d_{label}"
+
+        # Q set to 1 by a rising CLK with D high, then cleared
+        fall = next(t for t in (n * 0.01 for n in range(2000)) if pwl_level(source["reset"], t) < 1)
+        first = rises(source["clk"], fall)
+        assert first and all(pwl_level(source["data"], t) == 1 for t in first)
+        assert max(first) < set_at < fall
+
+        # in reset, a rising CLK with D low, then the state's CLK and D, held
+        later = rises(source["clk"], 100.0, after=fall)
+        assert any(pwl_level(source["data"], t) == 0 for t in later)
+        for t in (30.0, 1900.0, 2000.0):
+            levels = [pwl_level(source[name], t) for name in ("clk", "data", "reset")]
+            assert levels == [clk, d, 0], (label, t)
+
+        assert f".meas tran q_set_{label} find v(q_{label}) at={set_at:.6g}n" in lines
+        assert f".meas tran q_reset_{label} find v(q_{label}) at=2000n" in lines
+        assert (f".meas tran reset_vdd_{label} avg i(Vdd_{label}) from=1900n to=2000n"
+                in lines)
+        assert f".meas tran reset_current_pa_{label} param='-reset_vdd_{label}*1e12'" in lines
+        assert f"reset_current_pa_{label}" in names
+
+
+def test_reset_figures_of_a_run():
+    out = power.summarise(power.merge(reset_runs()), [ONE[0], RESETFF])
+    figures = read_figures(RUNS / "good" / "sg13g2_dfrbp_1_reset.txt")
+    for state in STATES:
+        print(f"  {state}: {out[f'reset_current_pa_ncdffr_1_{state}']:.4g} pA")
+        assert out[f"reset_current_pa_dfrbp_1_{state}"] == figures[f"reset_current_pa_dfrbp_1_{state}"]
+        assert out[f"reset_current_pa_ncdffr_1_{state}"] == figures[f"reset_current_pa_dfrbp_1_{state}"]
+    assert out["reset_current_pa"] == max(figures[f"reset_current_pa_dfrbp_1_{s}"] for s in STATES)
+    assert list(out)[5] == "reset_current_pa"
+    assert out["missed_captures"] == 0 and out["missed_captures_ncdffr_1"] == 0
+
+
+def test_no_drawn_reset_cell_prints_the_kit_flop_only():
+    out = power.summarise(good(), ONE)
+    assert "reset_current_pa" not in out
+    assert [name for name in out if name.startswith("reset_current_pa_")] == [
+        f"reset_current_pa_dfrbp_1_{state}" for state in STATES]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("state", STATES)
+@pytest.mark.parametrize("worse", [RESETFF, RESETFF_2], ids=lambda c: c.short)
+def test_reset_current_takes_the_worst(worse, state, order):
+    cells = [ONE[0], RESETFF, RESETFF_2]
+    runs = reset_runs(cells[1:])
+    for cell in cells[1:]:
+        for other in STATES:
+            runs[f"{cell.name}_reset"][f"reset_current_pa_{cell.short}_{other}"] = 1000.0
+    runs[f"{worse.name}_reset"][f"reset_current_pa_{worse.short}_{state}"] = 1500.0
+    better = RESETFF_2 if worse is RESETFF else RESETFF
+    runs[f"{better.name}_reset"][f"reset_current_pa_{better.short}_{state}"] = 1400.0
+
+    # the kit flop is context, so its higher current is not taken
+    runs["sg13g2_dfrbp_1_reset"]["reset_current_pa_dfrbp_1_clk0_d0"] = 5000.0
+    chosen = cells if order == "forward" else list(reversed(cells))
+    out = power.summarise(merged(runs, order), chosen)
+    print(f"  {worse.short} at {state}: reset_current_pa = {out['reset_current_pa']}")
+    assert out["reset_current_pa"] == 1500.0
+    assert out[f"reset_current_pa_{worse.short}_{state}"] == 1500.0
+    assert out["reset_current_pa_dfrbp_1_clk0_d0"] == 5000.0
+
+
+@pytest.mark.parametrize("cell", [RESETFF, KIT], ids=lambda c: c.short)
+@pytest.mark.parametrize("kind, value, misses", [
+    ("q_reset", 0.0999 * VDD, 0), ("q_reset", 0.1001 * VDD, 1), ("q_reset", VDD, 1),
+    ("q_reset", -0.1001 * VDD, 1), ("q_set", 0.9001 * VDD, 0), ("q_set", 0.8999 * VDD, 1),
+    ("q_set", 0.0, 1)])
+def test_q_not_at_its_level_counts(cell, kind, value, misses):
+    runs = reset_runs()
+    name = f"{kind}_{cell.short}_clk1_d1"
+    runs[f"{cell.name}_reset"][name] = value
+
+    # a flop that does not clear gains nothing by a lower current
+    runs[f"{cell.name}_reset"][f"reset_current_pa_{cell.short}_clk1_d1"] = 1.0
+    out = power.summarise(power.merge(runs), [ONE[0], RESETFF])
+    print(f"  {name} at {value / VDD:.4f} VDD: missed_captures = {out['missed_captures']}")
+    assert out["missed_captures"] == misses
+    assert out[f"missed_captures_{cell.short}"] == misses
+
+
+@pytest.mark.parametrize("name", ["reset_current_pa_ncdffr_1_clk1_d0", "q_reset_ncdffr_1_clk0_d1",
+                                  "q_set_ncdffr_1_clk1_d1", "reset_current_pa_dfrbp_1_clk0_d0",
+                                  "q_reset_dfrbp_1_clk1_d1"])
+def test_missing_reset_figure_fails(name):
+    figures = power.merge(reset_runs())
+    del figures[name]
+    with pytest.raises(StudyError, match=f"{name} is missing"):
+        power.summarise(figures, [ONE[0], RESETFF])
+
+
+def test_missing_or_garbled_reset_run_fails(tmp_path):
+    run_folders(tmp_path, "good")
+    with pytest.raises(StudyError, match="dotgen_ncdffr_1/run.log"):
+        power.read_runs(tmp_path, [ONE[0], RESETFF])
+    log = tmp_path / "sg13g2_dfrbp_1_reset" / "run.log"
+    log.write_text(log.read_text().replace("3.58589e+02", "3.58.589e+02"))
+    with pytest.raises(StudyError, match="reset_current_pa_dfrbp_1_clk0_d0 is not a number"):
+        power.read_runs(tmp_path, ONE)
+    log.unlink()
+    with pytest.raises(StudyError, match="run log missing"):
+        power.read_runs(tmp_path, ONE)
+
+
+# leakage in reset from a Liberty
+@pytest.mark.parametrize("cell, expected", [
+    (RESETFF, {"clk0_d0": 1189.44, "clk0_d1": 1248.77, "clk1_d0": 1197.34, "clk1_d1": 1226.66}),
+    (KIT, {"clk0_d0": 488.102, "clk0_d1": 490.231, "clk1_d0": 486.747, "clk1_d1": 488.876}),
+], ids=lambda c: getattr(c, "short", ""))
+def test_reset_leakage_of_each_style(cell, expected):
+    leakage = power.reset_leakage(LEAKAGE_LIB.read_text(), cell)
+    print(f"  {cell.name}: {leakage}")
+    assert leakage == expected
+
+
+@pytest.mark.parametrize("name, words", [
+    ("dotgen_ncdffr_2", "0 leakage_power groups in reset state clk1_d1"),
+    ("dotgen_ncdffr_3", "2 leakage_power groups in reset state clk0_d0"),
+    ("dotgen_ncdffr_4", r'leakage when "CLK&!D&!Q&!RESET_B" is not a number: 1.19.7e3'),
+    ("dotgen_ncdffr_5", "Liberty has no cell dotgen_ncdffr_5")])
+def test_reset_leakage_fails(name, words):
+    cell = StudyCell(name, "nc2mos", True, True, RESETFF.ports)
+    with pytest.raises(StudyError, match=words):
+        power.reset_leakage(LEAKAGE_LIB.read_text(), cell)
+
+
+def test_when_levels():
+    assert power.when_levels("!CLK&D&!RESET_B&!Q*Q_N") == {"CLK": 0, "D": 1, "RESET_B": 0,
+                                                         "Q": 0, "Q_N": 1}
+    assert power.when_levels("CLK&!CLK") is None
+    assert power.when_levels("CLK|D") is None

@@ -56,7 +56,7 @@ The second command installs Make, Git and patch with apt-get and the Python pack
 | signoff | `signoff run signoff/dotgen.toml`, which also runs the study benches at both corners and the planted faults |
 | study-checks | the tests in tests/study, which compare the figures of the study benches that signoff does not simulate again with a hand calculation or a second run, from the folders of the signoff stage |
 
-On 8 cores the whole of `bash .ci/run` takes about 9 minutes and 46 CPU-minutes with one drawn cell. The user guide, section Cost, gives each stage's share and its growth with the number of cells. The three test stages run pytest with a worker a core (pytest-xdist). Tests that share the runs of a module fixture carry an `xdist_group` mark, which keeps them on one worker. Every stage runs even when an earlier one has failed, and `make test` fails when any of them does. A test stage whose folder is missing or holds no test files fails, and so does a pytest run that collects no test. The signoff stage passes on SIGNOFF PASS, and also on SIGNOFF OPEN, where everything that failed is on the pending list. Only SIGNOFF PASS means the library is signed off.
+On 8 cores the whole of `bash .ci/run` took about 9 minutes and 46 CPU-minutes with one drawn cell (the CI run of commit bac4ce4); three drawn cells take longer, mostly in the characteriser. The user guide, section Cost, gives each stage's share and its growth with the number of cells. The three test stages run pytest with a worker a core (pytest-xdist). Tests that share the runs of a module fixture carry an `xdist_group` mark, which keeps them on one worker. Every stage runs even when an earlier one has failed, and `make test` fails when any of them does. A test stage whose folder is missing or holds no test files fails, and so does a pytest run that collects no test. The signoff stage passes on SIGNOFF PASS, and also on SIGNOFF OPEN, where everything that failed is on the pending list. Only SIGNOFF PASS means the library is signed off.
 
 ## Open items
 
