@@ -7,6 +7,7 @@ import pytest
 
 from dotgen.circuit import Circuit, CircuitError, cdl
 from dotgen.circuits import ncdff
+from circuit_copies import copy_with
 
 CELL = "dotgen_ncdff_1"
 PORTS = ["Q", "CLK", "D", "VDD", "VSS"]
@@ -17,18 +18,6 @@ SIZE = re.compile(r"^(w|l)=(\d+\.\d\d)n$")
 
 def flop(sizes=None):
     return ncdff.build(CELL, sizes=sizes)
-
-
-def copy_with(circuit, name=None, **changes):
-    """Build a new Circuit by hand, with one device's fields changed."""
-    copied = Circuit(circuit.name, list(circuit.ports), dict(circuit.directions))
-    for d in circuit.devices:
-        fields = dict(kind=d.kind, drain=d.drain, gate=d.gate, source=d.source, w=d.w, l=d.l)
-        if d.name == name:
-            fields.update(changes)
-        copied.add(d.name, fields["kind"], fields["drain"], fields["gate"], fields["source"],
-                   fields["w"], fields["l"])
-    return copied
 
 
 def parse_cdl(text):

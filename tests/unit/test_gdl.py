@@ -6,11 +6,12 @@ import re
 import pytest
 
 from dotgen import circuits, plans
-from dotgen.circuit import Circuit, CircuitError, cdl
+from dotgen.circuit import CircuitError, cdl
 from dotgen.circuits import gdl as circuit_gdl
 from dotgen.place import PlanError, Placement
 from dotgen.plans import gdl as plan_gdl
 from dotgen.rules import load
+from circuit_copies import copy_with
 
 CELL = "dotgen_gdlhq_1"
 PORTS = ["Q", "D", "GATE", "VDD", "VSS"]
@@ -26,18 +27,6 @@ def rules():
 
 def latch(sizes=None):
     return circuit_gdl.build(CELL, sizes=sizes)
-
-
-def copy_with(circuit, name, **changes):
-    """Build a new Circuit by hand, with one device's fields changed."""
-    copied = Circuit(circuit.name, list(circuit.ports), dict(circuit.directions))
-    for d in circuit.devices:
-        fields = dict(kind=d.kind, drain=d.drain, gate=d.gate, source=d.source, w=d.w, l=d.l)
-        if d.name == name:
-            fields.update(changes)
-        copied.add(d.name, fields["kind"], fields["drain"], fields["gate"], fields["source"],
-                   fields["w"], fields["l"])
-    return copied
 
 
 def real_plan():
@@ -216,15 +205,6 @@ def test_gate_nmos_at_ckgb_is_caught():
 
 
 # the plan
-
-def test_every_device_once():
-    plan, circuit = real_plan(), latch()
-    placed = [name for column in plan["columns"] if isinstance(column, tuple)
-              for name in column if name not in (None, "cut")]
-    print(f"{CELL}: {len(placed)} devices placed in {len(plan['columns'])} columns")
-    assert len(placed) == len(set(placed))
-    assert sorted(placed) == sorted(d.name for d in circuit.devices)
-
 
 def test_real_plan_places(rules):
     placement = Placement(latch(), real_plan(), rules)

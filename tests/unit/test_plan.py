@@ -2,6 +2,7 @@
 
 import pytest
 
+from dotgen import circuits, plans
 from dotgen.circuit import Circuit, CircuitError
 from dotgen.circuits import ncdff as circuit_ncdff
 from dotgen.draw import Cell
@@ -59,11 +60,16 @@ def strips(placement, side):
 
 # the real plan
 
-def test_every_device_once():
-    plan, circuit = real_plan(), flop()
+@pytest.mark.parametrize("entry", [
+    {"name": "dotgen_ncdff_1", "style": "nc2mos", "drive": 1, "reset": False, "bits": 1},
+    {"name": "dotgen_ncdffr_1", "style": "nc2mos", "drive": 1, "reset": True, "bits": 1},
+    {"name": "dotgen_gdlhq_1", "style": "latch_high", "drive": 1, "reset": False, "bits": 1}],
+    ids=lambda entry: entry["name"])
+def test_every_device_once(entry):
+    plan, circuit = plans.build(entry), circuits.build(entry)
     placed = [name for column in plan["columns"] if isinstance(column, tuple)
               for name in column if name not in (None, "cut")]
-    print(f"{CELL}: {len(placed)} devices placed in {len(plan['columns'])} columns")
+    print(f"{entry['name']}: {len(placed)} devices placed in {len(plan['columns'])} columns")
     assert len(placed) == len(set(placed))
     assert sorted(placed) == sorted(d.name for d in circuit.devices)
 
