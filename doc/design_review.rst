@@ -13,7 +13,7 @@ Findings T1 to T9 record what building the study benches found and changed, agai
 
 Findings U0, U1, U2, U4 and U5 come from the third round of the review (Design review of the architecture, section Third round: the budget per cell, one pin-and-function description per style, the locked goals), which read the changed sections Views, Study and Build and CI with the changed locked limits. U0 was found by a CI run and the others by reading. U3 belongs to the two-bit cell and comes with it; U4 came with the gated latch's benches. Findings M1 to M4 record what the work on the CI budget found, each by the run that the row names.
 
-Findings D1 to D10 record what drawing and characterising dotgen_ncdffr_1 and dotgen_gdlhq_1 found, each by the run that the row names.
+Findings D1 to D11 record what drawing and characterising dotgen_ncdffr_1 and dotgen_gdlhq_1 found, D1 to D10 each by the run that the row names and D11 by a 20 us transient of the extracted latch that is not one of the project's benches.
 
 Findings S1 to S5 come from the second round of the review (Design review of the architecture, section Second round: sizing, compaction and the locked specification). It read the changed sections of the architecture and the locked limits in signoff/dotgen.limits.toml, with the measurements of dotgen_ncdff_1 at hand. Its cases were found by reading. The benches that answer them are written, except the counter bench, which waits for the counter block.
 
@@ -185,7 +185,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The third PMOS of the reset cell's pull-up stack left a ratio of 1.64 over the plain cell's keeper NMOS at fs, -40 C and 1.08 V, with mismatch.
      - high
      - The reset cell's keeper NMOS is 3.5 um long, against 2.5 um in the plain cell.
-     - keeper_ratio, 2.113 at its worst point in the signoff run of the signoff run of commit 25bc4cc
+     - keeper_ratio, 2.113 at its worst point in the signoff run of commit 25bc4cc
    * - D5
      - Extraction writes the internal net ``RESET`` as ``reset``, and the keeper bench's check of the extracted devices compared net names exactly, so it refused a correct reset cell.
      - medium
@@ -205,7 +205,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - The two-flop bench took its hold reference clock-to-Q from the long-period run, with the gating 0.70 ns into its wake-up, while its trials ran with the gating fully awake. The reset flop's gating wakes through three PMOS in series, so its trials started 6% above the reference and its D-fall hold read 94.4 ps at typ and 182.0 ps at slow, against 58.8 and 132.1 ps in its Liberty (setup_hold_agreement 3.56 and 3.78, ``signoff run`` of the working tree with the reset flop drawn).
      - high
      - Each flop's hold trial is judged against a reference pair in the same deck, with the same clocks, buffers and load, whose D2 keeps its level; the fail end of the first bracket is tried too. The reset flop's D-fall hold is then 61.8 and 131.8 ps, and dotgen_ncdff_1's holds move by 1.4 ps or less (``signoff sim`` of the bench on the same cells).
-     - tests/unit/test_study_paper_setup_hold.py (test_control_hold_of_a_slowly_waking_gating, which gives 94.0 ps against the old reference and 64.9 ps against the new, true hold 63.5 ps), and setup_hold_agreement in the signoff run of the signoff run of commit 25bc4cc
+     - tests/unit/test_study_paper_setup_hold.py (test_control_hold_of_a_slowly_waking_gating, which gives 94.0 ps against the old reference and 64.9 ps against the new, true hold 63.5 ps), and setup_hold_agreement in the signoff run of commit 25bc4cc
    * - D9
      - The characteriser's hold slot gives a flop's gating about 0.9 ns of low phase at typ and 1.35 ns at slow before the edge, and the reset flop's gating is not fully awake by then; with the gating fully awake its D-fall hold is 3 to 7 ps larger.
      - low
@@ -216,6 +216,11 @@ Findings S1 to S5 come from the second round of the review (Design review of the
      - medium
      - ck_pmos_short is a [[fault]] entry that expects glitch_false_captures to fail. The patched cell misses its first capture to 0, so the glitch bench stops with an error rather than counting false captures, and signoff counts that as no catch; the miss is on the pending list as ``dotgen:faults:ck_pmos_short_glitch``. The design is not changed so that the entry catches it.
      - the faults check, entry ck_pmos_short_glitch (``signoff run signoff/dotgen.toml --only faults`` on the tree after commit 4fbd209)
+   * - D11
+     - With GATE low at typ, dotgen_gdlhq_1's supply current still changes after the characteriser's 2 us hold, as the complex gate's inner nodes settle through leakage.
+     - low
+     - None: no leakage limit; the user guide says so.
+     - no test
    * - U0
      - The locked goals named paper_setup_hold.setup_ratio and power.alpha_lim, figures that a bench prints. signoff's goals check reads only the figures of the run (spec rows and cell figures), so both goals ended in an error on every run, whatever the cell measured.
      - high

@@ -262,7 +262,7 @@ The low min_pulse_width of CLK covers the wake-up. D changes in the high phase, 
 
 The CLK pin has internal power in four states. With D equal to Q the gating sleeps, and a CLK edge only switches the two CLK gates. This is given apart for D and Q high (``D&Q``) and for D and Q low (``!D&!Q``), because the two differ by about 40%. With D different from Q (``D&!Q`` and ``!D&Q``), the rising edge is a capture, whose energy is in the table of pin Q, so its CLK rise_power is 0, and the falling edge gives the wake-up after a change of D in the high phase, which costs about 14% more when D is high. D has internal power for each level of CLK and Q (``CLK&Q``, ``CLK&!Q``, ``!CLK&Q``, ``!CLK&!Q``), measured as D leaves Q and comes back.
 
-Energies are the charge from the cell's VDD times VDD over a window from half a ramp before the edge to half a ramp before the next event, less the cell's mean leakage over the window and less the load's CV\ :sup:`2` on a rising Q. The charge that still flows a few ns after an edge therefore counts with that edge. Pin capacitance is the charge into the pin over the swing, until 0.5 ns after the ramp. Leakage is given for each of the eight states of CLK, D and Q, from the supply current averaged over the last 100 ns of a 2 us hold, because the current 10 ns after an edge is still twice its value at rest.
+Energies are the charge from the cell's VDD times VDD over a window from half a ramp before the edge to half a ramp before the next event, less the cell's mean leakage over the window and less the load's CV\ :sup:`2` on a rising Q. The charge that still flows a few ns after an edge therefore counts with that edge. Pin capacitance is the charge into the pin over the swing, until 0.5 ns after the ramp. Leakage is given for each static state of the clock, D and Q (eight for dotgen_ncdff_1, six for dotgen_gdlhq_1, whose open latch holds Q equal to D, and twelve with RESET_B for dotgen_ncdffr_1), from the supply current averaged over the last 100 ns of a 2 us hold, because the current 10 ns after an edge is still twice its value at rest. The supply current of dotgen_gdlhq_1 is still changing after 2 us in the states with GATE low at typ, because the inner nodes of its complex gate settle through leakage, so its leakage figures there, and the typical leakage in its datasheet, are not its settled leakage.
 
 Each deck's largest time step was chosen against a run at 2 ps (``python3 -m dotgen.characterise --corner typ --step-check``, which runs a few decks both ways and prints the largest difference of each).
 
