@@ -219,7 +219,7 @@ Findings S1 to S5 come from the second round of the review (Design review of the
    * - D11
      - With GATE low at typ, dotgen_gdlhq_1's supply current still changes after the characteriser's 2 us hold, as the complex gate's inner nodes settle through leakage.
      - low
-     - None: no leakage limit; the user guide says so.
+     - None, no leakage limit; noted in the user guide.
      - no test
    * - U0
      - The locked goals named paper_setup_hold.setup_ratio and power.alpha_lim, figures that a bench prints. signoff's goals check reads only the figures of the run (spec rows and cell figures), so both goals ended in an error on every run, whatever the cell measured.
